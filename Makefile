@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------
+# Makefile                         views, tests and sign-off of mespix
+# ----------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PYTHON3  ?= python3
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+CONFIGS  := signoff/comparator_sky130.toml
+KIT      := sky130
+
+export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
+
+.PHONY: all test unit views netlists layouts signoff pending clean
+
+all: views signoff pending
+
+test: unit all
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+# ----------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------
+
+views: netlists layouts
+
+netlists: $(VENV)/done
+	$(PYTHON) -m mespix netlist xschem/$(KIT)/comparator.sch --kit $(KIT) --out build/xschem
+
+layouts: $(VENV)/done
+	$(PYTHON) -m mespix layout comparator --kit $(KIT) --out build/$(KIT)
+
+# ----------------------------------------------------------------------
+# Unit tests
+# ----------------------------------------------------------------------
+
+unit: $(VENV)/done
+	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------
+
+# Every configuration runs even when one fails; the verdicts are read back at the end.
+signoff: views
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "=== signoff run $$config"; \
+	  time signoff run $$config > build/signoff-$$name.txt 2>&1; code=$$?; \
+	  cat build/signoff-$$name.txt; \
+	  echo "$$name: $$(tail -n 1 build/signoff-$$name.txt) (exit $$code)"; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "=== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

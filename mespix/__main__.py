@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------
+# __main__.py                      command line: layouts and netlists
+# ----------------------------------------------------------------------
+"""python -m mespix layout|netlist ..."""
+
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+from mespix import magic, xschem
+from mespix.writers import for_kit
+
+
+def layout(arguments) -> None:
+    module = importlib.import_module(f"mespix.blocks.{arguments.block}")
+    writer = for_kit(arguments.kit)
+    cell = module.build(arguments.kit)
+    paths = writer.write(cell, Path(arguments.out))
+    print(f"mespix: {arguments.block} on {arguments.kit}: {paths['gds']}")
+
+
+def netlist(arguments) -> None:
+    path = xschem.netlist(Path(arguments.schematic), Path(arguments.out), arguments.kit)
+    print(f"mespix: netlist {path}")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="mespix")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("layout", help="draw a block's layout")
+    command.add_argument("block")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=layout)
+    command = commands.add_parser("netlist", help="netlist a schematic in batch")
+    command.add_argument("schematic")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=netlist)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (magic.ToolMissing, magic.ToolFailed, ValueError, KeyError) as error:
+        print(f"mespix: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------
+# kits.py                          rule values and devices of each kit
+# ----------------------------------------------------------------------
+"""The process kits that mespix draws on, and the rule values its primitives use."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+
+class UnknownKit(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Wire:
+    width: float
+    spacing: float
+    area: float = 0.0
+
+
+@dataclass(frozen=True)
+class Via:
+    size: float        # the contact area as drawn, cuts included
+    lower_margin: float
+    upper_margin: float
+    pitch: float       # centre to centre of two separate contacts in a row
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    devices: dict
+    wires: dict
+    vias: dict
+    rules: dict = field(default_factory=dict)
+    grid: float = 0.005
+
+    def wire(self, layer: str) -> Wire:
+        try:
+            return self.wires[layer]
+        except KeyError:
+            raise KeyError(f"kit {self.name} has no wiring layer {layer}") from None
+
+    def via(self, lower: str, upper: str) -> Via:
+        try:
+            return self.vias[lower, upper]
+        except KeyError:
+            raise KeyError(f"kit {self.name} has no contact from {lower} to {upper}") from None
+
+    def device(self, kind: str) -> str:
+        try:
+            return self.devices[kind]
+        except KeyError:
+            raise KeyError(f"kit {self.name} has no device kind {kind}") from None
+
+    def snap(self, value: float) -> float:
+        return round(round(value / self.grid) * self.grid, 6)
+
+
+# ----------------------------------------------------------------------
+# SKY130
+# ----------------------------------------------------------------------
+
+SKY130 = Kit(
+    name="sky130",
+    devices={
+        "nfet": "sky130_fd_pr__nfet_01v8",
+        "pfet": "sky130_fd_pr__pfet_01v8",
+        "mim":  "sky130_fd_pr__cap_mim_m3_1",
+    },
+    wires={
+        "li":     Wire(0.17, 0.17),
+        "metal1": Wire(0.14, 0.14, 0.083),
+        "metal2": Wire(0.14, 0.14, 0.0676),
+        "metal3": Wire(0.30, 0.30, 0.24),
+        "metal4": Wire(0.30, 0.30, 0.24),
+        "metal5": Wire(1.60, 1.60, 4.0),
+        "poly":   Wire(0.15, 0.21),
+        "ptap":   Wire(0.29, 0.27),
+        "ntap":   Wire(0.29, 0.27),
+    },
+    vias={
+        ("poly", "li"):       Via(0.17, 0.08, 0.08, 0.51),
+        ("ptap", "li"):       Via(0.17, 0.12, 0.08, 0.51),
+        ("ntap", "li"):       Via(0.17, 0.12, 0.08, 0.51),
+        ("li", "metal1"):     Via(0.17, 0.0, 0.06, 0.46),
+        ("metal1", "metal2"): Via(0.26, 0.03, 0.03, 0.46),
+        ("metal2", "metal3"): Via(0.28, 0.045, 0.045, 0.58),
+        ("metal3", "metal4"): Via(0.32, 0.03, 0.03, 0.64),
+        ("metal4", "metal5"): Via(1.18, 0.0, 0.0, 2.8),
+    },
+    rules={
+        "nwell_width":         0.84,
+        "nwell_spacing":       1.27,
+        "nwell_over_ntap":     0.18,
+        "nwell_over_pdiff":    0.18,
+        "nwell_to_ndiff":      0.34,
+        "tap_to_diff":         0.13,
+        "tap_spacing":         0.27,
+        "ptap_to_nwell":       0.13,
+        "min_width_nfet":      0.42,
+        "min_width_pfet":      0.42,
+        "min_length_nfet":     0.15,
+        "min_length_pfet":     0.15,
+        "diff_spacing":        0.27,
+        "mim_spacing":         0.84,
+        "mim_plate_spacing":   1.48,
+        "mim_to_metal3":       1.34,
+        "mim_to_via2":         0.1,
+        "mim_to_via3":         0.14,
+    },
+)
+
+
+KITS = {kit.name: kit for kit in (SKY130,)}
+
+
+def get_kit(name: str) -> Kit:
+    try:
+        return KITS[name]
+    except KeyError:
+        raise UnknownKit(f"unknown kit {name!r}; mespix draws on {', '.join(sorted(KITS))}") from None
