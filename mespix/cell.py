@@ -167,6 +167,12 @@ class Cell:
         self.shapes += [shape.moved(dx, dy) for shape in other.shapes]
         self.contacts += [contact.moved(dx, dy) for contact in other.contacts]
 
+    def outline(self, footprint) -> Box:
+        """Bounding box of every device and shape; FOOTPRINT gives a device's outline."""
+        boxes = [footprint(device.kind, device.params).box.moved(device.x, device.y) for device in self.devices]
+        boxes += [shape.box for shape in self.shapes] + [contact.box for contact in self.contacts]
+        return bounding(boxes)
+
     def ports(self) -> list[str]:
         ported = sorted((label for label in self.labels if label.port is not None), key=lambda label: label.port)
         return list(dict.fromkeys(label.net for label in ported))

@@ -96,7 +96,6 @@ SKY130 = Kit(
         "nwell_over_ntap":     0.18,
         "nwell_over_pdiff":    0.18,
         "nwell_to_ndiff":      0.34,
-        "tap_to_diff":         0.13,
         "tap_spacing":         0.27,
         "ptap_to_nwell":       0.13,
         "min_width_nfet":      0.42,
@@ -104,11 +103,9 @@ SKY130 = Kit(
         "min_length_nfet":     0.15,
         "min_length_pfet":     0.15,
         "diff_spacing":        0.27,
-        "mim_spacing":         0.84,
         "mim_plate_spacing":   1.48,
         "mim_to_metal3":       1.34,
         "mim_to_via2":         0.1,
-        "mim_to_via3":         0.14,
     },
 )
 

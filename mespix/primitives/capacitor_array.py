@@ -1,0 +1,398 @@
+# ----------------------------------------------------------------------
+# capacitor_array.py               unit-capacitor array in common centroid
+# ----------------------------------------------------------------------
+"""Unit MiM capacitors in common-centroid order inside a ring of dummy units."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from fractions import Fraction
+
+from mespix.cell import Box, Cell, Device, Shape
+from mespix.kits import get_kit
+from mespix.writers import for_kit
+
+DUMMY = "D"
+
+PIN_DEPTH = 0.6
+
+
+class ArrayError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Placement:
+    grid: tuple[str, ...]          # one string per row, top row first
+    units: dict
+    ring: int                      # rows and columns of dummies on each side
+    names: dict                    # (row, column) -> instance name
+
+    @property
+    def rows(self) -> int:
+        return len(self.grid)
+
+    @property
+    def columns(self) -> int:
+        return len(self.grid[0])
+
+    def positions(self, letter: str) -> list[tuple[int, int]]:
+        return [(row, column) for row, text in enumerate(self.grid) for column, cell in enumerate(text) if cell == letter]
+
+    def dummies(self) -> list[tuple[int, int]]:
+        return self.positions(DUMMY)
+
+
+def _check_units(units: dict) -> None:
+    if not units:
+        raise ArrayError("a capacitor array needs at least one capacitor")
+    for letter, count in units.items():
+        if not (isinstance(letter, str) and len(letter) == 1 and letter.isalpha() and letter.isupper()):
+            raise ArrayError(f"capacitor name {letter!r} must be one capital letter")
+        if letter == DUMMY:
+            raise ArrayError(f"capacitor name {DUMMY} is kept for dummy units")
+        if not isinstance(count, int) or isinstance(count, bool):
+            raise ArrayError(f"unit count of {letter} must be an integer, not {count!r}")
+        if count <= 0:
+            raise ArrayError(f"unit count of {letter} is {count}; every capacitor needs at least two units")
+        if count % 2:
+            raise ArrayError(f"unit count of {letter} is {count}; common centroid needs an even count")
+
+
+def _interleaved(units: dict) -> list[str]:
+    """Half of every capacitor's units, spread evenly over one sequence."""
+    halves = {letter: count // 2 for letter, count in units.items()}
+    length = sum(halves.values())
+    placed = dict.fromkeys(halves, 0)
+    sequence = []
+    for index in range(length):
+        letter = max(halves, key=lambda name: (Fraction(halves[name] * (index + 1), length) - placed[name], -list(halves).index(name)))
+        placed[letter] += 1
+        sequence.append(letter)
+    return sequence
+
+
+def _mirrored(sequence: list[str], rows: int, columns: int) -> list[list[str]] | None:
+    if columns % 2:
+        return None
+    half = columns // 2
+    grid = []
+    for row in range(rows):
+        left = sequence[row * half:(row + 1) * half]
+        if row % 2:
+            left = left[::-1]
+        grid.append(left + left[::-1])
+    return grid
+
+
+def _point_symmetric(sequence: list[str], rows: int, columns: int) -> list[list[str]]:
+    grid = [[""] * columns for _ in range(rows)]
+    order = [(row, column if row % 2 == 0 else columns - 1 - column) for row in range(rows) for column in range(columns)]
+    for (row, column), letter in zip(order, sequence):
+        grid[row][column] = letter
+        grid[rows - 1 - row][columns - 1 - column] = letter
+    return grid
+
+
+def _common_centroid(grid: list[list[str]], letters) -> bool:
+    rows, columns = len(grid), len(grid[0])
+    centre = (Fraction(rows - 1, 2), Fraction(columns - 1, 2))
+    for letter in letters:
+        cells = [(row, column) for row in range(rows) for column in range(columns) if grid[row][column] == letter]
+        if (Fraction(sum(r for r, _ in cells), len(cells)), Fraction(sum(c for _, c in cells), len(cells))) != centre:
+            return False
+    return True
+
+
+def placement(units: dict, rows: int = 2, ring: bool = True, names: dict | None = None) -> Placement:
+    """Common-centroid grid of the capacitors' units, with a ring of dummies when RING is set.
+
+    Rows are palindromes with the letter order turned round on every other row
+    (ABBA over BAAB for four units each) where that puts every centroid on the
+    array centre; otherwise the units are placed in point-symmetric pairs.
+    NAMES maps each capacitor letter, and D for the dummies, to instance names
+    in reading order; the default is C1, C2, ... capacitor by capacitor, then
+    the dummies.
+    """
+    _check_units(units)
+    total = sum(units.values())
+    if not isinstance(rows, int) or rows < 1 or total % rows:
+        raise ArrayError(f"{total} units do not fill {rows} rows")
+    columns = total // rows
+
+    sequence = _interleaved(units)
+    core = _mirrored(sequence, rows, columns)
+    if core is None or not _common_centroid(core, units):
+        core = _point_symmetric(sequence, rows, columns)
+
+    margin = 1 if ring else 0
+    width = columns + 2 * margin
+    grid = [DUMMY * width for _ in range(margin)]
+    grid += [DUMMY * margin + "".join(row) + DUMMY * margin for row in core]
+    grid += [DUMMY * width for _ in range(margin)]
+
+    result = Placement(tuple(grid), dict(units), margin, {})
+    result.names.update(_names(result, names))
+    return result
+
+
+def _names(place: Placement, names: dict | None) -> dict:
+    groups = [(letter, place.positions(letter)) for letter in place.units] + [(DUMMY, place.dummies())]
+    if names is None:
+        counter = 0
+        assigned = {}
+        for _, cells in groups:
+            for cell in cells:
+                counter += 1
+                assigned[cell] = f"C{counter}"
+        return assigned
+
+    unknown = set(names) - {letter for letter, _ in groups}
+    if unknown:
+        raise ArrayError(f"instance names given for unknown capacitors {sorted(unknown)}")
+    assigned = {}
+    for letter, cells in groups:
+        given = list(names.get(letter, []))
+        if len(given) != len(cells):
+            raise ArrayError(f"{letter} has {len(cells)} units but {len(given)} instance names")
+        assigned.update(zip(cells, given))
+    if len(set(assigned.values())) != len(assigned):
+        raise ArrayError("instance names of the array must be unique")
+    return assigned
+
+
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Pitch:
+    x: float
+    y: float
+
+
+def pitch(kit: str = "sky130", width: float = 2.0, length: float = 2.0) -> Pitch:
+    """Unit pitch from the kit's MiM rules and the generator's footprint."""
+    rules = get_kit(kit)
+    writer = for_kit(kit)
+    params = {"w": width, "l": length}
+    unit = writer.footprint("mim", params)
+    plate = writer.mim_plate(params)
+    bottom = unit.pin("bottom", 0).box
+    strip = unit.pin("bottom", 1).box
+    top = unit.pin("top").box
+    metal3, metal4 = rules.wire("metal3"), rules.wire("metal4")
+    keepout = rules.rules["mim_to_metal3"]
+
+    # The generator's via3 strip extends the bottom plate to the right, so the
+    # next unit's capm sits one capm.11 keep-out beyond the strip's metal3.
+    x = max(bottom.x1 - plate.x0 + keepout,
+            plate.x1 - bottom.x0 + keepout,
+            bottom.width + metal3.spacing,
+            plate.width + rules.rules["mim_plate_spacing"],
+            strip.x1 + 2 * metal4.spacing + metal4.width - top.x0)
+    y = max(plate.y1 - bottom.y0 + keepout,
+            bottom.y1 - plate.y0 + keepout,
+            bottom.height + metal3.spacing,
+            plate.height + rules.rules["mim_plate_spacing"],
+            strip.y1 + 2 * metal4.spacing + metal4.width - strip.y0)
+    step = 2 * rules.grid
+    return Pitch(math.ceil(round(x / step, 6)) * step, math.ceil(round(y / step, 6)) * step)
+
+
+def _channel_width(space: float, step: float) -> float:
+    return math.floor(round(space / step, 6)) * step
+
+
+def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width: float = 2.0, length: float = 2.0,
+         kit: str = "sky130", name: str = "cap_array") -> tuple[Cell, dict]:
+    """Draw the array as a cell; returns the cell and the pin Shape of each net.
+
+    NETS maps each capacitor letter to its bottom-plate net. The top plates of
+    all active units form net TOP, and both plates of every dummy are on DUMMY.
+    Pins lie outside the unit grid: TOP on metal4 at the north edge, the first
+    capacitor's net on metal2 at the west edge, the second's on metal2 at the
+    east edge and DUMMY on metal3 at the south edge.
+    """
+    rules = get_kit(kit)
+    writer = for_kit(kit)
+    letters = list(place.units)
+    missing = [letter for letter in letters if letter not in nets]
+    if missing:
+        raise ArrayError(f"no bottom-plate net given for {', '.join(missing)}")
+    if len(letters) > 2:
+        raise ArrayError("the array is routed for one or two capacitors")
+    if len({top, dummy, *(nets[letter] for letter in letters)}) != len(letters) + 2:
+        raise ArrayError("top, dummy and bottom-plate nets must all differ")
+
+    params = {"w": width, "l": length, "nx": 1, "ny": 1}
+    unit = writer.footprint("mim", params)
+    plate_box = unit.pin("top").box
+    bottom = unit.pin("bottom", 0).box
+    strip = unit.pin("bottom", 1).box
+    capm = writer.mim_plate(params)
+    step = pitch(kit, width, length)
+    snap = rules.snap
+    metal4 = rules.wire("metal4")
+    via2 = rules.via("metal2", "metal3")
+
+    rows, columns, ring = place.rows, place.columns, place.ring
+    array_width = (columns - 1) * step.x + bottom.width
+    array_height = (rows - 1) * step.y + bottom.height
+    left, base = PIN_DEPTH, PIN_DEPTH
+
+    def corner(row: int, column: int) -> tuple[float, float]:
+        return snap(left + column * step.x), snap(base + (rows - 1 - row) * step.y)
+
+    def at(box: Box, row: int, column: int) -> Box:
+        x, y = corner(row, column)
+        return Box(snap(box.x0 + x), snap(box.y0 + y), snap(box.x1 + x), snap(box.y1 + y))
+
+    cell = Cell(name)
+
+    # units
+    for row, text in enumerate(place.grid):
+        for column, letter in enumerate(text):
+            x, y = corner(row, column)
+            if letter == DUMMY:
+                unit_nets = {"top": dummy, "bottom": dummy}
+            else:
+                unit_nets = {"top": top, "bottom": nets[letter]}
+            cell.add_device(Device(place.names[row, column], "mim", x, y, dict(params), unit_nets))
+
+    core_rows = range(ring, rows - ring)
+    core_columns = range(ring, columns - ring)
+
+    # top plates: spine between each pair of core rows
+    first, last = core_columns[0], core_columns[-1]
+    spines = []
+    for index in range(0, len(core_rows), 2):
+        upper = core_rows[index]
+        lower = core_rows[index + 1] if index + 1 < len(core_rows) else upper + 1
+        below = snap(base + (rows - 1 - lower) * step.y)
+        spine = Box(at(plate_box, 0, first).x0, snap(below + strip.y1 + metal4.spacing),
+                    at(plate_box, 0, last).x1, snap(below + step.y + strip.y0 - metal4.spacing))
+        spines.append(spine)
+        cell.add_shape("metal4", spine, top)
+        for column in core_columns:
+            upper_plate = at(plate_box, upper, column)
+            cell.add_shape("metal4", Box(upper_plate.x0, spine.y0, upper_plate.x1, upper_plate.y0), top)
+            if lower in core_rows:
+                lower_plate = at(plate_box, lower, column)
+                cell.add_shape("metal4", Box(lower_plate.x0, lower_plate.y1, lower_plate.x1, spine.y1), top)
+
+    # top plates: bus over one column of top plates, out to the north
+    # The bus runs over its own plates and turns into the dummy row only above
+    # the core, so that it passes no bottom-plate strip. An exit beside a strip
+    # adds about 0.4 fF to that capacitor alone.
+    bus_column = ring + len(core_columns) // 2
+    bus_plate = at(plate_box, core_rows[0], bus_column)
+    lowest = min(spine.y0 for spine in spines)
+    outer_top = snap(base + array_height)
+    if ring:
+        row_y = corner(core_rows[0], 0)[1]
+        channel = (snap(row_y + strip.y1 + metal4.spacing), snap(row_y + step.y + strip.y0 - metal4.spacing))
+        gap_x0 = left + (bus_column - 1) * step.x + strip.x1 + metal4.spacing
+        gap_x1 = left + bus_column * step.x + plate_box.x0 - metal4.spacing
+        exit_width = _channel_width(gap_x1 - gap_x0, 10 * rules.grid)
+        exit_x0 = snap((gap_x0 + gap_x1 - exit_width) / 2)
+        exit_x1 = snap(exit_x0 + exit_width)
+        cell.add_shape("metal4", Box(bus_plate.x0, lowest, bus_plate.x1, channel[1]), top)
+        cell.add_shape("metal4", Box(exit_x0, channel[0], bus_plate.x1, channel[1]), top)
+        cell.add_shape("metal4", Box(exit_x0, channel[0], exit_x1, snap(outer_top + PIN_DEPTH)), top)
+    else:
+        exit_x0, exit_x1 = bus_plate.x0, bus_plate.x1
+        cell.add_shape("metal4", Box(exit_x0, lowest, exit_x1, snap(outer_top + PIN_DEPTH)), top)
+    pins = {top: Shape("metal4", Box(exit_x0, outer_top, exit_x1, snap(outer_top + PIN_DEPTH)), top)}
+
+    # The bus crosses the bottom-plate border of its own unit; an equal stub
+    # on the nearest unit of every other capacitor keeps the wiring coupling
+    # of the top net the same to each bottom net.
+    stub_top = channel[1] if ring else outer_top
+    row_text = place.grid[core_rows[0]]
+    for letter in letters:
+        if letter == row_text[bus_column]:
+            continue
+        candidates = [column for column in core_columns if row_text[column] == letter]
+        if candidates:
+            column = min(candidates, key=lambda column: (abs(column - bus_column), column))
+            plate = at(plate_box, core_rows[0], column)
+            cell.add_shape("metal4", Box(plate.x0, plate.y0, plate.x1, stub_top), top)
+
+    # bottom plates: one metal2 line per capacitor in every core row
+    line_width = max(rules.wire("metal2").width, via2.size + 2 * via2.lower_margin)
+    patch = _channel_width(math.sqrt(rules.wire("metal3").area), 10 * rules.grid) + 10 * rules.grid
+    via_x0 = capm.x1 + rules.rules["mim_to_via2"] + (patch - via2.size) / 2
+    outer_right = snap(left + array_width)
+    for slot, letter in enumerate(letters):
+        net = nets[letter]
+        centre = bottom.y0 + bottom.height * (1 + 2 * slot) / 4
+        ends = []
+        for row in core_rows:
+            columns_here = [column for column in core_columns if place.grid[row][column] == letter]
+            if not columns_here:
+                continue
+            for column in columns_here:
+                cut = at(Box(via_x0, centre - via2.size / 2, via_x0 + via2.size, centre + via2.size / 2), row, column)
+                cell.add_contact("metal2", "metal3", cut, net)
+                cell.add_shape("metal3", cut.grown((patch - via2.size) / 2), net)
+            _, y = corner(row, 0)
+            line_y0, line_y1 = snap(y + centre - line_width / 2), snap(y + centre + line_width / 2)
+            if slot == 0:
+                far = at(Box(via_x0 + via2.size, 0, via_x0 + via2.size, 0), row, columns_here[-1]).x1
+                cell.add_shape("metal2", Box(0.0, line_y0, far, line_y1), net)
+            else:
+                near = at(Box(via_x0, 0, via_x0, 0), row, columns_here[0]).x0
+                cell.add_shape("metal2", Box(near, line_y0, snap(outer_right + PIN_DEPTH), line_y1), net)
+            ends += [line_y0, line_y1]
+        if slot == 0:
+            bar = Box(0.0, min(ends), PIN_DEPTH, max(ends))
+        else:
+            bar = Box(outer_right, min(ends), snap(outer_right + PIN_DEPTH), max(ends))
+        cell.add_shape("metal2", bar, net)
+        pins[net] = Shape("metal2", bar, net)
+
+    # dummies: own plates tied on metal4, neighbours joined on metal3
+    if ring:
+        dummies = set(place.dummies())
+        tie = Box(plate_box.x0, plate_box.y0, strip.x1, plate_box.y1)
+        for row, column in sorted(dummies):
+            cell.add_shape("metal4", at(tie, row, column), dummy)
+        opening = {(0, bus_column - 1), (0, bus_column)}
+        # Vertical joins are held one metal3 space inside the plate edges, so that
+        # they never meet a horizontal join at a corner of the ring: Magic checks
+        # the top cell's own paint there and flags a point contact or a diagonal
+        # neck as width and spacing errors.
+        inset = rules.wire("metal3").spacing
+        for row, column in sorted(dummies):
+            if (row, column + 1) in dummies and {(row, column), (row, column + 1)} != opening:
+                here, there = at(bottom, row, column), at(bottom, row, column + 1)
+                cell.add_shape("metal3", Box(here.x1, here.y0, there.x0, here.y1), dummy)
+            if (row + 1, column) in dummies:
+                here, there = at(bottom, row, column), at(bottom, row + 1, column)
+                cell.add_shape("metal3", Box(snap(here.x0 + inset), there.y1, snap(here.x1 - inset), here.y0), dummy)
+        band = Box(left, 0.0, outer_right, base)
+        cell.add_shape("metal3", band, dummy)
+        pins[dummy] = Shape("metal3", band, dummy)
+
+    # ports
+    order = [top] + [nets[letter] for letter in letters] + ([dummy] if ring else [])
+    for index, net in enumerate(order):
+        shape = pins[net]
+        cell.add_label(net, shape.layer, shape.box, port=index)
+    return cell, pins
+
+
+def capacitor_array(name: str, units: dict, nets: dict, top: str = "x", dummy: str = "vss", width: float = 2.0,
+                    length: float = 2.0, rows: int = 2, ring: bool = True, names: dict | None = None,
+                    kit: str = "sky130") -> tuple[Cell, dict, Placement]:
+    """Place and draw in one call; returns the cell, the pins and the placement."""
+    get_kit(kit)
+    place = placement(units, rows=rows, ring=ring, names=names)
+    cell, pins = draw(place, nets, top=top, dummy=dummy, width=width, length=length, kit=kit, name=name)
+    return cell, pins, place

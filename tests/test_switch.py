@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------
+# test_switch.py                   MOS footprints and the switch primitive
+# ----------------------------------------------------------------------
+
+import itertools
+
+import klayout.db as db
+import pytest
+
+from mespix.cell import Box, Cell, Device
+from mespix.primitives import switch
+from mespix.writers import sky130
+
+SIZES = list(itertools.product(("nfet", "pfet"), (0.42, 0.84, 1.0), (0.15, 0.5, 1.0), (1, 2)))
+PITCH = 6.0
+
+
+def _region(boxes, dx=0.0, dy=0.0):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(round((box.x0 + dx) * 1000), round((box.y0 + dy) * 1000),
+                             round((box.x1 + dx) * 1000), round((box.y1 + dy) * 1000)))
+    return region.merged()
+
+
+# ----------------------------------------------------------------------
+# Footprints
+# ----------------------------------------------------------------------
+
+def test_nfet_footprint_as_probed():
+    footprint = sky130.footprint("nfet", {"w": 0.84, "l": 0.5, "nf": 1, "guard": 0})
+    assert footprint.box == Box(0.0, 0.0, 1.08, 1.72)
+    assert footprint.pin("d").box == Box(0.03, 0.44, 0.26, 1.28)
+    assert footprint.pin("s").box == Box(0.82, 0.44, 1.05, 1.28)
+    assert [pad.box for pad in footprint.pins["g"]] == [Box(0.31, 1.44, 0.77, 1.67), Box(0.31, 0.05, 0.77, 0.28)]
+
+
+def test_footprints_match_magic(tmp_path):
+    cell = Cell("footprints")
+    for index, (kind, w, l, nf) in enumerate(SIZES):
+        cell.add_device(Device(f"XM{index}", kind, PITCH * (index % 6), PITCH * (index // 6),
+                               {"w": w, "l": l, "nf": nf, "guard": 0}, {}))
+    gds = sky130.write(cell, tmp_path)["gds"]
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def drawn(layer, datatype):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+
+    metal1, nwell = drawn(68, 20), drawn(64, 20)
+    body = drawn(65, 20) + drawn(66, 20) + drawn(67, 20) + metal1 + nwell
+    for index, (kind, w, l, nf) in enumerate(SIZES):
+        x, y = PITCH * (index % 6), PITCH * (index // 6)
+        window = db.Region(db.Box(round(x * 1000) - 500, round(y * 1000) - 500, round(x * 1000) + 5000, round(y * 1000) + 5000))
+        footprint = sky130.footprint(kind, {"w": w, "l": l, "nf": nf, "guard": 0})
+        pins = footprint.pins["d"] + footprint.pins["s"] + footprint.pins["g"]
+        assert len(footprint.pins["d"]) + len(footprint.pins["s"]) == nf + 1
+        assert (_region([pin.box for pin in pins], x, y) ^ (metal1 & window)).is_empty(), (kind, w, l, nf)
+        assert (body & window).bbox() == _region([footprint.box], x, y).bbox(), (kind, w, l, nf)
+        if kind == "pfet":
+            assert (nwell & window).bbox() == _region([footprint.pin("nwell").box], x, y).bbox()
+
+
+def test_footprint_refuses_other_options():
+    with pytest.raises(ValueError, match="guard"):
+        sky130.footprint("nfet", {"w": 1.0, "l": 0.15, "guard": 1})
+    with pytest.raises(ValueError, match="minimum"):
+        sky130.footprint("pfet", {"w": 0.3, "l": 0.15})
+
+
+# ----------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------
+
+def test_order_and_dummy_counts():
+    assert switch.placement("nmos", 0.84, 0.5).order == ("dummy_a", "main", "dummy_b")
+    assert switch.placement("pmos", 0.84, 0.5).order == ("dummy_a", "main", "dummy_b")
+    tgate = switch.placement("tgate", 0.84, 0.15)
+    assert tgate.order == ("n_dummy_a", "n_main", "n_dummy_b", "p_dummy_b", "p_main", "p_dummy_a")
+    assert [len(switch.placement(kind, 0.84, 0.5).dummies()) for kind in switch.KINDS] == [2, 2, 4]
+
+
+def test_dummy_width_is_half_and_never_under_minimum():
+    for w, expected in ((0.84, 0.42), (2.0, 1.0), (1.3, 0.65), (0.6, 0.42), (0.42, 0.42)):
+        layout = switch.placement("tgate", w, 0.5)
+        assert {part.w for part in layout.dummies()} == {expected}
+        assert layout.part("n_main").w == w
+
+
+def test_dummies_tie_to_their_side():
+    layout = switch.placement("nmos", 0.84, 0.5, names={"main": "M3", "dummy_a": "M4", "dummy_b": "M5"})
+    connections = layout.connections({"a": "x", "b": "y", "phase": "az", "complement": "az_b"})
+    assert sorted(connections["x"]) == [("M3", "d"), ("M4", "d"), ("M4", "s")]
+    assert sorted(connections["y"]) == [("M3", "s"), ("M5", "d"), ("M5", "s")]
+    assert connections["az"] == [("M3", "g")]
+    assert sorted(connections["az_b"]) == [("M4", "g"), ("M5", "g")]
+
+
+def test_drawn_order_and_terminals():
+    layout = switch.placement("tgate", 0.84, 0.15, prefix="XR")
+    drawn = switch.draw(layout, nets={"a": "in", "b": "out"})
+    names = [device.name for device in sorted(drawn.cell.devices, key=lambda device: device.x)]
+    assert names == [layout.part(role).name for role in layout.order]
+    assert names[:3] == ["XRNDA", "XRNM", "XRNDB"]
+    assert set(drawn.terminals) == {"in", "out", "phase", "complement"}
+    assert all(shape.layer in ("metal1", "metal2") for shapes in drawn.terminals.values() for shape in shapes)
+    assert not drawn.cell.labels
+    assert drawn.regions["nmos"].x1 < drawn.regions["pmos"].x0
+
+
+def test_bad_options():
+    with pytest.raises(switch.SwitchError, match="unknown switch kind"):
+        switch.placement("cmos", 0.84, 0.5)
+    with pytest.raises(switch.SwitchError, match="minimum"):
+        switch.placement("nmos", 0.3, 0.5)
+    with pytest.raises(switch.SwitchError, match="minimum"):
+        switch.placement("pmos", 0.84, 0.0)
+    with pytest.raises(switch.SwitchError, match="no role"):
+        switch.placement("nmos", 0.84, 0.5, names={"n_main": "M1"})
+    with pytest.raises(switch.SwitchError, match="repeat"):
+        switch.placement("nmos", 0.84, 0.5, names={"main": "M1", "dummy_a": "M1"})
