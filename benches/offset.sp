@@ -1,0 +1,69 @@
+comparator offset testbench
+* ----------------------------------------------------------------------
+* offset.sp                        residual offset after auto-zero
+* ----------------------------------------------------------------------
+
+.param vdd=1.8 hold=150u
+.param vref=0.6 vreset=1.4 vmin=0.4 vline=0.9
+.param taz=1u tedge=10n tstep=100n
+.param fast=10m/1u slow=1m/1u near=20m
+.param tframe={hold+40u}
+
+* frame timing
+.param tend1={taz+tedge}
+.param tend2={tframe+taz+tedge}
+.param tcross1={tend1+hold}
+.param tcross2={tend2+hold}
+.param tnear={near/slow}
+.param tfar={(vreset-vref-near)/fast}
+.param trise={(vref-vmin-near)/fast}
+
+* Tolerances are tightened because x floats after auto-zero. At the
+* defaults the stored level moves with the time step by up to 3 mV.
+.option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18
+
+xdut vin vramp az az_b out out_b vdd vss comparator
+
+* supplies and reference line
+vvdd   vdd   0 {vdd}
+vvss   vss   0 0
+vvramp vramp 0 {vline}
+
+* auto-zero phases
+vaz   az   0 pwl(0 {vdd} {taz} {vdd} {tend1} 0 {tframe-tedge} 0 {tframe} {vdd} {tend2-tedge} {vdd} {tend2} 0)
+vaz_b az_b 0 pwl(0 0 {taz} 0 {tend1} {vdd} {tframe-tedge} {vdd} {tframe} 0 {tend2-tedge} 0 {tend2} {vdd})
+
+* falling frame, then rising frame
+* The ramp slows to 1 mV/us for the last 20 mV before V_ref so that the
+* comparator delay adds little to the crossing.
+vvin vin 0 pwl(
++ 0                     {vref}
++ {tend1+0.2u}          {vref}
++ {tend1+0.2u+tstep}    {vreset}
++ {tcross1-tnear-tfar}  {vreset}
++ {tcross1-tnear}       {vref+near}
++ {tcross1+tnear}       {vref-near}
++ {tcross1+tnear+8u}    {vref-near-80m}
++ {tframe-2u}           {vref-near-80m}
++ {tframe-2u+tstep}     {vref}
++ {tend2+0.2u}          {vref}
++ {tend2+0.2u+tstep}    {vmin}
++ {tcross2-tnear-trise} {vmin}
++ {tcross2-tnear}       {vref-near}
++ {tcross2+tnear}       {vref+near}
++ {tcross2+tnear+8u}    {vref+near+80m}
++ )
+
+.tran 10n {tcross2+tnear+10u} 0 0.5u
+
+* crossings at mid-swing of out
+.meas tran vin_fall find v(vin) when v(out)={vdd/2} fall=1 td={tend1+2u}
+.meas tran vin_rise find v(vin) when v(out)={vdd/2} rise=1 td={tend2+2u}
+
+* figures
+.meas tran vos_fall_mv   param='(vin_fall-vref)*1000'
+.meas tran vos_rise_mv   param='(vin_rise-vref)*1000'
+.meas tran vos_mv        param='vos_fall_mv'
+.meas tran delay_term_mv param='(vin_fall-vin_rise)*500'
+
+.end

@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------
+# test_comparator.py               comparator layout against its schematic
+# ----------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from mespix import xschem
+from mespix.blocks import comparator
+from mespix.primitives import guard_ring
+from mespix.writers import sky130
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "xschem/sky130/comparator.sch"
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return comparator.build("sky130")
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    """{instance: (device, W, L)} of the netlisted schematic."""
+    netlist = xschem.netlist(SCHEMATIC, tmp_path_factory.mktemp("xschem"))
+    devices = {}
+    for line in netlist.read_text().splitlines():
+        match = re.match(r"X(\S+) .* sky130_fd_pr__(\S+) (.*)", line)
+        if match:
+            values = dict(re.findall(r"(\w+)=(\S+)", match[3]))
+            devices[match[1]] = (match[2], float(values["W"]), float(values["L"]))
+    return devices
+
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+def test_every_schematic_device_is_drawn_at_its_size(cell, schematic):
+    kinds = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "cap_mim_m3_1": "mim"}
+    assert schematic, "no devices read from the schematic"
+    for name, (device, w, l) in schematic.items():
+        drawn = cell.device(name)
+        assert drawn.kind == kinds[device], name
+        assert (drawn.params["w"], drawn.params["l"]) == pytest.approx((w, l)), name
+
+
+def test_layout_adds_only_dummy_capacitors(cell, schematic):
+    extra = [device for device in cell.devices if device.name not in schematic]
+    assert len(extra) == 16
+    assert all(device.kind == "mim" and set(device.nets.values()) == {"vss"} for device in extra)
+
+
+def test_devices_carry_no_rings_of_their_own(cell):
+    transistors = [device for device in cell.devices if device.kind in ("nfet", "pfet")]
+    assert len(transistors) == 11
+    assert all(device.params["guard"] == 0 for device in transistors)
+
+
+def test_switch_dummies_are_half_size_on_both_sides(cell):
+    main, dummy_x, dummy_y = (cell.device(name) for name in ("M3", "M4", "M5"))
+    assert dummy_x.params["w"] == dummy_y.params["w"] == pytest.approx(max(main.params["w"] / 2, 0.42))
+    assert dummy_x.x < main.x < dummy_y.x
+    assert set(dummy_x.nets.values()) == {"x", "az_b", "vss"}
+    assert set(dummy_y.nets.values()) == {"y", "az_b", "vss"}
+
+
+# ----------------------------------------------------------------------
+# Rings, ports and labels
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, tap", [("nfet", "ptap"), ("pfet", "ntap")])
+def test_one_ring_encloses_every_channel_of_its_kind(cell, kind, tap):
+    taps = [shape.box for shape in cell.shapes if shape.layer == tap]
+    outlines = [sky130.footprint(device.kind, device.params).box.moved(device.x, device.y)
+                for device in cell.devices if device.kind == kind]
+    for outline in outlines:
+        assert guard_ring.encloses(taps, outline)
+
+
+def test_ports_are_labelled_in_order_on_metal(cell):
+    assert cell.ports() == comparator.PORTS
+    for label in cell.labels:
+        assert label.layer.startswith("metal")
+
+
+def test_inner_net_x_is_labelled(cell):
+    assert [label for label in cell.labels if label.net == "x" and label.port is None]
+
+
+def test_layout_is_written(tmp_path, cell):
+    paths = sky130.write(cell, tmp_path)
+    text = paths["mag"].read_text()
+    for index, port in enumerate(comparator.PORTS, start=1):
+        assert re.search(rf"rlabel metal\d .* {port}\nport {index} ", text), port
