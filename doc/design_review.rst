@@ -30,8 +30,8 @@ The findings are listed in the following table.
      - open, unbuilt:block:schedule
    * - R2
      - The fault dummies_deleted may escape LVS if the dummies are dropped as shorted devices.
-     - RESULT_R2
-     - STATE_R2
+     - The fault dummies_deleted, tried on a patched copy with ``signoff run --only lvs`` before it landed: LVS kept both dummies, which have gate, source and drain on different nets, and failed on the copy without them. It stands as a [[fault]] entry of comparator_sky130.
+     - covered
    * - R3
      - The fault schedule_swapped crashes the calibration, and a crash is no catch.
      - The schedule unit tests as a command fault.
@@ -42,15 +42,15 @@ The findings are listed in the following table.
      - open, unbuilt:block:schedule
    * - R5
      - Two hand checks had the wrong sense: reversing the ramp flips only the delay term, and the supply check must divide by k.
-     - RESULT_R5
-     - STATE_R5
+     - The offset bench runs both ramp directions and prints the delay term (half the difference of the two crossings). The charge check of the offset bench (row charge_check of comparator_sky130) puts a known charge on x and compares the shift with -Q / C_IN at tt. The supply hand check belongs to the pixel.
+     - covered for the comparator; supply check open, pixel_pwm_sky130
    * - L1
      - V_func and vramp stepped at the same instant leave the held value between codes.
      - The calibration bench, with each V_func step leading its vramp step.
      - open, unbuilt:block:schedule
    * - L2
      - guard_ring_removed escapes where devices carry their own rings, and a check that finds no channels passes.
-     - The comparator is drawn with guard 0 (tests/test_comparator.py); the guard-ring check is not built yet.
+     - The comparator is drawn with guard 0 and one ring of each kind encloses its channels (tests/test_comparator.py). The guard-ring check and its fault are not built yet.
      - partly covered, unbuilt:check:guard_ring
    * - L3
      - c_sh_shrunk at 10 fF may pass every row.
@@ -58,9 +58,47 @@ The findings are listed in the following table.
      - open, unbuilt:fault:c_sh_shrunk
    * - B1
      - CI on a 2-core machine must stay within 90 CPU minutes.
-     - RESULT_B1
-     - STATE_B1
+     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 100 s of CPU on 2026-12-22.
+     - covered for the comparator
    * - B2
      - Calibration as separate pixel runs costs about 36 CPU minutes.
      - The calibration bench with eight pixels in one transient.
      - open, unbuilt:block:schedule
+   * - B3
+     - CACE sweeps in CI would overrun the budget.
+     - CACE runs outside CI; its datasheet is not written yet.
+     - open, unbuilt:view:comparator_sky130_cace
+   * - B4
+     - The second stage drew crossover current during auto-zero.
+     - The second stage is a NOR2 with az (xschem/sky130/comparator.sch). The supply-current row belongs to the pixel.
+     - circuit covered; row open, pixel_pwm_sky130
+   * - B5
+     - Log-scale decisions could fall after the 150 us hold.
+     - t_max from the lowest test pixel, in the calibration bench.
+     - open, unbuilt:block:schedule
+
+3. Cases of the second review
+=============================
+
+Each case was checked with the shortest simulation that could show it, or, for a part not built yet, written into the part's description (doc/pixel_pwm.rst) and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - case
+     - finding
+     - covered by
+     - state
+   * - 1
+     - An NMOS source follower cannot bring codes near the bottom of the V_func range onto col, and no bench looks at col.
+     - A readout rule for the pixel and a column bench at low, middle and high V_func.
+     - open, unbuilt:case:readout_range
+   * - 2
+     - Averaging the falling and rising crossings halves a leakage offset that only the falling frame shows.
+     - vos_mv is now the falling frame alone, as the pixel uses it, with the ramp slowed to 1 mV/us for the last 20 mV so that the delay term stays under 1 mV. The rising frame stays for the delay term. The estimated 18 mV did not appear: the kit model gives S_AZ 0.06 pA off at ff (L 0.25 um), and on the extracted netlist the two frames differ by 0.34 mV at ff in the sign-off run of 2026-12-22.
+     - fixed
+   * - 3
+     - The end of a frame is not defined, so returning vramp or V_func before readout overwrites held codes.
+     - A frame-end rule for the pixel and the calibration bench, which must move V_func before it reads hold.
+     - open, unbuilt:case:frame_end

@@ -1,0 +1,27 @@
+.. ----------------------------------------------------------------------
+.. pixel_pwm.rst                    requirements carried into the PWM pixel
+.. ----------------------------------------------------------------------
+
+=====================================
+PWM pixel: requirements for the design
+=====================================
+
+1. Scope
+========
+
+The PWM pixel is not built yet. These requirements come from the comparator's characterisation and from the second review of the plan, and they bind the pixel's circuit and benches when it is drawn. Each one is a row of signoff/pending until a bench covers it.
+
+2. Readout
+==========
+
+The readout must deliver every held code onto col, over the whole V_func range (0.4 V to 1.4 V on SKY130, 0.3 V to 0.9 V on SG13G2). An NMOS source follower cannot, because its source cannot fall below ground and the lowest codes would read as 0 V. A PMOS follower fails at the top of the range instead. A select switch from C_SH to a charge amplifier outside the pixel is one readout that covers the range. A column bench must compare the value on col with hold at low, middle and high V_func.
+
+3. Frame end
+============
+
+Every frame must end in a defined state. At the end of the schedule V_func holds code 0, and a vramp step then lifts the trip point above V_reset, so that no pixel can trip again and overwrite its held value. vramp stays there until readout ends. The calibration bench must move V_func away from its final level before it reads hold, so that a pixel whose switch is still closed cannot pass unseen.
+
+4. Auto-zero drive
+==================
+
+The comparator's offset depends on the edges of az and az_b. On the schematic at ff, simultaneous edges of 2 ns, 10 ns and 30 ns gave +4.8 mV, -0.8 mV and -9.3 mV, and az_b rising 5 ns to 20 ns after az falls moved the result by less than 1 mV. The comparator is signed off with 10 ns edges, so the pixel's drivers of az and az_b must give edges near 10 ns, or the pixel benches must use those drivers.
