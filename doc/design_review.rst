@@ -9,7 +9,7 @@ mespix design review
 1. Scope
 ========
 
-This table follows every finding of the design review of the plan and every case of the second review. Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending.
+This table follows every finding of "mespix design review" and every case of its second review. Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending.
 
 2. Findings of the design review
 ================================

@@ -9,7 +9,7 @@ PWM pixel: requirements for the design
 1. Scope
 ========
 
-The PWM pixel is not built yet. These requirements come from the comparator's characterisation and from the second review of the plan, and they bind the pixel's circuit and benches when it is drawn. Each one is a row of signoff/pending until a bench covers it.
+The PWM pixel is not built yet. These requirements come from the comparator's characterisation and from the second review of "mespix architecture", and they bind the pixel's circuit and benches when it is drawn. Each one is a row of signoff/pending until a bench covers it.
 
 2. Readout
 ==========
