@@ -58,7 +58,7 @@ The findings are listed in the following table.
      - open, unbuilt:fault:c_sh_shrunk
    * - B1
      - CI on a 2-core machine must stay within 90 CPU minutes.
-     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 100 s of CPU on 2026-12-22.
+     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 102 s of CPU on 2026-12-22.
      - covered for the comparator
    * - B2
      - Calibration as separate pixel runs costs about 36 CPU minutes.
@@ -96,7 +96,7 @@ Each case was checked with the shortest simulation that could show it, or, for a
      - open, unbuilt:case:readout_range
    * - 2
      - Averaging the falling and rising crossings halves a leakage offset that only the falling frame shows.
-     - vos_mv is now the falling frame alone, as the pixel uses it, with the ramp slowed to 1 mV/us for the last 20 mV so that the delay term stays under 1 mV. The rising frame stays for the delay term. The estimated 18 mV did not appear: the kit model gives S_AZ 0.06 pA off at ff (L 0.25 um), and on the extracted netlist the two frames differ by 0.34 mV at ff in the sign-off run of 2026-12-22.
+     - vos_mv is now the falling frame alone, as the pixel uses it, with the ramp slowed to 1 mV/us for the last 20 mV so that the delay term stays under 1 mV. The rising frame stays for the delay term. The estimated 18 mV did not appear: a DC run of the kit model at ff gave S_AZ 0.06 pA off at 1.1 V across it (L 0.25 um), a run outside sign-off, and on the extracted netlist the two frames differ by 0.34 mV at ff in the sign-off run of 2026-12-22.
      - fixed
    * - 3
      - The end of a frame is not defined, so returning vramp or V_func before readout overwrites held codes.

@@ -5,6 +5,8 @@
 
 from __future__ import annotations
 
+import math
+
 from mespix.cell import Box, Cell
 from mespix.kits import Kit
 
@@ -47,3 +49,13 @@ def horizontal(cell: Cell, kit: Kit, layer: str, y: float, x0: float, x1: float,
     box = Box(kit.snap(low - width / 2), kit.snap(y - width / 2), kit.snap(high + width / 2), kit.snap(y + width / 2))
     cell.add_shape(layer, box, net)
     return box
+
+
+def grown_to_area(pad: Box, area: float, upward: bool, grid: float) -> Box:
+    """PAD lengthened up or down, on the grid, until it holds AREA."""
+    if pad.width * pad.height >= area - 1e-9:
+        return pad
+    extra = math.ceil((area / pad.width - pad.height) / grid - 1e-9) * grid
+    if upward:
+        return Box(pad.x0, pad.y0, pad.x1, round(pad.y1 + extra, 6))
+    return Box(pad.x0, round(pad.y0 - extra, 6), pad.x1, pad.y1)

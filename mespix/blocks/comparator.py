@@ -78,13 +78,6 @@ class Row:
     gates: dict = field(default_factory=dict)       # device -> (x, y) of its gate via
 
 
-def _grow_to_area(pad: Box, area: float, upward: bool, grid: float) -> Box:
-    if pad.width * pad.height >= area - 1e-9:
-        return pad
-    extra = round((area / pad.width - pad.height) / grid + 0.5) * grid
-    return Box(pad.x0, pad.y0, pad.x1, pad.y1 + extra) if upward else Box(pad.x0, pad.y0 - extra, pad.x1, pad.y1)
-
-
 # ----------------------------------------------------------------------
 # Device rows
 # ----------------------------------------------------------------------
@@ -126,7 +119,7 @@ def _device(row: Row, kit, writer, kind: str, name: str, size, left: str, right:
         row.channel.append((gate, gate_x, pad_y))
 
     # pad left free, grown to the metal1 minimum area
-    grown = _grow_to_area(free, kit.wire("metal1").area, towards_channel < 0, kit.grid)
+    grown = straps.grown_to_area(free, kit.wire("metal1").area, towards_channel < 0, kit.grid)
     if grown != free:
         row.cell.add_shape("metal1", grown, gate)
     return kit.snap(side_x + half)

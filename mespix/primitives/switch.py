@@ -8,6 +8,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+from mespix import straps
 from mespix.cell import Box, Cell, Device, Shape, bounding
 from mespix.kits import get_kit
 from mespix.primitives import guard_ring
@@ -179,15 +180,6 @@ class _Row:
                     (self.lower[0], shift(self.lower[1]), shift(self.lower[2])), self.box.moved(dx, 0.0))
 
 
-def _grow_to_area(pad: Box, area: float, upward: bool, grid: float) -> Box:
-    if pad.width * pad.height >= area - 1e-9:
-        return pad
-    extra = math.ceil((area / pad.width - pad.height) / grid - 1e-9) * grid
-    if upward:
-        return Box(pad.x0, pad.y0, pad.x1, round(pad.y1 + extra, 6))
-    return Box(pad.x0, round(pad.y0 - extra, 6), pad.x1, pad.y1)
-
-
 def _via_at(x: float, y: float, kit) -> Box:
     half = kit.via("metal1", "metal2").size / 2
     return Box(kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
@@ -248,11 +240,11 @@ def _row(layout: Placement, roles: tuple, gate_up: bool, nets: dict, kit) -> _Ro
         net = gate if role == main_role else other
         if (role == main_role) == gate_up:
             upper_used.append(high)
-            free = _grow_to_area(low, area, False, kit.grid)
+            free = straps.grown_to_area(low, area, False, kit.grid)
             lower_free.append(free)
         else:
             lower_used.append(low)
-            free = _grow_to_area(high, area, True, kit.grid)
+            free = straps.grown_to_area(high, area, True, kit.grid)
             upper_free.append(free)
         if free not in (low, high):
             shapes.append(Shape("metal1", free, nets[net]))

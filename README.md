@@ -25,7 +25,7 @@ The project needs these tools on PATH: Magic, xschem, ngspice, netgen and `signo
 
 ## 3. Results
 
-The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-22 on the design of commit 687d379, on the extracted netlist. The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The figures below were read from that run's spec/values.csv and its run logs.
+The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-22 on the design of the commit that shares one pad-growth function between the switch and the comparator, on the extracted netlist. The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The figures below were read from that run's spec/values.csv and its run logs.
 
 | corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | limit (mV) |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/co
 | ss, 1.62 V | -0.27 | 0.75 | -2.51 | 1.98 | +/-10 |
 | ff, 1.98 V |  0.99 | 1.06 | -2.20 | 4.17 | +/-10 |
 
-The worst figure, 4.23 mV at tt, is within the design target of half the limit. The same run passed drc, lvs, pex, the hand check of the offset bench (a known charge on x moves vos by 0.914 times -Q / C_IN, where C_IN is the kit model's 37 fF and the extracted wiring adds about 3.5 fF) and both planted faults. It took 92 s of user CPU and 8 s of system CPU on 8 cores. `make` prints the CPU time of each sign-off run.
+The worst figure, 4.23 mV at tt, is within the design target of half the limit. The same run passed drc, lvs, pex, the hand check of the offset bench (a known charge on x moves vos by 0.914 times -Q / C_IN, where C_IN is the kit model's 37 fF and the extracted wiring adds about 3.5 fF) and both planted faults. It took 94 s of user CPU and 8 s of system CPU on 8 cores. `make` prints the CPU time of each sign-off run.
 
 ## 4. Open items
 
