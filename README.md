@@ -25,7 +25,7 @@ The project needs these tools on PATH: Magic, xschem, ngspice, netgen and `signo
 
 ## 3. Results
 
-The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-22 on the design of the commit that shares one pad-growth function between the switch and the comparator, on the extracted netlist. The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The figures below were read from that run's spec/values.csv and its run logs.
+The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-22 on the design of commit e034ae9, on the extracted netlist. The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The figures below were read from that run's spec/values.csv and its run logs.
 
 | corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | limit (mV) |
 |---|---|---|---|---|---|
