@@ -7,7 +7,7 @@ comparator charge hand check testbench
 .param vref=0.6 vreset=1.4 vline=0.9
 .param taz=1u tedge=10n tstep=100n
 .param fast=10m/1u slow=1m/1u near=20m
-.param cq=1f dvq=0.32 units=4
+.param cq=1f dvq=0.32 units=4 unit=3
 
 * frame timing
 .param tend1={taz+tedge}
@@ -18,7 +18,7 @@ comparator charge hand check testbench
 
 * C_IN is taken from the kit's MiM parameters (area and edge growth dw)
 * so that the expected shift follows the capacitor corner.
-.param cunit={sw_cap_mim_ca*(2+sw_cap_mim_dw*1e6)*(2+sw_cap_mim_dw*1e6)}
+.param cunit={sw_cap_mim_ca*(unit+sw_cap_mim_dw*1e6)*(unit+sw_cap_mim_dw*1e6)}
 
 .csparam tstart = {tend1+2u+tstep}
 .csparam half   = {vdd/2}

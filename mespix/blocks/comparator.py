@@ -21,16 +21,16 @@ PORTS = ["vin", "vramp", "az", "az_b", "out", "out_b", "vdd", "vss"]
 
 SIZES = {
     "sky130": {
-        "inverter_n":  (0.42, 1.0),
-        "inverter_p":  (0.84, 1.0),
+        "inverter_n":  (1.26, 0.3),
+        "inverter_p":  (2.52, 0.3),
         "switch":      (0.84, 0.25),
-        "nor_input_n": (0.42, 1.0),
-        "nor_input_p": (0.84, 1.0),
+        "nor_input_n": (0.42, 0.3),
+        "nor_input_p": (0.84, 0.3),
         "nor_phase_n": (0.42, 0.15),
-        "nor_phase_p": (0.84, 0.15),
+        "nor_phase_p": (1.68, 0.15),
         "output_n":    (0.42, 0.15),
         "output_p":    (0.84, 0.15),
-        "unit":        (2.0, 2.0),
+        "unit":        (3.0, 3.0),
         "units":       4,
     },
 }
@@ -50,9 +50,11 @@ PMOS_ROW = [
     ("M8", "nor_input_p", "out", "n1", "y"),
     ("M11", "output_p", "out_b", "vdd", "out"),
 ]
-NMOS_TRACKS = ["az", "az_b", "out", "out_b", "y", "x"]
-PMOS_TRACKS = ["y", "az", "n1", "out", "out_b"]
-JUMPERS = {"y": "left", "az": "right", "out": "right", "out_b": "right"}
+# out and out_b never share a track gap or a jumper gap: they switch in opposite
+# directions at the decision, so their coupling counts twice in the delay.
+NMOS_TRACKS = ["out", "az", "az_b", "out_b", "y", "x"]
+PMOS_TRACKS = ["y", "out", "az", "n1", "out_b"]
+JUMPERS = {"y": "left", "out": "right", "az": "right", "out_b": "right"}
 
 # The floating node x is kept short and crosses every switching net in complementary pairs
 # (az with az_b, out with out_b), because any coupling left over injects charge on x after

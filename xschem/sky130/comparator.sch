@@ -76,33 +76,33 @@ C {opin.sym} 200 -860 0 0 {name=p5 lab=out}
 C {opin.sym} 200 -830 0 0 {name=p6 lab=out_b}
 C {iopin.sym} 200 -800 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 200 -770 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -560 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -560 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -620 3 0 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} 100 -500 1 0 {name=l2 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -560 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -560 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 -620 3 0 {name=l3 sig_type=std_logic lab=x}
 C {lab_pin.sym} 220 -500 1 0 {name=l4 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -560 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -560 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 -620 3 0 {name=l5 sig_type=std_logic lab=x}
 C {lab_pin.sym} 340 -500 1 0 {name=l6 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -560 0 0 {name=C4 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -560 0 0 {name=C4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -620 3 0 {name=l7 sig_type=std_logic lab=x}
 C {lab_pin.sym} 460 -500 1 0 {name=l8 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -360 0 0 {name=C5 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -360 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -420 3 0 {name=l9 sig_type=std_logic lab=x}
 C {lab_pin.sym} 100 -300 1 0 {name=l10 sig_type=std_logic lab=vramp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -360 0 0 {name=C6 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -360 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 -420 3 0 {name=l11 sig_type=std_logic lab=x}
 C {lab_pin.sym} 220 -300 1 0 {name=l12 sig_type=std_logic lab=vramp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -360 0 0 {name=C7 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -360 0 0 {name=C7 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 -420 3 0 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 340 -300 1 0 {name=l14 sig_type=std_logic lab=vramp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -360 0 0 {name=C8 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -360 0 0 {name=C8 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -420 3 0 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 460 -300 1 0 {name=l16 sig_type=std_logic lab=vramp}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -560 0 0 {name=M2
-W=0.84
-L=1.0
+W=2.52
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -119,8 +119,8 @@ C {lab_pin.sym} 700 -500 1 0 {name=l18 sig_type=std_logic lab=y}
 C {lab_pin.sym} 620 -560 0 0 {name=l19 sig_type=std_logic lab=x}
 C {lab_pin.sym} 740 -560 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -360 0 0 {name=M1
-W=0.42
-L=1.0
+W=1.26
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,7 +191,7 @@ C {lab_pin.sym} 900 -100 1 0 {name=l34 sig_type=std_logic lab=y}
 C {lab_pin.sym} 820 -160 0 0 {name=l35 sig_type=std_logic lab=az_b}
 C {lab_pin.sym} 940 -160 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -660 0 0 {name=M9
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1060 -660 0 0 {name=l39 sig_type=std_logic lab=az}
 C {lab_pin.sym} 1180 -660 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -500 0 0 {name=M8
 W=0.84
-L=1.0
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1060 -500 0 0 {name=l43 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1180 -500 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -300 0 0 {name=M6
 W=0.42
-L=1.0
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
