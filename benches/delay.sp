@@ -7,8 +7,9 @@ comparator delay testbench
 .param vref=0.6 vreset=1.4 vline=0.9 vfunc=0.9 vlow=0.2
 .param taz=1u tedge=10n tstep=100n slope=1/1u
 
-* sample switch SW as the switch primitive draws it: a transmission gate
-* with half-size dummies, the NMOS half on out and the PMOS half on out_b
+* sample switch SW, the switch primitive's transmission gate at NMOS
+* 0.84/0.15 and PMOS 1.68/0.15 with half-size dummies; out drives the NMOS
+* main device and the PMOS dummies, out_b the other three
 .param sw_wn=0.84 sw_wp=1.68 sw_l=0.15
 .param sw_dn={max(sw_wn/2, 0.42)} sw_dp={max(sw_wp/2, 0.42)}
 

@@ -9,7 +9,7 @@ mespix design review
 1. Scope
 ========
 
-This table follows every finding of "mespix design review" and every case of its second review. Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending.
+This table follows every finding of "mespix design review", every case of its second review and every finding of its review of the revised pixel plan (Section 6). Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending.
 
 2. Findings of the design review
 ================================
@@ -58,7 +58,7 @@ The findings are listed in the following table.
      - open, unbuilt:fault:c_sh_shrunk
    * - B1
      - CI on a 2-core machine must stay within 90 CPU minutes.
-     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 102 s of CPU on 2026-12-22.
+     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 108 s of CPU (103 s user, 5 s system) on 2026-12-22 on the design of commit ddcc8ce.
      - covered for the comparator
    * - B2
      - Calibration as separate pixel runs costs about 36 CPU minutes.
@@ -102,3 +102,33 @@ Each case was checked with the shortest simulation that could show it, or, for a
      - The end of a frame is not defined, so returning vramp or V_func before readout overwrites held codes.
      - A frame-end rule for the pixel and the calibration bench, which must move V_func before it reads hold.
      - open, unbuilt:case:frame_end
+
+4. Findings of the review of the revised pixel plan
+===================================================
+
+The findings of "mespix design review", Section 6, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - id
+     - finding
+     - covered by
+     - state
+   * - P1
+     - The first-cut comparator is too slow at ss for the 100 nA pulse, which comes out 8.5 % longer than Eq. (1).
+     - Row delay of comparator_sky130: delay at most 30 ns at tt, ss and ff on the extracted netlist (benches/delay.sp), with the hand check delay_check at ss. The first inverter and the NOR inputs were resized, and the sign-off run of 2026-12-22 on the design of commit ddcc8ce gave 7.9, 22.9 and 5.5 ns. The pulse row itself belongs to the pixel.
+     - covered for the comparator; pulse row open, pixel_pwm_sky130
+   * - P2
+     - The vramp gain taken from the jump of pd is 7.6 times too small for the schedule.
+     - The calibration bench, which measures G from two pulses.
+     - open, pixel_pwm_sky130 and unbuilt:block:schedule
+   * - P3
+     - A fixed feedback capacitor reads the MiM corner as up to 73 mV of column error.
+     - The column bench with a replica of the hold node as feedback capacitor.
+     - open, unbuilt:case:readout_range
+   * - P4
+     - The supply-step stretch row sits at its 10 % limit.
+     - The supply bench of the pixel, a stretch row.
+     - open, pixel_pwm_sky130

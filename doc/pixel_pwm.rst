@@ -24,4 +24,4 @@ Every frame must end in a defined state. At the end of the schedule V_func holds
 4. Auto-zero drive
 ==================
 
-The comparator's offset depends on the edges of az and az_b. In schematic-level runs of benches/offset.sp at ff with the edge time changed, which are not part of sign-off, simultaneous edges of 2 ns, 10 ns and 30 ns gave +4.8 mV, -0.8 mV and -9.3 mV, and az_b rising 5 ns to 20 ns after az falls moved the result by less than 1 mV. The comparator is signed off with 10 ns edges, so the pixel's drivers of az and az_b must give edges near 10 ns, or the pixel benches must use those drivers.
+The comparator's offset depends on the edges of az and az_b. On the resized comparator (commit ddcc8ce) the offset row holds for edges from 1 ns to 100 ns at every corner, and its design target of 5 mV holds only for edges near 10 ns (the comparator's conditions of use in "mespix", Section 2.1, from runs of ``signoff sim`` outside sign-off). The comparator is signed off with 10 ns edges, so the pixel's drivers of az and az_b must give edges near 10 ns, or the pixel benches must use those drivers.

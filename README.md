@@ -12,7 +12,57 @@ The blocks built so far are listed in the following table.
 
 The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), and the primitives switch, unit-capacitor array and guard ring (mespix/primitives).
 
-## 2. Commands
+## 2. Comparator design
+
+The comparator is sized so that its decision is fast enough for the shortest pulse of the pixel. At 100 nA the photodiode falls at about 1 V/us, and the delay from the crossing of V_ref to the falling edge of out adds directly to the pulse width. The first cut drew the first inverter and the NOR inputs at L 1.0, where the first inverter passes only 0.17 uA at its switching point at ss, and its delay at ss was 61 ns on the schematic (`signoff sim signoff/comparator_sky130.toml delay --corner ss --schematic` on the design of commit c6bd8e6). The sizes below give 22.9 ns at ss after extraction.
+
+The device sizes and their reasons are listed in the following table.
+
+| element | devices | W/L (um) | reason |
+|---|---|---|---|
+| first inverter | M1, M2 | 1.26/0.3, 2.52/0.3 | 1.23 uA at the switching point at ss, seven times the first cut; L 0.3 keeps the DC gain at 53 to 67, so the second stage's mismatch stays small on x |
+| NOR inputs | M6, M8 | 0.42/0.3, 0.84/0.3 | the first inverter's length and width ratio at the smallest width, so the second stage trips near the first inverter's switching point and loads y as little as it can |
+| NOR phase device | M9 | 1.68/0.15 | twice the width of M8, to keep the series drop small |
+| NOR phase device | M7 | 0.42/0.15 | holds out low during auto-zero |
+| output inverter | M10, M11 | 0.42/0.15, 0.84/0.15 | logic levels for the sample switch |
+| S_AZ and dummies | M3, M4, M5 | 0.84/0.25, 0.42/0.25 | unchanged; L 0.15 was tried on the schematic and rejected, because at ff its leakage over the 150 us hold moved the offset by +2.4 mV, cancelling the charge error only on average, and sigma rose to 2.3 mV |
+| C_IN, C_RAMP | C1 to C8 | 4 units of 3 um x 3 um each | 79 fF each; the stronger first inverter settles the auto-zero loop faster, so at ff more of the channel charge of S_AZ leaves x through the loop and less is cancelled by the dummy; in schematic runs during sizing the mean offset at ff went from -6.3 mV with 2 um units to -1.0 mV with 3 um units |
+
+The second stage matches the first inverter less closely than in the first cut. A DC sweep in plain ngspice of the first inverter and the NOR at the schematic's device sizes, run outside the project and outside sign-off on 2026-12-22, puts the second stage's trip point 13.9 mV below, 4.7 mV above and 35.0 mV below the first inverter's switching point at tt, ss and ff, against 3.2, 1.6 and 6.4 mV below for the first cut. The first inverter is three times as wide as the NOR inputs, and the threshold of these devices depends on their width. Referred to vin through the first inverter's DC gain (64, 67 and 53) and the coupling ratio of about 0.43, the differences are 0.5, 0.2 and 1.5 mV, and they are part of the offset figures below. In the same sweep, a first inverter of the NOR inputs' widths, with M8 moved next to vdd, came within 6 mV at every corner. In the layout that inverter would be three repeated devices in each row, with x joined to every gate, which is not done.
+
+The stronger first inverter draws more current while auto-zero holds x and y at its switching point. The crossover current is printed by the delay bench as idd_az_ua, and it feeds the pixel's supply-current row.
+
+| corner | crossover current (uA) |
+|---|---|
+| tt, 1.8 V  | 6.95 |
+| ss, 1.62 V | 1.23 |
+| ff, 1.98 V | 22.0 |
+
+The larger units make the comparator 1547 um2, against 1130 um2 for the first cut. In the pixel the array is to be placed over the device rows.
+
+In the layout, out and out_b run on tracks that are not neighbours, because they switch in opposite directions at the decision and their coupling counts twice in the delay. In the extraction this took their coupling from 4.3 fF to 0.8 fF and the delay at ss from 23.8 ns to 22.9 ns.
+
+### 2.1 Conditions of use
+
+The offset depends on the edge time of az and az_b, which are driven from outside. The offset row was run at edge times from 1 ns to 100 ns, with az and az_b switching together, with `signoff sim signoff/comparator_sky130.toml offset --corner C --samples 40 --at tedge=T` on 2026-12-22 on the design of commit ddcc8ce. This run is outside CI. The table below gives mean - 3 sigma and mean + 3 sigma of 40 samples, in mV.
+
+| edge time | tt, 1.8 V | ss, 1.62 V | ff, 1.98 V |
+|---|---|---|---|
+| 1 ns | -3.69 to 3.73 | -4.45 to 2.01 | -2.44 to 6.69 |
+| 2 ns | -3.41 to 4.03 | -4.35 to 2.13 | -2.30 to 6.77 |
+| 3 ns | -3.28 to 4.16 | -4.27 to 2.23 | -2.55 to 6.46 |
+| 5 ns | -3.23 to 4.18 | -4.15 to 2.37 | -3.35 to 5.61 |
+| 10 ns | -3.59 to 3.76 | -3.97 to 2.56 | -4.92 to 4.01 |
+| 20 ns | -4.50 to 2.82 | -3.88 to 2.64 | -6.16 to 2.75 |
+| 30 ns | -5.09 to 2.21 | -3.93 to 2.57 | -6.62 to 2.29 |
+| 50 ns | -5.66 to 1.63 | -4.17 to 2.31 | -7.01 to 1.89 |
+| 100 ns | -6.11 to 1.16 | -4.75 to 1.71 | -7.33 to 1.56 |
+
+The row (+/-10 mV) holds over the whole range at every corner, so the comparator may be driven with edges from 1 ns to 100 ns. The design target of half the limit (5 mV) holds at every corner only for edges near 10 ns, which is what the benches use. By linear interpolation in the table, it holds at ff from about 7 ns to about 11 ns, and at tt up to about 28 ns.
+
+The delay holds for a load on out of the sample switch SW drawn as NMOS 0.84/0.15 and PMOS 1.68/0.15 with half-size dummies, as in the delay bench.
+
+## 3. Commands
 
 Two commands do all set-up on a fresh machine.
 
@@ -23,18 +73,32 @@ Two commands do all set-up on a fresh machine.
 
 The project needs these tools on PATH: Magic, xschem, ngspice, netgen and `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which CI prints.
 
-## 3. Results
+## 4. Results
 
-The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-22 on the design of commit e034ae9, on the extracted netlist. The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The figures below were read from that run's spec/values.csv and its run logs.
+The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-22 on the design of commit ddcc8ce, on the extracted netlist. The figures below were read from that run's spec/values.csv and its run logs.
+
+The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The offset is given in the following table.
 
 | corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | limit (mV) |
 |---|---|---|---|---|---|
-| tt, 1.8 V  |  1.56 | 0.89 | -1.10 | 4.23 | +/-10 |
-| ss, 1.62 V | -0.27 | 0.75 | -2.51 | 1.98 | +/-10 |
-| ff, 1.98 V |  0.99 | 1.06 | -2.20 | 4.17 | +/-10 |
+| tt, 1.8 V  |  0.08 | 1.22 | -3.59 | 3.76 | +/-10 |
+| ss, 1.62 V | -0.70 | 1.09 | -3.97 | 2.56 | +/-10 |
+| ff, 1.98 V | -0.46 | 1.49 | -4.92 | 4.01 | +/-10 |
 
-The worst figure, 4.23 mV at tt, is within the design target of half the limit. The same run passed drc, lvs, pex, the hand check of the offset bench (a known charge on x moves vos by 0.914 times -Q / C_IN, where C_IN is the kit model's 37 fF and the extracted wiring adds about 3.5 fF) and both planted faults. It took 94 s of user CPU and 8 s of system CPU on 8 cores. `make` prints the CPU time of each sign-off run.
+The worst figure, 4.92 mV at ff, is within the design target of half the limit. The first-cut sizes gave 4.57 mV at worst in the run on commit e034ae9.
 
-## 4. Open items
+The delay bench auto-zeroes at V_ref, lifts vin to V_reset and lets it fall at 1 V/us through V_ref, with out and out_b loaded by the gates of the sample switch and its dummies. The delay is measured from the crossing of V_ref to out at mid-swing, and it is a row of the comparator's own configuration, at most 30 ns. The delay is given in the following table.
+
+| corner | delay (ns) | limit (ns) |
+|---|---|---|
+| tt, 1.8 V  |  7.9 | 30 |
+| ss, 1.62 V | 22.9 | 30 |
+| ff, 1.98 V |  5.5 | 30 |
+
+The hand check of the delay treats the first stage at its switching point. y starts at vss and must reach the switching point v_sw, and the current into y grows from zero at the crossing as g_m times the slope of x. With g_m = 2 I_sw / (n U_T) in weak inversion, the estimate is sqrt(C_y v_sw n U_T / (I_sw slope_x)). The run gives I_sw, v_sw and slope_x, and C_y is 13.7 fF by hand from the drawn devices and the wiring of the extraction. At ss the estimate is 28.5 ns against the measured 22.9 ns, a ratio of 0.80 inside the row's band of 0.7 to 1.4 (row delay_check), which a factor of 2 in either direction leaves. At tt and ff the first stage is in moderate or strong inversion, where the model does not hold, and the printed ratios of 0.57 and 0.66 are not judged.
+
+The same run passed drc, lvs, pex, the hand check of the offset bench (a known charge on x moves vos by 0.930 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and both planted faults. It took 103 s of user CPU and 5 s of system CPU on 8 cores. `make` prints the CPU time of each sign-off run.
+
+## 5. Open items
 
 Every figure not yet met and every part of the specification not built yet is a row of signoff/pending, which `make` and CI print.
