@@ -25,7 +25,7 @@ The device sizes and their reasons are listed in the following table.
 | NOR phase device | M9 | 1.68/0.15 | twice the width of M8, to keep the series drop small |
 | NOR phase device | M7 | 0.42/0.15 | holds out low during auto-zero |
 | output inverter | M10, M11 | 0.42/0.15, 0.84/0.15 | logic levels for the sample switch |
-| S_AZ and dummies | M3, M4, M5 | 0.84/0.25, 0.42/0.25 | unchanged; L 0.15 was tried on the schematic and rejected, because at ff its leakage over the 150 us hold moved the offset by +2.4 mV, cancelling the charge error only on average, and sigma rose to 2.3 mV |
+| S_AZ and dummies | M3, M4, M5 | 0.84/0.25, 0.42/0.25 | unchanged; L 0.15 was tried on the schematic during sizing, with 2 um units, and rejected, because at ff its leakage over the 150 us hold moved the offset by +2.4 mV, cancelling the charge error only on average, and sigma rose to 2.3 mV |
 | C_IN, C_RAMP | C1 to C8 | 4 units of 3 um x 3 um each | 79 fF each; the stronger first inverter settles the auto-zero loop faster, so at ff more of the channel charge of S_AZ leaves x through the loop and less is cancelled by the dummy; in schematic runs during sizing the mean offset at ff went from -6.3 mV with 2 um units to -1.0 mV with 3 um units |
 
 The second stage matches the first inverter less closely than in the first cut. A DC sweep in plain ngspice of the first inverter and the NOR at the schematic's device sizes, run outside the project and outside sign-off on 2026-12-22, puts the second stage's trip point 13.9 mV below, 4.7 mV above and 35.0 mV below the first inverter's switching point at tt, ss and ff, against 3.2, 1.6 and 6.4 mV below for the first cut. The first inverter is three times as wide as the NOR inputs, and the threshold of these devices depends on their width. Referred to vin through the first inverter's DC gain (64, 67 and 53) and the coupling ratio of about 0.43, the differences are 0.5, 0.2 and 1.5 mV, and they are part of the offset figures below. In the same sweep, a first inverter of the NOR inputs' widths, with M8 moved next to vdd, came within 6 mV at every corner. In the layout that inverter would be three repeated devices in each row, with x joined to every gate, which is not done.
