@@ -14,21 +14,21 @@ The library holds a kit-neutral cell description (mespix/cell.py), the kit rule 
 
 ## 2. Comparator design
 
-The comparator is sized so that its decision is fast enough for the shortest pulse of the pixel. At 100 nA the photodiode falls at about 1 V/us, and the delay from the crossing of V_ref to the falling edge of out adds directly to the pulse width. The first cut drew the first inverter and the NOR inputs at L 1.0, where the first inverter passes only 0.17 uA at its switching point at ss, and its delay at ss was 61 ns on the schematic (`signoff sim signoff/comparator_sky130.toml delay --corner ss --schematic` on the design of commit c6bd8e6). The sizes below give 22.9 ns at ss after extraction.
+The comparator is sized so that its decision is fast enough for the shortest pulse of the pixel. At 100 nA the photodiode falls at about 1 V/us, and the delay from the crossing of V_ref to the falling edge of out adds directly to the pulse width. The first cut drew the first inverter and the NOR inputs at L 1.0, where the first inverter passes only 0.17 uA at its switching point at ss, and its delay at ss was 61.0 ns on the schematic (`signoff sim signoff/comparator_sky130.toml delay --corner ss --schematic`, the delay bench of commit c41e69a on the schematic of commit c6bd8e6, run on 2026-12-22). The sizes below give 22.9 ns at ss after extraction.
 
 The device sizes and their reasons are listed in the following table.
 
 | element | devices | W/L (um) | reason |
 |---|---|---|---|
 | first inverter | M1, M2 | 1.26/0.3, 2.52/0.3 | 1.23 uA at the switching point at ss, seven times the first cut; L 0.3 keeps the DC gain at 53 to 67, so the second stage's mismatch stays small on x |
-| NOR inputs | M6, M8 | 0.42/0.3, 0.84/0.3 | the first inverter's length and width ratio at the smallest width, so the second stage trips near the first inverter's switching point and loads y as little as it can |
+| NOR inputs | M6, M8 | 0.42/0.3, 0.84/0.3 | the first inverter's length and width ratio at the smallest width, which loads y as little as it can; how closely the trip points match is given below the table |
 | NOR phase device | M9 | 1.68/0.15 | twice the width of M8, to keep the series drop small |
 | NOR phase device | M7 | 0.42/0.15 | holds out low during auto-zero |
 | output inverter | M10, M11 | 0.42/0.15, 0.84/0.15 | logic levels for the sample switch |
-| S_AZ and dummies | M3, M4, M5 | 0.84/0.25, 0.42/0.25 | unchanged; L 0.15 was tried on the schematic during sizing, with 2 um units, and rejected, because at ff its leakage over the 150 us hold moved the offset by +2.4 mV, cancelling the charge error only on average, and sigma rose to 2.3 mV |
-| C_IN, C_RAMP | C1 to C8 | 4 units of 3 um x 3 um each | 79 fF each; the stronger first inverter settles the auto-zero loop faster, so at ff more of the channel charge of S_AZ leaves x through the loop and less is cancelled by the dummy; in schematic runs during sizing the mean offset at ff went from -6.3 mV with 2 um units to -1.0 mV with 3 um units |
+| S_AZ and dummies | M3, M4, M5 | 0.84/0.25, 0.42/0.25 | unchanged; L 0.15 was tried and rejected in plain ngspice runs of the schematic during sizing (2 um units, an intermediate first inverter of 0.84/0.35, outside the project), because at ff its leakage over the 150 us hold moved the offset by +2.4 mV, cancelling the charge error only on average, and sigma rose to 2.3 mV |
+| C_IN, C_RAMP | C1 to C8 | 4 units of 3 um x 3 um each | 79 fF each; with the stronger first inverter the mean offset at ff moved negative, as it does for slower az edges, which points to more of the channel charge of S_AZ leaving x through the faster auto-zero loop; in the same runs during sizing the mean offset at ff went from -6.3 mV with 2 um units to -1.0 mV with 3 um units |
 
-The second stage matches the first inverter less closely than in the first cut. A DC sweep in plain ngspice of the first inverter and the NOR at the schematic's device sizes, run outside the project and outside sign-off on 2026-12-22, puts the second stage's trip point 13.9 mV below, 4.7 mV above and 35.0 mV below the first inverter's switching point at tt, ss and ff, against 3.2, 1.6 and 6.4 mV below for the first cut. The first inverter is three times as wide as the NOR inputs, and the threshold of these devices depends on their width. Referred to vin through the first inverter's DC gain (64, 67 and 53) and the coupling ratio of about 0.43, the differences are 0.5, 0.2 and 1.5 mV, and they are part of the offset figures below. In the same sweep, a first inverter of the NOR inputs' widths, with M8 moved next to vdd, came within 6 mV at every corner. In the layout that inverter would be three repeated devices in each row, with x joined to every gate, which is not done.
+The second stage matches the first inverter less closely than in the first cut. A DC sweep in plain ngspice of the first inverter and the NOR at the schematic's device sizes, run outside the project and outside sign-off on 2026-12-22, puts the second stage's trip point 13.9 mV below, 4.7 mV above and 35.0 mV below the first inverter's switching point at tt, ss and ff, against 3.2, 1.6 and 6.4 mV below for the first cut. The first inverter is three times as wide as the NOR inputs, and the threshold of these devices depends on their width. Referred to vin through the first inverter's DC gain (64, 67 and 53) and the coupling ratio of about 0.43, the differences are 0.5, 0.2 and 1.5 mV, and they are part of the offset figures below. In the same sweep, a first inverter of the NOR inputs' widths, with M8 moved next to vdd, came within 6 mV at every corner. In the layout that inverter would be three repeated devices in each row, with x joined to every gate, which is not done. Moving M8 next to vdd and widening it to 1.26 um on the present first inverter was tried in a sign-off run outside the project's history and rejected, because the offset at ff reached -6.9 mV.
 
 The stronger first inverter draws more current while auto-zero holds x and y at its switching point. The crossover current is printed by the delay bench as idd_az_ua, and it feeds the pixel's supply-current row.
 
@@ -40,7 +40,7 @@ The stronger first inverter draws more current while auto-zero holds x and y at 
 
 The larger units make the comparator 1547 um2, against 1130 um2 for the first cut. In the pixel the array is to be placed over the device rows.
 
-In the layout, out and out_b run on tracks that are not neighbours, because they switch in opposite directions at the decision and their coupling counts twice in the delay. In the extraction this took their coupling from 4.3 fF to 0.8 fF and the delay at ss from 23.8 ns to 22.9 ns.
+In the layout, out and out_b run on tracks that are not neighbours, because they switch in opposite directions at the decision and their coupling counts twice in the delay. In sign-off runs of the same sizes before and after this change (the first outside the project's history), it took their extracted coupling from 4.3 fF to 0.8 fF and the delay at ss from 23.8 ns to 22.9 ns.
 
 ### 2.1 Conditions of use
 
@@ -85,7 +85,7 @@ The offset figure vos_mv is taken from the falling frame of the offset bench, wh
 | ss, 1.62 V | -0.70 | 1.09 | -3.97 | 2.56 | +/-10 |
 | ff, 1.98 V | -0.46 | 1.49 | -4.92 | 4.01 | +/-10 |
 
-The worst figure, 4.92 mV at ff, is within the design target of half the limit. The first-cut sizes gave 4.57 mV at worst in the run on commit e034ae9.
+The worst figure, 4.92 mV at ff, is within the design target of half the limit. The first-cut sizes gave 4.23 mV at worst (tt) in the sign-off run on commit e034ae9.
 
 The delay bench auto-zeroes at V_ref, lifts vin to V_reset and lets it fall at 1 V/us through V_ref, with out and out_b loaded by the gates of the sample switch and its dummies. The delay is measured from the crossing of V_ref to out at mid-swing, and it is a row of the comparator's own configuration, at most 30 ns. The delay is given in the following table.
 
