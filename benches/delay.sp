@@ -61,13 +61,13 @@ xswpdb vfunc out   vfunc vdd sky130_fd_pr__pfet_01v8 w={sw_dp} l={sw_l}
 * g_m = 2 I_sw / (n U_T) for both devices in weak inversion (n = 1.4 taken,
 * a swing of 83 mV/decade), so the delay is
 * sqrt(C_y v_sw n U_T / (I_sw slope_x)). The model holds at ss, where the
-* row judges it. C_y is 13.7 fF: 3.4 fF of gate on y (M8 on, M6 off but
+* row judges it. C_y is 14.4 fF: 3.4 fF of gate on y (M8 on, M6 off but
 * its overlap, the dummy M5's channel), 3.1 fF of drain junction and
 * overlap of M1, M2, M3 and M5, taken as 0.7 of their zero-bias sum from
-* the kit's model values, and 7.2 fF of wiring read from the extraction,
+* the kit's model values, and 7.9 fF of wiring read from the extraction,
 * the coupling to x left out. The wiring part follows the layout, so it is
 * read again when the layout changes.
-.param c_y=13.7f n_ut={1.4*0.02585}
+.param c_y=14.4f n_ut={1.4*0.02585}
 .meas tran v_sw          find v(xdut.x) at={taz}
 .meas tran x_early       find v(xdut.x) at={tcross-20n}
 .meas tran x_cross       find v(xdut.x) at={tcross}

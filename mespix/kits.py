@@ -106,6 +106,7 @@ SKY130 = Kit(
         "mim_plate_spacing":   1.48,
         "mim_to_metal3":       1.34,
         "mim_to_via2":         0.1,
+        "metal3_wide_spacing": 0.4,      # beside metal3 wider than 3 um (met3.3d)
     },
 )
 

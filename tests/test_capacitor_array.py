@@ -75,9 +75,10 @@ def test_dummy_ring_and_names():
     assert set(ca.placement({"A": 4, "B": 4}, names=given).names.values()) == set(itertools.chain(*given.values()))
 
 
+@pytest.mark.parametrize("exit", ca.TOP_EXITS)
 @pytest.mark.parametrize("units", [{"A": 4, "B": 4}, {"B": 4, "A": 4}])
-def test_centroids_of_drawn_units_coincide(units):
-    cell, pins, place = ca.capacitor_array("cap_array", units, NETS)
+def test_centroids_of_drawn_units_coincide(units, exit):
+    cell, pins, place = ca.capacitor_array("cap_array", units, NETS, top_exit=exit)
     plate = sky130.mim_plate({"w": 2.0, "l": 2.0})
     centres = {}
     for device in cell.devices:
@@ -88,8 +89,12 @@ def test_centroids_of_drawn_units_coincide(units):
     assert centroid["vin"] == pytest.approx(centroid["vramp"], abs=1e-9)
 
 
-def test_nets_meet_only_their_own():
-    cell, pins, place = ca.capacitor_array("cap_array", {"A": 4, "B": 4}, NETS)
+@pytest.mark.parametrize("routing, exit, layers", [
+    ("lines", "north", {"x": "metal4", "vin": "metal2", "vramp": "metal2", "vss": "metal3"}),
+    ("drops", "centre", {"x": "metal2", "vss": "metal3"}),
+])
+def test_nets_meet_only_their_own(routing, exit, layers):
+    cell, pins, place = ca.capacitor_array("cap_array", {"A": 4, "B": 4}, NETS, bottom_routing=routing, top_exit=exit)
     shapes = [(shape.layer, shape.box, shape.net) for shape in cell.shapes]
     for contact in cell.contacts:
         via = sky130.KIT.via(contact.lower, contact.upper)
@@ -105,18 +110,128 @@ def test_nets_meet_only_their_own():
     for (layer_a, box_a, net_a), (layer_b, box_b, net_b) in itertools.combinations(shapes, 2):
         if layer_a == layer_b and net_a != net_b:
             assert not touch(box_a, box_b), f"{net_a} meets {net_b} on {layer_a} at {box_a} and {box_b}"
-    assert {net: shape.layer for net, shape in pins.items()} == {"x": "metal4", "vin": "metal2", "vramp": "metal2", "vss": "metal3"}
+    assert {net: shape.layer for net, shape in pins.items()} == layers
+
+
+# ----------------------------------------------------------------------
+# Array over device rows
+# ----------------------------------------------------------------------
+
+def _drops(width=3.0):
+    place = ca.placement({"A": 4, "B": 4})
+    cell, pins = ca.draw(place, NETS, width=width, length=width, bottom_routing="drops", top_exit="centre")
+    return place, cell, pins, ca.windows(place, NETS, width=width, length=width)
+
+
+def test_drops_leave_no_bottom_plate_wiring():
+    _, cell, _, _ = _drops()
+    assert not [shape for shape in cell.shapes if shape.layer == "metal2"]
+    assert {contact.net for contact in cell.contacts} == {"x"}
+
+
+def test_one_window_per_unit_inside_its_bottom_plate():
+    place, cell, _, found = _drops()
+    rules = sky130.KIT.rules
+    units = {window.unit: window for window in found if window.row is not None}
+    assert len(units) == 8
+    for device in cell.devices:
+        if device.nets["bottom"] == "vss":
+            assert device.name not in units
+            continue
+        window = units[device.name]
+        unit = sky130.footprint("mim", device.params)
+        plate = unit.pin("bottom").box.moved(device.x, device.y)
+        capm = sky130.mim_plate(device.params).moved(device.x, device.y)
+        strip = unit.pin("bottom", 1).box.moved(device.x, device.y)
+        assert window.net == device.nets["bottom"]
+        assert plate.contains(window.box)
+        via2 = sky130.KIT.via("metal2", "metal3")
+        assert window.box.x0 + via2.upper_margin == pytest.approx(capm.x1 + rules["mim_to_via2"])
+        assert window.box.x1 <= strip.x0
+    band = [window for window in found if window.row is None]
+    assert [(window.net, window.box.y0) for window in band] == [("vss", 0.0)]
+
+
+def test_centre_exit_keeps_its_distances():
+    place, cell, pins, _ = _drops()
+    rules = sky130.KIT.rules
+    stack = next(shape.box for shape in cell.shapes if shape.layer == "metal3" and shape.net == "x")
+    assert pins["x"].box.center == pytest.approx(stack.center, abs=0.003)
+    for device in cell.devices:
+        capm = sky130.mim_plate(device.params).moved(device.x, device.y)
+        plate = sky130.footprint("mim", device.params).pin("bottom").box.moved(device.x, device.y)
+        gap_x = max(capm.x0 - stack.x1, stack.x0 - capm.x1)
+        gap_y = max(capm.y0 - stack.y1, stack.y0 - capm.y1)
+        assert max(gap_x, gap_y) >= rules["mim_to_metal3"] - 1e-9, device.name
+        plate_gap = max(plate.x0 - stack.x1, stack.x0 - plate.x1, plate.y0 - stack.y1, stack.y0 - plate.y1)
+        assert plate_gap >= rules["metal3_wide_spacing"] - 1e-9, device.name
+
+    # the stack is as far from the C_RAMP units above as from the C_IN units below
+    plates = [(device.nets["bottom"], sky130.footprint("mim", device.params).pin("bottom").box.moved(device.x, device.y))
+              for device in cell.devices]
+    above = min(plate.y0 - stack.y1 for net, plate in plates if net == "vramp" and plate.y0 > stack.y1)
+    below = min(stack.y0 - plate.y1 for net, plate in plates if net == "vin" and plate.y1 < stack.y0)
+    assert above == pytest.approx(below, abs=0.006)
+
+
+def _clear(shapes=(), contacts=()):
+    place, cell, pins, found = _drops()
+    region = cell.outline(sky130.footprint)
+    block = Cell("block")
+    for layer, box, net in shapes:
+        block.add_shape(layer, box, net)
+    for lower, upper, box, net in contacts:
+        block.add_contact(lower, upper, box, net)
+    ca.keep_clear(block, region, found)
+    return found
+
+
+def test_keep_clear_passes_lower_layers_and_own_windows():
+    found = _drops()[3]
+    window = next(window for window in found if window.net == "vin")
+    centre = window.box.center
+    drop = Box(centre[0] - 0.14, centre[1] - 0.14, centre[0] + 0.14, centre[1] + 0.14)
+    _clear(shapes=[("metal2", Box(0, 5, 30, 5.14), "az"), ("metal1", Box(0, 6, 30, 6.32), "out")],
+           contacts=[("metal2", "metal3", drop, "vin"), ("metal1", "metal2", drop, "vin")])
+
+
+def test_keep_clear_passes_metal3_beside_the_array():
+    place, cell, pins, found = _drops()
+    region = cell.outline(sky130.footprint)
+    _clear(shapes=[("metal3", Box(region.x1, 5, region.x1 + 1, 6), "az")])
+
+
+@pytest.mark.parametrize("shapes, contacts, net", [
+    ([("metal3", Box(0, 5, 30, 5.3), "az")], [], "az"),
+    ([("metal4", Box(10, 0, 10.3, 17), "out")], [], "out"),
+    ([], [("metal3", "metal4", Box(20, 8, 20.32, 8.32), "y")], "y"),
+])
+def test_keep_clear_fails_on_upper_layers_under_the_array(shapes, contacts, net):
+    with pytest.raises(ca.ArrayError, match=f"{net} on metal[34] .* under the capacitor array"):
+        _clear(shapes, contacts)
+
+
+def test_keep_clear_fails_on_a_drop_of_the_wrong_net():
+    found = _drops()[3]
+    window = next(window for window in found if window.net == "vin")
+    centre = window.box.center
+    drop = Box(centre[0] - 0.14, centre[1] - 0.14, centre[0] + 0.14, centre[1] + 0.14)
+    with pytest.raises(ca.ArrayError, match="vramp on metal3"):
+        _clear(contacts=[("metal2", "metal3", drop, "vramp")])
 
 
 # ----------------------------------------------------------------------
 # Bad options
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("units, kit, error, message", [
-    ({"A": 3, "B": 4}, "sky130", ca.ArrayError, "even"),
-    ({"A": 0, "B": 4}, "sky130", ca.ArrayError, "at least two"),
-    ({"A": 4, "B": 4}, "nokit", UnknownKit, "nokit"),
+@pytest.mark.parametrize("units, kit, options, error, message", [
+    ({"A": 3, "B": 4}, "sky130", {}, ca.ArrayError, "even"),
+    ({"A": 0, "B": 4}, "sky130", {}, ca.ArrayError, "at least two"),
+    ({"A": 4, "B": 4}, "nokit", {}, UnknownKit, "nokit"),
+    ({"A": 4, "B": 4}, "sky130", {"bottom_routing": "metal3"}, ca.ArrayError, "bottom-plate routing 'metal3'"),
+    ({"A": 4, "B": 4}, "sky130", {"top_exit": "south"}, ca.ArrayError, "top-plate exit 'south'"),
+    ({"A": 2, "B": 4}, "sky130", {"top_exit": "centre"}, ca.ArrayError, "even number of columns, not 5"),
 ])
-def test_bad_options(units, kit, error, message):
+def test_bad_options(units, kit, options, error, message):
     with pytest.raises(error, match=message):
-        ca.capacitor_array("cap_array", units, NETS, kit=kit)
+        ca.capacitor_array("cap_array", units, NETS, kit=kit, **options)

@@ -86,6 +86,17 @@ def test_ports_are_labelled_in_order_on_metal(cell):
         assert label.layer.startswith("metal")
 
 
+def test_ports_lie_on_the_edges_that_the_pixel_reaches(cell):
+    outline = cell.outline(sky130.footprint)
+    ports = [label for label in cell.labels if label.port is not None]
+    assert {label.net for label in ports} == set(comparator.NORTH) | set(comparator.SOUTH)
+    for label in ports:
+        if label.net in comparator.NORTH:
+            assert label.box.y1 == pytest.approx(outline.y1), label.net
+        else:
+            assert label.box.y0 == pytest.approx(outline.y0), label.net
+
+
 def test_inner_net_x_is_labelled(cell):
     assert [label for label in cell.labels if label.net == "x" and label.port is None]
 

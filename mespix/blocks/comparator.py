@@ -8,7 +8,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from mespix import straps
-from mespix.cell import Box, Cell, Device, bounding
+from mespix.cell import Box, Cell, Device
 from mespix.kits import get_kit
 from mespix.primitives import capacitor_array, guard_ring, switch
 from mespix.writers import for_kit
@@ -50,24 +50,42 @@ PMOS_ROW = [
     ("M8", "nor_input_p", "out", "n1", "y"),
     ("M11", "output_p", "out_b", "vdd", "out"),
 ]
-# out and out_b never share a track gap or a jumper gap: they switch in opposite
-# directions at the decision, so their coupling counts twice in the delay.
-NMOS_TRACKS = ["out", "az", "az_b", "out_b", "y", "x"]
-PMOS_TRACKS = ["y", "out", "az", "n1", "out_b"]
-JUMPERS = {"y": "left", "out": "right", "az": "right", "out_b": "right"}
+# The channel between the rows, bottom to top, as (net, core row of the array served).
+# vin and vramp have a track under each core row, and its units drop onto it. az and out
+# lie below the lower vramp track, because M7's stubs pass under the last unit of that row.
+# Every vin track has a quiet driven net or a free slot between it and the next vramp
+# track, and out and out_b never share a track gap: they switch in opposite directions at
+# the decision, so their coupling counts twice in the delay.
+TRACKS = [
+    ("x", None),
+    ("az", None),
+    ("out", None),
+    ("vramp", "lower"),
+    ("az_b", None),
+    ("vin", "lower"),
+    ("y", None),
+    ("out_b", None),
+    ("vramp", "upper"),
+    ("n1", None),
+    ("vin", "upper"),
+]
 
-# The floating node x is kept short and crosses every switching net in complementary pairs
-# (az with az_b, out with out_b), because any coupling left over injects charge on x after
-# auto-zero. M2 sits above M1, and one metal2 line joins their gates; the x track runs only
-# between that line, the array's top-plate exit and the switch.
+# Port edges: vin and out towards the photodiode and the sample switch (north), vramp,
+# az and az_b towards the row lines (south).
+NORTH = ["vin", "out", "out_b", "vdd"]
+SOUTH = ["vramp", "az", "az_b", "vss"]
+
+# The floating node x is kept short: M2 sits above M1, one metal2 line joins their gates
+# across the channel, and the array's top plates drop onto that line from the centre
+# gap. The x track runs only from that line to the switch.
 DIRECT = {"x"}
 
 DEVICE_GAP = 1.2       # room for a gate via on the left and a jogged column on the right
 SIDE_VIA = 0.35        # centre of a jogged via beyond the device outline
-TRACK_PITCH = 0.8
-ROW_GAP = 0.6          # between the outer edges of the two rings, nwell margin included
-CHANNEL_GAP = 0.8      # ring edge to the nearest track
-ARRAY_GAP = 1.2        # array edge to the nearest track, beyond the capm keep-out of metal3
+TRACK_PITCH = 0.5
+RING_GAP = 0.3         # ring edge to the nearest track edge
+RISER_PITCH = 0.6      # metal2 risers beside the rings, out to the edges
+CLEARANCE = 0.14       # metal2 spacing kept around a drop
 
 
 @dataclass
@@ -183,127 +201,185 @@ def _row(kit, sizes: dict, devices: list, kind: str, towards_channel: int) -> Ro
 # Block
 # ----------------------------------------------------------------------
 
+def _metal2(cell: Cell, kit) -> list:
+    """(box, net) of every metal2 shape and contact margin drawn so far."""
+    found = [(shape.box, shape.net) for shape in cell.shapes if shape.layer == "metal2"]
+    for contact in cell.contacts:
+        if "metal2" in (contact.lower, contact.upper):
+            via = kit.via(contact.lower, contact.upper)
+            found.append((contact.box.grown(via.upper_margin if contact.upper == "metal2" else via.lower_margin),
+                          contact.net))
+    return found
+
+
+def _drop(cell: Cell, kit, window: Box, track_y: float, net: str, half: float) -> tuple[float, float]:
+    """Contact centre inside WINDOW, nearest to TRACK_Y, whose metal2 down to the track clears every other net."""
+    taken = [box for box, other in _metal2(cell, kit) if other != net]
+    y = kit.snap(min(max(track_y, window.y0 + half), window.y1 - half))
+    low, high = window.x0 + half, window.x1 - half
+    steps = int(round((high - low) / kit.grid))
+    centre = (low + high) / 2
+    for x in sorted((kit.snap(low + index * kit.grid) for index in range(steps + 1)), key=lambda x: abs(x - centre)):
+        reach = Box(x - half, min(y, track_y) - half, x + half, max(y, track_y) + half).grown(CLEARANCE)
+        if not any(reach.overlaps(box) for box in taken):
+            return x, y
+    raise ValueError(f"no room for the {net} contact to its track at y {track_y:.3f} in {window}")
+
+
 def build(kit_name: str = "sky130") -> Cell:
     kit = get_kit(kit_name)
     writer = for_kit(kit.name)
     sizes = SIZES[kit.name]
     cell = Cell("comparator")
 
-    # capacitor array at the bottom, C_IN (A, vin) and C_RAMP (B, vramp)
+    # capacitor array, C_IN (A, vin) and C_RAMP (B, vramp), over the device rows
     units = sizes["units"]
     width, length = sizes["unit"]
-    place = capacitor_array.placement({"A": units, "B": units}, rows=2, ring=True)
+    nets = {"A": "vin", "B": "vramp"}
     names = {"A": [f"C{index}" for index in range(1, units + 1)],
-             "B": [f"C{index}" for index in range(units + 1, 2 * units + 1)],
-             "D": [f"C{index}" for index in range(2 * units + 1, 2 * units + 1 + len(place.dummies()))]}
-    array, pins, _ = capacitor_array.capacitor_array("cap_array", {"A": units, "B": units}, {"A": "vin", "B": "vramp"},
-                                                      top="x", dummy="vss", width=width, length=length, names=names,
-                                                      kit=kit.name)
+             "B": [f"C{index}" for index in range(units + 1, 2 * units + 1)]}
+    place = capacitor_array.placement({"A": units, "B": units}, rows=2, ring=True)
+    names["D"] = [f"C{index}" for index in range(2 * units + 1, 2 * units + 1 + len(place.dummies()))]
+    place = capacitor_array.placement({"A": units, "B": units}, rows=2, ring=True, names=names)
+    options = {"width": width, "length": length, "kit": kit.name, "bottom_routing": "drops", "top_exit": "centre"}
+    array, pins = capacitor_array.draw(place, nets, top="x", dummy="vss", name="cap_array", **options)
+    windows = capacitor_array.windows(place, nets, dummy="vss", **options)
     array_box = array.outline(writer.footprint)
-    cell.place(array, -array_box.x0, -array_box.y0)
-    pins = {net: shape.moved(-array_box.x0, -array_box.y0) for net, shape in pins.items()}
-    array_box = array_box.moved(-array_box.x0, -array_box.y0)
-    top_x = kit.snap(pins["x"].box.center[0])
+    line_x = kit.snap(pins["x"].box.center[0])
 
-    # NMOS row above the track channel, the x stubs centred on the array's top-plate exit
-    nmos = _row(kit, sizes, NMOS_ROW, "nfet", -1)
-    pmos = _row(kit, sizes, PMOS_ROW, "pfet", +1)
-    clearance = {kind: guard_ring.clearance(kind, kit=kit.name) for kind in ("ptap", "ntap")}
-    nmos_tracks_top = array_box.y1 + ARRAY_GAP + (len(NMOS_TRACKS) - 1) * TRACK_PITCH
-    nmos_y = kit.snap(nmos_tracks_top + CHANNEL_GAP + clearance["ptap"] - nmos.region.y0)
-    x_stubs = [x for net, x, _ in nmos.channel if net == "x"]
-    nmos_x = kit.snap(top_x - (min(x_stubs) + max(x_stubs)) / 2)
-    cell.place(nmos.cell, nmos_x, nmos_y)
-    nmos_region = nmos.region.moved(nmos_x, nmos_y)
-    ring_n, ring_n_geometry = guard_ring.ring(nmos_region, "ptap", "vss", kit=kit.name, name="ring_vss")
-    cell.place(ring_n)
+    # channel height: every vin and vramp track lies under the units that drop onto it
+    via2 = kit.via("metal2", "metal3")
+    half = via2.size / 2 + via2.upper_margin
+    core = sorted({window.row for window in windows if window.row is not None})
+    reach = {}
+    for side, row in (("upper", core[0]), ("lower", core[-1])):
+        boxes = [window.box for window in windows if window.row == row]
+        reach[side] = (max(box.y0 for box in boxes) + half, min(box.y1 for box in boxes) - half)
+    # The first slot is set where the drops need the least metal2 beyond their units.
+    intervals = [(reach[side][0] - slot * TRACK_PITCH, reach[side][1] - slot * TRACK_PITCH)
+                 for slot, (net, side) in enumerate(TRACKS) if side]
 
-    # PMOS row above, M2's gate via over M1's
-    pmos_y = kit.snap(ring_n_geometry.outer.y1 + ROW_GAP + clearance["ntap"] - pmos.region.y0)
-    pmos_x = kit.snap(nmos_x + nmos.gates["M1"][0] - pmos.gates["M2"][0])
-    cell.place(pmos.cell, pmos_x, pmos_y)
-    pmos_region = pmos.region.moved(pmos_x, pmos_y)
-    ring_p, ring_p_geometry = guard_ring.ring(pmos_region, "ntap", "vdd", kit=kit.name, name="ring_vdd")
-    cell.place(ring_p)
+    def excess(start):
+        return round(sum(max(low - start, 0.0, start - high) for low, high in intervals), 6)
 
-    # track channels
-    nwell = kit.rules["nwell_over_ntap"]
-    nmos_track_y = {net: kit.snap(nmos_tracks_top - index * TRACK_PITCH) for index, net in enumerate(NMOS_TRACKS)}
-    pmos_track_y = {net: kit.snap(ring_p_geometry.outer.y1 + nwell + CHANNEL_GAP + index * TRACK_PITCH)
-                    for index, net in enumerate(PMOS_TRACKS)}
-    spans = {("n", net): [] for net in NMOS_TRACKS} | {("p", net): [] for net in PMOS_TRACKS}
+    candidates = sorted({kit.snap(value) for interval in intervals for value in interval})
+    least = min(excess(value) for value in candidates)
+    best = [value for value in candidates if excess(value) == least]
+    first = kit.snap((best[0] + best[-1]) / 2)
+    slot_y = [kit.snap(first + slot * TRACK_PITCH) for slot in range(len(TRACKS))]
+    track_y = {net: slot_y[slot] for slot, (net, side) in enumerate(TRACKS) if not side}
+    via1 = kit.via("metal1", "metal2")
+    track = kit.snap(via1.size + 2 * via1.lower_margin)
 
-    def stubs(row, dx, dy, channel, tracks, ring):
+    # NMOS row below the channel, PMOS row above, M2's gate via over M1's on the x line
+    nmos = _row(kit, sizes, NMOS_ROW, "nfet", +1)
+    pmos = _row(kit, sizes, PMOS_ROW, "pfet", -1)
+    reach_n = guard_ring.clearance("ptap", kit=kit.name)
+    reach_p = guard_ring.clearance("ntap", kit=kit.name) - kit.rules["nwell_over_ntap"]
+    nmos_x = kit.snap(line_x - nmos.gates["M1"][0])
+    nmos_y = kit.snap(slot_y[0] - track / 2 - RING_GAP - reach_n - nmos.region.y1)
+    pmos_x = kit.snap(line_x - pmos.gates["M2"][0])
+    pmos_y = kit.snap(slot_y[-1] + track / 2 + RING_GAP + reach_p - pmos.region.y0)
+    routing = Cell("routing")
+    routing.place(nmos.cell, nmos_x, nmos_y)
+    routing.place(pmos.cell, pmos_x, pmos_y)
+    ring_n, ring_n_geometry = guard_ring.ring(nmos.region.moved(nmos_x, nmos_y), "ptap", "vss", kit=kit.name,
+                                              name="ring_vss")
+    ring_p, ring_p_geometry = guard_ring.ring(pmos.region.moved(pmos_x, pmos_y), "ntap", "vdd", kit=kit.name,
+                                              name="ring_vdd")
+    routing.place(ring_n)
+    routing.place(ring_p)
+    spans = {slot: [] for slot in range(len(TRACKS))}
+    slot_of = {net: slot for slot, (net, side) in enumerate(TRACKS) if not side}
+
+    # stubs: channel nets to their tracks, supplies to the far side of their ring
+    def stubs(row, dx, dy, supply_y):
         for net, x, y in row.channel:
             x, y = kit.snap(x + dx), kit.snap(y + dy)
-            straps.vertical(cell, kit, "metal2", x, y, tracks[net], net)
-            straps.via_stack(cell, kit, x, tracks[net], "metal2", "metal3", net)
-            spans[channel, net].append(x)
+            straps.vertical(routing, kit, "metal2", x, y, track_y[net], net)
+            straps.via_stack(routing, kit, x, track_y[net], "metal1", "metal2", net)
+            spans[slot_of[net]].append(x)
         for net, x, y in row.supply:
             x, y = kit.snap(x + dx), kit.snap(y + dy)
-            side = ring.outer.y1 - ring.width / 2 if channel == "n" else ring.outer.y0 + ring.width / 2
-            side = kit.snap(side)
-            straps.vertical(cell, kit, "metal2", x, y, side, net)
-            straps.via_stack(cell, kit, x, side, "metal1", "metal2", net)
+            straps.vertical(routing, kit, "metal2", x, y, supply_y, net)
+            straps.via_stack(routing, kit, x, supply_y, "metal1", "metal2", net)
 
-    stubs(nmos, nmos_x, nmos_y, "n", nmos_track_y, ring_n_geometry)
-    stubs(pmos, pmos_x, pmos_y, "p", pmos_track_y, ring_p_geometry)
+    stubs(nmos, nmos_x, nmos_y, kit.snap(ring_n_geometry.outer.y0 + ring_n_geometry.width / 2))
+    stubs(pmos, pmos_x, pmos_y, kit.snap(ring_p_geometry.outer.y1 - ring_p_geometry.width / 2))
 
-    # x: one metal2 line from M1's gate via to M2's, and the top plates up to the x track
-    line_x = kit.snap(nmos_x + nmos.gates["M1"][0])
-    straps.vertical(cell, kit, "metal2", line_x, nmos_y + nmos.gates["M1"][1], pmos_y + pmos.gates["M2"][1], "x")
-    top_pin = pins["x"].box
-    straps.vertical(cell, kit, "metal4", top_x, top_pin.y1 - kit.wire("metal4").width, nmos_track_y["x"], "x",
-                    width=top_pin.width)
-    straps.via_stack(cell, kit, top_x, nmos_track_y["x"], "metal3", "metal4", "x")
-    spans["n", "x"].append(top_x)
+    # x: one metal2 line from M1's gate via to M2's, passing the array's drop
+    straps.vertical(routing, kit, "metal2", line_x, nmos_y + nmos.gates["M1"][1], pmos_y + pmos.gates["M2"][1], "x")
 
-    # jumpers between the two channels, metal4 beside the rings
-    outer = bounding([ring_n_geometry.outer, ring_p_geometry.outer.grown(nwell), array_box])
-    right = kit.snap(outer.x1 + 0.5)
-    rings_left = min(ring_n_geometry.outer.x0, ring_p_geometry.outer.x0 - nwell)
-    place_x = {"left": kit.snap(rings_left - 0.5), "right": kit.snap(right + 0.5)}
-    for net, side in JUMPERS.items():
-        x = place_x[side]
-        place_x[side] = kit.snap(x - TRACK_PITCH if side == "left" else x + TRACK_PITCH)
-        straps.vertical(cell, kit, "metal4", x, nmos_track_y[net], pmos_track_y[net], net)
-        for tracks, channel in ((nmos_track_y, "n"), (pmos_track_y, "p")):
-            straps.via_stack(cell, kit, x, tracks[net], "metal3", "metal4", net)
-            spans[channel, net].append(x)
+    # bottom plates dropped straight onto their tracks
+    for window in windows:
+        if window.row is None:
+            continue
+        side = "upper" if window.row == core[0] else "lower"
+        slot = next(slot for slot, entry in enumerate(TRACKS) if entry == (window.net, side))
+        x, y = _drop(routing, kit, window.box, slot_y[slot], window.net,
+                     kit.snap(max(half, via1.size / 2 + via1.upper_margin)))
+        straps.via_stack(routing, kit, x, y, "metal2", "metal3", window.net)
+        straps.vertical(routing, kit, "metal2", x, y, slot_y[slot], window.net)
+        straps.via_stack(routing, kit, x, slot_y[slot], "metal1", "metal2", window.net)
+        spans[slot].append(x)
 
-    # tracks, the port tracks running out to the right edge
-    via = kit.via("metal2", "metal3")
-    track = via.size + 2 * via.upper_margin
-    edge = kit.snap(place_x["right"] + 1.0)
-    for (channel, net), xs in spans.items():
-        tracks = nmos_track_y if channel == "n" else pmos_track_y
-        if xs:
-            end = max(xs + [edge] * (channel == "n" and net in PORTS))
-            straps.horizontal(cell, kit, "metal3", tracks[net], min(xs), end, net, width=track)
+    # risers: vin and vramp at the west end of the channel, the rest beyond the rings
+    north, south = array_box.y1, array_box.y0
+    west = kit.snap(min(window.box.x0 for window in windows if window.row is not None) - RISER_PITCH)
+    east = kit.snap(max(ring_n_geometry.outer.x1, ring_p_geometry.outer.x1 + kit.rules["nwell_over_ntap"]) + RISER_PITCH)
+    # A column holds one riser going south and one going north from a higher track.
+    risers = {"vin": (west, north), "vramp": (kit.snap(west - RISER_PITCH), south),
+              "az_b": (east, south), "out_b": (east, north),
+              "az": (kit.snap(east + RISER_PITCH), south), "out": (kit.snap(east + RISER_PITCH), north)}
+    ends = {}
+    for net, (x, edge) in risers.items():
+        slots = [slot for slot, entry in enumerate(TRACKS) if entry[0] == net]
+        ys = [slot_y[slot] for slot in slots]
+        start = min(ys) if edge == north else max(ys)
+        wire = kit.wire("metal2").width
+        box = Box(kit.snap(x - wire / 2), min(start, edge), kit.snap(x + wire / 2), max(start, edge))
+        routing.add_shape("metal2", box, net)
+        for slot in slots:
+            straps.via_stack(routing, kit, x, slot_y[slot], "metal1", "metal2", net)
+            spans[slot].append(x)
+        ends[net] = box
 
-    # array dummies to vss, metal4 up the right side to the ring
+    # supplies: vdd up to the north edge, the array's dummy band down to the NMOS ring
+    wire = kit.wire("metal2").width
+    vdd_x = kit.snap(ring_p_geometry.outer.x0 + 1.0)
+    vdd_y = kit.snap(ring_p_geometry.outer.y1 - ring_p_geometry.width / 2)
+    straps.via_stack(routing, kit, vdd_x, vdd_y, "metal1", "metal2", "vdd")
+    ends["vdd"] = Box(kit.snap(vdd_x - wire / 2), vdd_y, kit.snap(vdd_x + wire / 2), north)
+    routing.add_shape("metal2", ends["vdd"], "vdd")
     band = pins["vss"].box
-    tie_x = kit.snap(place_x["right"])
-    ring_y = kit.snap(ring_n_geometry.outer.y0 + ring_n_geometry.width / 2)
-    straps.horizontal(cell, kit, "metal3", band.center[1], band.x1, tie_x, "vss", width=band.height)
-    straps.via_stack(cell, kit, tie_x, band.center[1], "metal3", "metal4", "vss")
-    straps.vertical(cell, kit, "metal4", tie_x, band.center[1], ring_y, "vss", width=0.4)
-    straps.horizontal(cell, kit, "metal1", ring_y, ring_n_geometry.outer.x1 - 0.2, tie_x, "vss", width=0.4)
-    straps.via_stack(cell, kit, tie_x, ring_y, "metal1", "metal4", "vss")
+    tie_x = kit.snap(ring_n_geometry.outer.x0 + 1.0)
+    tie_y = kit.snap(ring_n_geometry.outer.y0 + ring_n_geometry.width / 2)
+    straps.via_stack(routing, kit, tie_x, kit.snap(band.center[1]), "metal2", "metal3", "vss")
+    straps.vertical(routing, kit, "metal2", tie_x, band.center[1], tie_y, "vss")
+    straps.via_stack(routing, kit, tie_x, tie_y, "metal1", "metal2", "vss")
 
-    # labels: ports on metal in this cell, and the inner net x
+    # tracks
+    for slot, xs in spans.items():
+        if len(xs) < 2:
+            raise ValueError(f"track {TRACKS[slot][0]} has {len(xs)} connection")
+        straps.horizontal(routing, kit, "metal1", slot_y[slot], min(xs), max(xs), TRACKS[slot][0], width=track)
+
+    # nothing but the bottom-plate drops may reach metal3 under the array
+    capacitor_array.keep_clear(routing, array_box, windows)
+    cell.place(array)
+    cell.place(routing)
+
+    # labels: ports on the edges, and the inner net x on its line
     for index, net in enumerate(PORTS, start=1):
-        if net in ("vin", "vramp"):
-            cell.add_label(net, pins[net].layer, pins[net].box, port=index)
-        elif net == "vss":
-            corner = ring_n_geometry.outer
-            cell.add_label(net, "metal1", Box(corner.x0, corner.y0, corner.x0 + 0.4, corner.y0 + 0.3), port=index)
-        elif net == "vdd":
-            corner = ring_p_geometry.outer
-            cell.add_label(net, "metal1", Box(corner.x0, corner.y1 - 0.3, corner.x0 + 0.4, corner.y1), port=index)
+        if net == "vss":
+            cell.add_label(net, "metal3", Box(band.x0, band.y0, band.x0 + 0.6, band.y1), port=index)
+        elif net in NORTH:
+            box = ends[net]
+            cell.add_label(net, "metal2", Box(box.x0, box.y1 - 0.3, box.x1, box.y1), port=index)
         else:
-            y = nmos_track_y[net]
-            cell.add_label(net, "metal3", Box(edge - 0.3, y - track / 2, edge, y + track / 2), port=index)
-    x_y, x_left = nmos_track_y["x"], min(spans["n", "x"])
-    cell.add_label("x", "metal3", Box(x_left - track / 2, x_y - track / 2, x_left + track / 2, x_y + track / 2))
+            box = ends[net]
+            cell.add_label(net, "metal2", Box(box.x0, box.y0, box.x1, box.y0 + 0.3), port=index)
+    wire = kit.wire("metal2").width
+    x_y = track_y["x"]
+    cell.add_label("x", "metal2", Box(line_x - wire / 2, x_y - wire / 2, line_x + wire / 2, x_y + wire / 2))
     return cell

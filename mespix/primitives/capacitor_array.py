@@ -209,15 +209,128 @@ def _channel_width(space: float, step: float) -> float:
     return math.floor(round(space / step, 6)) * step
 
 
+BOTTOM_ROUTING = ("lines", "drops")
+TOP_EXITS = ("north", "centre")
+
+
+@dataclass(frozen=True)
+class Window:
+    """Where a block may drop a metal2 contact onto one unit's bottom plate."""
+    unit: str
+    net: str
+    row: int | None                # None for the dummy band
+    box: Box                       # metal3 of the contact, margins included, must lie inside
+
+
+@dataclass(frozen=True)
+class _Frame:
+    step: Pitch
+    left: float
+    base: float
+    split: float                   # extra pitch of the centre column gap
+    rows: int
+    columns: int
+    snap: object
+
+    def corner(self, row: int, column: int) -> tuple[float, float]:
+        extra = self.split if column >= self.columns // 2 else 0.0
+        return (self.snap(self.left + column * self.step.x + extra),
+                self.snap(self.base + (self.rows - 1 - row) * self.step.y))
+
+
+def _centre_gap(kit: str, width: float, length: float) -> tuple[float, float]:
+    """Extra pitch of the centre column gap, and the metal3 width of the top-plate stack in it."""
+    rules = get_kit(kit)
+    writer = for_kit(kit)
+    params = {"w": width, "l": length}
+    unit = writer.footprint("mim", params)
+    plate = writer.mim_plate(params)
+    bottom = unit.pin("bottom", 0).box
+    keepout, spacing = rules.rules["mim_to_metal3"], rules.rules["metal3_wide_spacing"]
+    via2, via3 = rules.via("metal2", "metal3"), rules.via("metal3", "metal4")
+    pad = rules.snap(max(via2.size + 2 * via2.upper_margin, via3.size + 2 * via3.lower_margin))
+    gap = (max(plate.x1 + keepout, bottom.x1 + spacing) + pad + rules.grid
+           + max(keepout - plate.x0, spacing - bottom.x0))
+    step = 2 * rules.grid
+    gap = math.ceil(round(gap / step, 6)) * step
+    return round(max(0.0, gap - pitch(kit, width, length).x), 6), pad
+
+
+def _frame(place: Placement, bottom_routing: str, top_exit: str, width: float, length: float, kit: str) -> _Frame:
+    if bottom_routing not in BOTTOM_ROUTING:
+        raise ArrayError(f"unknown bottom-plate routing {bottom_routing!r}; use {' or '.join(BOTTOM_ROUTING)}")
+    if top_exit not in TOP_EXITS:
+        raise ArrayError(f"unknown top-plate exit {top_exit!r}; use {' or '.join(TOP_EXITS)}")
+    if top_exit == "centre" and place.columns % 2:
+        raise ArrayError(f"a centre exit needs an even number of columns, not {place.columns}")
+    rules = get_kit(kit)
+    split = _centre_gap(kit, width, length)[0] if top_exit == "centre" else 0.0
+    left = PIN_DEPTH if bottom_routing == "lines" else 0.0
+    return _Frame(pitch(kit, width, length), left, PIN_DEPTH, split, place.rows, place.columns, rules.snap)
+
+
+def windows(place: Placement, nets: dict, width: float = 2.0, length: float = 2.0, bottom_routing: str = "drops",
+            top_exit: str = "centre", dummy: str = "vss", kit: str = "sky130") -> list[Window]:
+    """Contact windows of every active unit, left of its via3 strip and clear of its capm, and the dummy band."""
+    rules = get_kit(kit)
+    writer = for_kit(kit)
+    frame = _frame(place, bottom_routing, top_exit, width, length, kit)
+    params = {"w": width, "l": length}
+    unit = writer.footprint("mim", params)
+    bottom, strip = unit.pin("bottom", 0).box, unit.pin("bottom", 1).box
+    capm = writer.mim_plate(params)
+    via2 = rules.via("metal2", "metal3")
+    inset = via2.upper_margin
+    local = Box(capm.x1 + rules.rules["mim_to_via2"] - inset, bottom.y0, strip.x0, bottom.y1)
+    found = []
+    for row, text in enumerate(place.grid):
+        for column, letter in enumerate(text):
+            if letter == DUMMY:
+                continue
+            x, y = frame.corner(row, column)
+            box = Box(frame.snap(local.x0 + x), frame.snap(local.y0 + y), frame.snap(local.x1 + x), frame.snap(local.y1 + y))
+            found.append(Window(place.names[row, column], nets[letter], row, box))
+    if place.ring:
+        right = frame.snap(frame.left + (place.columns - 1) * frame.step.x + frame.split + bottom.width)
+        found.append(Window("band", dummy, None, Box(frame.left, 0.0, right, frame.base)))
+    return found
+
+
+def keep_clear(cell: Cell, region: Box, allowed: list[Window], layers=("metal3", "metal4")) -> None:
+    """Fail when CELL puts LAYERS inside REGION anywhere but in a contact window of its own net.
+
+    A block routes under an array in the layers below the bottom plates only;
+    metal3 there is the bottom plates' own, reached through the windows.
+    """
+    via_layers = {("metal2", "metal3"): ("metal3",), ("metal3", "metal4"): ("metal3", "metal4"),
+                  ("metal4", "metal5"): ("metal4",)}
+    pieces = [(shape.layer, shape.box, shape.net) for shape in cell.shapes]
+    for contact in cell.contacts:
+        pieces += [(layer, contact.box, contact.net) for layer in via_layers.get((contact.lower, contact.upper), ())]
+    for layer, box, net in pieces:
+        if layer not in layers or not box.overlaps(region):
+            continue
+        if layer == "metal3" and any(window.net == net and window.box.contains(box) for window in allowed):
+            continue
+        raise ArrayError(f"{net or 'unnamed'} on {layer} at {box} lies under the capacitor array; "
+                         f"route there in the layers below {layers[0]}")
+
+
 def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width: float = 2.0, length: float = 2.0,
-         kit: str = "sky130", name: str = "cap_array") -> tuple[Cell, dict]:
+         kit: str = "sky130", name: str = "cap_array", bottom_routing: str = "lines",
+         top_exit: str = "north") -> tuple[Cell, dict]:
     """Draw the array as a cell; returns the cell and the pin Shape of each net.
 
     NETS maps each capacitor letter to its bottom-plate net. The top plates of
-    all active units form net TOP, and both plates of every dummy are on DUMMY.
-    Pins lie outside the unit grid: TOP on metal4 at the north edge, the first
-    capacitor's net on metal2 at the west edge, the second's on metal2 at the
-    east edge and DUMMY on metal3 at the south edge.
+    all active units form net TOP, and both plates of every dummy are on DUMMY,
+    with a metal3 pin along the south edge.
+
+    With BOTTOM_ROUTING lines, each capacitor's units are joined on metal2 under
+    the array, with pins at the west and east edges. With drops, the array draws
+    no bottom-plate wiring and the block joins the units through the windows.
+    TOP_EXIT north takes TOP out on metal4 at the north edge. Centre widens the
+    gap between the middle columns and drops TOP there from the spine to a
+    metal2 pin, so that an array placed over device rows reaches them directly.
     """
     rules = get_kit(kit)
     writer = for_kit(kit)
@@ -229,6 +342,7 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
         raise ArrayError("the array is routed for one or two capacitors")
     if len({top, dummy, *(nets[letter] for letter in letters)}) != len(letters) + 2:
         raise ArrayError("top, dummy and bottom-plate nets must all differ")
+    frame = _frame(place, bottom_routing, top_exit, width, length, kit)
 
     params = {"w": width, "l": length, "nx": 1, "ny": 1}
     unit = writer.footprint("mim", params)
@@ -236,18 +350,16 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
     bottom = unit.pin("bottom", 0).box
     strip = unit.pin("bottom", 1).box
     capm = writer.mim_plate(params)
-    step = pitch(kit, width, length)
+    step = frame.step
     snap = rules.snap
     metal4 = rules.wire("metal4")
     via2 = rules.via("metal2", "metal3")
 
     rows, columns, ring = place.rows, place.columns, place.ring
-    array_width = (columns - 1) * step.x + bottom.width
+    array_width = (columns - 1) * step.x + frame.split + bottom.width
     array_height = (rows - 1) * step.y + bottom.height
-    left, base = PIN_DEPTH, PIN_DEPTH
-
-    def corner(row: int, column: int) -> tuple[float, float]:
-        return snap(left + column * step.x), snap(base + (rows - 1 - row) * step.y)
+    left, base = frame.left, frame.base
+    corner = frame.corner
 
     def at(box: Box, row: int, column: int) -> Box:
         x, y = corner(row, column)
@@ -286,76 +398,46 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
                 lower_plate = at(plate_box, lower, column)
                 cell.add_shape("metal4", Box(lower_plate.x0, lower_plate.y1, lower_plate.x1, spine.y1), top)
 
-    # top plates: bus over one column of top plates, out to the north
-    # The bus runs over its own plates and turns into the dummy row only above
-    # the core, so that it passes no bottom-plate strip. An exit beside a strip
-    # adds about 0.4 fF to that capacitor alone.
     bus_column = ring + len(core_columns) // 2
-    bus_plate = at(plate_box, core_rows[0], bus_column)
-    lowest = min(spine.y0 for spine in spines)
     outer_top = snap(base + array_height)
-    if ring:
-        row_y = corner(core_rows[0], 0)[1]
-        channel = (snap(row_y + strip.y1 + metal4.spacing), snap(row_y + step.y + strip.y0 - metal4.spacing))
-        gap_x0 = left + (bus_column - 1) * step.x + strip.x1 + metal4.spacing
-        gap_x1 = left + bus_column * step.x + plate_box.x0 - metal4.spacing
-        exit_width = _channel_width(gap_x1 - gap_x0, 10 * rules.grid)
-        exit_x0 = snap((gap_x0 + gap_x1 - exit_width) / 2)
-        exit_x1 = snap(exit_x0 + exit_width)
-        cell.add_shape("metal4", Box(bus_plate.x0, lowest, bus_plate.x1, channel[1]), top)
-        cell.add_shape("metal4", Box(exit_x0, channel[0], bus_plate.x1, channel[1]), top)
-        cell.add_shape("metal4", Box(exit_x0, channel[0], exit_x1, snap(outer_top + PIN_DEPTH)), top)
+    outer_right = snap(left + array_width)
+    if top_exit == "north":
+        pins = _north_exit(cell, place, frame, at, spines, top, bus_column, outer_top, unit, letters, rules)
     else:
-        exit_x0, exit_x1 = bus_plate.x0, bus_plate.x1
-        cell.add_shape("metal4", Box(exit_x0, lowest, exit_x1, snap(outer_top + PIN_DEPTH)), top)
-    pins = {top: Shape("metal4", Box(exit_x0, outer_top, exit_x1, snap(outer_top + PIN_DEPTH)), top)}
-
-    # The bus crosses the bottom-plate border of its own unit; an equal stub
-    # on the nearest unit of every other capacitor keeps the wiring coupling
-    # of the top net the same to each bottom net.
-    stub_top = channel[1] if ring else outer_top
-    row_text = place.grid[core_rows[0]]
-    for letter in letters:
-        if letter == row_text[bus_column]:
-            continue
-        candidates = [column for column in core_columns if row_text[column] == letter]
-        if candidates:
-            column = min(candidates, key=lambda column: (abs(column - bus_column), column))
-            plate = at(plate_box, core_rows[0], column)
-            cell.add_shape("metal4", Box(plate.x0, plate.y0, plate.x1, stub_top), top)
+        pins = _centre_exit(cell, place, frame, spines, top, width, length, kit)
 
     # bottom plates: one metal2 line per capacitor in every core row
-    line_width = max(rules.wire("metal2").width, via2.size + 2 * via2.lower_margin)
-    patch = _channel_width(math.sqrt(rules.wire("metal3").area), 10 * rules.grid) + 10 * rules.grid
-    via_x0 = capm.x1 + rules.rules["mim_to_via2"] + (patch - via2.size) / 2
-    outer_right = snap(left + array_width)
-    for slot, letter in enumerate(letters):
-        net = nets[letter]
-        centre = bottom.y0 + bottom.height * (1 + 2 * slot) / 4
-        ends = []
-        for row in core_rows:
-            columns_here = [column for column in core_columns if place.grid[row][column] == letter]
-            if not columns_here:
-                continue
-            for column in columns_here:
-                cut = at(Box(via_x0, centre - via2.size / 2, via_x0 + via2.size, centre + via2.size / 2), row, column)
-                cell.add_contact("metal2", "metal3", cut, net)
-                cell.add_shape("metal3", cut.grown((patch - via2.size) / 2), net)
-            _, y = corner(row, 0)
-            line_y0, line_y1 = snap(y + centre - line_width / 2), snap(y + centre + line_width / 2)
+    if bottom_routing == "lines":
+        line_width = max(rules.wire("metal2").width, via2.size + 2 * via2.lower_margin)
+        patch = _channel_width(math.sqrt(rules.wire("metal3").area), 10 * rules.grid) + 10 * rules.grid
+        via_x0 = capm.x1 + rules.rules["mim_to_via2"] + (patch - via2.size) / 2
+        for slot, letter in enumerate(letters):
+            net = nets[letter]
+            centre = bottom.y0 + bottom.height * (1 + 2 * slot) / 4
+            ends = []
+            for row in core_rows:
+                columns_here = [column for column in core_columns if place.grid[row][column] == letter]
+                if not columns_here:
+                    continue
+                for column in columns_here:
+                    cut = at(Box(via_x0, centre - via2.size / 2, via_x0 + via2.size, centre + via2.size / 2), row, column)
+                    cell.add_contact("metal2", "metal3", cut, net)
+                    cell.add_shape("metal3", cut.grown((patch - via2.size) / 2), net)
+                _, y = corner(row, 0)
+                line_y0, line_y1 = snap(y + centre - line_width / 2), snap(y + centre + line_width / 2)
+                if slot == 0:
+                    far = at(Box(via_x0 + via2.size, 0, via_x0 + via2.size, 0), row, columns_here[-1]).x1
+                    cell.add_shape("metal2", Box(0.0, line_y0, far, line_y1), net)
+                else:
+                    near = at(Box(via_x0, 0, via_x0, 0), row, columns_here[0]).x0
+                    cell.add_shape("metal2", Box(near, line_y0, snap(outer_right + PIN_DEPTH), line_y1), net)
+                ends += [line_y0, line_y1]
             if slot == 0:
-                far = at(Box(via_x0 + via2.size, 0, via_x0 + via2.size, 0), row, columns_here[-1]).x1
-                cell.add_shape("metal2", Box(0.0, line_y0, far, line_y1), net)
+                bar = Box(0.0, min(ends), PIN_DEPTH, max(ends))
             else:
-                near = at(Box(via_x0, 0, via_x0, 0), row, columns_here[0]).x0
-                cell.add_shape("metal2", Box(near, line_y0, snap(outer_right + PIN_DEPTH), line_y1), net)
-            ends += [line_y0, line_y1]
-        if slot == 0:
-            bar = Box(0.0, min(ends), PIN_DEPTH, max(ends))
-        else:
-            bar = Box(outer_right, min(ends), snap(outer_right + PIN_DEPTH), max(ends))
-        cell.add_shape("metal2", bar, net)
-        pins[net] = Shape("metal2", bar, net)
+                bar = Box(outer_right, min(ends), snap(outer_right + PIN_DEPTH), max(ends))
+            cell.add_shape("metal2", bar, net)
+            pins[net] = Shape("metal2", bar, net)
 
     # dummies: own plates tied on metal4, neighbours joined on metal3
     if ring:
@@ -363,7 +445,7 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
         tie = Box(plate_box.x0, plate_box.y0, strip.x1, plate_box.y1)
         for row, column in sorted(dummies):
             cell.add_shape("metal4", at(tie, row, column), dummy)
-        opening = {(0, bus_column - 1), (0, bus_column)}
+        opening = {(0, bus_column - 1), (0, bus_column)} if top_exit == "north" else set()
         # Vertical joins are held one metal3 space inside the plate edges, so that
         # they never meet a horizontal join at a corner of the ring: Magic checks
         # the top cell's own paint there and flags a point contact or a diagonal
@@ -381,18 +463,97 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
         pins[dummy] = Shape("metal3", band, dummy)
 
     # ports
-    order = [top] + [nets[letter] for letter in letters] + ([dummy] if ring else [])
+    order = [top] + [nets[letter] for letter in letters if nets[letter] in pins] + ([dummy] if ring else [])
     for index, net in enumerate(order):
         shape = pins[net]
         cell.add_label(net, shape.layer, shape.box, port=index)
     return cell, pins
 
 
+def _north_exit(cell: Cell, place: Placement, frame: _Frame, at, spines: list, top: str, bus_column: int,
+                outer_top: float, unit, letters: list, rules) -> dict:
+    """Top plates out on metal4 at the north edge; returns the pin."""
+    snap = rules.snap
+    metal4 = rules.wire("metal4")
+    plate_box, strip = unit.pin("top").box, unit.pin("bottom", 1).box
+    ring = place.ring
+    core_rows = range(ring, place.rows - ring)
+    core_columns = range(ring, place.columns - ring)
+
+    # The bus runs over its own plates and turns into the dummy row only above
+    # the core, so that it passes no bottom-plate strip. An exit beside a strip
+    # adds about 0.4 fF to that capacitor alone.
+    bus_plate = at(plate_box, core_rows[0], bus_column)
+    lowest = min(spine.y0 for spine in spines)
+    if ring:
+        row_y = frame.corner(core_rows[0], 0)[1]
+        channel = (snap(row_y + strip.y1 + metal4.spacing), snap(row_y + frame.step.y + strip.y0 - metal4.spacing))
+        gap_x0 = frame.corner(0, bus_column - 1)[0] + strip.x1 + metal4.spacing
+        gap_x1 = frame.corner(0, bus_column)[0] + plate_box.x0 - metal4.spacing
+        exit_width = _channel_width(gap_x1 - gap_x0, 10 * rules.grid)
+        exit_x0 = snap((gap_x0 + gap_x1 - exit_width) / 2)
+        exit_x1 = snap(exit_x0 + exit_width)
+        cell.add_shape("metal4", Box(bus_plate.x0, lowest, bus_plate.x1, channel[1]), top)
+        cell.add_shape("metal4", Box(exit_x0, channel[0], bus_plate.x1, channel[1]), top)
+        cell.add_shape("metal4", Box(exit_x0, channel[0], exit_x1, snap(outer_top + PIN_DEPTH)), top)
+    else:
+        exit_x0, exit_x1 = bus_plate.x0, bus_plate.x1
+        cell.add_shape("metal4", Box(exit_x0, lowest, exit_x1, snap(outer_top + PIN_DEPTH)), top)
+
+    # The bus crosses the bottom-plate border of its own unit; an equal stub
+    # on the nearest unit of every other capacitor keeps the wiring coupling
+    # of the top net the same to each bottom net.
+    stub_top = channel[1] if ring else outer_top
+    row_text = place.grid[core_rows[0]]
+    for letter in letters:
+        if letter == row_text[bus_column]:
+            continue
+        candidates = [column for column in core_columns if row_text[column] == letter]
+        if candidates:
+            column = min(candidates, key=lambda column: (abs(column - bus_column), column))
+            plate = at(plate_box, core_rows[0], column)
+            cell.add_shape("metal4", Box(plate.x0, plate.y0, plate.x1, stub_top), top)
+    return {top: Shape("metal4", Box(exit_x0, outer_top, exit_x1, snap(outer_top + PIN_DEPTH)), top)}
+
+
+def _centre_exit(cell: Cell, place: Placement, frame: _Frame, spines: list, top: str, width: float, length: float,
+                 kit: str) -> dict:
+    """Top plates down from the middle spine to metal2 in the centre gap; returns the pin."""
+    rules = get_kit(kit)
+    writer = for_kit(kit)
+    snap = rules.snap
+    bottom = writer.footprint("mim", {"w": width, "l": length}).pin("bottom", 0).box
+    capm = writer.mim_plate({"w": width, "l": length})
+    _, pad = _centre_gap(kit, width, length)
+    via2, via3 = rules.via("metal2", "metal3"), rules.via("metal3", "metal4")
+
+    # stack centred in the gap and on the middle spine, equally far from the units above and below
+    left_unit = frame.corner(0, frame.columns // 2 - 1)[0]
+    right_unit = frame.corner(0, frame.columns // 2)[0]
+    spacing = rules.rules["metal3_wide_spacing"]
+    low = left_unit + max(capm.x1 + rules.rules["mim_to_metal3"], bottom.x1 + spacing)
+    high = right_unit + min(capm.x0 - rules.rules["mim_to_metal3"], bottom.x0 - spacing)
+    x = snap((low + high) / 2)
+    spine = spines[len(spines) // 2]
+    y = snap(spine.center[1])
+    height = snap(max(pad, rules.wire("metal3").area / pad) + rules.grid)
+    cell.add_shape("metal3", Box(snap(x - pad / 2), snap(y - height / 2), snap(x + pad / 2), snap(y + height / 2)), top)
+    for via in (via2, via3):
+        half = via.size / 2
+        lower, upper = ("metal2", "metal3") if via is via2 else ("metal3", "metal4")
+        cell.add_contact(lower, upper, Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half)), top)
+    landing = Box(snap(x - via2.size / 2 - via2.lower_margin), snap(y - via2.size / 2 - via2.lower_margin),
+                  snap(x + via2.size / 2 + via2.lower_margin), snap(y + via2.size / 2 + via2.lower_margin))
+    return {top: Shape("metal2", landing, top)}
+
+
 def capacitor_array(name: str, units: dict, nets: dict, top: str = "x", dummy: str = "vss", width: float = 2.0,
                     length: float = 2.0, rows: int = 2, ring: bool = True, names: dict | None = None,
-                    kit: str = "sky130") -> tuple[Cell, dict, Placement]:
+                    kit: str = "sky130", bottom_routing: str = "lines",
+                    top_exit: str = "north") -> tuple[Cell, dict, Placement]:
     """Place and draw in one call; returns the cell, the pins and the placement."""
     get_kit(kit)
     place = placement(units, rows=rows, ring=ring, names=names)
-    cell, pins = draw(place, nets, top=top, dummy=dummy, width=width, length=length, kit=kit, name=name)
+    cell, pins = draw(place, nets, top=top, dummy=dummy, width=width, length=length, kit=kit, name=name,
+                      bottom_routing=bottom_routing, top_exit=top_exit)
     return cell, pins, place
