@@ -54,8 +54,9 @@ PMOS_ROW = [
 # vin and vramp have a track under each core row, and its units drop onto it. az and out
 # lie below the lower vramp track, because M7's stubs pass under the last unit of that row.
 # Every vin track has a quiet driven net or a free slot between it and the next vramp
-# track, and out and out_b never share a track gap: they switch in opposite directions at
-# the decision, so their coupling counts twice in the delay.
+# track. y is kept off the vin tracks, because it moves before the decision while vin, the
+# photodiode in the pixel, floats. out and out_b never share a track gap: they switch in
+# opposite directions at the decision, so their coupling counts twice in the delay.
 TRACKS = [
     ("x", None),
     ("az", None),
@@ -63,8 +64,8 @@ TRACKS = [
     ("vramp", "lower"),
     ("az_b", None),
     ("vin", "lower"),
-    ("y", None),
     ("out_b", None),
+    ("y", None),
     ("vramp", "upper"),
     ("n1", None),
     ("vin", "upper"),
