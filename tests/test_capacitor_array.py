@@ -195,10 +195,28 @@ def test_keep_clear_passes_lower_layers_and_own_windows():
            contacts=[("metal2", "metal3", drop, "vin"), ("metal1", "metal2", drop, "vin")])
 
 
-def test_keep_clear_passes_metal3_beside_the_array():
+@pytest.mark.parametrize("inside, fails", [(0.0, False), (0.005, True)])
+def test_keep_clear_at_the_edge_of_the_array(inside, fails):
     place, cell, pins, found = _drops()
     region = cell.outline(sky130.footprint)
-    _clear(shapes=[("metal3", Box(region.x1, 5, region.x1 + 1, 6), "az")])
+    shapes = [("metal3", Box(region.x1 - inside, 5, region.x1 + 1, 6), "az")]
+    if fails:
+        with pytest.raises(ca.ArrayError, match="az on metal3"):
+            _clear(shapes=shapes)
+    else:
+        _clear(shapes=shapes)
+
+
+@pytest.mark.parametrize("outside, fails", [(0.0, False), (0.005, True)])
+def test_keep_clear_at_the_edge_of_a_window(outside, fails):
+    window = next(window for window in _drops()[3] if window.net == "vin")
+    pad = Box(window.box.x1 - 0.37 + outside, window.box.y0, window.box.x1 + outside, window.box.y0 + 0.37)
+    shapes = [("metal3", pad, "vin")]
+    if fails:
+        with pytest.raises(ca.ArrayError, match="vin on metal3"):
+            _clear(shapes=shapes)
+    else:
+        _clear(shapes=shapes)
 
 
 @pytest.mark.parametrize("shapes, contacts, net", [

@@ -9,6 +9,8 @@ import pytest
 
 from mespix import xschem
 from mespix.blocks import comparator
+from mespix.cell import Box, Cell
+from mespix.kits import get_kit
 from mespix.primitives import guard_ring
 from mespix.writers import sky130
 
@@ -106,3 +108,43 @@ def test_layout_is_written(tmp_path, cell):
     text = paths["mag"].read_text()
     for index, port in enumerate(comparator.PORTS, start=1):
         assert re.search(rf"rlabel metal\d .* {port}\nport {index} ", text), port
+
+
+# ----------------------------------------------------------------------
+# Drops from the array
+# ----------------------------------------------------------------------
+
+WINDOW = Box(10.0, 5.0, 11.0, 8.0)
+HALF = 0.185
+
+
+def _stub(x, net):
+    cell = Cell("routing")
+    cell.add_shape("metal2", Box(x - 0.07, 0.0, x + 0.07, 20.0), net)
+    return cell
+
+
+def test_drop_takes_the_window_centre_when_free():
+    assert comparator._drop(Cell("routing"), get_kit("sky130"), WINDOW, 6.0, "vin", HALF) == (10.5, 6.0)
+
+
+def test_drop_passes_its_own_net():
+    assert comparator._drop(_stub(10.5, "vin"), get_kit("sky130"), WINDOW, 6.0, "vin", HALF) == (10.5, 6.0)
+
+
+@pytest.mark.parametrize("stub, side", [(10.4, 1), (10.6, -1)])
+def test_drop_steps_aside_from_another_net(stub, side):
+    x, _ = comparator._drop(_stub(stub, "out"), get_kit("sky130"), WINDOW, 6.0, "vin", HALF)
+    assert (x - stub) * side >= 0.07 + 0.14 + HALF - 1e-9
+
+
+def test_drop_reaches_a_track_beyond_its_window():
+    x, y = comparator._drop(Cell("routing"), get_kit("sky130"), WINDOW, 9.0, "vin", HALF)
+    assert y == pytest.approx(WINDOW.y1 - HALF)
+
+
+def test_drop_fails_without_room():
+    routing = _stub(10.3, "out")
+    routing.add_shape("metal2", Box(10.63, 0.0, 10.77, 20.0), "az")
+    with pytest.raises(ValueError, match="no room for the vin contact"):
+        comparator._drop(routing, get_kit("sky130"), WINDOW, 6.0, "vin", HALF)
