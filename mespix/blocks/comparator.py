@@ -328,10 +328,11 @@ def build(kit_name: str = "sky130") -> Cell:
     north, south = array_box.y1, array_box.y0
     west = kit.snap(min(window.box.x0 for window in windows if window.row is not None) - RISER_PITCH)
     east = kit.snap(max(ring_n_geometry.outer.x1, ring_p_geometry.outer.x1 + kit.rules["nwell_over_ntap"]) + RISER_PITCH)
-    # A column holds one riser going south and one going north from a higher track.
+    # A column holds one riser going south and one going north from a higher track. The az
+    # column keeps the out and out_b risers apart, for the same reason as their tracks.
     risers = {"vin": (west, north), "vramp": (kit.snap(west - RISER_PITCH), south),
-              "az_b": (east, south), "out_b": (east, north),
-              "az": (kit.snap(east + RISER_PITCH), south), "out": (kit.snap(east + RISER_PITCH), north)}
+              "az_b": (east, south), "out_b": (east, north), "az": (kit.snap(east + RISER_PITCH), south),
+              "out": (kit.snap(east + 2 * RISER_PITCH), north)}
     ends = {}
     for net, (x, edge) in risers.items():
         slots = [slot for slot, entry in enumerate(TRACKS) if entry[0] == net]
