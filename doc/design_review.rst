@@ -58,7 +58,7 @@ The findings are listed in the following table.
      - open, unbuilt:fault:c_sh_shrunk
    * - B1
      - CI on a 2-core machine must stay within 90 CPU minutes.
-     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 108 s of CPU (103 s user, 5 s system) on 2026-12-22 on the design of commit ddcc8ce.
+     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 102 s of CPU (97 s user, 5 s system) on 2026-12-22 on the design of commit 0b90aa4.
      - covered for the comparator
    * - B2
      - Calibration as separate pixel runs costs about 36 CPU minutes.
@@ -96,7 +96,7 @@ Each case was checked with the shortest simulation that could show it, or, for a
      - open, unbuilt:case:readout_range
    * - 2
      - Averaging the falling and rising crossings halves a leakage offset that only the falling frame shows.
-     - vos_mv is now the falling frame alone, as the pixel uses it, with the ramp slowed to 1 mV/us for the last 20 mV so that the delay term stays under 1 mV. The rising frame stays for the delay term. The estimated 18 mV did not appear: a DC run of the kit model at ff gave S_AZ 0.06 pA off at 1.1 V across it (L 0.25 um), a run outside sign-off, and on the extracted netlist the two frames differ by 0.34 mV at ff in the sign-off run of 2026-12-22.
+     - vos_mv is now the falling frame alone, as the pixel uses it, with the ramp slowed to 1 mV/us for the last 20 mV so that the delay term stays under 1 mV. The rising frame stays for the delay term. The estimated 18 mV did not appear: a DC run of the kit model at ff gave S_AZ 0.06 pA off at 1.1 V across it (L 0.25 um), a run outside sign-off, and on the extracted netlist the two frames differ by at most 0.31 mV in any sample at any corner in the sign-off run of 2026-12-22 on the design of commit 0b90aa4.
      - fixed
    * - 3
      - The end of a frame is not defined, so returning vramp or V_func before readout overwrites held codes.
@@ -118,7 +118,7 @@ The findings of "mespix design review", Section 6, are listed in the following t
      - state
    * - P1
      - The first-cut comparator is too slow at ss for the 100 nA pulse, which comes out 8.5 % longer than Eq. (1).
-     - Row delay of comparator_sky130: delay at most 30 ns at tt, ss and ff on the extracted netlist (benches/delay.sp), with the hand check delay_check at ss. The first inverter and the NOR inputs were resized, and the sign-off run of 2026-12-22 on the design of commit ddcc8ce gave 7.9, 22.9 and 5.5 ns. The pulse row itself belongs to the pixel.
+     - Row delay of comparator_sky130: delay at most 30 ns at tt, ss and ff on the extracted netlist (benches/delay.sp), with the hand check delay_check at ss. The first inverter and the NOR inputs were resized, and the sign-off run of 2026-12-22 on the design of commit 0b90aa4, with the array over the device rows, gave 8.2, 23.9 and 5.3 ns at tt, ss and ff (7.9, 22.9 and 5.5 ns with the array beside the rows, commit ddcc8ce). The pulse row itself belongs to the pixel.
      - covered for the comparator; pulse row open, pixel_pwm_sky130
    * - P2
      - The vramp gain taken from the jump of pd is 7.6 times too small for the schedule.
@@ -132,3 +132,5 @@ The findings of "mespix design review", Section 6, are listed in the following t
      - The supply-step stretch row sits at its 10 % limit.
      - The supply bench of the pixel, a stretch row.
      - open, pixel_pwm_sky130
+
+The same section of the review also finds that the first comparator layout routes its track channels on metal3, which cannot stay under a capacitor array placed over the rows. The comparator is now drawn with its array over the device rows and routes below it in local interconnect, metal1 and metal2 only. The layout generator fails when the block's own routing puts metal3 or metal4 under the array outside a bottom-plate contact window (capacitor_array.keep_clear and its unit tests), and the goal comparator.area_um2 of comparator_sky130 holds the area at most 720 um2 (628 um2 in the sign-off run of 2026-12-22 on commit 0b90aa4). This finding is covered.

@@ -24,4 +24,9 @@ Every frame must end in a defined state. At the end of the schedule V_func holds
 4. Auto-zero drive
 ==================
 
-The comparator's offset depends on the edges of az and az_b. On the resized comparator (commit ddcc8ce) the offset row holds for edges from 1 ns to 100 ns at every corner, and its design target of 5 mV holds only for edges near 10 ns (the comparator's conditions of use in "mespix", Section 2.1, from runs of ``signoff sim`` outside sign-off). The comparator is signed off with 10 ns edges, so the pixel's drivers of az and az_b must give edges near 10 ns, or the pixel benches must use those drivers.
+The comparator's offset depends on the edges of az and az_b. On the comparator with its array over the device rows (commit 0b90aa4) the offset row holds for edges from 1 ns to 100 ns at every corner, and its design target of 5 mV holds at every corner for edges from about 8 ns to about 42 ns (the comparator's conditions of use in "mespix", Section 2.1, from runs of ``signoff sim`` outside sign-off). The comparator is signed off with 10 ns edges, so the pixel's drivers of az and az_b must give edges within that range, or the pixel benches must use those drivers.
+
+5. Coupling onto the photodiode
+===============================
+
+With the array over the device rows, vin couples to the nets under its bottom plates: 0.79 fF to y, 0.43 fF to out and 0.42 fF to out_b, all of which switch at the decision (the comparator's layout in "mespix", Section 2.2). The comparator's delay bench drives vin from a source and cannot show their effect. The pixel's pulse benches drive the comparator from the photodiode, so the pulse rows of pixel_pwm_sky130 will include it.

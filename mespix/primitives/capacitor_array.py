@@ -176,16 +176,27 @@ class Pitch:
     y: float
 
 
-def pitch(kit: str = "sky130", width: float = 2.0, length: float = 2.0) -> Pitch:
-    """Unit pitch from the kit's MiM rules and the generator's footprint."""
-    rules = get_kit(kit)
+@dataclass(frozen=True)
+class _Unit:
+    """One MiM unit as the generator draws it, relative to its lower-left corner."""
+    plate: Box                     # capm
+    bottom: Box                    # metal3 of the bottom plate
+    strip: Box                     # metal4 of the via3 strip that brings the bottom plate up
+    top: Box                       # metal4 of the top plate
+
+
+def _unit(kit: str, width: float, length: float) -> _Unit:
     writer = for_kit(kit)
     params = {"w": width, "l": length}
     unit = writer.footprint("mim", params)
-    plate = writer.mim_plate(params)
-    bottom = unit.pin("bottom", 0).box
-    strip = unit.pin("bottom", 1).box
-    top = unit.pin("top").box
+    return _Unit(writer.mim_plate(params), unit.pin("bottom", 0).box, unit.pin("bottom", 1).box, unit.pin("top").box)
+
+
+def pitch(kit: str = "sky130", width: float = 2.0, length: float = 2.0) -> Pitch:
+    """Unit pitch from the kit's MiM rules and the generator's footprint."""
+    rules = get_kit(kit)
+    unit = _unit(kit, width, length)
+    plate, bottom, strip, top = unit.plate, unit.bottom, unit.strip, unit.top
     metal3, metal4 = rules.wire("metal3"), rules.wire("metal4")
     keepout = rules.rules["mim_to_metal3"]
 
@@ -241,11 +252,8 @@ class _Frame:
 def _centre_gap(kit: str, width: float, length: float) -> tuple[float, float]:
     """Extra pitch of the centre column gap, and the metal3 width of the top-plate stack in it."""
     rules = get_kit(kit)
-    writer = for_kit(kit)
-    params = {"w": width, "l": length}
-    unit = writer.footprint("mim", params)
-    plate = writer.mim_plate(params)
-    bottom = unit.pin("bottom", 0).box
+    unit = _unit(kit, width, length)
+    plate, bottom = unit.plate, unit.bottom
     keepout, spacing = rules.rules["mim_to_metal3"], rules.rules["metal3_wide_spacing"]
     via2, via3 = rules.via("metal2", "metal3"), rules.via("metal3", "metal4")
     pad = rules.snap(max(via2.size + 2 * via2.upper_margin, via3.size + 2 * via3.lower_margin))
@@ -273,12 +281,9 @@ def windows(place: Placement, nets: dict, width: float = 2.0, length: float = 2.
             top_exit: str = "centre", dummy: str = "vss", kit: str = "sky130") -> list[Window]:
     """Contact windows of every active unit, left of its via3 strip and clear of its capm, and the dummy band."""
     rules = get_kit(kit)
-    writer = for_kit(kit)
     frame = _frame(place, bottom_routing, top_exit, width, length, kit)
-    params = {"w": width, "l": length}
-    unit = writer.footprint("mim", params)
-    bottom, strip = unit.pin("bottom", 0).box, unit.pin("bottom", 1).box
-    capm = writer.mim_plate(params)
+    unit = _unit(kit, width, length)
+    bottom, strip, capm = unit.bottom, unit.strip, unit.plate
     via2 = rules.via("metal2", "metal3")
     inset = via2.upper_margin
     local = Box(capm.x1 + rules.rules["mim_to_via2"] - inset, bottom.y0, strip.x0, bottom.y1)
@@ -520,10 +525,9 @@ def _centre_exit(cell: Cell, place: Placement, frame: _Frame, spines: list, top:
                  kit: str) -> dict:
     """Top plates down from the middle spine to metal2 in the centre gap; returns the pin."""
     rules = get_kit(kit)
-    writer = for_kit(kit)
     snap = rules.snap
-    bottom = writer.footprint("mim", {"w": width, "l": length}).pin("bottom", 0).box
-    capm = writer.mim_plate({"w": width, "l": length})
+    unit = _unit(kit, width, length)
+    bottom, capm = unit.bottom, unit.plate
     _, pad = _centre_gap(kit, width, length)
     via2, via3 = rules.via("metal2", "metal3"), rules.via("metal3", "metal4")
 

@@ -10,11 +10,11 @@ The blocks built so far are listed in the following table.
 |---|---|---|---|---|
 | comparator | SKY130 | xschem/sky130/comparator.sch | mespix/blocks/comparator.py | signoff/comparator_sky130.toml |
 
-The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), and the primitives switch, unit-capacitor array and guard ring (mespix/primitives).
+The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), and the primitives switch, unit-capacitor array and guard ring (mespix/primitives). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
 
 ## 2. Comparator design
 
-The comparator is sized so that its decision is fast enough for the shortest pulse of the pixel. At 100 nA the photodiode falls at about 1 V/us, and the delay from the crossing of V_ref to the falling edge of out adds directly to the pulse width. The first cut drew the first inverter and the NOR inputs at L 1.0, where the first inverter passes only 0.17 uA at its switching point at ss, and its delay at ss was 61.0 ns on the schematic (`signoff sim signoff/comparator_sky130.toml delay --corner ss --schematic`, the delay bench of commit c41e69a on the schematic of commit c6bd8e6, run on 2026-12-22). The sizes below give 22.9 ns at ss after extraction.
+The comparator is sized so that its decision is fast enough for the shortest pulse of the pixel. At 100 nA the photodiode falls at about 1 V/us, and the delay from the crossing of V_ref to the falling edge of out adds directly to the pulse width. The first cut drew the first inverter and the NOR inputs at L 1.0, where the first inverter passes only 0.17 uA at its switching point at ss, and its delay at ss was 61.0 ns on the schematic (`signoff sim signoff/comparator_sky130.toml delay --corner ss --schematic`, the delay bench of commit c41e69a on the schematic of commit c6bd8e6, run on 2026-12-22). The sizes below give 23.9 ns at ss after extraction (Section 4).
 
 The device sizes and their reasons are listed in the following table.
 
@@ -30,7 +30,7 @@ The device sizes and their reasons are listed in the following table.
 
 The second stage matches the first inverter less closely than in the first cut. A DC sweep in plain ngspice of the first inverter and the NOR at the schematic's device sizes, run outside the project and outside sign-off on 2026-12-22, puts the second stage's trip point 13.9 mV below, 4.7 mV above and 35.0 mV below the first inverter's switching point at tt, ss and ff, against 3.2, 1.6 and 6.4 mV below for the first cut. The first inverter is three times as wide as the NOR inputs, and the threshold of these devices depends on their width. Referred to vin through the first inverter's DC gain (64, 67 and 53) and the coupling ratio of about 0.43, the differences are 0.5, 0.2 and 1.5 mV, and they are part of the offset figures below. In the same sweep, a first inverter of the NOR inputs' widths, with M8 moved next to vdd, came within 6 mV at every corner. In the layout that inverter would be three repeated devices in each row, with x joined to every gate, which is not done. Moving M8 next to vdd and widening it to 1.26 um on the present first inverter was tried in a sign-off run outside the project's history and rejected, because the offset at ff reached -6.9 mV.
 
-The stronger first inverter draws more current while auto-zero holds x and y at its switching point. The crossover current is printed by the delay bench as idd_az_ua, and it feeds the pixel's supply-current row.
+The stronger first inverter draws more current while auto-zero holds x and y at its switching point. The crossover current is printed by the delay bench as idd_az_ua, and it feeds the pixel's supply-current row. It is given in the following table, from the sign-off run of Section 4.
 
 | corner | crossover current (uA) |
 |---|---|
@@ -38,29 +38,68 @@ The stronger first inverter draws more current while auto-zero holds x and y at 
 | ss, 1.62 V | 1.23 |
 | ff, 1.98 V | 22.0 |
 
-The larger units make the comparator 1547 um2, against 1130 um2 for the first cut. In the pixel the array is to be placed over the device rows.
-
-In the layout, out and out_b run on tracks that are not neighbours, because they switch in opposite directions at the decision and their coupling counts twice in the delay. In sign-off runs of the same sizes before and after this change (the first outside the project's history), it took their extracted coupling from 4.3 fF to 0.8 fF and the delay at ss from 23.8 ns to 22.9 ns.
-
 ### 2.1 Conditions of use
 
-The offset depends on the edge time of az and az_b, which are driven from outside. The offset row was run at edge times from 1 ns to 100 ns, with az and az_b switching together, with `signoff sim signoff/comparator_sky130.toml offset --corner C --samples 40 --at tedge=T` on 2026-12-22 on the design of commit ddcc8ce. This run is outside CI. The table below gives mean - 3 sigma and mean + 3 sigma of 40 samples, in mV.
+The offset depends on the edge time of az and az_b, which are driven from outside. The offset row was run at edge times from 1 ns to 100 ns, with az and az_b switching together, with `signoff sim signoff/comparator_sky130.toml offset --corner C --samples 40 --at tedge=T` on 2026-12-22 on the design of commit 0b90aa4. This run is outside CI. The table below gives mean - 3 sigma and mean + 3 sigma of 40 samples, in mV.
 
 | edge time | tt, 1.8 V | ss, 1.62 V | ff, 1.98 V |
 |---|---|---|---|
-| 1 ns | -3.69 to 3.73 | -4.45 to 2.01 | -2.44 to 6.69 |
-| 2 ns | -3.41 to 4.03 | -4.35 to 2.13 | -2.30 to 6.77 |
-| 3 ns | -3.28 to 4.16 | -4.27 to 2.23 | -2.55 to 6.46 |
-| 5 ns | -3.23 to 4.18 | -4.15 to 2.37 | -3.35 to 5.61 |
-| 10 ns | -3.59 to 3.76 | -3.97 to 2.56 | -4.92 to 4.01 |
-| 20 ns | -4.50 to 2.82 | -3.88 to 2.64 | -6.16 to 2.75 |
-| 30 ns | -5.09 to 2.21 | -3.93 to 2.57 | -6.62 to 2.29 |
-| 50 ns | -5.66 to 1.63 | -4.17 to 2.31 | -7.01 to 1.89 |
-| 100 ns | -6.11 to 1.16 | -4.75 to 1.71 | -7.33 to 1.56 |
+| 1 ns | -2.06 to 4.14 | -2.95 to 2.29 | -0.57 to 7.07 |
+| 2 ns | -1.82 to 4.41 | -2.87 to 2.40 | -0.46 to 7.12 |
+| 3 ns | -1.71 to 4.53 | -2.81 to 2.49 | -0.73 to 6.79 |
+| 5 ns | -1.68 to 4.53 | -2.70 to 2.62 | -1.52 to 5.91 |
+| 10 ns | -2.08 to 4.07 | -2.55 to 2.80 | -3.09 to 4.29 |
+| 20 ns | -3.00 to 3.11 | -2.49 to 2.85 | -4.31 to 3.02 |
+| 30 ns | -3.58 to 2.49 | -2.56 to 2.76 | -4.77 to 2.54 |
+| 50 ns | -4.13 to 1.89 | -2.82 to 2.49 | -5.16 to 2.14 |
+| 100 ns | -4.58 to 1.41 | -3.42 to 1.87 | -5.50 to 1.79 |
 
-The row (+/-10 mV) holds over the whole range at every corner, so the comparator may be driven with edges from 1 ns to 100 ns. The design target of half the limit (5 mV) holds at every corner only for edges near 10 ns, which is what the benches use. By linear interpolation in the table, it holds at ff from about 7 ns to about 11 ns, and at tt up to about 28 ns.
+The row (+/-10 mV) holds over the whole range at every corner, so the comparator may be driven with edges from 1 ns to 100 ns. The design target of half the limit (5 mV) holds over the whole range at tt and ss. At ff it holds, by linear interpolation in the table, from about 8 ns to about 42 ns, so edges from 8 ns to 42 ns meet the target at every corner. The benches use 10 ns. With the array beside the rows (the same study on commit ddcc8ce) the target held at ff only from about 7 ns to about 11 ns. The new range is wider, but at ff it still starts above the 3 ns of the range of 3 ns to 30 ns that the comparator was asked to cover.
 
 The delay holds for a load on out of the sample switch SW drawn as NMOS 0.84/0.15 and PMOS 1.68/0.15 with half-size dummies, as in the delay bench.
+
+### 2.2 Layout
+
+The capacitor array lies over the device rows, as the pixel's floor plan needs. The MiM capacitor sits between metal3 and metal4, so the rows and every wire under the array use local interconnect, metal1 and metal2 only, and metal3 there belongs to the bottom plates. The layout generator fails when the block's own routing puts metal3 or metal4 under the array outside a bottom-plate contact window (capacitor_array.keep_clear, with unit tests).
+
+The comparator is 35.65 um x 17.62 um, or 628 um2, against the goal of at most 720 um2 ([[goal]] comparator.area_um2). With the array beside the rows it was 1547 um2, and 1130 um2 with the first cut's smaller units.
+
+The array keeps its common-centroid order (ABBA over BAAB) and its ring of dummy units. The NMOS row with its p+ ring lies under the lower core row, the PMOS row with its n+ ring under the upper one, and one channel of horizontal metal1 tracks runs between them, under the gap between the core rows. Every device reaches the channel with a metal2 stub, and every unit of C_IN and C_RAMP drops through a via2 in its own bottom plate onto a vin or vramp track below it. x leaves the top plates through a metal3 pad in the widened gap between the two middle columns, which lands on the metal2 line that joins the gates of M1 and M2. x is therefore no longer than that line and one track to the switch, and it is shielded from below by the bottom plates elsewhere.
+
+The tracks are listed from the NMOS row upwards in the following table.
+
+| track | net | reason for its place |
+|---|---|---|
+| 1 | x | next to M1 and the switch, the only devices that it joins |
+| 2, 3 | az, out | below the lower vramp track, because the stubs of M7 pass under the last unit of the lower row |
+| 4 | vramp | units of the lower core row |
+| 5 | az_b | a quiet driven net between the vin and vramp tracks |
+| 6 | vin | units of the lower core row |
+| 7 | out_b | not a neighbour of out, because the two switch in opposite directions at the decision and their coupling counts twice in the delay |
+| 8 | y | kept off the vin tracks, because it moves before the decision while vin, the photodiode in the pixel, floats |
+| 9 | vramp | units of the upper core row |
+| 10 | n1 | between the upper vin and vramp tracks |
+| 11 | vin | units of the upper core row |
+
+The ports lie on metal at the edges where the pixel reaches them, as listed in the following table.
+
+| edge | ports | towards |
+|---|---|---|
+| north | vin, out, out_b, vdd (metal2) | the photodiode and the sample switch |
+| south | vramp, az, az_b (metal2), vss (metal3, the band that ties the dummy units) | the row lines |
+
+x couples to the lines that switch at the end of auto-zero and at the decision. The figures below were read from the extracted netlists written by `signoff run`, by summing the capacitors between x and each net. For this layout they come from the sign-off run of Section 4 (commit 0b90aa4). For the layout with the array beside the rows they come from `signoff run signoff/comparator_sky130.toml --only lvs,pex` on commit 401696e, which carries the layout of commit ddcc8ce, run on 2026-12-22 outside CI.
+
+| coupling of x to | array beside the rows (fF) | array over the rows (fF) |
+|---|---|---|
+| az | 0.11 | 0.16 |
+| az_b | 0.15 | 0.15 |
+| out | none extracted | 0.05 |
+| out_b | none extracted | 0.03 |
+
+The az and az_b couplings stay nearly equal, so their opposite edges at the end of auto-zero still cancel on x, with 0.012 fF left over. The couplings to out and out_b are new. The middle spine of the top plates runs over the channel, where both have tracks.
+
+The same readings show the other changes that the pixel will see. vin now couples to the nets under its bottom plates: 0.79 fF to y, 0.43 fF to out, 0.42 fF to out_b, 0.75 fF to n1, 0.49 fF to az and 1.39 fF to vdd, against none before. vin to vramp fell from 5.73 fF to 4.37 fF. y carries 7.9 fF of wiring besides its coupling to x, against 7.2 fF, and y to out, which switches the other way at the decision, rose from 0.61 fF to 1.14 fF. out to out_b is 1.10 fF, against 0.8 fF. The delay bench drives vin from a source, so it does not see y and out pulling vin at the decision. The pixel's pulse benches, with the photodiode on vin, will see it.
 
 ## 3. Commands
 
@@ -75,29 +114,42 @@ The project needs these tools on PATH: Magic, xschem, ngspice, netgen and `signo
 
 ## 4. Results
 
-The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-22 on the design of commit ddcc8ce, on the extracted netlist. The figures below were read from that run's spec/values.csv and its run logs.
+The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-22 on the design of commit 0b90aa4, on the extracted netlist. The figures below were read from that run's spec/values.csv and its run logs.
 
 The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The offset is given in the following table.
 
 | corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | limit (mV) |
 |---|---|---|---|---|---|
-| tt, 1.8 V  |  0.08 | 1.22 | -3.59 | 3.76 | +/-10 |
-| ss, 1.62 V | -0.70 | 1.09 | -3.97 | 2.56 | +/-10 |
-| ff, 1.98 V | -0.46 | 1.49 | -4.92 | 4.01 | +/-10 |
+| tt, 1.8 V  | 1.00 | 1.03 | -2.08 | 4.07 | +/-10 |
+| ss, 1.62 V | 0.12 | 0.89 | -2.55 | 2.79 | +/-10 |
+| ff, 1.98 V | 0.60 | 1.23 | -3.09 | 4.29 | +/-10 |
 
-The worst figure, 4.92 mV at ff, is within the design target of half the limit. The first-cut sizes gave 4.23 mV at worst (tt) in the sign-off run on commit e034ae9.
+The worst figure, 4.29 mV at ff, is within the design target of half the limit. The first-cut sizes gave 4.23 mV at worst (tt) in the sign-off run on commit e034ae9.
 
 The delay bench auto-zeroes at V_ref, lifts vin to V_reset and lets it fall at 1 V/us through V_ref, with out and out_b loaded by the gates of the sample switch and its dummies. The delay is measured from the crossing of V_ref to out at mid-swing, and it is a row of the comparator's own configuration, at most 30 ns. The delay is given in the following table.
 
 | corner | delay (ns) | limit (ns) |
 |---|---|---|
-| tt, 1.8 V  |  7.9 | 30 |
-| ss, 1.62 V | 22.9 | 30 |
-| ff, 1.98 V |  5.5 | 30 |
+| tt, 1.8 V  |  8.2 | 30 |
+| ss, 1.62 V | 23.9 | 30 |
+| ff, 1.98 V |  5.3 | 30 |
 
-The hand check of the delay treats the first stage at its switching point. y starts at vss and must reach the switching point v_sw, and the current into y grows from zero at the crossing as g_m times the slope of x. With g_m = 2 I_sw / (n U_T) in weak inversion, the estimate is sqrt(C_y v_sw n U_T / (I_sw slope_x)). The run gives I_sw, v_sw and slope_x, and C_y is 13.7 fF by hand from the drawn devices and the wiring of the extraction. At ss the estimate is 28.5 ns against the measured 22.9 ns, a ratio of 0.80 inside the row's band of 0.7 to 1.4 (row delay_check), which a factor of 2 in either direction leaves. At tt and ff the first stage is in moderate or strong inversion, where the model does not hold, and the printed ratios of 0.57 and 0.66 are not judged.
+The array over the rows is compared with the array beside them in the following table. The figures of the earlier layout come from the sign-off run of 2026-12-22 on commit ddcc8ce, with the same sizes and benches.
 
-The same run passed drc, lvs, pex, the hand check of the offset bench (a known charge on x moves vos by 0.930 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and both planted faults. It took 103 s of user CPU and 5 s of system CPU on 8 cores. `make` prints the CPU time of each sign-off run.
+| figure | array beside the rows (ddcc8ce) | array over the rows (0b90aa4) |
+|---|---|---|
+| offset, mean - 3 sigma to mean + 3 sigma at tt (mV) | -3.59 to 3.76 | -2.08 to 4.07 |
+| offset at ss (mV) | -3.97 to 2.56 | -2.55 to 2.79 |
+| offset at ff (mV) | -4.92 to 4.01 | -3.09 to 4.29 |
+| offset sigma at tt, ss, ff (mV) | 1.22, 1.09, 1.49 | 1.03, 0.89, 1.23 |
+| delay at tt, ss, ff (ns) | 7.9, 22.9, 5.5 | 8.2, 23.9, 5.3 |
+| area (um2) | 1547 | 628 |
+
+The worst offset fell from 4.92 mV to 4.29 mV, and sigma fell at every corner. The wiring of x to vss fell from 5.7 fF to 3.8 fF with the shorter x, which raises the coupling ratio from vin to x. The delay at ss rose by 1.0 ns, with the larger wiring of y described in Section 2.2.
+
+The hand check of the delay treats the first stage at its switching point. y starts at vss and must reach the switching point v_sw, and the current into y grows from zero at the crossing as g_m times the slope of x. With g_m = 2 I_sw / (n U_T) in weak inversion, the estimate is sqrt(C_y v_sw n U_T / (I_sw slope_x)). The run gives I_sw, v_sw and slope_x, and C_y is 14.4 fF by hand from the drawn devices and the wiring of this layout's extraction. At ss the estimate is 27.9 ns against the measured 23.9 ns, a ratio of 0.86 inside the row's band of 0.7 to 1.4 (row delay_check), which a factor of 2 in either direction leaves. At tt and ff the first stage is in moderate or strong inversion, where the model does not hold, and the printed ratios of 0.60 and 0.66 are not judged.
+
+The same run met the area goal (628 um2, at most 720 um2) and passed drc, lvs, pex, the hand check of the offset bench (a known charge on x moves vos by 0.929 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and both planted faults. It took 97 s of user CPU and 5 s of system CPU on 8 cores. `make` prints the CPU time of each sign-off run.
 
 ## 5. Open items
 
