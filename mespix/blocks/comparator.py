@@ -248,7 +248,7 @@ def build(kit_name: str = "sky130") -> Cell:
     array_box = array.outline(writer.footprint)
     line_x = kit.snap(pins["x"].box.center[0])
 
-    # channel height: every vin and vramp track lies under the units that drop onto it
+    # channel height: vin and vramp tracks as nearly under their units as the pitch allows
     via2 = kit.via("metal2", "metal3")
     half = via2.size / 2 + via2.upper_margin
     core = sorted({window.row for window in windows if window.row is not None})
