@@ -219,6 +219,20 @@ def test_keep_clear_at_the_edge_of_a_window(outside, fails):
         _clear(shapes=shapes)
 
 
+@pytest.mark.parametrize("outside, fails", [(0.0, False), (0.005, True)])
+def test_keep_clear_counts_the_metal3_of_a_contact(outside, fails):
+    window = next(window for window in _drops()[3] if window.net == "vin")
+    via2 = sky130.KIT.via("metal2", "metal3")
+    x1 = window.box.x1 - via2.upper_margin + outside
+    cut = Box(x1 - via2.size, window.box.y0 + 0.5, x1, window.box.y0 + 0.5 + via2.size)
+    contacts = [("metal2", "metal3", cut, "vin")]
+    if fails:
+        with pytest.raises(ca.ArrayError, match="vin on metal3"):
+            _clear(contacts=contacts)
+    else:
+        _clear(contacts=contacts)
+
+
 @pytest.mark.parametrize("shapes, contacts, net", [
     ([("metal3", Box(0, 5, 30, 5.3), "az")], [], "az"),
     ([("metal4", Box(10, 0, 10.3, 17), "out")], [], "out"),

@@ -367,7 +367,7 @@ def build(kit_name: str = "sky130") -> Cell:
         straps.horizontal(routing, kit, "metal1", slot_y[slot], min(xs), max(xs), TRACKS[slot][0], width=track)
 
     # nothing but the bottom-plate drops may reach metal3 under the array
-    capacitor_array.keep_clear(routing, array_box, windows)
+    capacitor_array.keep_clear(routing, array_box, windows, kit=kit.name)
     cell.place(array)
     cell.place(routing)
 

@@ -301,17 +301,19 @@ def windows(place: Placement, nets: dict, width: float = 2.0, length: float = 2.
     return found
 
 
-def keep_clear(cell: Cell, region: Box, allowed: list[Window], layers=("metal3", "metal4")) -> None:
+def keep_clear(cell: Cell, region: Box, allowed: list[Window], layers=("metal3", "metal4"), kit: str = "sky130") -> None:
     """Fail when CELL puts LAYERS inside REGION anywhere but in a contact window of its own net.
 
     A block routes under an array in the layers below the bottom plates only;
-    metal3 there is the bottom plates' own, reached through the windows.
+    metal3 there is the bottom plates' own, reached through the windows. A
+    contact counts with the metal that it draws on each of its layers.
     """
-    via_layers = {("metal2", "metal3"): ("metal3",), ("metal3", "metal4"): ("metal3", "metal4"),
-                  ("metal4", "metal5"): ("metal4",)}
+    rules = get_kit(kit)
     pieces = [(shape.layer, shape.box, shape.net) for shape in cell.shapes]
     for contact in cell.contacts:
-        pieces += [(layer, contact.box, contact.net) for layer in via_layers.get((contact.lower, contact.upper), ())]
+        via = rules.via(contact.lower, contact.upper)
+        pieces += [(contact.lower, contact.box.grown(via.lower_margin), contact.net),
+                   (contact.upper, contact.box.grown(via.upper_margin), contact.net)]
     for layer, box, net in pieces:
         if layer not in layers or not box.overlaps(region):
             continue

@@ -64,7 +64,7 @@ The capacitor array lies over the device rows, as the pixel's floor plan needs. 
 
 The comparator is 35.65 um x 17.62 um, or 628 um2, against the goal of at most 720 um2 ([[goal]] comparator.area_um2). With the array beside the rows it was 1547 um2, and 1130 um2 with the first cut's smaller units.
 
-The array keeps its common-centroid order (ABBA over BAAB) and its ring of dummy units. The NMOS row with its p+ ring lies under the lower core row, the PMOS row with its n+ ring under the upper one, and one channel of horizontal metal1 tracks runs between them, under the gap between the core rows. Every device reaches the channel with a metal2 stub, and every unit of C_IN and C_RAMP drops through a via2 in its own bottom plate onto a vin or vramp track below it. x leaves the top plates through a metal3 pad in the widened gap between the two middle columns, which lands on the metal2 line that joins the gates of M1 and M2. x is therefore no longer than that line and one track to the switch, and it is shielded from below by the bottom plates elsewhere.
+The array keeps its common-centroid order (ABBA over BAAB) and its ring of dummy units. The NMOS row with its p+ ring lies under the lower core row, the PMOS row with its n+ ring under the upper one, and one channel of horizontal metal1 tracks runs between them, under the gap between the core rows. Every device reaches the channel with a metal2 stub, and every unit of C_IN and C_RAMP drops through a via2 in its own bottom plate onto a vin or vramp track below it. x leaves the top plates through a metal3 pad in the widened gap between the two middle columns, which lands on the metal2 line that joins the gates of M1 and M2. Below the array, x is no more than that line and one track to the switch. Its top plates are shielded from below by the bottom plates, but the middle spine that joins them runs over the channel, between the core rows.
 
 The tracks are listed from the NMOS row upwards in the following table.
 
@@ -145,7 +145,7 @@ The array over the rows is compared with the array beside them in the following 
 | delay at tt, ss, ff (ns) | 7.9, 22.9, 5.5 | 8.2, 23.9, 5.3 |
 | area (um2) | 1547 | 628 |
 
-The worst offset fell from 4.92 mV to 4.29 mV, and sigma fell at every corner. The wiring of x to vss fell from 5.7 fF to 3.8 fF with the shorter x, which raises the coupling ratio from vin to x. The delay at ss rose by 1.0 ns, with the larger wiring of y described in Section 2.2.
+The worst offset fell from 4.92 mV to 4.29 mV, and sigma fell at every corner. The wiring of x to vss fell from 5.7 fF to 3.8 fF with the shorter x, which raises the coupling ratio from vin to x. The delay at ss rose by 1.0 ns. Section 2.2 gives the changed wiring of y, which was not tested as the cause.
 
 The hand check of the delay treats the first stage at its switching point. y starts at vss and must reach the switching point v_sw, and the current into y grows from zero at the crossing as g_m times the slope of x. With g_m = 2 I_sw / (n U_T) in weak inversion, the estimate is sqrt(C_y v_sw n U_T / (I_sw slope_x)). The run gives I_sw, v_sw and slope_x, and C_y is 14.4 fF by hand from the drawn devices and the wiring of this layout's extraction. At ss the estimate is 27.9 ns against the measured 23.9 ns, a ratio of 0.86 inside the row's band of 0.7 to 1.4 (row delay_check), which a factor of 2 in either direction leaves. At tt and ff the first stage is in moderate or strong inversion, where the model does not hold, and the printed ratios of 0.60 and 0.66 are not judged.
 
