@@ -8,6 +8,9 @@ from __future__ import annotations
 import dataclasses
 from dataclasses import dataclass, field
 
+# port directions and uses as LEF names them
+DIRECTIONS = (None, "input", "output", "inout")
+USES = (None, "signal", "power", "ground")
 
 # ----------------------------------------------------------------------
 # Geometry
@@ -105,11 +108,13 @@ class Contact:
 
 @dataclass
 class Label:
-    """A net name on a layer; a port when its index is set."""
+    """A net name on a layer; a port when its index is set, with its LEF direction and use."""
     net: str
     layer: str
     box: Box
     port: int | None = None
+    direction: str | None = None
+    use: str | None = None
 
     def moved(self, dx: float, dy: float) -> Label:
         return dataclasses.replace(self, box=self.box.moved(dx, dy))
@@ -155,8 +160,13 @@ class Cell:
         self.contacts.append(contact)
         return contact
 
-    def add_label(self, net: str, layer: str, box: Box, port: int | None = None) -> Label:
-        label = Label(net, layer, box, port)
+    def add_label(self, net: str, layer: str, box: Box, port: int | None = None,
+                  direction: str | None = None, use: str | None = None) -> Label:
+        if direction not in DIRECTIONS or use not in USES:
+            raise ValueError(f"label {net}: direction {direction!r} or use {use!r} is not one that mespix writes")
+        if port is None and (direction or use):
+            raise ValueError(f"label {net} has a direction or use but is no port")
+        label = Label(net, layer, box, port, direction, use)
         self.labels.append(label)
         return label
 

@@ -109,6 +109,18 @@ def test_layout_is_written(tmp_path, cell):
     for index, port in enumerate(comparator.PORTS, start=1):
         assert re.search(rf"rlabel metal\d .* {port}\nport {index} ", text), port
 
+    # LEF pins with their direction and use
+    found = re.findall(r"PIN (\w+)\n\s+DIRECTION (\w+) ;\n\s+USE (\w+) ;", paths["lef"].read_text())
+    pins = {port: (direction, use) for port, direction, use in found}
+    assert pins == {port: (comparator.DIRECTIONS[port].upper(), comparator.USES.get(port, "signal").upper())
+                    for port in comparator.PORTS}
+
+
+@pytest.mark.parametrize("direction, use, port", [("sideways", None, 1), (None, "loud", 1), ("input", "signal", None)])
+def test_label_kind_is_checked(direction, use, port):
+    with pytest.raises(ValueError, match="label vin"):
+        Cell("labels").add_label("vin", "metal2", Box(0.0, 0.0, 1.0, 1.0), port=port, direction=direction, use=use)
+
 
 # ----------------------------------------------------------------------
 # Drops from the array

@@ -14,6 +14,9 @@ from mespix.primitives import capacitor_array, guard_ring, switch
 from mespix.writers import for_kit
 
 PORTS = ["vin", "vramp", "az", "az_b", "out", "out_b", "vdd", "vss"]
+DIRECTIONS = {"vin": "input", "vramp": "input", "az": "input", "az_b": "input",
+              "out": "output", "out_b": "output", "vdd": "inout", "vss": "inout"}
+USES = {"vdd": "power", "vss": "ground"}
 
 # ----------------------------------------------------------------------
 # Sizes, W and L in um
@@ -373,14 +376,15 @@ def build(kit_name: str = "sky130") -> Cell:
 
     # labels: ports on the edges, and the inner net x on its line
     for index, net in enumerate(PORTS, start=1):
+        kind = {"port": index, "direction": DIRECTIONS[net], "use": USES.get(net, "signal")}
         if net == "vss":
-            cell.add_label(net, "metal3", Box(band.x0, band.y0, band.x0 + 0.6, band.y1), port=index)
+            cell.add_label(net, "metal3", Box(band.x0, band.y0, band.x0 + 0.6, band.y1), **kind)
         elif net in NORTH:
             box = ends[net]
-            cell.add_label(net, "metal2", Box(box.x0, box.y1 - 0.3, box.x1, box.y1), port=index)
+            cell.add_label(net, "metal2", Box(box.x0, box.y1 - 0.3, box.x1, box.y1), **kind)
         else:
             box = ends[net]
-            cell.add_label(net, "metal2", Box(box.x0, box.y0, box.x1, box.y0 + 0.3), port=index)
+            cell.add_label(net, "metal2", Box(box.x0, box.y0, box.x1, box.y0 + 0.3), **kind)
     wire = kit.wire("metal2").width
     x_y = track_y["x"]
     cell.add_label("x", "metal2", Box(line_x - wire / 2, x_y - wire / 2, line_x + wire / 2, x_y + wire / 2))

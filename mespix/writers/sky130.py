@@ -67,7 +67,8 @@ def render(cell: Cell) -> str:
         shapes.append({"layer": _layer(contact.lower), **_box(contact.box.grown(via.lower_margin))})
         shapes.append({"layer": _layer(contact.upper), **_box(contact.box.grown(via.upper_margin))})
         contacts.append({"layer": CONTACTS[contact.lower, contact.upper], **_box(contact.box)})
-    labels = [{"net": label.net, "layer": _layer(label.layer), "port": label.port, **_box(label.box)} for label in cell.labels]
+    labels = [{"net": label.net, "layer": _layer(label.layer), "port": label.port, "direction": label.direction,
+               "use": label.use, **_box(label.box)} for label in cell.labels]
 
     environment = jinja2.Environment(loader=jinja2.PackageLoader("mespix", "templates"), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -76,13 +77,17 @@ def render(cell: Cell) -> str:
 
 
 def write(cell: Cell, folder: Path) -> dict:
-    """Write FOLDER/NAME.tcl and run it; returns the paths of the script, .mag and GDS."""
+    """Write FOLDER/NAME.tcl and run it; returns the paths of the script, .mag, GDS and LEF."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{cell.name}.tcl"
     script.write_text(render(cell))
-    paths = {"script": script, "mag": folder / f"{cell.name}.mag", "gds": folder / f"{cell.name}.gds"}
-    magic.run_script(script, folder, [paths["mag"], paths["gds"]])
+    paths = {"script": script, "mag": folder / f"{cell.name}.mag", "gds": folder / f"{cell.name}.gds",
+             "lef": folder / f"{cell.name}.lef"}
+    magic.run_script(script, folder, [paths["mag"], paths["gds"], paths["lef"]])
+    lef = paths["lef"]
+    lef.write_text(f"# {lef.name} written by Magic's lef write from the layout of mespix.writers.sky130; "
+                   "generated, not edited by hand\n" + lef.read_text())
     return paths
 
 
