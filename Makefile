@@ -11,7 +11,7 @@ KIT      := sky130
 
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all test unit views netlists layouts signoff pending clean
+.PHONY: all test unit views netlists layouts models signoff pending clean
 
 all: views signoff pending
 
@@ -31,13 +31,17 @@ $(VENV)/done: pyproject.toml
 # Views
 # ----------------------------------------------------------------------
 
-views: netlists layouts
+views: netlists layouts models
 
 netlists: $(VENV)/done
 	$(PYTHON) -m mespix netlist xschem/$(KIT)/comparator.sch --kit $(KIT) --out build/xschem
 
 layouts: $(VENV)/done
 	$(PYTHON) -m mespix layout comparator --kit $(KIT) --out build/$(KIT)
+
+models:
+	mkdir -p build/models
+	openvaf models/comparator.va -o build/models/comparator.osdi
 
 # ----------------------------------------------------------------------
 # Unit tests
