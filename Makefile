@@ -11,9 +11,9 @@ KIT      := sky130
 
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all test unit views netlists layouts models signoff pending clean
+.PHONY: all test unit views netlists layouts models rings signoff pending clean
 
-all: views signoff pending
+all: views rings signoff pending
 
 test: unit all
 
@@ -42,6 +42,15 @@ layouts: $(VENV)/done
 models:
 	mkdir -p build/models
 	openvaf models/comparator.va -o build/models/comparator.osdi
+
+# ----------------------------------------------------------------------
+# Guard-ring check
+# ----------------------------------------------------------------------
+
+# The check reads the views as built and does not rebuild them, because a planted
+# fault's build step has made them already.
+rings: $(VENV)/done
+	$(PYTHON) -m mespix rings build/$(KIT)/comparator.gds build/xschem/comparator.spice --kit $(KIT)
 
 # ----------------------------------------------------------------------
 # Unit tests

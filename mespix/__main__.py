@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
-# __main__.py                      command line: layouts and netlists
+# __main__.py                      command line: layouts, netlists and checks
 # ----------------------------------------------------------------------
-"""python -m mespix layout|netlist ..."""
+"""python -m mespix layout|netlist|rings ..."""
 
 from __future__ import annotations
 
@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from mespix import magic, xschem
+from mespix.checks import guard_rings
 from mespix.writers import for_kit
 
 
@@ -27,6 +28,12 @@ def netlist(arguments) -> None:
     print(f"mespix: netlist {path}")
 
 
+def rings(arguments) -> None:
+    result = guard_rings.check(Path(arguments.layout), Path(arguments.netlist), arguments.kit, arguments.cell,
+                               arguments.ground, arguments.supply)
+    print(f"mespix: {arguments.cell} on {arguments.kit}: {result}")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="mespix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -40,10 +47,18 @@ def main(argv=None) -> int:
     command.add_argument("--kit", required=True)
     command.add_argument("--out", required=True)
     command.set_defaults(run=netlist)
+    command = commands.add_parser("rings", help="check a block's guard rings against its schematic")
+    command.add_argument("layout")
+    command.add_argument("netlist")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--cell", default="comparator")
+    command.add_argument("--ground", default="vss")
+    command.add_argument("--supply", default="vdd")
+    command.set_defaults(run=rings)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (magic.ToolMissing, magic.ToolFailed, ValueError, KeyError) as error:
+    except (magic.ToolMissing, magic.ToolFailed, guard_rings.GuardRingError, ValueError, KeyError) as error:
         print(f"mespix: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
-# kits.py                          rule values and devices of each kit
+# kits.py                          rules, devices and GDS layers of each kit
 # ----------------------------------------------------------------------
-"""The process kits that mespix draws on, and the rule values its primitives use."""
+"""The process kits that mespix draws on, the rule values its primitives use and the GDS layers its checks read."""
 
 from __future__ import annotations
 
@@ -28,6 +28,14 @@ class Via:
 
 
 @dataclass(frozen=True)
+class Layers:
+    gds: dict                                    # name -> (layer, datatype)
+    stack: tuple                                 # conductors and cuts from the tap contact upwards
+    texts: dict = field(default_factory=dict)    # conductor -> GDS layers of its labels and pins
+    plates: dict = field(default_factory=dict)   # cut -> capacitor plate that it joins where it lands on one
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     devices: dict
@@ -35,6 +43,7 @@ class Kit:
     vias: dict
     rules: dict = field(default_factory=dict)
     grid: float = 0.005
+    layers: Layers | None = None
 
     def wire(self, layer: str) -> Wire:
         try:
@@ -107,7 +116,38 @@ SKY130 = Kit(
         "mim_to_metal3":       1.34,
         "mim_to_via2":         0.1,
         "metal3_wide_spacing": 0.4,      # beside metal3 wider than 3 um (met3.3d)
+        "tap_width":           0.15,     # diff and tap (difftap.1)
     },
+    layers=Layers(
+        gds={
+            "nwell":    (64, 20),
+            "diff":     (65, 20),
+            "tap":      (65, 44),
+            "poly":     (66, 20),
+            "nimplant": (93, 44),
+            "pimplant": (94, 20),
+            "licon":    (66, 44),
+            "li":       (67, 20),
+            "mcon":     (67, 44),
+            "metal1":   (68, 20),
+            "via1":     (68, 44),
+            "metal2":   (69, 20),
+            "via2":     (69, 44),
+            "metal3":   (70, 20),
+            "via3":     (70, 44),
+            "metal4":   (71, 20),
+            "mim":      (89, 44),
+        },
+        stack=("tap", "licon", "li", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4"),
+        texts={
+            "li":     ((67, 5), (67, 16)),
+            "metal1": ((68, 5), (68, 16)),
+            "metal2": ((69, 5), (69, 16)),
+            "metal3": ((70, 5), (70, 16)),
+            "metal4": ((71, 5), (71, 16)),
+        },
+        plates={"via3": "mim"},
+    ),
 )
 
 

@@ -1,0 +1,341 @@
+# ----------------------------------------------------------------------
+# guard_rings.py                   guard-ring check of a block's GDS
+# ----------------------------------------------------------------------
+"""One closed tap ring on its supply around every channel of each kind, counted against the schematic."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from mespix.kits import UnknownKit, get_kit
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class GuardRingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Kind:
+    device: str          # key in the kit's device table
+    channels: str
+    tap: str
+    implant: str         # over the channel
+    tap_implant: str
+    in_well: bool
+
+
+KINDS = (
+    Kind("nfet", "NMOS", "p+", "nimplant", "pimplant", False),
+    Kind("pfet", "PMOS", "n+", "pimplant", "nimplant", True),
+)
+
+
+@dataclass(frozen=True)
+class Ring:
+    kind: Kind
+    net: str
+    enclosed: int
+    channels: int
+
+    def __str__(self) -> str:
+        if not self.channels:
+            return f"no {self.kind.channels} channels, so no {self.kind.tap} ring"
+        return f"{self.kind.tap} ring on {self.net} around {self.enclosed} of {self.channels} {self.kind.channels} channels"
+
+
+@dataclass(frozen=True)
+class Result:
+    cell: str
+    rings: tuple
+
+    def __str__(self) -> str:
+        return "; ".join(str(ring) for ring in self.rings)
+
+
+# ----------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------
+
+def _logical_lines(text: str, name: str):
+    """(line number, text) of each SPICE statement, continuations joined."""
+    statements = []
+    # The first line of a SPICE file is its title, whatever it holds.
+    for number, line in enumerate(text.splitlines()[1:], start=2):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not statements:
+                raise GuardRingError(f"line {number} of {name} continues no statement")
+            statements[-1] = (statements[-1][0], f"{statements[-1][1]} {stripped[1:]}")
+        else:
+            statements.append((number, stripped))
+    return statements
+
+
+def _element(words: list, models: dict, known: set) -> tuple:
+    """(device kind or None, channels) of one element line; ValueError where it cannot be read."""
+    positional = []
+    for word in words:
+        if "=" in word:
+            break
+        positional.append(word)
+    parameters = words[len(positional):]
+    if any(word.count("=") != 1 or word.startswith("=") for word in parameters):
+        raise ValueError("parameters must be written name=value")
+    letter = words[0][0].lower()
+    if not letter.isalpha():
+        raise ValueError("not an element")
+
+    if letter == "x":
+        if len(positional) < 3:
+            raise ValueError("an instance needs nodes and a subcircuit")
+        model = positional[-1].lower()
+        if model not in known:
+            raise ValueError(f"{positional[-1]} is not a device of the kit, and only flat netlists are read")
+    elif letter == "m":
+        if len(positional) < 6:
+            raise ValueError("a MOSFET needs four nodes and a model")
+        model = positional[5].lower()
+        if model not in models:
+            raise ValueError(f"{positional[5]} is not a transistor of the kit")
+    else:
+        if len(positional) < 3:
+            raise ValueError("an element needs two nodes")
+        return None, 0
+    if model not in models:
+        return None, 0
+
+    values = dict(word.lower().split("=") for word in parameters)
+    fingers, multiple = values.get("nf", "1"), values.get("m", "1")
+    if not (re.fullmatch(r"[1-9][0-9]*", fingers) and re.fullmatch(r"[1-9][0-9]*", multiple)):
+        raise ValueError(f"nf={fingers} m={multiple} is not a whole count")
+    return models[model], int(fingers) * int(multiple)
+
+
+def schematic_channels(path: Path, cell: str, kit) -> dict:
+    """Channels of each kind in CELL's subcircuit, nf times m summed over its transistors."""
+    path = Path(path)
+    if not path.is_file():
+        raise GuardRingError(f"no schematic netlist at {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise GuardRingError(f"cannot read the schematic netlist {path}: {error}") from None
+
+    # instances of CELL
+    models = {kit.device(kind.device).lower(): kind.device for kind in KINDS}
+    known = {model.lower() for model in kit.devices.values()}
+    counts = {kind.device: 0 for kind in KINDS}
+    inside = found = False
+    for number, statement in _logical_lines(text, path.name):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if keyword.startswith(".") or not inside:
+            continue
+        try:
+            device, channels = _element(words, models, known)
+        except ValueError as error:
+            raise GuardRingError(f"cannot read line {number} of {path.name} ({error}): {statement[:80]}") from None
+        if device:
+            counts[device] += channels
+
+    if not found:
+        raise GuardRingError(f"{path.name} holds no .subckt {cell}")
+    if not any(counts.values()):
+        raise GuardRingError(f"the .subckt {cell} in {path.name} holds no {' or '.join(models)}")
+    return counts
+
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+def read_layout(path: Path, cell: str) -> db.Layout:
+    """The GDS at PATH with CELL, one of its top cells, flattened."""
+    path = Path(path)
+    if not path.is_file():
+        raise GuardRingError(f"no layout at {path}")
+    with path.open("rb") as stream:
+        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise GuardRingError(f"{path.name} is not a GDS file: it does not begin with a HEADER record")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GuardRingError(f"cannot read {path.name}: {str(error).splitlines()[0]}") from None
+    tops = sorted(top.name for top in layout.top_cells())
+    if cell not in tops:
+        raise GuardRingError(f"{path.name} has no top cell {cell}; its top cells are {', '.join(tops) or 'none'}")
+    layout.cell(cell).flatten(True)
+    return layout
+
+
+class Block:
+    """Shapes, channels, taps and nets of one flattened cell."""
+
+    def __init__(self, layout: db.Layout, cell: str, layers):
+        self.layout, self.top, self.layers = layout, layout.cell(cell), layers
+        self.shapes = {name: self._region(name) for name in ("nwell", "diff", "tap", "poly", "nimplant", "pimplant")}
+        well = self.shapes["nwell"]
+        self.taps = {}
+        for kind in KINDS:
+            taps = self.shapes["tap"] & self.shapes[kind.tap_implant]
+            self.taps[kind.device] = (taps & well) if kind.in_well else (taps - well)
+        self._channels()
+        self._connect()
+
+    def _region(self, name: str) -> db.Region:
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*self.layers.gds[name])))
+
+    def _channels(self) -> None:
+        well = self.shapes["nwell"]
+        self.channels = {kind.device: [] for kind in KINDS}
+        self.stray = []
+        for channel in (self.shapes["poly"] & self.shapes["diff"]).merged().each():
+            piece = db.Region(channel)
+            for kind in KINDS:
+                placed = (piece - well) if kind.in_well else (piece & well)
+                if placed.is_empty() and (piece - self.shapes[kind.implant]).is_empty():
+                    self.channels[kind.device].append(channel)
+                    break
+            else:
+                self.stray.append(channel)
+
+    def _connect(self) -> None:
+        # conductors
+        self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        stack = self.layers.stack
+        layer = {name: self.netlist.make_polygon_layer(self.layout.layer(*self.layers.gds[name]), name)
+                 for name in stack}
+        for name in stack:
+            self.netlist.connect(layer[name])
+        self.tap_layer = layer[stack[0]]
+
+        # cuts
+        # A cut on a capacitor's top plate also lies over the metal below the plate, so there
+        # it joins the plate and not that metal.
+        for index in range(1, len(stack) - 1, 2):
+            below, cut, above = stack[index - 1], stack[index], stack[index + 1]
+            plate = self.layers.plates.get(cut)
+            if plate is None:
+                self.netlist.connect(layer[cut], layer[below])
+                self.netlist.connect(layer[cut], layer[above])
+                continue
+            top_plate = self.netlist.make_polygon_layer(self.layout.layer(*self.layers.gds[plate]), plate)
+            landed = layer[cut] & top_plate
+            plain = layer[cut] - top_plate
+            self.netlist.register(landed, f"{cut}_on_{plate}")
+            self.netlist.register(plain, f"{cut}_off_{plate}")
+            self.netlist.connect(top_plate)
+            for piece in (landed, plain):
+                self.netlist.connect(piece)
+                self.netlist.connect(piece, layer[above])
+            self.netlist.connect(landed, top_plate)
+            self.netlist.connect(plain, layer[below])
+
+        # labels and pins
+        self.text_layers = []
+        self.labels = set()
+        for conductor, sources in self.layers.texts.items():
+            for number, source in enumerate(sources):
+                texts = self.netlist.make_text_layer(self.layout.layer(*source), f"{conductor}_text{number}")
+                self.netlist.connect(layer[conductor], texts)
+                self.text_layers.append(self.netlist.layer_index(f"{conductor}_text{number}"))
+                self.labels |= {text.string for text in texts.each()}
+        self.netlist.extract_netlist()
+
+    def net_labels(self, ring: db.Polygon) -> set:
+        """Labels on the net of a tap polygon."""
+        region = db.Region(ring)
+        for net in self.netlist.netlist().top_circuit().each_net():
+            if not self.netlist.shapes_of_net(net, self.tap_layer, True).interacting(region).is_empty():
+                return {text.string for index in self.text_layers
+                        for text in self.netlist.texts_of_net(net, index, True).each()}
+        raise GuardRingError("a tap ring was not found in the extracted nets")
+
+
+# ----------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------
+
+def _closed(taps: db.Region):
+    """(ring, hole) of every tap polygon with a hole."""
+    for polygon in taps.merged().each():
+        for index in range(polygon.holes()):
+            yield polygon, db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+
+
+def _ring(block: Block, kind: Kind, net: str) -> Ring:
+    channels = block.channels[kind.device]
+    if not channels:
+        return Ring(kind, net, 0, 0)
+    closed = list(_closed(block.taps[kind.device]))
+    enclosing = []
+    for ring, hole in closed:
+        enclosed = sum(1 for channel in channels if (db.Region(channel) - hole).is_empty())
+        if enclosed == len(channels):
+            enclosing.append((ring, enclosed))
+    if not enclosing:
+        raise GuardRingError(f"no closed {kind.tap} ring encloses all {len(channels)} {kind.channels} channels "
+                             f"({len(closed)} closed {kind.tap} ring{'' if len(closed) == 1 else 's'} found)")
+
+    # nets
+    # Every enclosing ring is judged, so that the message does not hang on the order of the rings.
+    problems = set()
+    for ring, enclosed in enclosing:
+        labels = block.net_labels(ring)
+        others = ", ".join(sorted(labels - {net}))
+        if labels == {net}:
+            return Ring(kind, net, enclosed, len(channels))
+        if net in labels:
+            problems.add(f"the {kind.tap} ring on {net} is also on {others}")
+        elif labels:
+            problems.add(f"the {kind.tap} ring is on {others}, not {net}")
+        elif net not in block.labels:
+            problems.add(f"the {kind.tap} ring is not contacted to {net}, and no label names {net}")
+        else:
+            problems.add(f"the {kind.tap} ring is not contacted to {net}")
+    raise GuardRingError("; ".join(sorted(problems)))
+
+
+def check(layout_path: Path, netlist_path: Path, kit_name: str = "sky130", cell: str = "comparator",
+          ground: str = "vss", supply: str = "vdd") -> Result:
+    try:
+        kit = get_kit(kit_name)
+    except UnknownKit as error:
+        raise GuardRingError(str(error)) from None
+    if kit.layers is None:
+        raise GuardRingError(f"kit {kit.name} has no GDS layer table")
+    expected = schematic_channels(netlist_path, cell, kit)
+    block = Block(read_layout(layout_path, cell), cell, kit.layers)
+
+    # channels against the schematic
+    if block.stray:
+        first = min(block.stray, key=lambda channel: (channel.bbox().left, channel.bbox().bottom)).bbox()
+        where = f"({first.left * block.layout.dbu:.3f}, {first.bottom * block.layout.dbu:.3f}) um"
+        if len(block.stray) == 1:
+            raise GuardRingError(f"found 1 channel that is neither NMOS nor PMOS, at {where}")
+        raise GuardRingError(f"found {len(block.stray)} channels that are neither NMOS nor PMOS, the first at {where}")
+    differences = [f"{len(block.channels[kind.device])} {kind.channels} channels against the schematic's "
+                   f"{expected[kind.device]}" for kind in KINDS
+                   if len(block.channels[kind.device]) != expected[kind.device]]
+    if differences:
+        raise GuardRingError(f"{Path(layout_path).name} has {' and '.join(differences)}")
+
+    # rings
+    nets = {"nfet": ground, "pfet": supply}
+    return Result(cell, tuple(_ring(block, kind, nets[kind.device]) for kind in KINDS))

@@ -1,0 +1,10 @@
+pair of nfets for the guard-ring check
+* ----------------------------------------------------------------------
+* pair.spice                       two nfets, one on a continuation line
+* ----------------------------------------------------------------------
+
+.subckt pair d g vss
+XM1 d g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XM2 d g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
++ nf=1 m=1
+.ends

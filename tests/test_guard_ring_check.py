@@ -1,0 +1,389 @@
+# ----------------------------------------------------------------------
+# test_guard_ring_check.py         guard-ring layout check and its failures
+# ----------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from mespix import xschem
+from mespix.__main__ import main
+from mespix.blocks import comparator
+from mespix.checks.guard_rings import GuardRingError, _element, check, schematic_channels
+from mespix.kits import get_kit
+from mespix.writers import sky130
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/guard_ring"
+KIT = get_kit("sky130")
+GDS = KIT.layers.gds
+LABELS = {name: sources[0] for name, sources in KIT.layers.texts.items()}
+PASSED = "p+ ring on vss around 7 of 7 NMOS channels; n+ ring on vdd around 4 of 4 PMOS channels"
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("comparator")
+    gds = sky130.write(comparator.build("sky130"), folder)["gds"]
+    return gds, xschem.netlist(ROOT / "xschem/sky130/comparator.sch", folder)
+
+
+# ----------------------------------------------------------------------
+# Synthetic layouts
+# ----------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self, name="pair"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layout.layer(*GDS[layer])).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, conductor, net, x, y):
+        self.cell.shapes(self.layout.layer(*LABELS[conductor])).insert(db.DText(net, x, y))
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def nfet(drawing, x, y, implant=True):
+    drawing.box("diff", x, y, x + 0.8, y + 0.42)
+    drawing.box("poly", x + 0.325, y - 0.13, x + 0.475, y + 0.55)
+    if implant:
+        drawing.box("nimplant", x - 0.125, y - 0.125, x + 0.925, y + 0.545)
+
+
+def band(drawing, layer, x0, y0, x1, y1, width):
+    drawing.box(layer, x0 - width, y0 - width, x1 + width, y0)
+    drawing.box(layer, x0 - width, y1, x1 + width, y1 + width)
+    drawing.box(layer, x0 - width, y0, x0, y1)
+    drawing.box(layer, x1, y0, x1 + width, y1)
+
+
+def ring(drawing, x0, y0, x1, y1, labels=(), contacts=True):
+    """p+ ring whose inner edge is the given box, strapped on li."""
+    width = 0.29
+    band(drawing, "tap", x0, y0, x1, y1, width)
+    band(drawing, "pimplant", x0 + 0.125, y0 + 0.125, x1 - 0.125, y1 - 0.125, width + 0.25)
+    band(drawing, "li", x0 - 0.02, y0 - 0.02, x1 + 0.02, y1 + 0.02, width - 0.04)
+    middle = width / 2
+    if contacts:
+        x = x0
+        while x < x1:
+            for y in (y0 - middle, y1 + middle):
+                drawing.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            x += 0.51
+    for net in labels:
+        drawing.label("li", net, (x0 + x1) / 2, y0 - middle)
+
+
+STACK = ("licon", "li", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4")
+
+
+def stack(drawing, x, y, missing=None):
+    """Contacts and metal squares from the tap up to metal4 at (x, y)."""
+    for layer in STACK:
+        if layer != missing:
+            half = 0.3 if layer in KIT.layers.texts else 0.1
+            drawing.box(layer, x - half, y - half, x + half, y + half)
+
+
+def pair(tmp_path, rings, order=(0, 1), labels=("vss",)):
+    """Two nfets, left and right, with rings around the listed ones: 'both', 0 or 1."""
+    drawing = Drawing()
+    for index in order:
+        nfet(drawing, 3.0 * index, 0.0)
+    for index in order:
+        if index in rings:
+            ring(drawing, 3.0 * index - 0.4, -0.4, 3.0 * index + 1.2, 0.82, labels)
+    if "both" in rings:
+        ring(drawing, -0.4, -0.4, 4.2, 0.82, labels)
+    drawing.label("li", "vss", 20.0, 20.0)
+    drawing.box("li", 19.9, 19.9, 20.1, 20.1)
+    return drawing.write(tmp_path / "pair.gds")
+
+
+def fails(gds, netlist, match, **options):
+    with pytest.raises(GuardRingError, match=match):
+        check(gds, netlist, cell=options.pop("cell", "pair"), **options)
+
+
+# ----------------------------------------------------------------------
+# The comparator and edits of its layout
+# ----------------------------------------------------------------------
+
+def test_clean_comparator_passes(views, capsys):
+    assert str(check(*views)) == PASSED
+    assert main(["rings", str(views[0]), str(views[1]), "--kit", "sky130"]) == 0
+    assert capsys.readouterr().out == f"mespix: comparator on sky130: {PASSED}\n"
+
+
+def edited(views, tmp_path, edit):
+    layout = db.Layout()
+    layout.read(str(views[0]))
+    top = layout.cell("comparator")
+    top.flatten(True)
+    edit(layout, top)
+    path = tmp_path / "comparator.gds"
+    layout.write(str(path))
+    return path
+
+
+def region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*GDS[name])))
+
+
+def ring_polygon(layout, top, kind):
+    taps = region(layout, top, "tap")
+    well = region(layout, top, "nwell")
+    taps = (taps & region(layout, top, "pimplant")) - well if kind == "p+" else taps & region(layout, top, "nimplant") & well
+    return next(polygon for polygon in taps.merged().each() if polygon.holes())
+
+
+def replace(layout, top, name, shapes):
+    layer = layout.layer(*GDS[name])
+    top.shapes(layer).clear()
+    top.shapes(layer).insert(shapes)
+
+
+@pytest.mark.parametrize("kind, channels", [("p+", "7 NMOS"), ("n+", "4 PMOS")])
+@pytest.mark.parametrize("through", [True, False])
+def test_gap_of_one_tap_width_opens_the_ring(views, tmp_path, kind, channels, through):
+    """A cut of difftap.1 width through the west side fails; the same cut one grid step short passes."""
+    def cut(layout, top):
+        polygon = ring_polygon(layout, top, kind)
+        outer = polygon.bbox()
+        inner = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+        gap = round(KIT.rules["tap_width"] / layout.dbu)
+        start = outer.left - 10 if through else outer.left + round(KIT.grid / layout.dbu)
+        middle = outer.center().y
+        box = db.Box(start, middle - gap // 2, inner.left + 10, middle + gap - gap // 2)
+        replace(layout, top, "tap", region(layout, top, "tap") - db.Region(box))
+
+    path = edited(views, tmp_path, cut)
+    if through:
+        with pytest.raises(GuardRingError, match=rf"no closed {re.escape(kind)} ring encloses all {channels} channels"):
+            check(path, views[1])
+    else:
+        assert str(check(path, views[1])) == PASSED
+
+
+@pytest.mark.parametrize("kind, net", [("p+", "vss"), ("n+", "vdd")])
+def test_ring_without_contacts_is_not_contacted(views, tmp_path, kind, net):
+    def strip(layout, top):
+        contacts = region(layout, top, "licon")
+        replace(layout, top, "licon", contacts - contacts.interacting(db.Region(ring_polygon(layout, top, kind))))
+
+    with pytest.raises(GuardRingError, match=rf"^the {re.escape(kind)} ring is not contacted to {net}$"):
+        check(edited(views, tmp_path, strip), views[1])
+
+
+@pytest.mark.parametrize("kind, channels", [("p+", "7 NMOS"), ("n+", "4 PMOS")])
+def test_tap_on_the_wrong_side_of_the_well_is_no_ring(views, tmp_path, kind, channels):
+    """The p+ ring moved into n-well, or the n+ ring out of it, no longer counts as a ring."""
+    def move(layout, top):
+        taps = db.Region(ring_polygon(layout, top, kind))
+        well = region(layout, top, "nwell")
+        replace(layout, top, "nwell", well + taps if kind == "p+" else well - taps)
+
+    with pytest.raises(GuardRingError, match=rf"encloses all {channels} channels \(0 closed {re.escape(kind)} rings"):
+        check(edited(views, tmp_path, move), views[1])
+
+
+def test_ground_label_renamed_puts_the_ring_on_that_net(views, tmp_path):
+    def rename(layout, top):
+        for shape in top.shapes(layout.layer(*LABELS["metal3"])).each():
+            if shape.is_text() and shape.text_string == "vss":
+                shape.text_string = "sub"
+
+    with pytest.raises(GuardRingError, match=r"^the p\+ ring is on sub, not vss$"):
+        check(edited(views, tmp_path, rename), views[1])
+
+
+def test_empty_layout_fails(views, tmp_path):
+    drawing = Drawing("comparator")
+    path = drawing.write(tmp_path / "comparator.gds")
+    with pytest.raises(GuardRingError, match="has 0 NMOS channels against the schematic's 7 "
+                                             "and 0 PMOS channels against the schematic's 4"):
+        check(path, views[1])
+
+
+def test_wrong_top_cell_fails(views, tmp_path):
+    def rename(layout, top):
+        top.name = "comparator_old"
+
+    with pytest.raises(GuardRingError, match="has no top cell comparator; its top cells are comparator_old"):
+        check(edited(views, tmp_path, rename), views[1])
+
+
+def test_missing_and_garbled_layouts_fail(views, tmp_path):
+    with pytest.raises(GuardRingError, match="no layout at"):
+        check(tmp_path / "missing.gds", views[1])
+    junk = tmp_path / "junk.gds"
+    junk.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(GuardRingError, match="junk.gds is not a GDS file"):
+        check(junk, views[1])
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(views[0].read_bytes()[:1000])
+    with pytest.raises(GuardRingError, match="cannot read cut.gds"):
+        check(cut, views[1])
+
+
+def test_one_nfet_more_in_the_schematic_fails(views):
+    netlist = CASES / "comparator_extra_nfet.spice"
+    built = [line for line in views[1].read_text().splitlines() if line.startswith("X")]
+    case = [line for line in netlist.read_text().splitlines() if line.startswith("X")]
+    assert len(case) == len(built) + 1 and [line for line in case if not line.startswith("XM12 ")] == built
+    with pytest.raises(GuardRingError, match=r"^comparator.gds has 7 NMOS channels against the schematic's 8$"):
+        check(views[0], netlist)
+
+
+def test_unknown_kit_fails(views, capsys):
+    with pytest.raises(GuardRingError, match="unknown kit 'nokit'"):
+        check(*views, kit_name="nokit")
+    assert main(["rings", str(views[0]), str(views[1]), "--kit", "nokit"]) == 1
+    assert capsys.readouterr().err.startswith("mespix: error: unknown kit 'nokit'")
+
+
+# ----------------------------------------------------------------------
+# Synthetic rings
+# ----------------------------------------------------------------------
+
+def test_one_ring_around_both_passes(tmp_path):
+    result = check(pair(tmp_path, ["both"]), CASES / "pair.spice", cell="pair")
+    assert str(result) == "p+ ring on vss around 2 of 2 NMOS channels; no PMOS channels, so no n+ ring"
+
+
+def test_rings_around_each_device_only_fail(tmp_path):
+    fails(pair(tmp_path, [0, 1]), CASES / "pair.spice", r"no closed p\+ ring encloses all 2 NMOS channels \(2 closed")
+
+
+@pytest.mark.parametrize("ringed", [0, 1])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_one_device_outside_every_ring_fails(tmp_path, ringed, order):
+    fails(pair(tmp_path, [ringed], order), CASES / "pair.spice", r"encloses all 2 NMOS channels \(1 closed")
+
+
+def test_a_third_channel_fails_the_count(tmp_path):
+    drawing = Drawing()
+    for x in (0.0, 2.0, 4.0):
+        nfet(drawing, x, 0.0)
+    ring(drawing, -0.4, -0.4, 5.2, 0.82, ["vss"])
+    fails(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", r"has 3 NMOS channels against the schematic's 2$")
+
+
+@pytest.mark.parametrize("labels, match", [
+    (("out",), r"^the p\+ ring is on out, not vss$"),
+    (("vss", "out"), r"^the p\+ ring on vss is also on out$"),
+    ((), r"^the p\+ ring is not contacted to vss$"),
+])
+def test_ring_on_another_net_fails(tmp_path, labels, match):
+    fails(pair(tmp_path, ["both"], labels=labels), CASES / "pair.spice", match)
+
+
+def test_no_label_names_the_ground(tmp_path):
+    fails(pair(tmp_path, ["both"], labels=()), CASES / "pair.spice", r"not contacted to gnd, and no label names gnd$",
+          ground="gnd")
+
+
+@pytest.mark.parametrize("missing", [None, "licon", "mcon", "via1", "via2", "via3"])
+def test_ring_reaches_its_label_through_every_cut(tmp_path, missing):
+    drawing = Drawing()
+    nfet(drawing, 0.0, 0.0)
+    nfet(drawing, 3.0, 0.0)
+    ring(drawing, -0.4, -0.4, 4.2, 0.82, contacts=False)
+    stack(drawing, 1.9, -0.545, missing)
+    drawing.label("metal4", "vss", 1.9, -0.545)
+    path = drawing.write(tmp_path / "pair.gds")
+    if missing is None:
+        assert str(check(path, CASES / "pair.spice", cell="pair")).startswith("p+ ring on vss around 2 of 2")
+    else:
+        fails(path, CASES / "pair.spice", r"^the p\+ ring is not contacted to vss$")
+
+
+def test_via3_on_the_mim_plate_joins_the_plate_only(tmp_path):
+    """A via3 on the MiM top plate lies over metal3 too, but must not join metal3 to metal4."""
+    drawing = Drawing()
+    nfet(drawing, 0.0, 0.0)
+    nfet(drawing, 3.0, 0.0)
+    ring(drawing, -0.4, -0.4, 4.2, 0.82, contacts=False)
+    stack(drawing, 1.9, -0.545, missing="via3")
+    drawing.box("metal3", 1.6, -0.845, 10.0, 3.0)
+    drawing.box("mim", 6.0, 0.0, 9.0, 2.5)
+    drawing.box("via3", 7.0, 1.0, 7.2, 1.2)
+    drawing.box("metal4", 6.5, 0.5, 8.5, 2.0)
+    drawing.label("metal3", "vss", 2.0, 2.0)
+    drawing.label("metal4", "x", 8.0, 1.5)
+    assert str(check(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", cell="pair")).startswith(
+        "p+ ring on vss")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_channels_without_implant_fail_naming_the_leftmost(tmp_path, order):
+    drawing = Drawing()
+    for index in order:
+        nfet(drawing, 3.0 * index, 0.5 * index, implant=False)
+    ring(drawing, -0.4, -0.4, 4.2, 1.32, ["vss"])
+    fails(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice",
+          r"^found 2 channels that are neither NMOS nor PMOS, the first at \(0.325, 0.000\) um$")
+
+
+def test_pmos_outside_the_well_is_neither_kind(tmp_path):
+    drawing = Drawing()
+    nfet(drawing, 0.0, 0.0)
+    nfet(drawing, 3.0, 0.0, implant=False)
+    drawing.box("pimplant", 2.875, -0.125, 3.925, 0.545)
+    fails(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", r"found 1 channel that is neither")
+
+
+# ----------------------------------------------------------------------
+# Schematic netlists
+# ----------------------------------------------------------------------
+
+def test_missing_empty_and_unreadable_netlists_fail(views, tmp_path):
+    with pytest.raises(GuardRingError, match="no schematic netlist at"):
+        check(views[0], tmp_path / "missing.spice")
+    empty = tmp_path / "comparator.spice"
+    empty.write_text("")
+    with pytest.raises(GuardRingError, match="comparator.spice holds no .subckt comparator"):
+        check(views[0], empty)
+    empty.write_text("title\n.subckt comparator vss\n.ends\n")
+    with pytest.raises(GuardRingError, match="holds no sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8"):
+        check(views[0], empty)
+    with pytest.raises(GuardRingError, match=r"cannot read line 8 of unreadable_fingers.spice \(nf=two m=1"):
+        schematic_channels(CASES / "unreadable_fingers.spice", "pair", KIT)
+
+
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+@pytest.mark.parametrize("words, counted", [
+    (["XM1", "d", "g", "s", "b", NFET, "nf=2", "m=3"], ("nfet", 6)),
+    (["XM1", "d", "g", "s", "b", "SKY130_FD_PR__PFET_01V8"], ("pfet", 1)),
+    (["XC1", "x", "vin", "sky130_fd_pr__cap_mim_m3_1", "W=3", "L=3", "m=1"], (None, 0)),
+    (["R1", "a", "b", "1k"], (None, 0)),
+])
+def test_element_lines_are_counted(words, counted):
+    models = {KIT.device("nfet"): "nfet", KIT.device("pfet"): "pfet"}
+    assert _element(words, models, set(KIT.devices.values())) == counted
+
+
+@pytest.mark.parametrize("words, match", [
+    (["XU1", "a", "b", "inverter"], "not a device of the kit"),
+    (["XM1", NFET], "needs nodes"),
+    (["XM1", "d", "g", "s", "b", NFET, "nf=0"], "not a whole count"),
+    (["XM1", "d", "g", "s", "b", NFET, "m=1.5"], "not a whole count"),
+    (["XM1", "d", "g", "s", "b", NFET, "nf", "=", "2"], "name=value"),
+    (["MN1", "d", "g", "s", NFET], "four nodes"),
+    (["MN1", "d", "g", "s", "b", "nmos"], "not a transistor of the kit"),
+    (["#junk", "a", "b"], "not an element"),
+])
+def test_unreadable_element_lines_fail(words, match):
+    models = {KIT.device("nfet"): "nfet", KIT.device("pfet"): "pfet"}
+    with pytest.raises(ValueError, match=match):
+        _element(words, models, set(KIT.devices.values()))
