@@ -11,7 +11,7 @@ KIT      := sky130
 
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all test unit views netlists layouts models rings signoff pending clean
+.PHONY: all test unit views netlists layouts models rings signoff pending cace clean
 
 all: views rings signoff pending
 
@@ -79,6 +79,21 @@ signoff: views
 pending:
 	@echo "=== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------
+
+CACE      ?= cace
+CACE_JOBS ?= 4
+
+# Outside CI. CACE ends with exit 0 when it cannot read its datasheet, so the
+# runs folder is emptied first and the table fails when no run was written.
+cace: views
+	signoff extract signoff/comparator_sky130.toml comparator
+	rm -rf build/cace/runs
+	$(CACE) cace/comparator_sky130.yaml --source schematic --jobs $(CACE_JOBS) --no-progress-bar
+	$(PYTHON) cace/offset_figures.py build/cace/runs/RUN_*
 
 clean:
 	rm -rf build

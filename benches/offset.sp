@@ -14,9 +14,18 @@ comparator offset testbench
 .param tend2={tframe+taz+tedge}
 .param tcross1={tend1+hold}
 .param tcross2={tend2+hold}
-.param tnear={near/slow}
-.param tfar={(vreset-vref-near)/fast}
-.param trise={(vref-vmin-near)/fast}
+
+* approach to the crossing
+* A hold shorter than the whole approach (about 98 us) starts it nearer V_ref,
+* first shortening the fast part to one step time and then the slow part.
+* From 98.4 us up the stimulus is the same for every hold.
+.param room={hold-0.4u}
+.param nearby={min(near, slow*(room-tstep))}
+.param tnear={nearby/slow}
+.param tfar={min((vreset-vref-nearby)/fast, room-tnear)}
+.param trise={min((vref-nearby-vmin)/fast, room-tnear)}
+.param vtop={vref+nearby+fast*tfar}
+.param vbottom={vref-nearby-fast*trise}
 
 * Tolerances are tightened because x floats after auto-zero. At the
 * defaults the stored level moves with the time step by up to 3 mV.
@@ -39,19 +48,19 @@ vaz_b az_b 0 pwl(0 0 {taz} 0 {tend1} {vdd} {tframe-tedge} {vdd} {tframe} 0 {tend
 vvin vin 0 pwl(
 + 0                     {vref}
 + {tend1+0.2u}          {vref}
-+ {tend1+0.2u+tstep}    {vreset}
-+ {tcross1-tnear-tfar}  {vreset}
-+ {tcross1-tnear}       {vref+near}
-+ {tcross1+tnear}       {vref-near}
-+ {tcross1+tnear+8u}    {vref-near-80m}
-+ {tframe-2u}           {vref-near-80m}
++ {tend1+0.2u+tstep}    {vtop}
++ {tcross1-tnear-tfar}  {vtop}
++ {tcross1-tnear}       {vref+nearby}
++ {tcross1+tnear}       {vref-nearby}
++ {tcross1+tnear+8u}    {vref-nearby-80m}
++ {tframe-2u}           {vref-nearby-80m}
 + {tframe-2u+tstep}     {vref}
 + {tend2+0.2u}          {vref}
-+ {tend2+0.2u+tstep}    {vmin}
-+ {tcross2-tnear-trise} {vmin}
-+ {tcross2-tnear}       {vref-near}
-+ {tcross2+tnear}       {vref+near}
-+ {tcross2+tnear+8u}    {vref+near+80m}
++ {tend2+0.2u+tstep}    {vbottom}
++ {tcross2-tnear-trise} {vbottom}
++ {tcross2-tnear}       {vref-nearby}
++ {tcross2+tnear}       {vref+nearby}
++ {tcross2+tnear+8u}    {vref+nearby+80m}
 + )
 
 .tran 10n {tcross2+tnear+10u} 0 0.5u
