@@ -50,15 +50,15 @@ The findings are listed in the following table.
      - open, unbuilt:block:schedule
    * - L2
      - guard_ring_removed escapes where devices carry their own rings, and a check that finds no channels passes.
-     - The comparator is drawn with guard 0 and one ring of each kind encloses its channels (tests/test_comparator.py). The guard-ring check and its fault are not built yet.
-     - partly covered, unbuilt:check:guard_ring
+     - The comparator is drawn with guard 0 and one ring of each kind encloses its channels (tests/test_comparator.py). The guard-ring check (mespix.checks.guard_rings, ``make rings``) reads the GDS with klayout.db, requires one closed p+ ring on vss around every NMOS channel and one closed n+ ring on vdd around every PMOS channel, and fails when the channel counts differ from the schematic's, zero included. Its unit tests include per-device rings only, an empty layout, a wrong top cell and a schematic with one nfet more, each of which fails. The fault guard_ring_removed is a [[fault]] entry of comparator_sky130, caught by the check as a command fault in every sign-off run.
+     - covered for the comparator
    * - L3
      - c_sh_shrunk at 10 fF may pass every row.
      - The fault and its hand check, with the pixel's sample-and-hold.
      - open, unbuilt:fault:c_sh_shrunk
    * - B1
      - CI on a 2-core machine must stay within 90 CPU minutes.
-     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 102 s of CPU (97 s user, 5 s system) on 2026-12-22 on the design of commit 0b90aa4.
+     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 117 s of CPU (111 s user, 6 s system) on 2026-12-22 on commit 0806527, on 8 cores.
      - covered for the comparator
    * - B2
      - Calibration as separate pixel runs costs about 36 CPU minutes.
@@ -66,8 +66,8 @@ The findings are listed in the following table.
      - open, unbuilt:block:schedule
    * - B3
      - CACE sweeps in CI would overrun the budget.
-     - CACE runs outside CI; its datasheet is not written yet.
-     - open, unbuilt:view:comparator_sky130_cace
+     - CACE runs outside CI, through ``make cace``. The comparator's datasheet (cace/comparator_sky130.yaml) ran 18 nominal points in 83 s of user CPU on 2026-12-22 on commit c593faf, and its report is committed.
+     - covered for the comparator
    * - B4
      - The second stage drew crossover current during auto-zero.
      - The second stage is a NOR2 with az (xschem/sky130/comparator.sch). The supply-current row belongs to the pixel.

@@ -10,7 +10,17 @@ The blocks built so far are listed in the following table.
 |---|---|---|---|---|
 | comparator | SKY130 | xschem/sky130/comparator.sch | mespix/blocks/comparator.py | signoff/comparator_sky130.toml |
 
-The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), and the primitives switch, unit-capacitor array and guard ring (mespix/primitives). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
+The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array and guard ring (mespix/primitives), and the guard-ring check (mespix/checks/guard_rings.py). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
+
+The views of the comparator are listed in the following table. The datasheet, "Auto-zeroed comparator, SKY130" (doc/comparator_sky130.rst), gives its ports, sizes and characteristics at every corner.
+
+| view | source | built by `make` | committed |
+|---|---|---|---|
+| schematic and symbol | xschem/sky130/comparator.sch, .sym | SPICE netlist, by xschem in batch | the .sch and .sym |
+| layout | mespix/blocks/comparator.py | .mag and GDS, by batch Magic | no |
+| LEF | Magic's `lef write` from the layout | build/sky130/comparator.lef | lef/sky130/comparator.lef, held equal by the sign-off's rebuilt check |
+| behavioural model | models/comparator.va, in continuous time | .osdi, by OpenVAF | the .va |
+| characterisation | cace/comparator_sky130.yaml | run folders, by `make cace`, outside CI | the YAML and its report |
 
 ## 2. Comparator design
 
@@ -64,6 +74,8 @@ The capacitor array lies over the device rows, as the pixel's floor plan needs. 
 
 The comparator is 35.65 um x 17.62 um, or 628 um2, against the goal of at most 720 um2 ([[goal]] comparator.area_um2). With the array beside the rows it was 1547 um2, and 1130 um2 with the first cut's smaller units.
 
+The NMOS devices lie inside one p+ ring on vss and the PMOS devices inside one n+ ring in n-well on vdd, and the devices carry no rings of their own, because extraction cannot see a missing ring. The guard-ring check (`make rings`, run by `make` before the sign-off) reads the GDS with klayout.db and requires one closed p+ ring on vss around every NMOS channel and one closed n+ ring on vdd around every PMOS channel, with the channel counts equal to the schematic's, zero included. The planted fault guard_ring_removed leaves both rings out and is caught by this check as a command fault.
+
 The array keeps its common-centroid order (ABBA over BAAB) and its ring of dummy units. The NMOS row with its p+ ring lies under the lower core row, the PMOS row with its n+ ring under the upper one, and one channel of horizontal metal1 tracks runs between them, under the gap between the core rows. Every device reaches the channel with a metal2 stub, and every unit of C_IN and C_RAMP drops through a via2 in its own bottom plate onto a vin or vramp track below it. x leaves the top plates through a metal3 pad in the widened gap between the two middle columns, which lands on the metal2 line that joins the gates of M1 and M2. Below the array, x is no more than that line and one track to the switch. Its top plates are shielded from below by the bottom plates, but the middle spine that joins them runs over the channel, between the core rows.
 
 The tracks are listed from the NMOS row upwards in the following table.
@@ -110,11 +122,13 @@ Two commands do all set-up on a fresh machine.
 | `make` | makes the virtual environment, netlists every schematic, draws every layout, runs `signoff run` on every configuration and prints each verdict and signoff/pending |
 | `make test` | runs the unit tests, then the same build and sign-off; fails when a unit test or a sign-off fails |
 
-The project needs these tools on PATH: Magic, xschem, ngspice, netgen and `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which CI prints.
+`make` also compiles the Verilog-A model and runs the guard-ring check. `make cace` runs the CACE datasheet outside CI, with CACE 2.13.0 (the optional dependency `cace` of the package) given as `CACE=path/to/cace`.
+
+The project needs these tools on PATH: Magic, xschem, ngspice, netgen, OpenVAF and `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which CI prints.
 
 ## 4. Results
 
-The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-22 on the design of commit 0b90aa4, on the extracted netlist. The figures below were read from that run's spec/values.csv and its run logs.
+The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run through `make` on 2026-12-22 on commit 0806527, on the extracted netlist. The figures below were read from that run's spec/values.csv and its run logs. The layout and devices are those of commit 0b90aa4, whose sign-off run gave the same figures, and the tables that compare layouts name that commit.
 
 The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The offset is given in the following table.
 
@@ -149,7 +163,11 @@ The worst offset fell from 4.92 mV to 4.29 mV, and sigma fell at every corner. T
 
 The hand check of the delay treats the first stage at its switching point. y starts at vss and must reach the switching point v_sw, and the current into y grows from zero at the crossing as g_m times the slope of x. With g_m = 2 I_sw / (n U_T) in weak inversion, the estimate is sqrt(C_y v_sw n U_T / (I_sw slope_x)). The run gives I_sw, v_sw and slope_x, and C_y is 14.4 fF by hand from the drawn devices and the wiring of this layout's extraction. At ss the estimate is 27.9 ns against the measured 23.9 ns, a ratio of 0.86 inside the row's band of 0.7 to 1.4 (row delay_check), which a factor of 2 in either direction leaves. At tt and ff the first stage is in moderate or strong inversion, where the model does not hold, and the printed ratios of 0.60 and 0.66 are not judged.
 
-The same run met the area goal (628 um2, at most 720 um2) and passed drc, lvs, pex, the hand check of the offset bench (a known charge on x moves vos by 0.929 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and both planted faults. It took 97 s of user CPU and 5 s of system CPU on 8 cores. `make` prints the CPU time of each sign-off run.
+The Verilog-A model is compared with the extracted comparator in one deck at tt (bench model). Its trip input lies 0.97 mV below the comparator's (row model_trip_error, within 2 mV), both have the sense of out high above the trip point (rows sense and model_sense), and for a vramp step of -100 mV after auto-zero their trip shifts differ by 0.08 mV (row model_shift_error, within 1 mV).
+
+The same run met the area goal (628 um2, at most 720 um2) and passed drc, lvs, pex, the LEF's lef and rebuilt checks, the hand check of the offset bench (a known charge on x moves vos by 0.929 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and the three planted faults. It took 111 s of user CPU and 6 s of system CPU on 8 cores. `make` prints the CPU time of each sign-off run.
+
+The offset over hold times from 10 us to 1 ms at the three corners, nominal and outside CI, is given in the datasheet, Section 8. It stays within 1.60 mV.
 
 ## 5. Open items
 
