@@ -63,8 +63,8 @@ def postprocess(results, conditions):
         raise FigureError("the template gives no CACE{simpath}")
 
     # ngspice only warns of some broken stimuli, such as PWL time points that
-    # go backwards when the hold time is too short for the ramps, so every
-    # line on its error output other than a note fails the run.
+    # do not increase, so every line on its error output other than a note
+    # fails the run.
     errors = Path(simpath) / STDERR_FILE
     if errors.is_file():
         for line in errors.read_text().splitlines():

@@ -183,26 +183,17 @@ def test_summary_takes_the_unrounded_figure(tmp_path):
     assert figures.read_summary(folder / "simulation_summary.csv")["100u"] == pytest.approx(10.0004)
 
 
-def test_limits_without_the_offset_row_fail(tmp_path):
+@pytest.mark.parametrize("text, match", [
+    ('kind = "analog"\n[[corner]]\nname = "tt"\nvdd = 1.8\n', "0 rows named offset_residual"),
+    ('[[corner]]\nname = "tt"\nvdd = 1.8\n[[spec]]\nname = "offset_residual"\nmin = -10.0\ncorners = ["tt"]\n',
+     "no max"),
+    ('[[corner]]\nname = "tt"\nvdd = 1.8\n[[spec]]\nname = "offset_residual"\nmin = -10.0\nmax = 10.0\n'
+     'corners = ["tt", "ss"]\n', "no corner ss"),
+])
+def test_unusable_limits_fail(tmp_path, text, match):
     limits = tmp_path / "limits.toml"
-    limits.write_text('kind = "analog"\n[[corner]]\nname = "tt"\nvdd = 1.8\n')
-    with pytest.raises(figures.FigureError, match="0 rows named offset_residual"):
-        figures.read_limits(limits)
-
-
-def test_limits_row_without_a_bound_fails(tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "tt"\nvdd = 1.8\n[[spec]]\nname = "offset_residual"\n'
-                      'min = -10.0\ncorners = ["tt"]\n')
-    with pytest.raises(figures.FigureError, match="no max"):
-        figures.read_limits(limits)
-
-
-def test_limits_without_a_corner_of_the_row_fail(tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "tt"\nvdd = 1.8\n[[spec]]\nname = "offset_residual"\n'
-                      'min = -10.0\nmax = 10.0\ncorners = ["tt", "nokit"]\n')
-    with pytest.raises(figures.FigureError, match="no corner nokit"):
+    limits.write_text(text)
+    with pytest.raises(figures.FigureError, match=match):
         figures.read_limits(limits)
 
 
