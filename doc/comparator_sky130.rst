@@ -240,7 +240,7 @@ models/comparator.va is a Verilog-A model in continuous time, compiled by OpenVA
      - 60 fF
      - load on vin with y at a rail, from the extracted netlist at tt
 
-The model is compared with the extracted comparator in one deck at tt (bench model, rows model_trip_error, sense, model_sense and model_shift_error of Section 4). The bounds catch a trip point off by a factor of 2 (by hundreds of mV), a swapped sense and a doubled vramp ratio. The model leaves out the residual offset, which follows mismatch, corner and the az edges, the rise of the vin load to about 99 fF near the trip point and during auto-zero, and the pull of a vramp step on a floating vin.
+The model is compared with the extracted comparator in one deck at tt (bench model, rows model_trip_error, sense, model_sense and model_shift_error of Section 4). In one-off trials on a copy of the model, outside the project, a trip point at half the stored level (-301 mV of trip error), a swapped sense and a doubled vramp ratio (+100 mV of shift error) each failed their row. The model leaves out the residual offset, which follows mismatch, corner and the az edges, the rise of the vin load to about 99 fF near the trip point and during auto-zero, and the pull of a vramp step on a floating vin.
 
 8. Characterisation over hold time
 ==================================
@@ -279,7 +279,7 @@ The offset was also run over hold times from 10 us to 1 ms at the three corners,
      - 0.37
      - 1.60
 
-The offset rises with the hold time as the leakage from x adds to the residue of the switch charge, by 0.31 mV to 0.76 mV from 10 us to 1 ms. For holds under 98.4 us the offset bench starts its approach nearer V_ref, so x swings less before the decision at 10 us and 30 us than at the longer holds.
+The offset rises with the hold time, by 0.31 mV to 0.76 mV from 10 us to 1 ms, and barely moves below 100 us. The leakage from x would give that rise, but its cause was not run apart. For holds under 98.4 us the offset bench starts its approach nearer V_ref, so x swings less before the decision at 10 us and 30 us than at the longer holds.
 
 9. What was not run
 ===================

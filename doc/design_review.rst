@@ -66,7 +66,7 @@ The findings are listed in the following table.
      - open, unbuilt:block:schedule
    * - B3
      - CACE sweeps in CI would overrun the budget.
-     - CACE runs outside CI, through ``make cace``. The comparator's datasheet (cace/comparator_sky130.yaml) ran 18 nominal points in 83 s of user CPU on 2026-12-22 on commit c593faf, and its report is committed.
+     - CACE runs outside CI, through ``make cace``. The comparator's datasheet (cace/comparator_sky130.yaml) ran 18 nominal points on 2026-12-22 on commit c593faf, and the whole ``make cace``, views and extraction included, took 83 s of user CPU. Its report is committed.
      - covered for the comparator
    * - B4
      - The second stage drew crossover current during auto-zero.

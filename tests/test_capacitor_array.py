@@ -186,6 +186,15 @@ def _clear(shapes=(), contacts=()):
     return found
 
 
+def _judged(fails, net, shapes=(), contacts=()):
+    """keep_clear on the given routing, which must fail naming NET on metal3 where FAILS is set."""
+    if fails:
+        with pytest.raises(ca.ArrayError, match=f"{net} on metal3"):
+            _clear(shapes, contacts)
+    else:
+        _clear(shapes, contacts)
+
+
 def test_keep_clear_passes_lower_layers_and_own_windows():
     found = _drops()[3]
     window = next(window for window in found if window.net == "vin")
@@ -200,11 +209,7 @@ def test_keep_clear_at_the_edge_of_the_array(inside, fails):
     place, cell, pins, found = _drops()
     region = cell.outline(sky130.footprint)
     shapes = [("metal3", Box(region.x1 - inside, 5, region.x1 + 1, 6), "az")]
-    if fails:
-        with pytest.raises(ca.ArrayError, match="az on metal3"):
-            _clear(shapes=shapes)
-    else:
-        _clear(shapes=shapes)
+    _judged(fails, "az", shapes=shapes)
 
 
 @pytest.mark.parametrize("outside, fails", [(0.0, False), (0.005, True)])
@@ -212,11 +217,7 @@ def test_keep_clear_at_the_edge_of_a_window(outside, fails):
     window = next(window for window in _drops()[3] if window.net == "vin")
     pad = Box(window.box.x1 - 0.37 + outside, window.box.y0, window.box.x1 + outside, window.box.y0 + 0.37)
     shapes = [("metal3", pad, "vin")]
-    if fails:
-        with pytest.raises(ca.ArrayError, match="vin on metal3"):
-            _clear(shapes=shapes)
-    else:
-        _clear(shapes=shapes)
+    _judged(fails, "vin", shapes=shapes)
 
 
 @pytest.mark.parametrize("outside, fails", [(0.0, False), (0.005, True)])
@@ -226,11 +227,7 @@ def test_keep_clear_counts_the_metal3_of_a_contact(outside, fails):
     x1 = window.box.x1 - via2.upper_margin + outside
     cut = Box(x1 - via2.size, window.box.y0 + 0.5, x1, window.box.y0 + 0.5 + via2.size)
     contacts = [("metal2", "metal3", cut, "vin")]
-    if fails:
-        with pytest.raises(ca.ArrayError, match="vin on metal3"):
-            _clear(contacts=contacts)
-    else:
-        _clear(contacts=contacts)
+    _judged(fails, "vin", contacts=contacts)
 
 
 @pytest.mark.parametrize("shapes, contacts, net", [

@@ -34,7 +34,7 @@ The offset vos_mv is given in mV in the following table, by hold time and corner
 | largest magnitude | 1.38 | 0.37 | 1.60 |
 | within -10 to 10 mV | pass | pass | pass |
 
-Every value lies within the limit, and CACE reported a pass for all three parameters (exit 0). The offset rises with the hold time at every corner. From 10 us to 1 ms it grows by 0.48 mV at tt, 0.31 mV at ss and 0.76 mV at ff, and the largest value is 1.60 mV at ff after 1 ms. Below 100 us it barely moves, so there the residue of the switch charge sets it, and the leakage from x adds the rest at longer holds.
+Every value lies within the limit, and CACE reported a pass for all three parameters (exit 0). The offset rises with the hold time at every corner. From 10 us to 1 ms it grows by 0.48 mV at tt, 0.31 mV at ss and 0.76 mV at ff, and the largest value is 1.60 mV at ff after 1 ms. Below 100 us it barely moves. The leakage from x would give the rise at longer holds, but its cause was not run apart.
 
 For holds under 98.4 us the bench starts its approach nearer V_ref, because its ramp from V_reset takes 98 us (78 us at 10 mV/us and 20 us at 1 mV/us). The fast part is cut first, down to one step time, and then the slow part, so at 10 us vin steps to about 10.5 mV above V_ref after auto-zero instead of to V_reset. x therefore swings less before the decision at 10 us and 30 us than at the longer holds. From 98.4 us up the stimulus is the one that the sign-off uses.
 
