@@ -6,7 +6,8 @@ SHELL    := /bin/bash
 PYTHON3  ?= python3
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
-CONFIGS  := signoff/comparator_sky130.toml
+CONFIGS  := signoff/comparator_sky130.toml signoff/primitives_sky130.toml
+BLOCKS   := comparator pair_interdigitated pair_centroid mirror_1to4 capacitor_array switch_az
 KIT      := sky130
 
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
@@ -37,7 +38,9 @@ netlists: $(VENV)/done
 	$(PYTHON) -m mespix netlist xschem/$(KIT)/comparator.sch --kit $(KIT) --out build/xschem
 
 layouts: $(VENV)/done
-	$(PYTHON) -m mespix layout comparator --kit $(KIT) --out build/$(KIT)
+	for block in $(BLOCKS); do \
+	  $(PYTHON) -m mespix layout $$block --kit $(KIT) --out build/$(KIT) || exit 1; \
+	done
 
 models:
 	mkdir -p build/models

@@ -6,19 +6,17 @@
 from __future__ import annotations
 
 import argparse
-import importlib
 import sys
 from pathlib import Path
 
-from mespix import magic, xschem
+from mespix import blocks, magic, xschem
 from mespix.checks import guard_rings
 from mespix.writers import for_kit
 
 
 def layout(arguments) -> None:
-    module = importlib.import_module(f"mespix.blocks.{arguments.block}")
     writer = for_kit(arguments.kit)
-    cell = module.build(arguments.kit)
+    cell = blocks.builder(arguments.block)(arguments.kit)
     paths = writer.write(cell, Path(arguments.out))
     print(f"mespix: {arguments.block} on {arguments.kit}: {paths['gds']}")
 

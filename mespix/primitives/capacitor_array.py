@@ -11,6 +11,7 @@ from fractions import Fraction
 
 from mespix.cell import Box, Cell, Device, Shape
 from mespix.kits import get_kit
+from mespix.primitives import order
 from mespix.writers import for_kit
 
 DUMMY = "D"
@@ -64,19 +65,6 @@ def _check_units(units: dict) -> None:
             raise ArrayError(f"unit count of {letter} is {count}; common centroid needs an even count")
 
 
-def _interleaved(units: dict) -> list[str]:
-    """Half of every capacitor's units, spread evenly over one sequence."""
-    halves = {letter: count // 2 for letter, count in units.items()}
-    length = sum(halves.values())
-    placed = dict.fromkeys(halves, 0)
-    sequence = []
-    for index in range(length):
-        letter = max(halves, key=lambda name: (Fraction(halves[name] * (index + 1), length) - placed[name], -list(halves).index(name)))
-        placed[letter] += 1
-        sequence.append(letter)
-    return sequence
-
-
 def _mirrored(sequence: list[str], rows: int, columns: int) -> list[list[str]] | None:
     if columns % 2:
         return None
@@ -125,7 +113,7 @@ def placement(units: dict, rows: int = 2, ring: bool = True, names: dict | None 
         raise ArrayError(f"{total} units do not fill {rows} rows")
     columns = total // rows
 
-    sequence = _interleaved(units)
+    sequence = order.spread({letter: count // 2 for letter, count in units.items()})
     core = _mirrored(sequence, rows, columns)
     if core is None or not _common_centroid(core, units):
         core = _point_symmetric(sequence, rows, columns)

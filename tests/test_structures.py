@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------
+# test_structures.py               primitive test structures and their benches
+# ----------------------------------------------------------------------
+
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from mespix import __main__ as command
+from mespix import blocks, magic
+from mespix.blocks import structures
+from mespix.primitives import guard_ring
+from mespix.writers import sky130
+
+ROOT = Path(__file__).resolve().parents[1]
+KINDS = {"nfet_01v8": "nfet", "cap_mim_m3_1": "mim"}
+
+
+@pytest.fixture(scope="module", params=sorted(structures.STRUCTURES))
+def structure(request):
+    return request.param, structures.STRUCTURES[request.param]("sky130")
+
+
+def _schematic(name):
+    """(ports, Counter of (kind, W, L)) of the hand-written netlist."""
+    text = (ROOT / f"spice/sky130/{name}.spice").read_text()
+    ports = re.search(rf"^\.subckt {name} (.*)$", text, re.M)[1].split()
+    devices = Counter()
+    for line in text.splitlines():
+        match = re.match(r"X\S+ .* sky130_fd_pr__(\S+) (.*)", line)
+        if match:
+            values = dict(re.findall(r"(\w+)=(\S+)", match[2]))
+            devices[KINDS[match[1]], float(values["W"]), float(values["L"])] += 1
+    return ports, devices
+
+
+def _bench(path):
+    return {key: float(value) for key, value in re.findall(r"\b(\w+)=([\d.]+)\b", (ROOT / path).read_text())}
+
+
+def test_devices_match_the_schematic(structure):
+    name, cell = structure
+    _, expected = _schematic(name)
+    drawn = Counter((device.kind, float(device.params["w"]), float(device.params["l"])) for device in cell.devices)
+    assert drawn == expected
+
+
+def test_ports_are_labelled_in_the_schematic_order_on_metal(structure):
+    name, cell = structure
+    ports, _ = _schematic(name)
+    assert cell.ports() == ports
+    assert all(label.layer.startswith("metal") for label in cell.labels)
+
+
+def test_one_substrate_ring_encloses_every_transistor(structure):
+    name, cell = structure
+    taps = [shape.box for shape in cell.shapes if shape.layer == "ptap"]
+    for device in cell.devices:
+        if device.kind == "nfet":
+            assert guard_ring.encloses(taps, sky130.footprint("nfet", device.params).box.moved(device.x, device.y))
+            assert device.params["guard"] == 0
+
+
+@pytest.mark.parametrize("name, ports", [("pair_centroid", structures.PAIR_PORTS), ("mirror_1to4", structures.MIRROR_PORTS)])
+def test_ports_reach_their_edges(name, ports):
+    cell = structures.STRUCTURES[name]("sky130")
+    outline = cell.outline(sky130.footprint)
+    for label in cell.labels:
+        edge = ports[label.net][1]
+        assert (label.box.y1 == pytest.approx(outline.y1)) if edge == "north" else (label.box.y0 == pytest.approx(outline.y0))
+
+
+def test_benches_use_the_drawn_sizes():
+    pair = _bench("benches/pair_offset.sp")
+    w, l = structures.SIZES["sky130"]["pair"]
+    assert (pair["w"], pair["l"], pair["fingers"]) == (w, l, structures.SIZES["sky130"]["pair_fingers"])
+    mirror = _bench("benches/mirror_ratio.sp")
+    w, l = structures.SIZES["sky130"]["mirror"]
+    fingers = structures.SIZES["sky130"]["mirror_fingers"]
+    assert (mirror["w"], mirror["l"]) == (w, l)
+    assert (mirror["reference_fingers"], mirror["output_fingers"]) == (fingers, fingers * structures.SIZES["sky130"]["mirror_ratio"])
+
+
+def test_pelgrom_constant_is_the_kits():
+    models = magic.pdk_root() / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    kit = float(re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8 = ([\d.e-]+)", models.read_text())[1])
+    for bench in ("benches/pair_offset.sp", "benches/mirror_ratio.sp"):
+        assert _bench(bench)["a_vt"] == pytest.approx(kit * 1000)
+
+
+def test_unknown_block_fails(capsys):
+    with pytest.raises(KeyError, match="no block or test structure 'nokit_pair'"):
+        blocks.builder("nokit_pair")
+    assert command.main(["layout", "nokit_pair", "--kit", "sky130", "--out", "build/none"]) == 1
+    assert "no block or test structure" in capsys.readouterr().err
+
+
+def test_pair_is_written_with_its_ports(tmp_path):
+    paths = sky130.write(structures.pair_centroid("sky130"), tmp_path)
+    text = paths["mag"].read_text()
+    for index, port in enumerate(structures.PAIR_PORTS, start=1):
+        assert re.search(rf"rlabel metal2 .* {port}\nport {index} ", text), port
