@@ -6,6 +6,7 @@ import itertools
 
 import pytest
 
+from mespix.blocks import structures
 from mespix.kits import get_kit
 from mespix.primitives import current_mirror, finger_rows, matched_pair
 from mespix.primitives.finger_rows import RowsError
@@ -14,15 +15,18 @@ from mespix.writers import sky130
 KIT = get_kit("sky130")
 
 
-def _metal(drawn):
+def _metal(cell):
     """(layer, box, net) of the cell's metal1 and metal2, contact landings and device pins included."""
-    pieces = [(shape.layer, shape.box, shape.net) for shape in drawn.cell.shapes if shape.layer in ("metal1", "metal2")]
-    for contact in drawn.cell.contacts:
+    pieces = [(shape.layer, shape.box, shape.net) for shape in cell.shapes if shape.layer in ("metal1", "metal2")]
+    pieces += [(label.layer, label.box, label.net) for label in cell.labels]
+    for contact in cell.contacts:
         via = KIT.via(contact.lower, contact.upper)
         for layer, margin in ((contact.lower, via.lower_margin), (contact.upper, via.upper_margin)):
             if layer in ("metal1", "metal2"):
                 pieces.append((layer, contact.box.grown(margin), contact.net))
-    for device in drawn.cell.devices:
+    for device in cell.devices:
+        if device.kind == "mim":
+            continue
         footprint = sky130.footprint(device.kind, device.params)
         for terminal in ("d", "s", "g"):
             for pin in footprint.pins[terminal]:
@@ -37,19 +41,26 @@ def _gap(first, second):
 PLACEMENTS = {
     "interdigitated": lambda: matched_pair.placement("interdigitated", 4, 2.0, 1.0),
     "centroid": lambda: matched_pair.placement("centroid", 4, 2.0, 1.0),
-    "short centroid": lambda: matched_pair.placement("centroid", 2, 0.42, 0.18),
+    "short centroid": lambda: matched_pair.placement("centroid", 2, 0.42, 0.17),
     "mirror": lambda: current_mirror.placement(4, 1, 2.0, 4.0),
     "pmos mirror": lambda: current_mirror.placement(4, 1, 1.0, 0.5, kind="pfet"),
 }
 
 
-@pytest.mark.parametrize("name", PLACEMENTS)
-def test_nets_keep_their_spacing_on_each_layer(name):
-    drawn = finger_rows.draw(PLACEMENTS[name](), {"b": "vss"})
-    pieces = _metal(drawn)
-    for (layer, box, net), (other_layer, other_box, other_net) in itertools.combinations(pieces, 2):
+def _spaced(cell):
+    for (layer, box, net), (other_layer, other_box, other_net) in itertools.combinations(_metal(cell), 2):
         if layer == other_layer and net != other_net:
             assert _gap(box, other_box) >= KIT.wire(layer).spacing - 1e-9, (layer, net, box, other_net, other_box)
+
+
+@pytest.mark.parametrize("name", PLACEMENTS)
+def test_nets_keep_their_spacing_on_each_layer(name):
+    _spaced(finger_rows.draw(PLACEMENTS[name](), {"b": "vss"}).cell)
+
+
+@pytest.mark.parametrize("name", ["pair_interdigitated", "pair_centroid", "mirror_1to4", "switch_az"])
+def test_ringed_structures_keep_their_spacing(name):
+    _spaced(structures.STRUCTURES[name]("sky130"))
 
 
 def test_devices_are_drawn_in_placement_order_with_their_nets():
@@ -84,8 +95,10 @@ def test_terminals_given_one_net_share_a_riser():
     assert set(drawn.risers) == {"in", "out", "vss"}
 
 
-def test_pfet_rows_lie_in_one_well():
-    drawn = finger_rows.draw(PLACEMENTS["pmos mirror"](), {"b": "vdd"})
+@pytest.mark.parametrize("place", [lambda: current_mirror.placement(4, 1, 1.0, 0.5, kind="pfet"),
+                                   lambda: matched_pair.placement("centroid", 4, 1.0, 0.5, kind="pfet")])
+def test_pfet_rows_lie_in_one_well(place):
+    drawn = finger_rows.draw(place(), {"b": "vdd"})
     wells = [shape for shape in drawn.cell.shapes if shape.layer == "nwell"]
     assert len(wells) == 1 and wells[0].net == "vdd"
     for device in drawn.cell.devices:
@@ -102,9 +115,15 @@ def test_columns_too_close_for_two_stubs_fail(l, fails):
         finger_rows.draw(place)
 
 
+SIDES = {"da": "west", "db": "east", "ga": "west", "gb": "east", "s": "west", "b": "east"}
+
+
 @pytest.mark.parametrize("nets, risers, message", [
     ({"gate": "x"}, None, "no terminal gate"),
-    ({}, {"da": "north"}, "riser sides"),
+    ({}, SIDES | {"da": "north"}, "riser sides of da are not west or east"),
+    ({}, {key: side for key, side in SIDES.items() if key != "s"}, "no riser side given for s"),
+    ({}, SIDES | {"drain": "west"}, "unknown terminals drain"),
+    ({"ga": "g", "gb": "g"}, SIDES, "terminals on net g ask for risers on both sides"),
 ])
 def test_bad_drawing_options(nets, risers, message):
     with pytest.raises(RowsError, match=message):

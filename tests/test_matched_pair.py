@@ -23,7 +23,16 @@ def _centre(place):
 def test_spread_takes_turns_and_skips_empty_counts():
     assert order.spread({"A": 2, "B": 2}) == list("ABAB")
     assert order.spread({"R": 0, "O": 2}) == list("OO")
-    assert order.spread({"O": 4, "R": 1}) == list("OOROO")
+
+
+@pytest.mark.parametrize("counts, sequence", [
+    ({"O": 4, "R": 1}, "OOROO"),
+    ({"R": 1, "O": 4}, "OOROO"),
+    ({"A": 1, "B": 1}, "AB"),
+    ({"B": 1, "A": 1}, "BA"),
+])
+def test_spread_in_both_orders(counts, sequence):
+    assert order.spread(counts) == list(sequence)
 
 
 def test_palindrome_needs_at_most_one_odd_count():
@@ -96,15 +105,21 @@ def test_dummies_sit_on_the_body_and_the_devices_share_a_source():
     ({"fingers": True}, "finger count must be an integer"),
     ({"dummies": -1}, "dummy count is -1"),
     ({"lead": "C"}, "neither A nor B"),
-    ({"w": 0.3}, "under the kit's minimum"),
-    ({"l": 0.1}, "under the kit's minimum"),
+    ({"w": 0.41}, "under the kit's minimum"),
+    ({"l": 0.14}, "under the kit's minimum"),
     ({"w": "2u"}, "must be a number"),
+    ({"w": float("nan")}, "must be a number"),
     ({"kind": "npn"}, "unknown device kind"),
 ])
 def test_bad_pair_options(options, message):
     arguments = {"arrangement": "interdigitated", "fingers": 4, "w": 2.0, "l": 1.0} | options
     with pytest.raises(RowsError, match=message):
         matched_pair.placement(**arguments)
+
+
+def test_smallest_device_is_placed():
+    place = matched_pair.placement("centroid", 2, 0.42, 0.15)
+    assert (place.w, place.l) == (0.42, 0.15)
 
 
 def test_unknown_kit_fails():
@@ -134,6 +149,12 @@ def test_mirror_centroids_meet_where_one_count_is_even(ratio, fingers):
     assert place.centroid("R") == place.centroid("O") == _centre(place)
 
 
+@pytest.mark.parametrize("dummies", [0, 2])
+def test_mirror_dummies_at_both_ends(dummies):
+    place = current_mirror.placement(4, 1, 2.0, 4.0, dummies=dummies)
+    assert place.rows == ("D" * dummies + "OOROO" + "D" * dummies,)
+
+
 def test_reference_is_diode_connected():
     place = current_mirror.placement(4, 1, 2.0, 4.0)
     assert place.nets("R") == {"d": "in", "g": "in", "s": "s"}
@@ -144,8 +165,9 @@ def test_reference_is_diode_connected():
     ({"ratio": 0}, "mirror ratio is 0; it must be at least 1"),
     ({"ratio": 1.5}, "mirror ratio must be an integer"),
     ({"fingers": 0}, "finger count is 0"),
-    ({"dummies": -2}, "dummy count is -2"),
-    ({"l": 0.1}, "under the kit's minimum"),
+    ({"dummies": -1}, "dummy count is -1"),
+    ({"l": 0.14}, "under the kit's minimum"),
+    ({"kind": "npn"}, "unknown device kind"),
 ])
 def test_bad_mirror_options(options, message):
     arguments = {"ratio": 4, "fingers": 1, "w": 2.0, "l": 4.0} | options

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import re
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import pytest
 from mespix import __main__ as command
 from mespix import blocks, magic
 from mespix.blocks import structures
+from mespix.kits import UnknownKit
 from mespix.primitives import guard_ring
 from mespix.writers import sky130
 
@@ -24,7 +26,7 @@ def structure(request):
 
 
 def _schematic(name):
-    """(ports, Counter of (kind, W, L)) of the hand-written netlist."""
+    """(ports, Counter of (kind, W, L)) of the structure's netlist."""
     text = (ROOT / f"spice/sky130/{name}.spice").read_text()
     ports = re.search(rf"^\.subckt {name} (.*)$", text, re.M)[1].split()
     devices = Counter()
@@ -54,16 +56,23 @@ def test_ports_are_labelled_in_the_schematic_order_on_metal(structure):
     assert all(label.layer.startswith("metal") for label in cell.labels)
 
 
-def test_one_substrate_ring_encloses_every_transistor(structure):
+def test_one_substrate_ring_on_vss_encloses_every_transistor(structure):
     name, cell = structure
-    taps = [shape.box for shape in cell.shapes if shape.layer == "ptap"]
-    for device in cell.devices:
-        if device.kind == "nfet":
-            assert guard_ring.encloses(taps, sky130.footprint("nfet", device.params).box.moved(device.x, device.y))
-            assert device.params["guard"] == 0
+    taps = [shape for shape in cell.shapes if shape.layer == "ptap"]
+    transistors = [device for device in cell.devices if device.kind == "nfet"]
+    if name == "capacitor_array":
+        assert not taps and not transistors and {device.kind for device in cell.devices} == {"mim"}
+        return
+    assert len(taps) == 4 and {shape.net for shape in taps} == {"vss"}
+    for device in transistors:
+        assert guard_ring.encloses([shape.box for shape in taps],
+                                   sky130.footprint("nfet", device.params).box.moved(device.x, device.y))
+        assert device.params["guard"] == 0
 
 
-@pytest.mark.parametrize("name, ports", [("pair_centroid", structures.PAIR_PORTS), ("mirror_1to4", structures.MIRROR_PORTS)])
+@pytest.mark.parametrize("name, ports", [("pair_interdigitated", structures.PAIR_PORTS),
+                                         ("pair_centroid", structures.PAIR_PORTS),
+                                         ("mirror_1to4", structures.MIRROR_PORTS)])
 def test_ports_reach_their_edges(name, ports):
     cell = structures.STRUCTURES[name]("sky130")
     outline = cell.outline(sky130.footprint)
@@ -90,11 +99,34 @@ def test_pelgrom_constant_is_the_kits():
         assert _bench(bench)["a_vt"] == pytest.approx(kit * 1000)
 
 
+def test_corners_are_the_comparators():
+    def corners(path):
+        return [tuple(sorted(corner.items())) for corner in tomllib.loads((ROOT / path).read_text())["corner"]]
+
+    assert corners("signoff/primitives_sky130.toml") == corners("signoff/comparator_sky130.limits.toml")
+
+
 def test_unknown_block_fails(capsys):
-    with pytest.raises(KeyError, match="no block or test structure 'nokit_pair'"):
+    with pytest.raises(blocks.UnknownBlock, match="no block or test structure nokit_pair"):
         blocks.builder("nokit_pair")
+    with pytest.raises(blocks.UnknownBlock, match="draws no block"):
+        blocks.builder("structures")
     assert command.main(["layout", "nokit_pair", "--kit", "sky130", "--out", "build/none"]) == 1
-    assert "no block or test structure" in capsys.readouterr().err
+    assert "no block or test structure nokit_pair" in capsys.readouterr().err
+
+
+def test_a_failing_import_inside_a_block_is_not_hidden(monkeypatch):
+    def broken(name):
+        raise ModuleNotFoundError("No module named 'scipy'", name="scipy")
+
+    monkeypatch.setattr(blocks.importlib, "import_module", broken)
+    with pytest.raises(ModuleNotFoundError, match="scipy"):
+        blocks.builder("comparator")
+
+
+def test_structure_on_an_unknown_kit_fails():
+    with pytest.raises(UnknownKit, match="nokit"):
+        structures.pair_centroid("nokit")
 
 
 def test_pair_is_written_with_its_ports(tmp_path):

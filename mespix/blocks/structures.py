@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # structures.py                    primitive test structures
 # ----------------------------------------------------------------------
-"""Test structures of the primitives, each inside its own substrate ring."""
+"""Test structures of the primitives, transistors inside a substrate ring."""
 
 from __future__ import annotations
 
@@ -10,7 +10,6 @@ from mespix.blocks import comparator
 from mespix.cell import Box, Cell
 from mespix.kits import get_kit
 from mespix.primitives import capacitor_array, current_mirror, finger_rows, guard_ring, matched_pair, switch
-from mespix.writers import for_kit
 
 # ----------------------------------------------------------------------
 # Sizes, W and L in um
@@ -26,7 +25,7 @@ SIZES = {
     },
 }
 
-# Ports in order, each with its riser's side and the edge that it reaches.
+# ports in order, with riser side and edge
 PAIR_PORTS = {"da": ("west", "south"), "db": ("east", "south"), "ga": ("west", "north"),
               "gb": ("east", "north"), "s": ("west", "south"), "vss": ("east", "south")}
 MIRROR_PORTS = {"in": ("west", "north"), "out": ("east", "south"), "s": ("west", "south"),
@@ -43,10 +42,8 @@ def _ringed(name: str, drawn: finger_rows.Drawn, ports: dict, kit) -> Cell:
     cell = Cell(name)
     cell.place(drawn.cell)
     cell.place(ring)
-    wire = kit.wire("metal2").width
     for index, (net, (_, edge)) in enumerate(ports.items(), start=1):
         riser = drawn.risers[net]
-        x = riser.center[0]
         if edge == "north":
             end = geometry.outer.y1
             cell.add_shape("metal2", Box(riser.x0, riser.y0, riser.x1, end), net)
@@ -55,13 +52,19 @@ def _ringed(name: str, drawn: finger_rows.Drawn, ports: dict, kit) -> Cell:
             end = geometry.outer.y0
             cell.add_shape("metal2", Box(riser.x0, end, riser.x1, riser.y1), net)
             label = Box(riser.x0, end, riser.x1, end + LABEL_DEPTH)
+
+        # vss joins the ring where its riser crosses it
         if net == "vss":
             band = end + geometry.width / 2 if edge == "south" else end - geometry.width / 2
-            straps.via_stack(cell, kit, x, kit.snap(band), "metal1", "metal2", net)
+            straps.via_stack(cell, kit, riser.center[0], kit.snap(band), "metal1", "metal2", net)
         use = "ground" if net == "vss" else "signal"
-        cell.add_label(net, "metal2", Box(kit.snap(x - wire / 2), label.y0, kit.snap(x + wire / 2), label.y1),
-                       port=index, direction="inout", use=use)
+        cell.add_label(net, "metal2", label, port=index, direction="inout", use=use)
     return cell
+
+
+def _riser_sides(ports: dict) -> dict:
+    """Riser side of each primitive terminal, the body b standing for vss."""
+    return {("b" if net == "vss" else net): side for net, (side, _) in ports.items()}
 
 
 # ----------------------------------------------------------------------
@@ -72,8 +75,7 @@ def pair(arrangement: str, kit_name: str = "sky130") -> Cell:
     kit = get_kit(kit_name)
     w, l = SIZES[kit.name]["pair"]
     place = matched_pair.placement(arrangement, SIZES[kit.name]["pair_fingers"], w, l, kit=kit.name)
-    sides = {("b" if net == "vss" else net): side for net, (side, _) in PAIR_PORTS.items()}
-    drawn = finger_rows.draw(place, {"b": "vss"}, name="pair", risers=sides)
+    drawn = finger_rows.draw(place, {"b": "vss"}, name="pair", risers=_riser_sides(PAIR_PORTS))
     return _ringed(f"pair_{arrangement}", drawn, PAIR_PORTS, kit)
 
 
@@ -90,26 +92,24 @@ def mirror_1to4(kit_name: str = "sky130") -> Cell:
     sizes = SIZES[kit.name]
     w, l = sizes["mirror"]
     place = current_mirror.placement(sizes["mirror_ratio"], sizes["mirror_fingers"], w, l, kit=kit.name)
-    sides = {("b" if net == "vss" else net): side for net, (side, _) in MIRROR_PORTS.items()}
-    drawn = finger_rows.draw(place, {"b": "vss"}, name="mirror", risers=sides)
+    drawn = finger_rows.draw(place, {"b": "vss"}, name="mirror", risers=_riser_sides(MIRROR_PORTS))
     return _ringed("mirror_1to4", drawn, MIRROR_PORTS, kit)
 
 
 def switch_az(kit_name: str = "sky130") -> Cell:
-    """S_AZ with its dummies at the comparator's sizes, ports labelled on their own metal."""
+    """S_AZ with its dummies at the comparator's sizes, vss labelled on the ring and the rest on their straps."""
     kit = get_kit(kit_name)
     w, l = comparator.SIZES[kit.name]["switch"]
     layout = switch.placement("nmos", w, l, names={"main": "M3", "dummy_a": "M4", "dummy_b": "M5"}, kit=kit.name)
     drawn = switch.draw(layout, name="switch")
-    outline = drawn.cell.outline(for_kit(kit.name).footprint)
-    ring, geometry = guard_ring.ring(outline, "ptap", "vss", kit=kit.name, name="switch_az_ring")
+    ring, geometry = guard_ring.ring(drawn.regions["nmos"], "ptap", "vss", kit=kit.name, name="switch_az_ring")
     cell = Cell("switch_az")
     cell.place(drawn.cell)
     cell.place(ring)
     for index, net in enumerate(SWITCH_PORTS, start=1):
         use = "ground" if net == "vss" else "signal"
         if net == "vss":
-            x, y = kit.snap(geometry.outer.x0 + 1.0), kit.snap(geometry.outer.y0 + geometry.width / 2)
+            x, y = kit.snap(geometry.outer.center[0]), kit.snap(geometry.outer.y0 + geometry.width / 2)
             half = kit.wire("metal1").width / 2
             box, layer = Box(x - half, y - half, x + half, y + half), "metal1"
         else:
@@ -120,13 +120,14 @@ def switch_az(kit_name: str = "sky130") -> Cell:
 
 
 def capacitor_array_structure(kit_name: str = "sky130") -> Cell:
-    """The comparator's array of C_IN and C_RAMP units, bottom plates on its own lines."""
+    """The comparator's array of C_IN and C_RAMP units, its bottom plates on the array's own lines."""
     kit = get_kit(kit_name)
     sizes = comparator.SIZES[kit.name]
     width, length = sizes["unit"]
     units = sizes["units"]
     array, pins, _ = capacitor_array.capacitor_array("capacitor_array", {"A": units, "B": units}, {"A": "a", "B": "b"},
-                                                     top="top", dummy="vss", width=width, length=length, kit=kit.name)
+                                                     top="top", dummy="vss", width=width, length=length, kit=kit.name,
+                                                     top_exit="centre")
     cell = Cell("capacitor_array")
     cell.place(array)
     for index, net in enumerate(ARRAY_PORTS, start=1):

@@ -36,7 +36,7 @@ class Placement:
     kind: str                      # nfet or pfet
     w: float
     l: float
-    terminals: dict                # letter -> {d, g, s: terminal}; dummies sit wholly on the body
+    terminals: dict                # letter -> {d, g, s} terminals, dummies wholly on the body
     names: dict                    # (row, column) -> instance name
     body: str = "b"
     kit: str = "sky130"
@@ -65,12 +65,11 @@ class Placement:
         return list(dict.fromkeys(found + [self.body]))
 
 
-def check_count(what: str, value, least: int) -> int:
+def check_count(what: str, value, least: int) -> None:
     if isinstance(value, bool) or not isinstance(value, int):
         raise RowsError(f"{what} must be an integer, not {value!r}")
     if value < least:
         raise RowsError(f"{what} is {value}; it must be at least {least}")
-    return value
 
 
 def check_size(kind: str, w, l, kit: str) -> None:
@@ -132,10 +131,11 @@ def _finger(place: Placement, kit) -> tuple[dict, _Finger]:
     dy = kit.snap(-footprint.box.height / 2)
     drain, source = (footprint.pin(terminal).box.moved(0.0, dy) for terminal in ("d", "s"))
 
-    # Each column's stub needs its landing and a metal2 space beside the other's.
-    if source.center[0] - drain.center[0] < landing + kit.wire("metal2").spacing - 1e-9:
+    # two stubs side by side
+    needed = via.size + 2 * via.upper_margin + kit.wire("metal2").spacing
+    if source.center[0] - drain.center[0] < needed - 1e-9:
         raise RowsError(f"l {place.l} um leaves the drain and source columns {source.center[0] - drain.center[0]:.3f} um "
-                        f"apart, under the {landing + kit.wire('metal2').spacing:.2f} um that two stubs need")
+                        f"apart, under the {needed:.2f} um that two stubs need")
 
     pads = sorted((pad.box.moved(0.0, dy) for pad in footprint.pins["g"]), key=lambda box: box.y0)
     bottom, top = pads[0], pads[-1]
@@ -153,13 +153,17 @@ def _sides(place: Placement, risers: dict | None) -> dict:
     missing = [terminal for terminal in terminals if terminal not in risers]
     unknown = sorted(set(risers) - set(terminals))
     wrong = sorted(terminal for terminal, side in risers.items() if side not in SIDES)
-    if missing or unknown or wrong:
-        raise RowsError(f"riser sides: missing {missing}, unknown {unknown}, not {' or '.join(SIDES)} {wrong}")
+    if missing:
+        raise RowsError(f"no riser side given for {', '.join(missing)}")
+    if unknown:
+        raise RowsError(f"riser sides given for unknown terminals {', '.join(unknown)}")
+    if wrong:
+        raise RowsError(f"riser sides of {', '.join(wrong)} are not {' or '.join(SIDES)}")
     return dict(risers)
 
 
 def draw(place: Placement, nets: dict | None = None, name: str = "rows", risers: dict | None = None) -> Drawn:
-    """The rows with their tracks; every terminal's tracks meet on one metal2 riser at the west or east end.
+    """The rows with their tracks, each net's tracks joined by one metal2 riser at the west or east end.
 
     Below each row run the metal1 tracks of its drains and sources, above it those
     of its gates. Each finger reaches them with vertical metal2 stubs, the
@@ -182,22 +186,23 @@ def draw(place: Placement, nets: dict | None = None, name: str = "rows", risers:
     def up(value):
         return math.ceil(round(value / kit.grid, 6)) * kit.grid
 
-    # Terminals given one net share its tracks and riser, on the side of the first.
-    order = list(dict.fromkeys(nets[terminal] for terminal in terminals))
+    # terminals on one net
+    net_order = list(dict.fromkeys(nets[terminal] for terminal in terminals))
     side_of = {}
     for terminal in terminals:
-        side_of.setdefault(nets[terminal], sides[terminal])
+        if side_of.setdefault(nets[terminal], sides[terminal]) != sides[terminal]:
+            raise RowsError(f"terminals on net {nets[terminal]} ask for risers on both sides")
 
     def wired(letter, terminal):
         return nets[place.nets(letter)[terminal]]
 
-    # heights, bottom row first: drain and source tracks, the row, gate tracks
+    # heights from the bottom row up
     centres, tracks = {}, {}
     last = None
     for row in reversed(range(len(place.rows))):
         letters = list(place.rows[row])
-        below = sorted({wired(letter, terminal) for letter in letters for terminal in ("d", "s")}, key=order.index)
-        above = sorted({wired(letter, "g") for letter in letters}, key=order.index)
+        below = sorted({wired(letter, terminal) for letter in letters for terminal in ("d", "s")}, key=net_order.index)
+        above = sorted({wired(letter, "g") for letter in letters}, key=net_order.index)
         for net in reversed(below):
             last = 0.0 if last is None else kit.snap(last + TRACK_PITCH)
             tracks[row, "below", net] = last
@@ -217,8 +222,8 @@ def draw(place: Placement, nets: dict | None = None, name: str = "rows", risers:
             device_nets = {key: wired(letter, key) for key in ("d", "g", "s")} | {"b": nets[place.body]}
             cell.add_device(Device(place.names[row, column], place.kind, x, kit.snap(centre + finger.box.y0),
                                    dict(params), device_nets))
-            for key, stub_x in (("d", finger.drain_x), ("s", finger.source_x)):
-                stub_x = kit.snap(x + stub_x)
+            for key, column_x in (("d", finger.drain_x), ("s", finger.source_x)):
+                stub_x = kit.snap(x + column_x)
                 _stub(cell, kit, stub_x, centre, tracks[row, "below", device_nets[key]], device_nets[key])
                 spans[row, "below", device_nets[key]].append(stub_x)
             gate_x, gate_y = kit.snap(x + finger.gate[0]), kit.snap(centre + finger.gate[1])
@@ -226,16 +231,19 @@ def draw(place: Placement, nets: dict | None = None, name: str = "rows", risers:
             spans[row, "above", device_nets["g"]].append(gate_x)
             if finger.free_pad:
                 cell.add_shape("metal1", finger.free_pad.moved(x, centre), device_nets["g"])
-        if place.kind == "pfet":
-            devices = [finger.box.moved(kit.snap(column * pitch), centre) for column in range(len(text))]
-            cell.add_shape("nwell", bounding(devices).grown(kit.rules["nwell_over_pdiff"]), nets[place.body])
 
-    # risers beyond the ends of the rows, each net's tracks stretched to its own
-    stubs = [x for xs in spans.values() for x in xs]
+    # one well over every row
+    if place.kind == "pfet":
+        outlines = [finger.box.moved(kit.snap(column * pitch), centres[row])
+                    for row, text in enumerate(place.rows) for column in range(len(text))]
+        cell.add_shape("nwell", bounding(outlines).grown(kit.rules["nwell_over_pdiff"]), nets[place.body])
+
+    # risers beyond the row ends
+    stubs = [x for places in spans.values() for x in places]
     west, east = min(stubs), max(stubs)
     counts = dict.fromkeys(SIDES, 0)
     found = {}
-    for net in order:
+    for net in net_order:
         keys = [key for key in tracks if key[2] == net]
         if not keys:
             continue
@@ -245,11 +253,11 @@ def draw(place: Placement, nets: dict | None = None, name: str = "rows", risers:
         for key in keys:
             spans[key].append(riser_x)
             straps.via_stack(cell, kit, riser_x, tracks[key], "metal1", "metal2", net)
-        ys = [tracks[key] for key in keys]
-        found[net] = straps.vertical(cell, kit, "metal2", riser_x, min(ys), max(ys), net)
+        heights = [tracks[key] for key in keys]
+        found[net] = straps.vertical(cell, kit, "metal2", riser_x, min(heights), max(heights), net)
 
-    for key, xs in spans.items():
-        straps.horizontal(cell, kit, "metal1", tracks[key], min(xs), max(xs), key[2], width=landing)
+    for key, places in spans.items():
+        straps.horizontal(cell, kit, "metal1", tracks[key], min(places), max(places), key[2], width=landing)
 
     region = cell.outline(for_kit(kit.name).footprint)
     return Drawn(cell, found, region)
