@@ -9,7 +9,7 @@ Layout primitives, SKY130
 1. Description
 ==============
 
-The primitives are the matched pair, the current mirror, the unit-capacitor array and the switch. A primitive computes its placement once from the kit's rule values, and the SKY130 writer draws its devices with Magic's generators. Each primitive is signed off as a test structure inside a p+ substrate ring tied to vss, with its ports labelled on metal. Its schematic is a SPICE netlist written by hand in spice/sky130, apart from the layout. The test structures are drawn by mespix.blocks.structures and judged by ``signoff run signoff/primitives_sky130.toml`` for DRC, LVS and extraction at tt, ss and ff.
+The primitives are the matched pair, the current mirror, the unit-capacitor array and the switch. A primitive computes its placement once from the kit's rule values, and the SKY130 writer draws its devices with Magic's generators. Each of the four is signed off as a test structure with its ports labelled on metal. The transistors of a structure lie inside a p+ substrate ring tied to vss, and the capacitor array, which has no diffusion, needs none. The schematic of each structure is a SPICE netlist in spice/sky130, written apart from the layout. The test structures are drawn by mespix.blocks.structures and judged by ``signoff run signoff/primitives_sky130.toml`` for DRC, LVS and extraction, and their benches run at tt, ss and ff.
 
 The matched pair and the current mirror place single-finger devices in rows, with dummy fingers at both ends of every row. Below each row run the metal1 tracks of its drains and sources, and above it the tracks of its gates. Every finger reaches its tracks with vertical metal2 stubs, the drain and source downwards and the gate upwards, so no two stubs cross. The tracks of one net meet on a metal2 riser beyond the end of the rows. The drain and source columns of a finger must lie far enough apart for two stubs, which needs a channel length of at least 0.17 um, and the drawing fails with a clear error below that.
 
@@ -25,7 +25,7 @@ The pair places two devices, A and B, with the same number of fingers. The optio
    * - option
      - meaning
    * - arrangement
-     - interdigitated, one row, mirror-symmetric where the finger count is even (DABBAD for two fingers each); or centroid, two rows, the second the first with A and B exchanged (ABBA over BAAB for four fingers each), which needs an even finger count
+     - interdigitated or centroid, as described below
    * - fingers
      - fingers of each device
    * - dummies
@@ -33,9 +33,9 @@ The pair places two devices, A and B, with the same number of fingers. The optio
    * - lead
      - the device whose finger comes first, A or B
    * - kind, w, l
-     - nfet or pfet and the size of one finger; a pfet row lies in one n-well
+     - nfet or pfet and the size of one finger
 
-The terminals are da, db, ga, gb, the common source s and the body. In the common-centroid arrangement both devices have their centroid at the centre of the array for every even finger count. An interdigitated pair with an odd finger count is not mirror-symmetric, and its centroids lie one finger apart.
+An interdigitated pair is one row, mirror-symmetric where the finger count is even (DABBAD for two fingers each). A common-centroid pair is two rows, the second the first with A and B exchanged (ABBA over BAAB for four fingers each), so it needs an even finger count. The rows of a PMOS pair lie in one n-well. The terminals are da, db, ga, gb, the common source s and the body. In the common-centroid arrangement both devices have their centroid at the centre of the array for every even finger count. An interdigitated pair with an odd finger count is not mirror-symmetric, and its centroids lie one finger apart.
 
 The two test structures are pair_interdigitated (DABABBABAD) and pair_centroid (DABBAD over DBAABD). Each device has four fingers of 2/1 um, and the ports are da, db, ga, gb, s and vss.
 
@@ -89,7 +89,7 @@ The offset is measured by the pair bench (benches/pair_offset.sp), which drives 
 
 The kit's model varies the threshold alone, with the same seeds at every corner, so the offset barely changes with the corner. The model has no gradients across the die, so the two arrangements differ here only by which samples fall on which finger.
 
-The hand check is the Pelgrom estimate from the kit's threshold mismatch of nfet_01v8 (3.356 mV um for one device) and the drawn area, scaled with W and L as the model scales its threshold shift. For four fingers of 2/1 um a side it is 1.98 mV. The rows pair_sigma_check_interdigitated and pair_sigma_check_centroid hold the sigma of 40 samples at tt within 0.7 to 1.4 times that estimate, and the run gave 0.88 and 0.95. Outside CI, ``signoff sim signoff/primitives_sky130.toml pair --corner tt --samples 300`` on commit e28e01c gave 0.94 and 1.02.
+The hand check is the Pelgrom estimate from the kit's threshold mismatch of nfet_01v8 (3.356 mV um for one device) and the drawn area, scaled with W and L as the model scales its threshold shift. For four fingers of 2/1 um a side it is 1.98 mV. The rows pair_sigma_check_interdigitated and pair_sigma_check_centroid hold the sigma of 40 samples at tt within 0.7 to 1.4 times that estimate, and the run gave 0.88 and 0.95. Outside CI, ``signoff sim signoff/primitives_sky130.toml pair --corner tt --samples 300`` on commit e28e01c, whose pair layouts are those of this datasheet, gave 0.94 and 1.02.
 
 3. Current mirror
 =================
@@ -139,23 +139,23 @@ The test structure mirror_1to4 has one reference finger and four output fingers 
      - -2.35
      - 2.38
 
-The first draw of the structure had two reference fingers and eight output fingers of 2/2 um. Its 3-sigma ratio error was 5.38 % at tt, over the 5 % of the row, because those fingers run at a gm/I of about 11 per volt at 10 uA. Fingers of 2/4 um lower gm/I to 4.45 per volt.
+The first draw of the structure had two reference fingers and eight output fingers of 2/2 um. In a sign-off run of that draw on 2026-12-22, before commit e28e01c and outside the project's history, its 3-sigma ratio error was 5.38 % at tt, over the 5 % of the row. At the same current, longer fingers run further into strong inversion, and the fingers of 2/4 um have a gm/I of 4.45 per volt.
 
-The nominal ratio is compared with the ratio of the drawn widths (row mirror_ratio_check, within 0.95 to 1.05 at tt), and the run gave 1.000. The sigma of the ratio error is compared with gm/I of the reference, taken from a 1 % step of the reference current, times the Pelgrom threshold spread of one reference finger against four output fingers. The estimate is 0.65 %, and the row mirror_sigma_check holds the sigma of 40 samples at tt within 0.7 to 1.4 times it. The run gave 1.20, and 300 samples on commit e28e01c outside CI gave 1.12. The estimate runs low for these fingers. In a separate plain ngspice run of 200 samples on one 2/4 um nfet, with the sign-off's models, its gate voltage at 10 uA spread by 1.41 mV against the estimate of 1.31 mV for one device. The cause of that difference was not run apart.
+The nominal ratio is compared with the ratio of the drawn widths (row mirror_ratio_check, within 0.95 to 1.05 at tt), and the run gave 1.000. The sigma of the ratio error is compared with gm/I of the reference, taken from a 1 % step of the reference current, times the Pelgrom threshold spread of one reference finger against four output fingers. The estimate is 0.65 %, and the row mirror_sigma_check holds the sigma of 40 samples at tt within 0.7 to 1.4 times it. The run gave 1.20, and 300 samples on commit e28e01c outside CI, with the mirror layout of this datasheet, gave 1.12. The estimate runs low for these fingers. A plain ngspice run outside the project on 2026-12-22 drove 10 uA into one diode-connected 2/4 um nfet for 200 samples, with the models, corner and mismatch settings of the sign-off's deck at tt. Its gate voltage spread by 1.41 mV, against the estimate of 1.31 mV for one device. What causes the difference was not studied.
 
 4. Unit-capacitor array and switch
 ==================================
 
-The test structure capacitor_array is the comparator's array of C_IN and C_RAMP drawn on its own: four units of 3 um x 3 um for each of a and b, in common-centroid order (ABBA over BAAB) inside a ring of 16 dummy units on vss. Its bottom plates are joined on metal2 lines under the array, and its top plates leave on metal4 at the north edge. The ports are top, a, b and vss.
+The test structure capacitor_array is the comparator's array of C_IN and C_RAMP drawn on its own. It holds four units of 3 um x 3 um for each of a and b, in common-centroid order (ABBA over BAAB), inside a ring of 16 dummy units on vss. Its top plates leave through the widened centre gap to a metal2 pin, as in the comparator. Its bottom plates are joined on the array's own metal2 lines, where the comparator drops each unit onto its tracks below. The ports are top, a, b and vss.
 
-The test structure switch_az is the comparator's S_AZ, an NMOS of 0.84/0.25 um with a dummy of 0.42/0.25 um on each side. Its ports are a, b, phase, complement and vss, labelled on the switch's own metal inside the ring.
+The test structure switch_az is the comparator's S_AZ, an NMOS of 0.84/0.25 um with a dummy of 0.42/0.25 um on each side. Its ports are a, b, phase, complement and vss. The vss label lies on the ring, and the others lie on the switch's own straps inside it.
 
 Both structures are judged for DRC, LVS and extraction only, and no bench measures them.
 
 5. Sign-off
 ===========
 
-The figures above come from the sign-off run of ``make test`` on commit e28e01c on 2026-12-22, which ended SIGNOFF PASS for primitives_sky130 with drc, lvs, pex, lock and spec passing. The run took 119 s of user CPU and 10 s of system CPU on 8 cores. The structures are listed in the following table with the area that the run reported (CELL.area_um2).
+The figures above come from the sign-off run of ``make signoff`` on commit 8a6fca7 on 2026-12-23, which ended SIGNOFF PASS for primitives_sky130 with drc, lvs, pex, lock and spec passing. The run took 80 s of user CPU and 6 s of system CPU on 8 cores. The figures of the pair and the mirror are the same as in the run on commit e28e01c, whose layouts of those structures are equal to these on every layer. The structures are listed in the following table with the area that the run reported (CELL.area_um2).
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The figures above come from the sign-off run of ``make test`` on commit e28e01c 
      - 279
    * - capacitor_array
      - 24 MiM units
-     - 657
+     - 649
    * - switch_az
      - 3
      - 19
@@ -186,8 +186,9 @@ LVS merges the parallel fingers of each device and drops the dummy transistors, 
 
 The following were not run for this datasheet.
 
-- PMOS structures. The pfet rows of the pair and the mirror are drawn and tested for their spacing in the unit tests, but no PMOS structure went through DRC, LVS or extraction.
+- PMOS structures. A one-row PMOS mirror and a two-row PMOS pair are drawn in the unit tests, which check their metal spacing and their one n-well, but no PMOS structure went through DRC, LVS or extraction.
 - Gradients across the die, which the kit's models do not carry, so the benefit of the common-centroid arrangement is not measured.
 - Temperatures other than 27 C, and the sf and fs corners.
-- A bench of the capacitor array or of the switch. Their capacitance and charge injection are characterised inside the comparator.
+- A bench of the capacitor array or of the switch. Their capacitance and charge injection are measured only inside the comparator.
+- The drops of the bottom plates that the comparator uses in place of the array's own lines.
 - The ratio at drain voltages other than that of the reference, and the output resistance of the mirror.

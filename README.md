@@ -11,7 +11,7 @@ The blocks built so far are listed in the following table.
 | comparator | SKY130 | xschem/sky130/comparator.sch | mespix/blocks/comparator.py | signoff/comparator_sky130.toml |
 | primitive test structures | SKY130 | spice/sky130/*.spice | mespix/blocks/structures.py | signoff/primitives_sky130.toml |
 
-The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), and the guard-ring check (mespix/checks/guard_rings.py). The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. Each primitive is signed off as a test structure, and its datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
+The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), and the guard-ring check (mespix/checks/guard_rings.py). The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
 
 The views of the comparator are listed in the following table. The datasheet, "Auto-zeroed comparator, SKY130" (doc/comparator_sky130.rst), gives its ports, sizes and characteristics at every corner.
 
@@ -172,7 +172,7 @@ The offset over hold times from 10 us to 1 ms at the three corners, nominal and 
 
 ### 4.1 Primitive test structures
 
-The five test structures (pair_interdigitated, pair_centroid, mirror_1to4, capacitor_array and switch_az) are signed off (SIGNOFF PASS) by `signoff run signoff/primitives_sky130.toml`, run through `make test` on 2026-12-22 on commit e28e01c. That run took 119 s of user CPU and 10 s of system CPU on 8 cores. Its characterisation rows are stretch rows, with a hand check of each at tt, and the figures are given in the following table.
+The five test structures (pair_interdigitated, pair_centroid, mirror_1to4, capacitor_array and switch_az) are signed off (SIGNOFF PASS) by `signoff run signoff/primitives_sky130.toml`, run through `make signoff` on 2026-12-23 on commit 8a6fca7. That run took 80 s of user CPU and 6 s of system CPU on 8 cores. Its characterisation rows are stretch rows, with a hand check of each at tt, and the figures are given in the following table.
 
 | figure | tt | ss | ff | hand check at tt |
 |---|---|---|---|---|
@@ -180,7 +180,7 @@ The five test structures (pair_interdigitated, pair_centroid, mirror_1to4, capac
 | offset of pair_centroid (mV) | -5.57 to 5.67 | -5.58 to 5.68 | -5.56 to 5.66 | sigma 0.95 times the same estimate |
 | ratio error of mirror_1to4 (%) | -2.32 to 2.35 | -2.29 to 2.32 | -2.35 to 2.38 | nominal ratio 1.000 times the drawn 4, sigma 1.20 times gm/I times the threshold spread |
 
-The datasheet gives the sizes, the benches and what was not run.
+"Layout primitives, SKY130" gives the sizes and the benches in Sections 2 to 4, and what was not run in Section 6.
 
 ## 5. Open items
 
