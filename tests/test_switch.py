@@ -118,5 +118,7 @@ def test_bad_options():
         switch.placement("pmos", 0.84, 0.0)
     with pytest.raises(switch.SwitchError, match="no role"):
         switch.placement("nmos", 0.84, 0.5, names={"n_main": "M1"})
+    with pytest.raises(switch.SwitchError, match="nmos switch: nfet w must be a number"):
+        switch.placement("nmos", "0.84", 0.5)
     with pytest.raises(switch.SwitchError, match="repeat"):
         switch.placement("nmos", 0.84, 0.5, names={"main": "M1", "dummy_a": "M1"})

@@ -12,9 +12,8 @@ from fractions import Fraction
 from mespix.cell import Box, Cell, Device, Shape
 from mespix.kits import get_kit
 from mespix.primitives import order
+from mespix.primitives.order import DUMMY
 from mespix.writers import for_kit
-
-DUMMY = "D"
 
 PIN_DEPTH = 0.6
 

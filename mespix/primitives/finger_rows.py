@@ -12,9 +12,9 @@ from fractions import Fraction
 from mespix import straps
 from mespix.cell import Box, Cell, Device, bounding
 from mespix.kits import get_kit
+from mespix.primitives.order import DUMMY
 from mespix.writers import for_kit
 
-DUMMY = "D"
 KINDS = ("nfet", "pfet")
 SIDES = ("west", "east")
 

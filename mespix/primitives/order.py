@@ -7,6 +7,9 @@ from __future__ import annotations
 
 from fractions import Fraction
 
+# the letter of a dummy unit or finger
+DUMMY = "D"
+
 
 def spread(counts: dict) -> list[str]:
     """Every letter COUNTS times, spread as evenly as possible over one sequence.

@@ -5,13 +5,12 @@
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 
 from mespix import straps
 from mespix.cell import Box, Cell, Device, Shape, bounding
 from mespix.kits import get_kit
-from mespix.primitives import guard_ring
+from mespix.primitives import finger_rows, guard_ring
 from mespix.writers import for_kit
 
 KINDS = ("nmos", "pmos", "tgate")
@@ -88,13 +87,10 @@ def dummy_width(w: float, device: str, kit: str = "sky130") -> float:
 
 
 def _check(kind: str, device: str, w: float, l: float, kit: str) -> None:
-    rules = get_kit(kit).rules
-    if not (isinstance(w, (int, float)) and isinstance(l, (int, float))) or not (math.isfinite(w) and math.isfinite(l)):
-        raise SwitchError(f"{kind} switch needs numeric w and l, not {w!r} and {l!r}")
-    if w < rules[f"min_width_{device}"] - 1e-9:
-        raise SwitchError(f"{kind} switch width {w} um is under the kit's minimum {rules[f'min_width_{device}']} um")
-    if l < rules[f"min_length_{device}"] - 1e-9:
-        raise SwitchError(f"{kind} switch length {l} um is under the kit's minimum {rules[f'min_length_{device}']} um")
+    try:
+        finger_rows.check_size(device, w, l, kit)
+    except finger_rows.RowsError as error:
+        raise SwitchError(f"{kind} switch: {error}") from None
 
 
 def _half(prefix: str, device: str, w: float, l: float, gate: str, other: str, body: str, mirrored: bool,
