@@ -6,7 +6,7 @@ SHELL    := /bin/bash
 PYTHON3  ?= python3
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
-CONFIGS  := signoff/comparator_sky130.toml signoff/primitives_sky130.toml
+CONFIGS  := signoff/comparator_sky130.toml signoff/pixel_pwm_sky130.toml signoff/primitives_sky130.toml
 BLOCKS   := comparator pair_interdigitated pair_centroid mirror_1to4 capacitor_array switch_az
 KIT      := sky130
 
@@ -35,7 +35,9 @@ $(VENV)/done: pyproject.toml
 views: netlists layouts models
 
 netlists: $(VENV)/done
-	$(PYTHON) -m mespix netlist xschem/$(KIT)/comparator.sch --kit $(KIT) --out build/xschem
+	for schematic in comparator pixel_pwm; do \
+	  $(PYTHON) -m mespix netlist xschem/$(KIT)/$$schematic.sch --kit $(KIT) --out build/xschem || exit 1; \
+	done
 
 layouts: $(VENV)/done
 	for block in $(BLOCKS); do \

@@ -34,7 +34,9 @@ def netlist(schematic: Path, folder: Path, kit: str = "sky130", program: str = "
     home = folder / "home"
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     environment = {**os.environ, "HOME": str(home)}
-    settings = "set top_is_subckt 1; set lvs_netlist 1; set undo_type memory"
+    # The schematic's own folder holds the symbols of the project's blocks.
+    settings = ("set top_is_subckt 1; set lvs_netlist 1; set undo_type memory; "
+                f"append XSCHEM_LIBRARY_PATH :{schematic.parent}")
     done = subprocess.run([program, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", settings,
                            "-o", str(folder), str(schematic)],
                           cwd=folder, env=environment, capture_output=True, text=True, timeout=120,
@@ -45,4 +47,9 @@ def netlist(schematic: Path, folder: Path, kit: str = "sky130", program: str = "
     text = output.read_text()
     if f".subckt {schematic.stem} " not in text.lower():
         raise ToolFailed(f"{program} wrote {output.name} without .subckt {schematic.stem}")
+
+    # xschem can exit 0 with a comment in place of an instance whose symbol it did not find
+    missing = [line.split()[1] for line in text.splitlines() if line.startswith("*") and "IS MISSING" in line]
+    if missing:
+        raise ToolFailed(f"{program} found no symbol for {', '.join(missing)} in {schematic.name}")
     return output

@@ -1,0 +1,80 @@
+PWM pixel hold droop testbench
+* ----------------------------------------------------------------------
+* droop.sp                         held value over a long hold
+* ----------------------------------------------------------------------
+
+.param vdd=1.8 iph=10n hold=1m
+.param vref=0.6 vreset=1.4 vline=0.9 vfunc=1.4 vcode0=0.4 vcm=0.9
+.param taz=1u tedge=10n tmove=100n
+
+* frame timing
+* The frame end comes after the pulse of the largest C_PD allowed (180 fF),
+* so a pixel that has not tripped by then fails the measures.
+.param tend={taz+tedge}
+.param trst={tend+1u}
+.param tlong={180f*(vreset-vref)/iph}
+.param tframe={trst+1.05*tlong}
+.param tlift={tframe+100n}
+.param tsettled={tlift+1u}
+.param tknown={tsettled+hold}
+.param tstop={tknown+hold}
+.param tmax=0.5u
+
+* known current for the hand check, and C_SH from the kit's MiM model
+.param iknown=1p
+.param wc={10.32+m3_dw*1e6+tol_m3*1e6}
+.param c_sh={camimc*wc*wc+cpmimc*4*wc}
+
+.option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18
+
+xdut pd vrst rst rst_b az az_b vramp vfunc out sel sel_b col vdd vss pixel_pwm
+
+* supplies and lines
+vvdd   vdd   0 {vdd}
+vvss   vss   0 0
+vvcol  col   0 {vcm}
+vvsel  sel   0 0
+vvselb sel_b 0 {vdd}
+
+* photocurrent
+* The current falls to zero as pd nears vss. Held at its full value it
+* forward-biases the junctions on pd after the decision, and the solver stops.
+bph pd 0 i={iph*(1-exp(-max(v(pd), 0)/50m))}
+
+* auto-zero at V_ref, then reset to V_reset, then integration from the fall of rst
+vaz   az    0 pwl(0 {vdd} {taz} {vdd} {tend} 0)
+vazb  az_b  0 pwl(0 0 {taz} 0 {tend} {vdd})
+vvrst vrst  0 pwl(0 {vref} {tend+0.2u} {vref} {tend+0.2u+tmove} {vreset})
+vrst  rst   0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0)
+vrstb rst_b 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
+
+* known current into hold over a second hold time
+ik 0 xdut.hold pwl(0 0 {tknown} 0 {tknown+tedge} {iknown})
+
+* frame end: V_func back to code 0, then vramp lifts the trip point above V_reset
+vvfunc vfunc 0 pwl(0 {vfunc} {tframe} {vfunc} {tframe+tedge} {vcode0})
+vvramp vramp 0 pwl(0 {vline} {tlift} {vline} {tlift+tedge} 0)
+
+* hold floats until out first rises, so it starts at V_func
+.ic v(xdut.hold)={vfunc}
+
+.tran 1n {tstop} 0 {tmax}
+
+* decision
+.meas tran t_end when v(out)={vdd/2} fall=1 td={trst}
+
+* held value over the hold, V_func at the far end of its range
+* The figure names t_end, so a pixel that never trips voids the run.
+.meas tran hold_start find v(xdut.hold) at={tsettled}
+.meas tran hold_end   find v(xdut.hold) at={tknown}
+.meas tran droop_mv   param='(hold_end-hold_start)*1000+0*t_end'
+
+* hand check of the measure
+* The known current lifts hold by I t / C_SH over the same time, on top of
+* the droop of the first hold.
+.meas tran hold_known    find v(xdut.hold) at={tstop}
+.meas tran known_mv      param='(hold_known-hold_end)*1000-droop_mv'
+.meas tran known_hand_mv param='iknown*hold/c_sh*1000'
+.meas tran known_ratio   param='known_mv/known_hand_mv'
+
+.end

@@ -1,0 +1,63 @@
+PWM pixel frame-end testbench
+* ----------------------------------------------------------------------
+* frame_end.sp                     zero-current pixel holds code 0
+* ----------------------------------------------------------------------
+
+.param vdd=1.8 iph=0
+.param vref=0.6 vreset=1.4 vline=0.9 vfunc=0.9 vcode0=0.4 vtop=1.4 vcm=0.9
+.param taz=1u tedge=10n tmove=100n
+
+* frame timing
+* The frame of a 1 nA pixel is kept, so pd floats as long as it does there.
+.param tend={taz+tedge}
+.param trst={tend+1u}
+.param tlong={180f*(vreset-vref)/1n}
+.param tframe={trst+1.05*tlong}
+.param tlift={tframe+100n}
+.param tread={tlift+1u}
+.param tstop={tread+1u}
+.param tmax=0.2u
+
+.option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18
+
+xdut pd vrst rst rst_b az az_b vramp vfunc out sel sel_b col vdd vss pixel_pwm
+
+* supplies and lines
+vvdd   vdd   0 {vdd}
+vvss   vss   0 0
+vvcol  col   0 {vcm}
+vvsel  sel   0 0
+vvselb sel_b 0 {vdd}
+
+* photocurrent
+* The current falls to zero as pd nears vss. Held at its full value it
+* forward-biases the junctions on pd after the decision, and the solver stops.
+bph pd 0 i={iph*(1-exp(-max(v(pd), 0)/50m))}
+
+* auto-zero at V_ref, then reset to V_reset, then integration from the fall of rst
+vaz   az    0 pwl(0 {vdd} {taz} {vdd} {tend} 0)
+vazb  az_b  0 pwl(0 0 {taz} 0 {tend} {vdd})
+vvrst vrst  0 pwl(0 {vref} {tend+0.2u} {vref} {tend+0.2u+tmove} {vreset})
+vrst  rst   0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0)
+vrstb rst_b 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
+
+* frame end: V_func back to code 0, then vramp lifts the trip point above V_reset
+* V_func then moves to the top code before the read, so a switch still
+* closed shows.
+vvfunc vfunc 0 pwl(0 {vfunc} {tframe} {vfunc} {tframe+tedge} {vcode0} {tread} {vcode0} {tread+tedge} {vtop})
+vvramp vramp 0 pwl(0 {vline} {tlift} {vline} {tlift+tedge} 0)
+
+* hold floats until out first rises, so it starts at V_func
+.ic v(xdut.hold)={vfunc}
+
+.tran 1n {tstop} 0 {tmax}
+
+* decision on the lift, not before
+.meas tran t_trip      when v(out)={vdd/2} fall=1 td={trst}
+.meas tran trip_margin_us param='(t_trip-tlift)*1e6'
+
+* held value at the read less code 0
+.meas tran hold_v        find v(xdut.hold) at={tread+0.5u}
+.meas tran zero_error_mv param='(hold_v-vcode0)*1000'
+
+.end
