@@ -1,32 +1,205 @@
 .. ----------------------------------------------------------------------
-.. pixel_pwm.rst                    requirements carried into the PWM pixel
+.. pixel_pwm.rst                    datasheet of the SKY130 PWM pixel
 .. ----------------------------------------------------------------------
 
-=====================================
-PWM pixel: requirements for the design
-=====================================
+===================
+PWM pixel, SKY130
+===================
 
-1. Scope
+1. Description
+==============
+
+The pixel is the pulse-width-modulation pixel of "Pulse-Modulated Vision Chips with Versatile-Interconnected Pixels", Section 2, drawn as a schematic around the signed-off comparator (xschem/sky130/pixel_pwm.sch). The photodiode is reset to V_reset and discharges under its photocurrent. The comparator, auto-zeroed with the photodiode held at V_ref, ends the pulse when pd crosses V_ref, so the pulse is T = C_PD (V_reset - V_ref) / I_ph. While the pulse is high the sample switch SW tracks the line vfunc onto the hold capacitor C_SH, and at the trip it opens and C_SH holds the value that vfunc had at that moment. A select switch delivers the held charge onto the column line.
+
+The layout is not drawn yet, so every row of the specification is held on the schematic. The cell contains no ideal element. The photocurrent, the column amplifier and every line driver are in the benches.
+
+2. Ports
 ========
 
-The PWM pixel is not built yet. These requirements come from the comparator's characterisation and from the second review of "mespix architecture", and they bind the pixel's circuit and benches when it is drawn. Each one is a row of signoff/pending until a bench covers it.
+The ports are listed in the following table, in the order of the subcircuit.
 
-2. Readout
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - port
+     - direction
+     - function
+   * - pd
+     - inout
+     - photodiode node, where the benches apply the photocurrent
+   * - vrst
+     - input
+     - reset line, V_ref during auto-zero and V_reset before integration
+   * - rst, rst_b
+     - input
+     - reset switch phase and its complement
+   * - az, az_b
+     - input
+     - comparator auto-zero phase and its complement
+   * - vramp
+     - input
+     - schedule line of the comparator
+   * - vfunc
+     - input
+     - transfer-function line, sampled at the end of the pulse
+   * - out
+     - output
+     - the PWM pulse, high from the end of reset until the trip
+   * - sel, sel_b
+     - input
+     - row select of the readout and its complement
+   * - col
+     - inout
+     - column line, held at V_cm by the column amplifier outside the pixel
+   * - vdd, vss
+     - supply
+     - supply and ground
+
+The benches probe the hold node hold and the comparator's node x (x1.x).
+
+3. Devices
 ==========
 
-The readout must deliver every held code onto col, over the whole V_func range (0.4 V to 1.4 V on SKY130, 0.3 V to 0.9 V on SG13G2). An NMOS source follower cannot, because its source cannot fall below ground and the lowest codes would read as 0 V. A PMOS follower fails at the top of the range instead. A select switch from C_SH to a charge amplifier outside the pixel is one readout that covers the range. A column bench must compare the value on col with hold at low, middle and high V_func.
+The devices and the reason for each size are listed in the following table. All three switches are transmission gates drawn by the switch primitive, with a half-size dummy on each side of each device, so each has the instance names of the primitive (prefix NM, NDA, NDB, PM, PDA, PDB).
 
-3. Frame end
-============
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 22 46
 
-Every frame must end in a defined state. At the end of the schedule V_func holds code 0, and a vramp step then lifts the trip point above V_reset, so that no pixel can trip again and overwrite its held value. vramp stays there until readout ends. The calibration bench must move V_func away from its final level before it reads hold, so that a pixel whose switch is still closed cannot pass unseen.
+   * - element
+     - devices
+     - size
+     - reason
+   * - photodiode
+     - D1
+     - sky130_fd_pr__diode_pw2nd_05v5, 10 um x 10 um (area 100 um2, perimeter 40 um)
+     - C_PD with the comparator's input load lies between 100 fF and 180 fF at every corner (Section 6)
+   * - reset switch
+     - MRST*
+     - NMOS and PMOS 0.84/0.15, dummies 0.42/0.15
+     - passes V_ref through the NMOS and V_reset through the PMOS at every corner, and its dummies take up the channel charge released onto pd when rst falls
+   * - comparator
+     - x1
+     - the signed-off cell
+     - vin on pd, out driving SW
+   * - sample switch SW
+     - MSW*
+     - NMOS 0.84/0.15, PMOS 1.68/0.15, dummies 0.42/0.15 and 0.84/0.15
+     - the load on out with which the comparator's delay row was signed off, driven by out and out_b
+   * - hold capacitor C_SH
+     - C1
+     - sky130_fd_pr__cap_mim_m3_1, 10.32 um x 10.32 um
+     - 219.8 fF at tt, top plate on hold and bottom plate on vss
+   * - select switch
+     - MSEL*
+     - NMOS and PMOS 0.84/0.15, dummies 0.42/0.15
+     - delivers the whole V_func range onto col, and its dummies take up most of its channel charge
 
-4. Auto-zero drive
+The V_func range (0.4 V to 1.4 V) lies inside the rails, so the open switches on hold are held off with a reverse gate bias of at least 0.4 V at tt and ff, and 0.22 V for the PMOS devices at ss.
+
+4. Frame
+========
+
+Every bench runs the frame of "mespix architecture", Section 3.2. With rst high and vrst at V_ref (0.6 V), az is high for 1 us and the comparator auto-zeroes with pd at V_ref. az and az_b switch with 10 ns edges. 0.2 us later vrst moves to V_reset (1.4 V) in 100 ns, and pd follows through the reset switch. rst falls 1 us after az, which starts integration and the pulse. The pulse ends at the fall of out, each edge taken at half the supply.
+
+The frame ends in a defined state. The frame end comes after the pulse that the largest allowed C_PD (180 fF) would give at the bench's current. V_func then returns to code 0 (0.4 V), and 100 ns later vramp steps from 0.9 V to 0 V, which lifts the trip point well above V_reset, so every pixel that has not yet tripped trips and holds code 0. vramp stays there until the read ends.
+
+The photocurrent of the benches falls to zero as pd nears vss. Held at its full value after the decision, it forward-biases the junctions on pd, and the solver stops. hold floats until out first rises, so the benches start it at V_func.
+
+5. Benches
+==========
+
+The benches are plain ngspice decks under benches/, run by ``signoff run signoff/pixel_pwm_sky130.toml``. Every bench but frame_end has a check at one point at tt, against a hand calculation or a known input, in a row of the project's own configuration. The benches are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 18 40
+
+   * - bench
+     - drives
+     - prints
+     - check at one point (row)
+   * - pulse
+     - one frame at 1, 10 and 100 nA
+     - width_us, cpd_ff, width_error_pct
+     - C_PD against the diode's junction charge from the kit's model values plus C_IN in series with the rest of x (cpd_check, 0.8 to 1.25)
+   * - spread
+     - one frame at 10 nA, 40 mismatch samples
+     - width_us, trip_mv
+     - sigma over mean of the width against the comparator's offset sigma at tt over V_reset - V_ref (spread_check, 0.6 to 1.6 times)
+   * - hold
+     - a frame at 10 nA with V_func flat at 0.4, 0.9 and 1.4 V
+     - sample_error_mv
+     - the shift of hold for 1 fF stepped by vdd against Q / C_SH (hold_check, 0.8 to 1.25)
+   * - droop
+     - a frame that holds 1.4 V, then V_func at code 0 for 1 ms
+     - droop_mv
+     - the shift of hold for 1 pA over 1 ms against I t / C_SH (droop_check, 0.8 to 1.25)
+   * - supply
+     - two pixels at 10 nA, one with vdd stepped by -5 % or +5 % 0.5 us after auto-zero
+     - width_change_pct
+     - the first inverter's switching-point shift at both supplies over the measured coupling ratio k, as a fraction of V_reset - V_ref (supply_check, 0.7 to 1.4)
+   * - current
+     - one frame at 10 nA, readout off
+     - idd_ua
+     - the first inverter's charge at its switching point, during the pulse and after the decision, plus the later stages (current_check, 0.7 to 1.4)
+   * - column
+     - a frame at 100 nA holding 0.4, 0.9 and 1.4 V, then a read into the column amplifier
+     - readout_error_mv
+     - a copy of the select gate without dummies against its NMOS less PMOS charge over C_SH (readout_check, 0.8 to 1.25)
+   * - frame_end
+     - one frame with no photocurrent, then V_func at the top code before the read
+     - zero_error_mv, trip_margin_us
+     - none, the figures are levels and times read directly
+
+The width is measured against Eq. (1) with C_PD from the photodiode's own ramp, C_PD = I_ph (t_b - t_a) / (V_a - V_b) between V_a = V_reset - 50 mV and V_b = V_ref. The hand check of C_PD takes the comparator's load as C_IN (79 fF) in series with the rest of x (C_X of 185 fF, less C_IN), or 45 fF.
+
+The spread's hand figure is the comparator's offset sigma at tt (1.03 mV) over 0.8 V, or 0.00129. The bench also prints the trip level on pd (trip_mv), which spreads less than the comparator's offset (0.70 mV against 1.03 mV at tt). The pixel decides 11 us after auto-zero rather than 150 us, which was not tested as the cause.
+
+The charge of SW over C_SH, the hand check that "mespix architecture", Section 6, gives for the hold bench, predicts about zero, because the dummies take the channel charge of the main devices. The droop's hand check is a small difference of the n+ and p+ junction leakages on hold, which flow in opposite directions. Neither gives a ratio that can be bounded, so both benches check their measure with a known input instead, against C_SH from the kit's MiM model at the same corner.
+
+The supply bench measures k from the jump of x while vrst moves pd by 0.8 V (about 0.47, against 0.43 from 79 fF over 185 fF). The switching points come from replica inverters of the first stage's sizes with input tied to output, one on each supply. A DC sweep of the whole deck does not converge at gmin 1e-15 S.
+
+The current bench's hand figure has four parts: the first inverter at its switching point from the start of auto-zero until vrst moves pd, its mean current over a DC sweep of x from V_M to V_M + k (V_reset - V_ref) times the pulse width, its mean current below V_M after the decision until the lift, and about 20 fF of later-stage nodes charged once a frame. The third part is not in the hand check of "mespix architecture", Section 6. x goes on falling after the decision, and at tt that part is about a third of the frame's charge. Without it, the measured current was about 1.8 times the hand figure at tt in a run of the bench outside sign-off, so a correct design would fail the check. The frame of this bench runs from the start of auto-zero to 1 us after the lift, 18.2 us at 10 nA. The replica inverters in the supply and current benches carry the comparator's sizes as numbers, so they must be changed with the comparator.
+
+The column amplifier is an ideal op-amp with one pole at a unity-gain frequency of 1 GHz, reset until 50 ns before sel rises. Its feedback capacitor is a replica of the hold node, a kit MiM of the drawn C_SH with the same SW, dummy and select devices as hold sees them before the read. Every fixed terminal of the replica (gates, far sides, wells and the MiM's bottom plate) is referred to the amplifier's output through an ideal source, so the replica's junction, overlap and channel charges follow the hold node's over the same swing, and the MiM corner cancels. readout_error_mv is the amplifier's output step, negated because the amplifier inverts, less V_hold - V_cm. In runs of variants of this bench outside sign-off, on the schematic of commit 2153745 on 2026-12-23, a fixed 220 fF feedback capacitor read +75.5 mV and -73.9 mV at ss and -54.3 mV and +55.8 mV at ff at the ends of the range, and replica devices tied to the rails read about 10 mV at every corner.
+
+6. Characteristics
 ==================
 
-The comparator's offset depends on the edges of az and az_b. On the comparator with its array over the device rows (commit 0b90aa4) the offset row holds for edges from 1 ns to 100 ns at every corner, and its design target of 5 mV holds at every corner for edges from about 8 ns to about 42 ns (the comparator's conditions of use in "mespix", Section 2.1, from runs of ``signoff sim`` outside sign-off). The comparator is signed off with 10 ns edges, so the pixel's drivers of az and az_b must give edges within that range, or the pixel benches must use those drivers.
+The figures of every row at tt, ss and ff on the schematic, from the run named there, are given in the README, Section 4.2.
 
-5. Coupling onto the photodiode
+The width error is about -0.5 % at every current and corner. The junction capacitance of the photodiode is lower near V_reset than over the ramp, so the first 50 mV, which the measurement of C_PD leaves out, discharge faster than Eq. (1) assumes. With C_PD at 138 fF, of which 94 fF is junction, a hand estimate from the model's grading coefficient gives about -0.4 %. The comparator's delay appears at 100 nA, most at ss, where the error is +0.13 %.
+
+The supply-step stretch row misses its 10 % at tt and ff. The first inverter's switching point moves about 0.44 V for each volt of supply, as design review P4 found, and the measured changes agree with the hand figure within 5 % at every corner. A first stage whose trip level does not follow vdd is the remedy that "mespix architecture", Section 3.4, names. It is a change to the signed-off comparator and is not made here.
+
+7. Requirements and their cover
 ===============================
 
-With the array over the device rows, vin couples to the nets under its bottom plates: 0.79 fF to y, 0.43 fF to out and 0.42 fF to out_b, all of which switch at the decision (the comparator's layout in "mespix", Section 2.2). The comparator's delay bench drives vin from a source and cannot show their effect. The pixel's pulse benches drive the comparator from the photodiode, so the pulse rows of pixel_pwm_sky130 will include it.
+The comparator's characterisation and the second review of "mespix architecture" set four requirements on the pixel. Their cover is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - requirement
+     - rule
+     - cover
+   * - readout
+     - every held code reaches col over the whole V_func range
+     - the column bench reads 0.4, 0.9 and 1.4 V through the select gate into a charge amplifier at V_cm, row readout_error at every corner
+   * - frame end
+     - V_func returns to code 0, then vramp lifts the trip point above V_reset until the read ends
+     - every bench ends its frame so, and the frame_end bench holds code 0 in a zero-current pixel after V_func has moved to the top code (rows frame_end_code and frame_end_trip). The calibration bench, not built yet, must step V_func to code n - 1 before it reads hold.
+   * - auto-zero drive
+     - az and az_b switch with edges in the range over which the offset meets its design target (8 ns to 42 ns at every corner)
+     - every bench drives them with 10 ns edges, the edges of the comparator's sign-off
+   * - coupling onto the photodiode
+     - the pulse rows include the coupling of y, out and out_b onto vin
+     - the pulse benches drive the comparator from the photodiode. On the schematic that coupling is not present, so the rows will show it only on the extracted layout.
+
+8. What was not run
+===================
+
+The layout, its DRC, LVS and extraction, and the rows on the extracted netlist wait for the pixel's layout, and the calibration rows wait for the calibration bench. Each is a row of signoff/pending. The fault c_sh_shrunk waits for the layout, because it cuts C_SH in schematic and layout.

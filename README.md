@@ -10,6 +10,7 @@ The blocks built so far are listed in the following table.
 |---|---|---|---|---|
 | comparator | SKY130 | xschem/sky130/comparator.sch | mespix/blocks/comparator.py | signoff/comparator_sky130.toml |
 | primitive test structures | SKY130 | spice/sky130/*.spice | mespix/blocks/structures.py | signoff/primitives_sky130.toml |
+| PWM pixel | SKY130 | xschem/sky130/pixel_pwm.sch | not drawn yet | signoff/pixel_pwm_sky130.toml |
 
 The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), and the guard-ring check (mespix/checks/guard_rings.py). The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
 
@@ -123,7 +124,7 @@ Two commands do all set-up on a fresh machine.
 | `make` | makes the virtual environment, netlists every schematic, draws every layout, runs `signoff run` on every configuration and prints each verdict and signoff/pending |
 | `make test` | runs the unit tests, then the same build and sign-off; fails when a unit test or a sign-off fails |
 
-`make` also compiles the Verilog-A model and runs the guard-ring check. `make cace` runs the CACE datasheet outside CI, with CACE 2.13.0 (the optional dependency `cace` of the package) given as `CACE=path/to/cace`.
+`make` also compiles the Verilog-A model, runs the guard-ring check and prints the CPU time of each sign-off run. `make cace` runs the CACE datasheet outside CI, with CACE 2.13.0 (the optional dependency `cace` of the package) given as `CACE=path/to/cace`.
 
 The project needs these tools on PATH: Magic, xschem, ngspice, netgen, OpenVAF and `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which CI prints.
 
@@ -166,7 +167,7 @@ The hand check of the delay treats the first stage at its switching point. y sta
 
 The Verilog-A model is compared with the extracted comparator in one deck at tt (bench model). Its trip input lies 0.97 mV below the comparator's (row model_trip_error, within 2 mV), both have the sense of out high above the trip point (rows sense and model_sense), and for a vramp step of -100 mV after auto-zero their trip shifts differ by 0.08 mV (row model_shift_error, within 1 mV).
 
-The same run met the area goal (628 um2, at most 720 um2) and passed drc, lvs, pex, the LEF's lef and rebuilt checks, the hand check of the offset bench (a known charge on x moves vos by 0.929 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and the three planted faults. It took 111 s of user CPU and 6 s of system CPU on 8 cores. `make` prints the CPU time of each sign-off run.
+The same run met the area goal (628 um2, at most 720 um2) and passed drc, lvs, pex, the LEF's lef and rebuilt checks, the hand check of the offset bench (a known charge on x moves vos by 0.929 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and the three planted faults. It took 111 s of user CPU and 6 s of system CPU on 8 cores.
 
 The offset over hold times from 10 us to 1 ms at the three corners, nominal and outside CI, is given in the datasheet, Section 8. It stays within 1.60 mV.
 
@@ -181,6 +182,46 @@ The five test structures (pair_interdigitated, pair_centroid, mirror_1to4, capac
 | ratio error of mirror_1to4 (%) | -2.32 to 2.35 | -2.29 to 2.32 | -2.35 to 2.38 | nominal ratio 1.000 times the drawn 4, sigma 1.20 times gm/I times the threshold spread |
 
 "Layout primitives, SKY130" gives the sizes and the benches in Sections 2 to 4, and what was not run in Section 6.
+
+### 4.2 PWM pixel on the schematic
+
+The PWM pixel places the photodiode, a reset transmission gate, the signed-off comparator, the sample switch SW with its hold capacitor C_SH of 220 fF and a select transmission gate onto the column line (xschem/sky130/pixel_pwm.sch). Its datasheet, "PWM pixel, SKY130" (doc/pixel_pwm.rst), gives the devices, the frame and the benches. The layout is not drawn yet, so `layout = ""` in its configuration and every row is held on the schematic.
+
+The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c), run through `.ci/run` on a clean clone on 2026-12-23 on commit 2153745, read from that run's spec/values.csv. The run ended SIGNOFF OPEN, because every row waits for the layout or, for the two calibration rows, for the calibration bench, and each is a row of signoff/pending. It took 181 s of user CPU and 6 s of system CPU on 8 cores. The corners are tt at 1.8 V, ss at 1.62 V with high resistance and capacitance, and ff at 1.98 V with low resistance and capacitance. The figures of every row are given in the following table.
+
+| row | figure | condition | tt | ss | ff | limit |
+|---|---|---|---|---|---|---|
+| pulse_width_error | pulse.width_error_pct (%) | 1 nA | -0.54 | -0.51 | -0.42 | -5 to 5 |
+| pulse_width_error | pulse.width_error_pct (%) | 10 nA | -0.50 | -0.39 | -0.41 | -5 to 5 |
+| pulse_width_error | pulse.width_error_pct (%) | 100 nA | -0.48 | 0.13 | -0.54 | -5 to 5 |
+| width_spread | spread.width_us, sigma/mean | 10 nA, 40 samples | 0.00101 | 0.00093 | 0.00125 | at most 0.0167 |
+| sample_error | hold.sample_error_mv (mV) | V_func 0.4 V | 1.56 | 0.74 | 2.65 | -5 to 5 |
+| sample_error | hold.sample_error_mv (mV) | V_func 0.9 V | 0.62 | 0.24 | 1.37 | -5 to 5 |
+| sample_error | hold.sample_error_mv (mV) | V_func 1.4 V | 0.17 | 0.19 | -0.20 | -5 to 5 |
+| supply_step (stretch) | supply.width_change_pct (%) | vdd -5 % | 10.49 | 9.58 | 11.19 | -10 to 10 |
+| supply_step (stretch) | supply.width_change_pct (%) | vdd +5 % | -10.21 | -9.47 | -11.02 | -10 to 10 |
+| hold_droop (stretch) | droop.droop_mv (mV) | 1 ms | -0.027 | -0.036 | -0.025 | -2 to 2 |
+| supply_current (stretch) | current.idd_ua (uA) | 10 nA | 2.54 | 0.39 | 8.85 | at most 10 |
+| photodiode_capacitance | pulse.cpd_ff (fF) | 10 nA | 138.4 | 159.4 | 116.8 | 100 to 180 |
+| readout_error | column.readout_error_mv (mV) | V_func 0.4 V | 0.14 | 0.07 | 0.21 | -5 to 5 |
+| readout_error | column.readout_error_mv (mV) | V_func 0.9 V | 0.14 | 0.07 | 0.21 | -5 to 5 |
+| readout_error | column.readout_error_mv (mV) | V_func 1.4 V | 0.14 | 0.07 | 0.21 | -5 to 5 |
+| frame_end_code | frame_end.zero_error_mv (mV) | no photocurrent | 0.11 | -0.07 | 0.45 | -5 to 5 |
+| frame_end_trip | frame_end.trip_margin_us (ns) | no photocurrent | 7.9 | 8.8 | 7.6 | 0 to 1000 |
+
+The supply_step stretch row misses its 10 % at tt and ff, because the first inverter's switching point follows vdd (design review P4). It gates nothing and is listed as a comment in signoff/pending. The rows pixel_width, pixel_height, calibration_linear and calibration_log have no figure yet.
+
+Each bench has a check at one point at tt in a row of the project's own configuration, with the results given in the following table.
+
+| row | compares | tt | band |
+|---|---|---|---|
+| cpd_check | C_PD over the diode's junction charge from the model values plus the comparator's load | 0.990 | 0.8 to 1.25 |
+| spread_check | width sigma over mean, against 0.00129 from the comparator's offset sigma | 0.00101 | 0.00077 to 0.00206 |
+| hold_check | shift of hold for a known charge over Q / C_SH | 0.979 | 0.8 to 1.25 |
+| droop_check | shift of hold for a known current over I t / C_SH | 0.983 | 0.8 to 1.25 |
+| supply_check | width change over the switching-point shift divided by k | 0.979 | 0.7 to 1.4 |
+| current_check | supply current over the first inverter's and later stages' charge | 1.159 | 0.7 to 1.4 |
+| readout_check | error of a select gate without dummies over its channel and overlap charge | 0.956 | 0.8 to 1.25 |
 
 ## 5. Open items
 
