@@ -12,7 +12,7 @@ KIT      := sky130
 
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all test unit views netlists layouts models rings signoff pending cace clean
+.PHONY: all test unit schedule-tests views netlists layouts models rings signoff pending cace clean
 
 all: views rings signoff pending
 
@@ -63,6 +63,10 @@ rings: $(VENV)/done
 
 unit: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
+
+# The planted fault schedule_swapped runs these alone.
+schedule-tests: $(VENV)/done
+	$(PYTHON) -m pytest -q tests/test_schedule.py
 
 # ----------------------------------------------------------------------
 # Sign-off

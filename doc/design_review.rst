@@ -26,28 +26,28 @@ The findings are listed in the following table.
      - state
    * - R1
      - A vramp step of the log-scale schedule pulls the floating photodiode down through C_IN, so the code-0 pixel holds code 1 unless the vramp gain is measured and applied.
-     - The calibration bench of the pixel.
-     - open, unbuilt:block:schedule
+     - The calibration bench of the pixel. mespix.schedule is built, the bench is not.
+     - open, pixel_pwm_sky130:spec:calibration_log
    * - R2
      - The fault dummies_deleted may escape LVS if the dummies are dropped as shorted devices.
      - The fault dummies_deleted, tried on a patched copy with ``signoff run --only lvs`` before it landed: LVS kept both dummies, which have gate, source and drain on different nets, and failed on the copy without them. It stands as a [[fault]] entry of comparator_sky130.
      - covered
    * - R3
      - The fault schedule_swapped crashes the calibration, and a crash is no catch.
-     - The schedule unit tests as a command fault.
-     - open, unbuilt:fault:schedule_swapped
+     - The fault schedule_swapped is a [[fault]] entry of pixel_pwm_sky130 whose command runs the schedule's unit tests (``make schedule-tests``). Tried first on a copy of the project with the patch applied, it made 15 of the 43 schedule tests fail, and the command's test printed the algorithm's termination at k = 6 (t_7 - t_6 = 0 under P_6), as the finding foresaw. ``signoff run signoff/pixel_pwm_sky130.toml --only faults`` caught it on 2026-12-23.
+     - covered
    * - R4
      - Calibration at ss and ff cannot use the typical C_PD.
-     - The calibration bench, which measures C_PD at its own corner.
-     - open, unbuilt:block:schedule
+     - The calibration bench, which measures C_PD at its own corner. Not built yet.
+     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - R5
      - Two hand checks had the wrong sense: reversing the ramp flips only the delay term, and the supply check must divide by k.
      - The offset bench runs both ramp directions and prints the delay term (half the difference of the two crossings). The charge check of the offset bench (row charge_check of comparator_sky130) puts a known charge on x and compares the shift with -Q / C_IN at tt. The pixel's supply bench (benches/supply.sp) divides the first inverter's switching-point shift by the measured k = C_IN / C_X, and its row supply_check of pixel_pwm_sky130 met 0.979 at tt on the schematic in the pixel's run of Section 1.
      - covered; the pixel's row waits for its layout
    * - L1
      - V_func and vramp stepped at the same instant leave the held value between codes.
-     - The calibration bench, with each V_func step leading its vramp step.
-     - open, unbuilt:block:schedule
+     - The calibration bench, with each V_func step leading its vramp step. mespix.schedule takes the larger P_k through its least process time. The bench is not built yet.
+     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - L2
      - guard_ring_removed escapes where devices carry their own rings, and a check that finds no channels passes.
      - The comparator is drawn with guard 0 and one ring of each kind encloses its channels (tests/test_comparator.py). The guard-ring check (mespix.checks.guard_rings, ``make rings``) reads the GDS with klayout.db, requires one closed p+ ring on vss around every NMOS channel and one closed n+ ring on vdd around every PMOS channel, and fails when the channel counts differ from the schematic's, zero included. Its unit tests include per-device rings only, an empty layout, a wrong top cell and a schematic with one nfet more, each of which fails. The fault guard_ring_removed is a [[fault]] entry of comparator_sky130, caught by the check as a command fault in every sign-off run.
@@ -62,8 +62,8 @@ The findings are listed in the following table.
      - covered for the comparator
    * - B2
      - Calibration as separate pixel runs costs about 36 CPU minutes.
-     - The calibration bench with eight pixels in one transient.
-     - open, unbuilt:block:schedule
+     - The calibration bench with eight pixels in one transient. Not built yet.
+     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - B3
      - CACE sweeps in CI would overrun the budget.
      - CACE runs outside CI, through ``make cace``. The comparator's datasheet (cace/comparator_sky130.yaml) ran 18 nominal points on 2026-12-22 on commit c593faf, and the whole ``make cace``, views and extraction included, took 83 s of user CPU. Its report is committed.
@@ -74,8 +74,8 @@ The findings are listed in the following table.
      - covered on the schematic; the row waits for the pixel's layout
    * - B5
      - Log-scale decisions could fall after the 150 us hold.
-     - t_max from the lowest test pixel, in the calibration bench.
-     - open, unbuilt:block:schedule
+     - t_max from the lowest test pixel, in the calibration bench. Not built yet.
+     - open, pixel_pwm_sky130:spec:calibration_log
 
 3. Cases of the second review
 =============================
@@ -123,7 +123,7 @@ The findings of "mespix design review", Section 6, are listed in the following t
    * - P2
      - The vramp gain taken from the jump of pd is 7.6 times too small for the schedule.
      - The calibration bench, which measures G from two pulses. Not built yet.
-     - open, pixel_pwm_sky130:spec:calibration_linear, pixel_pwm_sky130:spec:calibration_log and unbuilt:block:schedule
+     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - P3
      - A fixed feedback capacitor reads the MiM corner as up to 73 mV of column error.
      - The column bench's feedback capacitor is a replica of the hold node, a kit MiM of the drawn C_SH with the same switch devices, each fixed terminal referred to the amplifier's output (benches/column.sp). Row readout_error met 0.07 mV to 0.21 mV at every corner on the schematic in the pixel's run of Section 1. In variants of the bench run outside sign-off on 2026-12-23, a fixed 220 fF feedback capacitor read up to 75.5 mV at ss and 55.8 mV at ff.
@@ -151,7 +151,7 @@ The findings of "mespix design review", Section 7, are listed in the following t
    * - Q1
      - Stepping vramp to V_k only at t_k gives one code too many to pixels that cross a run of V_k at V_min.
      - The calibration bench, holding V_k and code n - k together over (t_(k-1), t_k]. Not built yet.
-     - open, unbuilt:block:schedule
+     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - Q2
      - A pixel whose SW never opened reads code 0 when hold is read with V_func at code 0.
      - The frame_end bench moves V_func to the top code before the read, and a zero-current pixel holds code 0 (row frame_end_code). The calibration bench must do the same.
@@ -159,7 +159,7 @@ The findings of "mespix design review", Section 7, are listed in the following t
    * - Q3
      - t_max taken for each scale puts the linear scale's decisions past 150 us.
      - One I_0 of 1.35 nA for both scales, in the calibration bench. With the pixel's C_PD of 116.8 fF to 159.4 fF on the schematic, t_max = C_PD (V_reset - V_min) / I_0 is 87 us to 118 us.
-     - open, unbuilt:block:schedule
+     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - Q4
      - The supply-current hand check leaves out the first inverter's current during integration.
      - The current bench's hand figure counts it, and also the first inverter's current below V_M after the decision, which at tt is about a third of the frame's charge (doc/pixel_pwm.rst, Section 5). Row current_check met 1.159 at tt on the schematic in the pixel's run of Section 1.

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # __main__.py                      command line: layouts, netlists and checks
 # ----------------------------------------------------------------------
-"""python -m mespix layout|netlist|rings ..."""
+"""python -m mespix layout|netlist|rings|schedule ..."""
 
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from mespix import blocks, magic, xschem
+from mespix import blocks, magic, schedule, xschem
 from mespix.checks import guard_rings
 from mespix.writers import for_kit
 
@@ -30,6 +30,19 @@ def rings(arguments) -> None:
     result = guard_rings.check(Path(arguments.layout), Path(arguments.netlist), arguments.kit, arguments.cell,
                                arguments.ground, arguments.supply)
     print(f"mespix: {arguments.cell} on {arguments.kit}: {result}")
+
+
+def schedule_table(arguments) -> None:
+    capacitance = arguments.cpd
+    t_max = arguments.tmax or capacitance * (arguments.vreset - arguments.vmin) / arguments.i0
+    dt = t_max / arguments.steps
+    currents = schedule.scale(arguments.scale, arguments.i0, arguments.n)
+    result = schedule.schedule(currents, capacitance, arguments.vreset, arguments.vmin, arguments.vmax, t_max, dt,
+                               arguments.dv, schedule.process_times(arguments.n, dt, arguments.least))
+    print(f"mespix: {arguments.scale} scale, n = {arguments.n}, C = {capacitance * 1e15:g} fF, "
+          f"I_0 = {arguments.i0 * 1e9:g} nA, t_max = {t_max * 1e6:.6g} us, Delta t = {dt * 1e9:.6g} ns, "
+          f"Delta V = {arguments.dv:g} V")
+    print(schedule.table(result, capacitance, arguments.vreset))
 
 
 def main(argv=None) -> int:
@@ -53,6 +66,19 @@ def main(argv=None) -> int:
     command.add_argument("--ground", default="vss")
     command.add_argument("--supply", default="vdd")
     command.set_defaults(run=rings)
+    command = commands.add_parser("schedule", help="print the V_ref schedule of Algorithm 1 for a scale")
+    command.add_argument("--scale", required=True, choices=schedule.SCALES)
+    command.add_argument("--n", type=int, required=True)
+    command.add_argument("--cpd", type=float, required=True, help="photodiode capacitance, F")
+    command.add_argument("--i0", type=float, required=True, help="current that trips at t_max with V_min, A")
+    command.add_argument("--vreset", type=float, required=True)
+    command.add_argument("--vmin", type=float, required=True)
+    command.add_argument("--vmax", type=float, required=True)
+    command.add_argument("--tmax", type=float, help="s; C (V_reset - V_min) / I_0 when left out")
+    command.add_argument("--steps", type=int, default=10000, help="t_max over Delta t")
+    command.add_argument("--dv", type=float, default=0.01, help="Delta V, V")
+    command.add_argument("--least", type=float, default=0.0, help="least P_k, s")
+    command.set_defaults(run=schedule_table)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

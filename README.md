@@ -12,7 +12,7 @@ The blocks built so far are listed in the following table.
 | primitive test structures | SKY130 | spice/sky130/*.spice | mespix/blocks/structures.py | signoff/primitives_sky130.toml |
 | PWM pixel | SKY130 | xschem/sky130/pixel_pwm.sch | not drawn yet | signoff/pixel_pwm_sky130.toml |
 
-The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), and the guard-ring check (mespix/checks/guard_rings.py). The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
+The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), the guard-ring check (mespix/checks/guard_rings.py) and the V_ref schedule (mespix/schedule.py, Section 5). The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
 
 The views of the comparator are listed in the following table. The datasheet, "Auto-zeroed comparator, SKY130" (doc/comparator_sky130.rst), gives its ports, sizes and characteristics at every corner.
 
@@ -223,6 +223,18 @@ Each bench has a check at one point at tt in a row of the project's own configur
 | current_check | supply current over the first inverter's and later stages' charge | 1.159 | 0.7 to 1.4 |
 | readout_check | error of a select gate without dummies over its channel and overlap charge | 0.956 | 0.8 to 1.25 |
 
-## 5. Open items
+## 5. Calibration schedule
+
+mespix.schedule computes the V_ref schedule of Algorithm 1 of "A Software-Controlled Pixel-Level A-D Conversion Method for Digital Vision Chips", Section 4, with dark current taken as zero. It takes the boundary currents i_1 > ... > i_(n-1), C, V_reset, V_min, V_max, t_max, Delta t, Delta V and the P_k, and returns the largest feasible readout times t_k and the levels V_k, with t_n = t_max and V_n = V_max. Where the document terminates abnormally, it raises an error that names k and the condition and returns no schedule. The scales of the document's Section 5 (Eq. (2) and Eq. (3)), their reduced forms of every eighth boundary for n = 8, and the process times P_k = (3 floor(log2 k) + 7) Delta t are part of the module.
+
+The extracted text of the document does not show whether its brackets round up or down. Both V_k and t_k are rounded up to Delta V and Delta t. A larger V_k or a later t_k moves the realised boundary C (V_reset - V_k) / t_k to at most one step below i_k, so a pixel at i_k itself gets code n - k, as the document's bins i_k <= i < i_(k-1) ask.
+
+The schedule is printed as a table by a command, for example for the logarithmic scale of the pixel at its typical C_PD:
+
+    python -m mespix schedule --scale log --n 8 --cpd 138.4e-15 --i0 1.35e-9 --vreset 1.4 --vmin 0.4 --vmax 1.4
+
+t_max defaults to C (V_reset - V_min) / I_0 and Delta t to t_max / 10000. `--least` raises every P_k to a given time, rounded up to Delta t. The unit tests (tests/test_schedule.py) hold a case of n = 4 worked by hand with both branches of the algorithm, cases just past each limit of the algorithm, the document's own setting of n = 64 for both scales and the reduced n = 8 scales at the pixel's levels, and missing, garbled and unordered inputs. The planted fault schedule_swapped exchanges V_min and V_max inside the module, and these tests catch it as a command fault of pixel_pwm_sky130 (`make schedule-tests`). The calibration itself runs in the calibration bench, which is not built yet.
+
+## 6. Open items
 
 Every figure not yet met and every part of the specification not built yet is a row of signoff/pending, which `make` and CI print.
