@@ -184,8 +184,8 @@ def process_times(n: int, dt: float, least: float = 0.0) -> list:
     least = _number("least process time", least, positive=False)
     if isinstance(n, bool) or not isinstance(n, int) or n < 2:
         raise ScheduleInputError(f"n = {n!r} must be an integer of at least 2")
-    floor = round_up(least / dt, 1) * dt
-    return [round(max((3 * math.floor(math.log2(k)) + 7) * dt, floor), 15) for k in range(1, n)]
+    lowest = round_up(least / dt, 1) * dt
+    return [round(max((3 * math.floor(math.log2(k)) + 7) * dt, lowest), 15) for k in range(1, n)]
 
 
 # ----------------------------------------------------------------------
