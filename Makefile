@@ -7,12 +7,12 @@ PYTHON3  ?= python3
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 CONFIGS  := signoff/comparator_sky130.toml signoff/pixel_pwm_sky130.toml signoff/primitives_sky130.toml
-BLOCKS   := comparator pair_interdigitated pair_centroid mirror_1to4 capacitor_array switch_az
+BLOCKS   := comparator pixel_pwm pair_interdigitated pair_centroid mirror_1to4 capacitor_array switch_az
 KIT      := sky130
 
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all test unit schedule-tests views netlists layouts models rings signoff pending cace clean
+.PHONY: all test unit schedule-tests views netlists layouts models pictures rings signoff pending cace clean
 
 all: views rings signoff pending
 
@@ -49,13 +49,24 @@ models:
 	openvaf models/comparator.va -o build/models/comparator.osdi
 
 # ----------------------------------------------------------------------
+# Pictures
+# ----------------------------------------------------------------------
+
+# Outside CI. The PNG is committed for the datasheet; the GDS it comes from is not.
+pictures: layouts
+	$(PYTHON) -m mespix.picture build/$(KIT)/pixel_pwm.gds doc/pixel_pwm_$(KIT).png --cell pixel_pwm --width 700
+
+# ----------------------------------------------------------------------
 # Guard-ring check
 # ----------------------------------------------------------------------
 
 # The check reads the views as built and does not rebuild them, because a planted
-# fault's build step has made them already.
+# fault's build step has made them already. Both blocks are checked even when one fails.
 rings: $(VENV)/done
-	$(PYTHON) -m mespix rings build/$(KIT)/comparator.gds build/xschem/comparator.spice --kit $(KIT)
+	@status=0; \
+	$(PYTHON) -m mespix rings build/$(KIT)/comparator.gds build/xschem/comparator.spice --kit $(KIT) || status=1; \
+	$(PYTHON) -m mespix rings build/$(KIT)/pixel_pwm.gds build/xschem/pixel_pwm.spice --kit $(KIT) --cell pixel_pwm || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Unit tests

@@ -25,7 +25,10 @@ PWM pixel column readout testbench
 .param tstop={tsettle+100n}
 .param tmax={min(0.2u, tlong/1000)}
 
-.option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18
+* reltol is 1e-4, not the offset bench's 1e-5. At 1e-5 the solver stops at
+* ff when the vramp lift pulls pd below vss, and at tt the figures of the
+* pulse and hold benches moved by under 0.003 % and 2 uV between the two.
+.option gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
 xdut pd vrst rst rst_b az az_b vramp vfunc out sel sel_b col vdd vss pixel_pwm
 
@@ -34,9 +37,10 @@ vvdd   vdd   0 {vdd}
 vvss   vss   0 0
 
 * photocurrent
-* The current falls to zero as pd nears vss. Held at its full value it
-* forward-biases the junctions on pd after the decision, and the solver stops.
-bph pd 0 i={iph*(1-exp(-max(v(pd), 0)/50m))}
+* The current falls smoothly to zero as pd nears vss, within 0.2 % of its
+* value above 0.2 V. Held at its full value it forward-biases the junctions on
+* pd after the decision, and the solver stops.
+bph pd 0 i={iph*(1+tanh((v(pd)-0.1)/30m))/2}
 
 * auto-zero at V_ref, then reset to V_reset, then integration from the fall of rst
 vaz   az    0 pwl(0 {vdd} {taz} {vdd} {tend} 0)
@@ -78,32 +82,21 @@ xamp   col   amp cm clear charge_amplifier
 vclear clear 0 pwl(0 1 {trelease} 1 {trelease+1n} 0)
 
 * replica of the hold node as feedback
-* Each fixed terminal of the devices on hold (gate, far side, bulk and the
-* MiM's bottom plate) is referred to amp through an ideal source of its level
-* less V_cm. The replica's terminals on col then see 2 V_cm - v(amp) where the
-* pixel's see v(hold), so their junction, overlap and channel charges follow
-* the hold node's over the same swing. Tied to the rails instead, the devices
-* carry no charge, and the 2 % of C_SH that they add reads as about 10 mV at
-* the ends of the range.
-vrvss  rvss  amp {-vcm}
-vrvdd  rvdd  amp {vdd-vcm}
-vrfunc rfunc amp {vcode0-vcm}
-
-xrcap    col   rvss sky130_fd_pr__cap_mim_m3_1 W=10.32 L=10.32 m=1
-
-* sample switch open, out low and out_b high
-xrswnm   rfunc rvss col   rvss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
-xrswndb  col   rvdd col   rvss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-xrswpm   col   rvdd rfunc rvdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
-xrswpdb  col   rvss col   rvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
-
-* select switch as the hold node sees it before sel rises
-* The main devices are held off and the dummies on hold are held on. The end
-* state of the read is the same at every level, so it adds only a fixed charge.
-xrselnm  col   rvss amp   rvss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
-xrselnda col   rvdd col   rvss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-xrselpm  amp   rvdd col   rvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
-xrselpda col   rvss col   rvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+* A second pixel, the hold node as drawn and extracted, with its SW open (az
+* holds out low) and its select gate open, as the pixel's stand before sel
+* rises. Its hold joins col, and every other port is referred to amp through
+* an ideal source of its level less V_cm. The replica's hold then moves by
+* 2 V_cm - v(amp) against its own rails where the pixel's moves by v(hold),
+* so its MiM, wiring, junction and channel charges follow the pixel's over the
+* same swing. A kit MiM of the drawn size alone misses the wiring that the
+* extraction puts on hold.
+vrvss   rvss   amp {-vcm}
+vrvdd   rvdd   amp {vdd-vcm}
+vrvrst  rvrst  amp {vreset-vcm}
+vrvline rvline amp {vline-vcm}
+vrfunc  rfunc  amp {vcode0-vcm}
+xreplica rvrst rvrst rvdd rvss rvdd rvss rvline rfunc replica_out rvss rvdd amp rvdd rvss pixel_pwm
+vreplica col xreplica.hold 0
 
 * ----------------------------------------------------------------------
 * Select gate without dummies

@@ -24,7 +24,10 @@ PWM pixel sample-and-hold testbench
 .param wc={10.32+m3_dw*1e6+tol_m3*1e6}
 .param c_sh={camimc*wc*wc+cpmimc*4*wc}
 
-.option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18
+* reltol is 1e-4, not the offset bench's 1e-5. At 1e-5 the solver stops at
+* ff when the vramp lift pulls pd below vss, and at tt the figures of the
+* pulse and hold benches moved by under 0.003 % and 2 uV between the two.
+.option gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
 xdut pd vrst rst rst_b az az_b vramp vfunc out sel sel_b col vdd vss pixel_pwm
 
@@ -36,9 +39,10 @@ vvsel  sel   0 0
 vvselb sel_b 0 {vdd}
 
 * photocurrent
-* The current falls to zero as pd nears vss. Held at its full value it
-* forward-biases the junctions on pd after the decision, and the solver stops.
-bph pd 0 i={iph*(1-exp(-max(v(pd), 0)/50m))}
+* The current falls smoothly to zero as pd nears vss, within 0.2 % of its
+* value above 0.2 V. Held at its full value it forward-biases the junctions on
+* pd after the decision, and the solver stops.
+bph pd 0 i={iph*(1+tanh((v(pd)-0.1)/30m))/2}
 
 * auto-zero at V_ref, then reset to V_reset, then integration from the fall of rst
 vaz   az    0 pwl(0 {vdd} {taz} {vdd} {tend} 0)

@@ -18,7 +18,10 @@ PWM pixel pulse testbench
 .param tstop={tlift+1u}
 .param tmax={min(0.2u, tlong/1000)}
 
-.option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18
+* reltol is 1e-4, not the offset bench's 1e-5. At 1e-5 the solver stops at
+* ff when the vramp lift pulls pd below vss, and at tt the figures of the
+* pulse and hold benches moved by under 0.003 % and 2 uV between the two.
+.option gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
 xdut pd vrst rst rst_b az az_b vramp vfunc out sel sel_b col vdd vss pixel_pwm
 
@@ -30,9 +33,10 @@ vvsel  sel   0 0
 vvselb sel_b 0 {vdd}
 
 * photocurrent
-* The current falls to zero as pd nears vss. Held at its full value it
-* forward-biases the junctions on pd after the decision, and the solver stops.
-bph pd 0 i={iph*(1-exp(-max(v(pd), 0)/50m))}
+* The current falls smoothly to zero as pd nears vss, within 0.2 % of its
+* value above 0.2 V. Held at its full value it forward-biases the junctions on
+* pd after the decision, and the solver stops.
+bph pd 0 i={iph*(1+tanh((v(pd)-0.1)/30m))/2}
 
 * auto-zero at V_ref, then reset to V_reset, then integration from the fall of rst
 vaz   az    0 pwl(0 {vdd} {taz} {vdd} {tend} 0)
@@ -66,14 +70,16 @@ vvramp vramp 0 pwl(0 {vline} {tlift} {vline} {tlift+tedge} 0)
 
 * hand check of C_PD
 * The diode's junction charge between V_b and V_a from the kit's model values
-* (cj, mj, pb, cjsw for 100 um2 and 40 um), plus C_IN in series with the rest
-* of x (C_X of 185 fF), which is the comparator's load on vin.
-.param area=100 perim=40 cj=1.3459f mj=0.44 pb=0.729 cjsw=0.036f
-.param c_in=79f c_x=185f
+* (cj, mj, pb, cjsw for 81 um2 and 36 um), plus the comparator's load on vin:
+* C_IN in series with the rest of x (C_X of 185 fF), and 13.7 fF of vin's
+* wiring to nets other than x in the comparator's extracted layout. The
+* schematic has no wiring, so its ratio reads about 0.85.
+.param area=81 perim=36 cj=1.3459f mj=0.44 pb=0.729 cjsw=0.036f
+.param c_in=79f c_x=185f c_wiring=13.7f
 .param va={vreset-50m} vb={vref}
 .param q_a={cj*area*pb/(1-mj)*((1+va/pb)**(1-mj)-1)}
 .param q_b={cj*area*pb/(1-mj)*((1+vb/pb)**(1-mj)-1)}
-.param cpd_hand={(q_a-q_b)/(va-vb)+cjsw*perim+c_in*(1-c_in/c_x)}
+.param cpd_hand={(q_a-q_b)/(va-vb)+cjsw*perim+c_in*(1-c_in/c_x)+c_wiring}
 .meas tran cpd_hand_ff param='cpd_hand*1e15'
 .meas tran cpd_ratio   param='cpd_ff/cpd_hand_ff'
 

@@ -18,7 +18,10 @@ PWM pixel supply-step testbench
 .param tmax={min(0.2u, tlong/1000)}
 .param vdd_step={vdd*(1+supply_step)}
 
-.option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18
+* reltol is 1e-4, not the offset bench's 1e-5. At 1e-5 the solver stops at
+* ff when the vramp lift pulls pd below vss, and at tt the figures of the
+* pulse and hold benches moved by under 0.003 % and 2 uV between the two.
+.option gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
 * plain and stepped pixels
 xplain pd      vrst rst      rst_b      az az_b      vramp vfunc out      sel sel_b      col vdd      vss pixel_pwm
@@ -36,10 +39,11 @@ vvselb    sel_b      0 {vdd}
 bselb     sel_b_step 0 v={v(sel_b)*v(vdd_step)/vdd}
 
 * photocurrents
-* Each current falls to zero as its pd nears vss, so the junctions on pd
+* Each current falls smoothly to zero as its pd nears vss, within 0.2 % of
+* its value above 0.2 V, so the junctions on pd
 * never forward-bias after the decision.
-bph      pd      0 i={iph*(1-exp(-max(v(pd), 0)/50m))}
-bph_step pd_step 0 i={iph*(1-exp(-max(v(pd_step), 0)/50m))}
+bph      pd      0 i={iph*(1+tanh((v(pd)-0.1)/30m))/2}
+bph_step pd_step 0 i={iph*(1+tanh((v(pd_step)-0.1)/30m))/2}
 
 * auto-zero at V_ref, then reset to V_reset, then integration from the fall of rst
 vaz   az         0 pwl(0 {vdd} {taz} {vdd} {tend} 0)

@@ -243,6 +243,35 @@ def test_one_nfet_more_in_the_schematic_fails(views):
         check(views[0], netlist)
 
 
+def in_block(tmp_path, comparator_gds, views):
+    """The comparator instanced in a block beside two nfets in a p+ ring of their own."""
+    drawing = Drawing("block")
+    drawing.layout.read(str(comparator_gds))
+    drawing.cell.insert(db.CellInstArray(drawing.layout.cell("comparator").cell_index(), db.Trans()))
+    nfet(drawing, -10.0, 0.0)
+    nfet(drawing, -7.0, 0.0)
+    ring(drawing, -10.4, -0.4, -5.8, 0.82, ["vss"])
+    netlist = tmp_path / "block.spice"
+    netlist.write_text((CASES / "block.spice").read_text() + views[1].read_text())
+    return drawing.write(tmp_path / "block.gds"), netlist
+
+
+def test_comparator_in_a_block_keeps_its_rings(views, tmp_path):
+    result = check(*in_block(tmp_path, views[0], views), cell="block")
+    assert re.fullmatch(r"p\+ ring on vss at \(-10.690, -0.690\) um around 2 of 9 NMOS channels; "
+                        r"p\+ ring on vss at \([-0-9.]+, [-0-9.]+\) um around 7 of 9 NMOS channels; "
+                        r"n\+ ring on vdd around 4 of 4 PMOS channels", str(result)), str(result)
+
+
+def test_comparator_in_a_block_without_its_p_ring_fails(views, tmp_path):
+    def remove(layout, top):
+        replace(layout, top, "tap", region(layout, top, "tap") - db.Region(ring_polygon(layout, top, "p+")))
+
+    with pytest.raises(GuardRingError, match=r"^no closed p\+ ring encloses 7 of the 9 NMOS channels "
+                                             r"\(1 closed p\+ ring found\), the first at \("):
+        check(*in_block(tmp_path, edited(views, tmp_path, remove), views), cell="block")
+
+
 def test_unknown_kit_fails(views, capsys):
     with pytest.raises(GuardRingError, match="unknown kit 'nokit'"):
         check(*views, kit_name="nokit")
@@ -259,14 +288,60 @@ def test_one_ring_around_both_passes(tmp_path):
     assert str(result) == "p+ ring on vss around 2 of 2 NMOS channels; no PMOS channels, so no n+ ring"
 
 
-def test_rings_around_each_device_only_fail(tmp_path):
-    fails(pair(tmp_path, [0, 1]), CASES / "pair.spice", r"no closed p\+ ring encloses all 2 NMOS channels \(2 closed")
+def test_separate_rings_around_each_device_pass(tmp_path):
+    result = check(pair(tmp_path, [0, 1]), CASES / "pair.spice", cell="pair")
+    assert str(result) == ("p+ ring on vss at (-0.690, -0.690) um around 1 of 2 NMOS channels; "
+                           "p+ ring on vss at (2.310, -0.690) um around 1 of 2 NMOS channels; "
+                           "no PMOS channels, so no n+ ring")
 
 
-@pytest.mark.parametrize("ringed", [0, 1])
+@pytest.mark.parametrize("ringed, where", [(0, "3.325"), (1, "0.325")])
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_one_device_outside_every_ring_fails(tmp_path, ringed, order):
-    fails(pair(tmp_path, [ringed], order), CASES / "pair.spice", r"encloses all 2 NMOS channels \(1 closed")
+def test_one_device_outside_every_ring_fails_naming_it(tmp_path, ringed, where, order):
+    fails(pair(tmp_path, [ringed], order), CASES / "pair.spice",
+          rf"^no closed p\+ ring encloses 1 of the 2 NMOS channels \(1 closed p\+ ring found\), "
+          rf"at \({where}, 0.000\) um$")
+
+
+def test_both_devices_outside_every_ring_fail(tmp_path):
+    drawing = Drawing()
+    nfet(drawing, 0.0, 0.0)
+    nfet(drawing, 3.0, 0.0)
+    ring(drawing, 10.0, 0.0, 11.0, 1.0, ["vss"])
+    fails(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice",
+          r"^no closed p\+ ring encloses all 2 NMOS channels \(1 closed p\+ ring found\), "
+          r"the first at \(0.325, 0.000\) um$")
+
+
+def test_nested_rings_are_each_reported(tmp_path):
+    drawing = Drawing()
+    nfet(drawing, 0.0, 0.0)
+    nfet(drawing, 3.0, 0.0)
+    ring(drawing, -0.4, -0.4, 1.2, 0.82, ["vss"])
+    ring(drawing, -1.4, -1.4, 4.2, 1.82, ["vss"])
+    assert str(check(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", cell="pair")) == (
+        "p+ ring on vss at (-1.690, -1.690) um around 2 of 2 NMOS channels; "
+        "p+ ring on vss at (-0.690, -0.690) um around 1 of 2 NMOS channels; no PMOS channels, so no n+ ring")
+
+
+def test_inner_ring_on_another_net_inside_a_ring_on_vss_passes(tmp_path):
+    drawing = Drawing()
+    nfet(drawing, 0.0, 0.0)
+    nfet(drawing, 3.0, 0.0)
+    ring(drawing, -0.4, -0.4, 1.2, 0.82, ["out"])
+    ring(drawing, -1.4, -1.4, 4.2, 1.82, ["vss"])
+    assert str(check(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", cell="pair")) == (
+        "p+ ring on vss at (-1.690, -1.690) um around 2 of 2 NMOS channels; no PMOS channels, so no n+ ring")
+
+
+def test_second_ring_on_another_net_fails_naming_it(tmp_path):
+    drawing = Drawing()
+    nfet(drawing, 0.0, 0.0)
+    nfet(drawing, 3.0, 0.0)
+    ring(drawing, -0.4, -0.4, 1.2, 0.82, ["vss"])
+    ring(drawing, 2.6, -0.4, 4.2, 0.82, ["out"])
+    fails(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice",
+          r"^the p\+ ring at \(2.310, -0.690\) um is on out, not vss$")
 
 
 def test_a_third_channel_fails_the_count(tmp_path):
@@ -275,6 +350,40 @@ def test_a_third_channel_fails_the_count(tmp_path):
         nfet(drawing, x, 0.0)
     ring(drawing, -0.4, -0.4, 5.2, 0.82, ["vss"])
     fails(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", r"has 3 NMOS channels against the schematic's 2$")
+
+
+def groups(tmp_path, sizes):
+    """Rows of nfets, one ring on vss around each row."""
+    drawing = Drawing("quad")
+    for row, size in enumerate(sizes):
+        y = 3.0 * row
+        for index in range(size):
+            nfet(drawing, 2.0 * index, y)
+        ring(drawing, -0.4, y - 0.4, 2.0 * size - 0.8, y + 0.82, ["vss"])
+    return drawing.write(tmp_path / "quad.gds")
+
+
+def test_two_rings_around_two_groups_pass(tmp_path):
+    result = check(groups(tmp_path, [2, 2]), CASES / "quad.spice", cell="quad")
+    assert str(result) == ("p+ ring on vss at (-0.690, -0.690) um around 2 of 4 NMOS channels; "
+                           "p+ ring on vss at (-0.690, 2.310) um around 2 of 4 NMOS channels; "
+                           "no PMOS channels, so no n+ ring")
+
+
+@pytest.mark.parametrize("sizes, drawn", [([2, 1], 3), ([2, 3], 5)])
+def test_groups_one_channel_off_the_hierarchical_count_fail(tmp_path, sizes, drawn):
+    fails(groups(tmp_path, sizes), CASES / "quad.spice",
+          rf"^quad.gds has {drawn} NMOS channels against the schematic's 4$", cell="quad")
+
+
+def test_group_outside_every_ring_fails_naming_its_first_channel(tmp_path):
+    drawing = Drawing("quad")
+    for x in (0.0, 2.0, 8.0, 10.0):
+        nfet(drawing, x, 0.0)
+    ring(drawing, -0.4, -0.4, 3.2, 0.82, ["vss"])
+    fails(drawing.write(tmp_path / "quad.gds"), CASES / "quad.spice",
+          r"^no closed p\+ ring encloses 2 of the 4 NMOS channels \(1 closed p\+ ring found\), "
+          r"the first at \(8.325, 0.000\) um$", cell="quad")
 
 
 @pytest.mark.parametrize("labels, match", [
@@ -359,22 +468,76 @@ def test_missing_empty_and_unreadable_netlists_fail(views, tmp_path):
         schematic_channels(CASES / "unreadable_fingers.spice", "pair", KIT)
 
 
+def test_subcircuits_are_counted_through_the_hierarchy():
+    assert schematic_channels(CASES / "hierarchy.spice", "top", KIT) == {"nfet": 13, "pfet": 8}
+    assert schematic_channels(CASES / "hierarchy.spice", "stage", KIT) == {"nfet": 4, "pfet": 2}
+    assert schematic_channels(CASES / "quad.spice", "quad", KIT) == {"nfet": 4, "pfet": 0}
+
+
+def test_pixel_counts_its_own_devices_and_the_comparator(tmp_path):
+    netlist = xschem.netlist(ROOT / "xschem/sky130/pixel_pwm.sch", tmp_path)
+    assert schematic_channels(netlist, "pixel_pwm", KIT) == {"nfet": 9 + 7, "pfet": 9 + 4}
+
+
+def test_undefined_subcircuit_fails(tmp_path):
+    with pytest.raises(GuardRingError, match=r"^cannot read line 9 of undefined_subcircuit.spice \(inverter is "
+                                             r"neither a device of the kit nor a .subckt of the netlist\): "
+                                             r"x1 g d vdd vss inverter$"):
+        schematic_channels(CASES / "undefined_subcircuit.spice", "pair", KIT)
+    drawing = Drawing()
+    nfet(drawing, 0.0, 0.0)
+    nfet(drawing, 3.0, 0.0)
+    ring(drawing, -0.4, -0.4, 4.2, 0.82, ["vss"])
+    fails(drawing.write(tmp_path / "pair.gds"), CASES / "undefined_subcircuit.spice", "inverter is neither")
+
+
+PAIR = "XM1 d g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\n"
+
+
+@pytest.mark.parametrize("text, match", [
+    (f".subckt pair d g vss\n{PAIR}X1 d g vss pair\n.ends\n",
+     r"line 4 of .* instances pair inside itself, through pair > pair$"),
+    (f".subckt pair d g vss\n{PAIR}X1 d g vss half\n.ends\n.subckt half d g vss\nX1 d g vss pair\n.ends\n",
+     r"line 7 of .* instances pair inside itself, through pair > half > pair$"),
+    (f".subckt pair d g vss\n{PAIR}.subckt half d g vss\n.ends\n.ends\n",
+     r"line 4 of .* opens a .subckt inside .subckt pair$"),
+    (f".subckt pair d g vss\n{PAIR}.ends\n.ends\n", r"line 5 of .* ends no .subckt$"),
+    (f".subckt pair d g vss\n{PAIR}", r".subckt pair in .* has no .ends$"),
+    (f".subckt pair d g vss\n{PAIR}.ends\n.subckt PAIR d g vss\n.ends\n",
+     r"line 5 of .* defines .subckt PAIR a second time$"),
+    (f".subckt pair d g vss\n{PAIR}X1 d g vss half m=0\n.ends\n.subckt half d g vss\n{PAIR}.ends\n",
+     r"\(m=0 is not a whole count\)"),
+    (f".subckt pair d g vss\n{PAIR}X1 d g vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42\n.ends\n",
+     r"\(sky130_fd_pr__nfet_01v8_lvt is a transistor that the kit does not list\)"),
+])
+def test_unreadable_hierarchies_fail(tmp_path, text, match):
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(f"title\n{text}")
+    with pytest.raises(GuardRingError, match=match):
+        schematic_channels(netlist, "pair", KIT)
+
+
 NFET = "sky130_fd_pr__nfet_01v8"
+MODELS = {KIT.device("nfet"): "nfet", KIT.device("pfet"): "pfet"}
+KNOWN = set(KIT.devices.values())
 
 
 @pytest.mark.parametrize("words, counted", [
-    (["XM1", "d", "g", "s", "b", NFET, "nf=2", "m=3"], ("nfet", 6)),
-    (["XM1", "d", "g", "s", "b", "SKY130_FD_PR__PFET_01V8"], ("pfet", 1)),
-    (["XC1", "x", "vin", "sky130_fd_pr__cap_mim_m3_1", "W=3", "L=3", "m=1"], (None, 0)),
-    (["R1", "a", "b", "1k"], (None, 0)),
+    (["XM1", "d", "g", "s", "b", NFET, "nf=2", "m=3"], ("nfet", None, 6)),
+    (["XM1", "d", "g", "s", "b", "SKY130_FD_PR__PFET_01V8"], ("pfet", None, 1)),
+    (["XC1", "x", "vin", "sky130_fd_pr__cap_mim_m3_1", "W=3", "L=3", "m=1"], (None, None, 0)),
+    (["XD1", "vss", "pd", "sky130_fd_pr__diode_pw2nd_05v5", "area=100", "perim=40"], (None, None, 0)),
+    (["x1", "a", "b", "Inverter"], (None, "inverter", 1)),
+    (["x1", "a", "b", "inverter", "m=4", "w=2"], (None, "inverter", 4)),
+    (["R1", "a", "b", "1k"], (None, None, 0)),
 ])
 def test_element_lines_are_counted(words, counted):
-    models = {KIT.device("nfet"): "nfet", KIT.device("pfet"): "pfet"}
-    assert _element(words, models, set(KIT.devices.values())) == counted
+    assert _element(words, MODELS, KNOWN, {"inverter"}, "sky130_fd_pr__") == counted
 
 
 @pytest.mark.parametrize("words, match", [
-    (["XU1", "a", "b", "inverter"], "not a device of the kit"),
+    (["XU1", "a", "b", "inverter"], "neither a device of the kit nor a .subckt"),
+    (["XD1", "vss", "pd", "sky130_fd_pr__diode_pw2nd_05v5"], "neither a device of the kit nor a .subckt"),
     (["XM1", NFET], "needs nodes"),
     (["XM1", "d", "g", "s", "b", NFET, "nf=0"], "not a whole count"),
     (["XM1", "d", "g", "s", "b", NFET, "m=1.5"], "not a whole count"),
@@ -384,6 +547,6 @@ def test_element_lines_are_counted(words, counted):
     (["#junk", "a", "b"], "not an element"),
 ])
 def test_unreadable_element_lines_fail(words, match):
-    models = {KIT.device("nfet"): "nfet", KIT.device("pfet"): "pfet"}
+    """Without a library prefix, a primitive that the kit does not list is refused like a missing subcircuit."""
     with pytest.raises(ValueError, match=match):
-        _element(words, models, set(KIT.devices.values()))
+        _element(words, MODELS, KNOWN)

@@ -1,16 +1,15 @@
 # ----------------------------------------------------------------------
 # comparator.py                    auto-zeroed inverter comparator layout
 # ----------------------------------------------------------------------
-"""The comparator from the switch, capacitor-array and guard-ring primitives."""
+"""The comparator from the device-row, channel, capacitor-array and guard-ring primitives."""
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
-
 from mespix import straps
-from mespix.cell import Box, Cell, Device
+from mespix.cell import Box, Cell
 from mespix.kits import get_kit
-from mespix.primitives import capacitor_array, guard_ring, switch
+from mespix.primitives import capacitor_array, device_rows, guard_ring
+from mespix.primitives.channel import RISER_PITCH, TRACK_PITCH, Channel
 from mespix.writers import for_kit
 
 PORTS = ["vin", "vramp", "az", "az_b", "out", "out_b", "vdd", "vss"]
@@ -42,7 +41,8 @@ SIZES = {
 # A supply always sits on the right column, which is jogged out beside the device.
 NMOS_ROW = [
     ("M1", "inverter_n", "y", "vss", "x"),
-    ("switch",),
+    device_rows.Switch("nmos", "switch", {"main": "M3", "dummy_a": "M4", "dummy_b": "M5"},
+                       {"a": "x", "b": "y", "phase": "az", "complement": "az_b", "vss": "vss"}, name="switch_az"),
     ("M6", "nor_input_n", "out", "vss", "y"),
     ("M7", "nor_phase_n", "out", "vss", "az"),
     ("M10", "output_n", "out_b", "vss", "out"),
@@ -84,121 +84,8 @@ SOUTH = ["vramp", "az", "az_b", "vss"]
 # gap. The x track runs only from that line to the switch.
 DIRECT = {"x"}
 
-DEVICE_GAP = 1.2       # room for a gate via on the left and a jogged column on the right
-SIDE_VIA = 0.35        # centre of a jogged via beyond the device outline
-TRACK_PITCH = 0.5
 RING_GAP = 0.3         # ring edge to the nearest track edge
-RISER_PITCH = 0.6      # metal2 risers beside the rings, out to the edges
 CLEARANCE = 0.14       # metal2 spacing kept around a drop
-
-
-@dataclass
-class Row:
-    """One device row drawn about y = 0, with the metal2 stubs it still needs."""
-    cell: Cell
-    region: Box
-    channel: list = field(default_factory=list)     # (net, x, y) of stubs towards the track channel
-    supply: list = field(default_factory=list)      # (net, x, y) of stubs towards the ring
-    gates: dict = field(default_factory=dict)       # device -> (x, y) of its gate via
-
-
-# ----------------------------------------------------------------------
-# Device rows
-# ----------------------------------------------------------------------
-
-def _device(row: Row, kit, writer, kind: str, name: str, size, left: str, right: str, gate: str, x: float,
-            towards_channel: int) -> float:
-    """Place one device at x with its pins readied for stubs; returns its right edge."""
-    w, l = size
-    params = {"w": w, "l": l, "nf": 1, "guard": 0}
-    footprint = writer.footprint(kind, params)
-    y = kit.snap(-footprint.box.height / 2)
-    body = "vss" if kind == "nfet" else "vdd"
-    row.cell.add_device(Device(name, kind, x, y, params, {"d": left, "s": right, "g": gate, "b": body}))
-    outline = footprint.box.moved(x, y)
-    left_column, right_column = (pin.box.moved(x, y) for pin in (footprint.pin("d"), footprint.pin("s")))
-    pads = sorted((pin.box.moved(x, y) for pin in footprint.pins["g"]), key=lambda box: box.y0)
-    used, free = (pads[0], pads[-1]) if towards_channel < 0 else (pads[-1], pads[0])
-    via = kit.via("metal1", "metal2")
-
-    # left column: via in place
-    column_x = left_column.center[0]
-    straps.via_stack(row.cell, kit, column_x, 0.0, "metal1", "metal2", left)
-    (row.supply if left in ("vdd", "vss") else row.channel).append((left, column_x, 0.0))
-
-    # right column: jogged out beside the device
-    side_x = kit.snap(outline.x1 + SIDE_VIA)
-    half = via.size / 2 + via.lower_margin
-    row.cell.add_shape("metal1", Box(right_column.x0, -half, side_x + half, half), right)
-    straps.via_stack(row.cell, kit, side_x, 0.0, "metal1", "metal2", right)
-    (row.supply if right in ("vdd", "vss") else row.channel).append((right, side_x, 0.0))
-
-    # gate: the pad facing the channel, drawn out to a via left of the device
-    gate_x = kit.snap(outline.x0 - SIDE_VIA)
-    pad_y = kit.snap(used.center[1])
-    row.cell.add_shape("metal1", Box(gate_x - half, used.y0, used.x1, used.y1), gate)
-    straps.via_stack(row.cell, kit, gate_x, pad_y, "metal1", "metal2", gate)
-    row.gates[name] = (gate_x, pad_y)
-    if gate not in DIRECT or kind == "nfet":
-        row.channel.append((gate, gate_x, pad_y))
-
-    # pad left free, grown to the metal1 minimum area
-    grown = straps.grown_to_area(free, kit.wire("metal1").area, towards_channel < 0, kit.grid)
-    if grown != free:
-        row.cell.add_shape("metal1", grown, gate)
-    return kit.snap(side_x + half)
-
-
-def _switch(row: Row, kit, size, x: float) -> float:
-    """S_AZ with its two dummies, a on x and b on y."""
-    w, l = size
-    layout = switch.placement("nmos", w, l, names={"main": "M3", "dummy_a": "M4", "dummy_b": "M5"}, kit=kit.name)
-    nets = {"a": "x", "b": "y", "phase": "az", "complement": "az_b", "vss": "vss"}
-    drawn = switch.draw(layout, nets, name="switch_az")
-    main = drawn.cell.device("M3")
-    footprint = for_kit(kit.name).footprint("nfet", main.params)
-    dy = kit.snap(-(main.y + footprint.box.height / 2))
-    dx = kit.snap(x - drawn.cell.outline(for_kit(kit.name).footprint).x0)
-    row.cell.place(drawn.cell, dx, dy)
-    moved = {net: [shape.moved(dx, dy) for shape in shapes] for net, shapes in drawn.terminals.items()}
-
-    # phase and complement leave beyond the right end of their straps, away from x
-    upper = max((shape for shape in moved["az"] if shape.layer == "metal1"), key=lambda shape: shape.box.y1).box
-    lower = min((shape for shape in moved["az_b"] if shape.layer == "metal1"), key=lambda shape: shape.box.y0).box
-    phase_x = kit.snap(upper.x1 + 0.45)
-    complement_x = kit.snap(max(lower.x1, upper.x1) + 1.05)
-    row.cell.add_shape("metal1", Box(upper.x1 - 0.1, upper.y0, phase_x + 0.16, upper.y1), "az")
-    row.cell.add_shape("metal1", Box(lower.x1 - 0.1, lower.y0, complement_x + 0.16, lower.y1), "az_b")
-    straps.via_stack(row.cell, kit, phase_x, upper.center[1], "metal1", "metal2", "az")
-    row.channel.append(("az", phase_x, upper.center[1]))
-    straps.via_stack(row.cell, kit, complement_x, lower.center[1], "metal1", "metal2", "az_b")
-    row.channel.append(("az_b", complement_x, lower.center[1]))
-
-    # a and b from the ends of their metal2 straps
-    via = kit.via("metal1", "metal2")
-    inset = via.size / 2 + via.upper_margin
-    strap = min((shape.box for shape in moved["x"] if shape.layer == "metal2"), key=lambda box: box.x0)
-    outside_x = kit.snap(x - SIDE_VIA)
-    row.cell.add_shape("metal2", Box(outside_x - kit.wire("metal2").width / 2, strap.y0, strap.x1, strap.y1), "x")
-    row.channel.append(("x", outside_x, strap.center[1]))
-    strap = max((shape.box for shape in moved["y"] if shape.layer == "metal2"), key=lambda box: box.x1)
-    row.channel.append(("y", kit.snap(strap.x1 - inset), strap.center[1]))
-    return kit.snap(complement_x + 0.16)
-
-
-def _row(kit, sizes: dict, devices: list, kind: str, towards_channel: int) -> Row:
-    writer = for_kit(kit.name)
-    row = Row(Cell(f"row_{kind}"), Box(0, 0, 0, 0))
-    x = 0.0
-    for entry in devices:
-        if entry[0] == "switch":
-            x = kit.snap(_switch(row, kit, sizes["switch"], x + SIDE_VIA + 0.2) + DEVICE_GAP - SIDE_VIA - 0.2)
-            continue
-        name, size, left, right, gate = entry
-        x = kit.snap(_device(row, kit, writer, kind, name, sizes[size], left, right, gate, x + SIDE_VIA + 0.2,
-                             towards_channel) + DEVICE_GAP - SIDE_VIA - 0.2)
-    row.region = row.cell.outline(writer.footprint)
-    return row
 
 
 # ----------------------------------------------------------------------
@@ -270,20 +157,18 @@ def build(kit_name: str = "sky130") -> Cell:
     least = min(excess(value) for value in candidates)
     best = [value for value in candidates if excess(value) == least]
     first = kit.snap((best[0] + best[-1]) / 2)
-    slot_y = [kit.snap(first + slot * TRACK_PITCH) for slot in range(len(TRACKS))]
-    track_y = {net: slot_y[slot] for slot, (net, side) in enumerate(TRACKS) if not side}
+    channel = Channel(kit, [net for net, side in TRACKS], first, TRACK_PITCH)
     via1 = kit.via("metal1", "metal2")
-    track = kit.snap(via1.size + 2 * via1.lower_margin)
 
     # NMOS row below the channel, PMOS row above, M2's gate via over M1's on the x line
-    nmos = _row(kit, sizes, NMOS_ROW, "nfet", +1)
-    pmos = _row(kit, sizes, PMOS_ROW, "pfet", -1)
+    nmos = device_rows.draw(kit, "nfet", NMOS_ROW, sizes, +1)
+    pmos = device_rows.draw(kit, "pfet", PMOS_ROW, sizes, -1, direct=DIRECT)
     reach_n = guard_ring.clearance("ptap", kit=kit.name)
     reach_p = guard_ring.clearance("ntap", kit=kit.name) - kit.rules["nwell_over_ntap"]
     nmos_x = kit.snap(line_x - nmos.gates["M1"][0])
-    nmos_y = kit.snap(slot_y[0] - track / 2 - RING_GAP - reach_n - nmos.region.y1)
+    nmos_y = kit.snap(channel.y(0) - channel.width / 2 - RING_GAP - reach_n - nmos.region.y1)
     pmos_x = kit.snap(line_x - pmos.gates["M2"][0])
-    pmos_y = kit.snap(slot_y[-1] + track / 2 + RING_GAP + reach_p - pmos.region.y0)
+    pmos_y = kit.snap(channel.y(len(TRACKS) - 1) + channel.width / 2 + RING_GAP + reach_p - pmos.region.y0)
     routing = Cell("routing")
     routing.place(nmos.cell, nmos_x, nmos_y)
     routing.place(pmos.cell, pmos_x, pmos_y)
@@ -293,16 +178,11 @@ def build(kit_name: str = "sky130") -> Cell:
                                               name="ring_vdd")
     routing.place(ring_n)
     routing.place(ring_p)
-    spans = {slot: [] for slot in range(len(TRACKS))}
-    slot_of = {net: slot for slot, (net, side) in enumerate(TRACKS) if not side}
 
     # stubs: channel nets to their tracks, supplies to the far side of their ring
     def stubs(row, dx, dy, supply_y):
         for net, x, y in row.channel:
-            x, y = kit.snap(x + dx), kit.snap(y + dy)
-            straps.vertical(routing, kit, "metal2", x, y, track_y[net], net)
-            straps.via_stack(routing, kit, x, track_y[net], "metal1", "metal2", net)
-            spans[slot_of[net]].append(x)
+            channel.stub(routing, net, kit.snap(x + dx), kit.snap(y + dy))
         for net, x, y in row.supply:
             x, y = kit.snap(x + dx), kit.snap(y + dy)
             straps.vertical(routing, kit, "metal2", x, y, supply_y, net)
@@ -320,12 +200,10 @@ def build(kit_name: str = "sky130") -> Cell:
             continue
         side = "upper" if window.row == core[0] else "lower"
         slot = next(slot for slot, entry in enumerate(TRACKS) if entry == (window.net, side))
-        x, y = _drop(routing, kit, window.box, slot_y[slot], window.net,
+        x, y = _drop(routing, kit, window.box, channel.y(slot), window.net,
                      kit.snap(max(half, via1.size / 2 + via1.upper_margin)))
         straps.via_stack(routing, kit, x, y, "metal2", "metal3", window.net)
-        straps.vertical(routing, kit, "metal2", x, y, slot_y[slot], window.net)
-        straps.via_stack(routing, kit, x, slot_y[slot], "metal1", "metal2", window.net)
-        spans[slot].append(x)
+        channel.stub(routing, window.net, x, y, slot)
 
     # risers: vin and vramp at the west end of the channel, the rest beyond the rings
     north, south = array_box.y1, array_box.y0
@@ -338,15 +216,15 @@ def build(kit_name: str = "sky130") -> Cell:
               "out": (kit.snap(east + 2 * RISER_PITCH), north)}
     ends = {}
     for net, (x, edge) in risers.items():
-        slots = [slot for slot, entry in enumerate(TRACKS) if entry[0] == net]
-        ys = [slot_y[slot] for slot in slots]
+        slots = channel.slots(net)
+        ys = [channel.y(slot) for slot in slots]
         start = min(ys) if edge == north else max(ys)
         wire = kit.wire("metal2").width
         box = Box(kit.snap(x - wire / 2), min(start, edge), kit.snap(x + wire / 2), max(start, edge))
         routing.add_shape("metal2", box, net)
         for slot in slots:
-            straps.via_stack(routing, kit, x, slot_y[slot], "metal1", "metal2", net)
-            spans[slot].append(x)
+            straps.via_stack(routing, kit, x, channel.y(slot), "metal1", "metal2", net)
+            channel.join(slot, x)
         ends[net] = box
 
     # supplies: vdd up to the north edge, the array's dummy band down to the NMOS ring
@@ -364,10 +242,7 @@ def build(kit_name: str = "sky130") -> Cell:
     straps.via_stack(routing, kit, tie_x, tie_y, "metal1", "metal2", "vss")
 
     # tracks
-    for slot, xs in spans.items():
-        if len(xs) < 2:
-            raise ValueError(f"track {TRACKS[slot][0]} has {len(xs)} connection")
-        straps.horizontal(routing, kit, "metal1", slot_y[slot], min(xs), max(xs), TRACKS[slot][0], width=track)
+    channel.draw(routing)
 
     # nothing but the bottom-plate drops may reach metal3 under the array
     capacitor_array.keep_clear(routing, array_box, windows, kit=kit.name)
@@ -386,6 +261,6 @@ def build(kit_name: str = "sky130") -> Cell:
             box = ends[net]
             cell.add_label(net, "metal2", Box(box.x0, box.y0, box.x1, box.y0 + 0.3), **kind)
     wire = kit.wire("metal2").width
-    x_y = track_y["x"]
+    x_y = channel.y(channel.slot("x"))
     cell.add_label("x", "metal2", Box(line_x - wire / 2, x_y - wire / 2, line_x + wire / 2, x_y + wire / 2))
     return cell

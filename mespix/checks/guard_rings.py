@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------
 # guard_rings.py                   guard-ring check of a block's GDS
 # ----------------------------------------------------------------------
-"""One closed tap ring on its supply around every channel of each kind, counted against the schematic."""
+"""Every channel inside a closed tap ring of its kind on its supply, counted against the schematic."""
 
 from __future__ import annotations
 
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -42,11 +43,14 @@ class Ring:
     net: str
     enclosed: int
     channels: int
+    where: str = ""      # given where the block has several rings of the kind
 
     def __str__(self) -> str:
         if not self.channels:
             return f"no {self.kind.channels} channels, so no {self.kind.tap} ring"
-        return f"{self.kind.tap} ring on {self.net} around {self.enclosed} of {self.channels} {self.kind.channels} channels"
+        place = f" at {self.where}" if self.where else ""
+        return (f"{self.kind.tap} ring on {self.net}{place} around {self.enclosed} of {self.channels} "
+                f"{self.kind.channels} channels")
 
 
 @dataclass(frozen=True)
@@ -79,8 +83,35 @@ def _logical_lines(text: str, name: str):
     return statements
 
 
-def _element(words: list, models: dict, known: set) -> tuple:
-    """(device kind or None, channels) of one element line; ValueError where it cannot be read."""
+def _library(kit) -> str:
+    """Prefix of the primitive library that the kit's devices come from, such as sky130_fd_pr__."""
+    shared = os.path.commonprefix([name.lower() for name in kit.devices.values()])
+    return shared[:shared.rfind("__") + 2] if "__" in shared else ""
+
+
+def _instance(model: str, values: dict, known: set, defined, library: str) -> tuple:
+    """(None, subcircuit, multiplier) of an instance that is not a transistor of the kit."""
+    name = model.lower()
+    if name in defined:
+        multiple = values.get("m", "1")
+        if not re.fullmatch(r"[1-9][0-9]*", multiple):
+            raise ValueError(f"m={multiple} is not a whole count")
+        return None, name, int(multiple)
+    if name in known:
+        return None, None, 0
+
+    # The kit lists only the primitives that mespix draws, so another primitive of the
+    # same library, such as the photodiode, is read as holding no channel. A transistor
+    # of that library is refused, because its channels would go uncounted.
+    if library and name.startswith(library):
+        if "fet" in name[len(library):]:
+            raise ValueError(f"{model} is a transistor that the kit does not list")
+        return None, None, 0
+    raise ValueError(f"{model} is neither a device of the kit nor a .subckt of the netlist")
+
+
+def _element(words: list, models: dict, known: set, defined=frozenset(), library: str = "") -> tuple:
+    """(device kind, subcircuit, count) of one element line; ValueError where it cannot be read."""
     positional = []
     for word in words:
         if "=" in word:
@@ -89,6 +120,7 @@ def _element(words: list, models: dict, known: set) -> tuple:
     parameters = words[len(positional):]
     if any(word.count("=") != 1 or word.startswith("=") for word in parameters):
         raise ValueError("parameters must be written name=value")
+    values = dict(word.lower().split("=") for word in parameters)
     letter = words[0][0].lower()
     if not letter.isalpha():
         raise ValueError("not an element")
@@ -97,8 +129,8 @@ def _element(words: list, models: dict, known: set) -> tuple:
         if len(positional) < 3:
             raise ValueError("an instance needs nodes and a subcircuit")
         model = positional[-1].lower()
-        if model not in known:
-            raise ValueError(f"{positional[-1]} is not a device of the kit, and only flat netlists are read")
+        if model not in models:
+            return _instance(positional[-1], values, known, defined, library)
     elif letter == "m":
         if len(positional) < 6:
             raise ValueError("a MOSFET needs four nodes and a model")
@@ -108,19 +140,43 @@ def _element(words: list, models: dict, known: set) -> tuple:
     else:
         if len(positional) < 3:
             raise ValueError("an element needs two nodes")
-        return None, 0
-    if model not in models:
-        return None, 0
+        return None, None, 0
 
-    values = dict(word.lower().split("=") for word in parameters)
     fingers, multiple = values.get("nf", "1"), values.get("m", "1")
     if not (re.fullmatch(r"[1-9][0-9]*", fingers) and re.fullmatch(r"[1-9][0-9]*", multiple)):
         raise ValueError(f"nf={fingers} m={multiple} is not a whole count")
-    return models[model], int(fingers) * int(multiple)
+    return models[model], None, int(fingers) * int(multiple)
+
+
+def _subcircuits(statements: list, name: str) -> dict:
+    """Element statements of each .subckt, by its name in lower case."""
+    bodies = {}
+    current = None
+    for number, statement in statements:
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise GuardRingError(f"line {number} of {name} opens a .subckt inside .subckt {current}")
+            if len(words) < 2:
+                raise GuardRingError(f"line {number} of {name} opens a .subckt without a name")
+            current = words[1].lower()
+            if current in bodies:
+                raise GuardRingError(f"line {number} of {name} defines .subckt {words[1]} a second time")
+            bodies[current] = []
+        elif keyword == ".ends":
+            if current is None:
+                raise GuardRingError(f"line {number} of {name} ends no .subckt")
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            bodies[current].append((number, statement))
+    if current is not None:
+        raise GuardRingError(f".subckt {current} in {name} has no .ends")
+    return bodies
 
 
 def schematic_channels(path: Path, cell: str, kit) -> dict:
-    """Channels of each kind in CELL's subcircuit, nf times m summed over its transistors."""
+    """Channels of each kind in CELL's subcircuit and the subcircuits below it, nf times m per transistor."""
     path = Path(path)
     if not path.is_file():
         raise GuardRingError(f"no schematic netlist at {path}")
@@ -128,33 +184,31 @@ def schematic_channels(path: Path, cell: str, kit) -> dict:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise GuardRingError(f"cannot read the schematic netlist {path}: {error}") from None
+    bodies = _subcircuits(_logical_lines(text, path.name), path.name)
+    if cell.lower() not in bodies:
+        raise GuardRingError(f"{path.name} holds no .subckt {cell}")
 
-    # instances of CELL
+    # devices through the hierarchy
     models = {kit.device(kind.device).lower(): kind.device for kind in KINDS}
     known = {model.lower() for model in kit.devices.values()}
+    library = _library(kit)
     counts = {kind.device: 0 for kind in KINDS}
-    inside = found = False
-    for number, statement in _logical_lines(text, path.name):
-        words = statement.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            found = found or inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if keyword.startswith(".") or not inside:
-            continue
-        try:
-            device, channels = _element(words, models, known)
-        except ValueError as error:
-            raise GuardRingError(f"cannot read line {number} of {path.name} ({error}): {statement[:80]}") from None
-        if device:
-            counts[device] += channels
 
-    if not found:
-        raise GuardRingError(f"{path.name} holds no .subckt {cell}")
+    def visit(name: str, multiplier: int, above: tuple) -> None:
+        for number, statement in bodies[name]:
+            try:
+                device, subcircuit, count = _element(statement.split(), models, known, bodies.keys(), library)
+            except ValueError as error:
+                raise GuardRingError(f"cannot read line {number} of {path.name} ({error}): {statement[:80]}") from None
+            if device:
+                counts[device] += multiplier * count
+            elif subcircuit in above + (name,):
+                raise GuardRingError(f"line {number} of {path.name} instances {subcircuit} inside itself, "
+                                     f"through {' > '.join(above + (name, subcircuit))}")
+            elif subcircuit:
+                visit(subcircuit, multiplier * count, above + (name,))
+
+    visit(cell.lower(), 1, ())
     if not any(counts.values()):
         raise GuardRingError(f"the .subckt {cell} in {path.name} holds no {' or '.join(models)}")
     return counts
@@ -272,44 +326,83 @@ class Block:
 # Check
 # ----------------------------------------------------------------------
 
-def _closed(taps: db.Region):
-    """(ring, hole) of every tap polygon with a hole."""
+def _where(layout: db.Layout, box: db.Box) -> str:
+    return f"({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) um"
+
+
+def _leftmost(shapes) -> db.Box:
+    return min((shape.bbox() for shape in shapes), key=lambda box: (box.left, box.bottom))
+
+
+def _closed(taps: db.Region) -> list:
+    """(ring, openings) of every tap polygon with a hole, each opening a filled region."""
+    rings = []
     for polygon in taps.merged().each():
-        for index in range(polygon.holes()):
-            yield polygon, db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+        openings = [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
+        if openings:
+            rings.append((polygon, openings))
+    return rings
 
 
-def _ring(block: Block, kind: Kind, net: str) -> Ring:
+def _problem(block: Block, kind: Kind, net: str, ring: db.Polygon, where: str):
+    """What keeps a ring from being on NET alone, or None."""
+    labels = block.net_labels(ring)
+    others = ", ".join(sorted(labels - {net}))
+    name = f"the {kind.tap} ring{f' at {where}' if where else ''}"
+    if labels == {net}:
+        return None
+    if net in labels:
+        return f"{name} on {net} is also on {others}"
+    if labels:
+        return f"{name} is on {others}, not {net}"
+    if net not in block.labels:
+        return f"{name} is not contacted to {net}, and no label names {net}"
+    return f"{name} is not contacted to {net}"
+
+
+def _rings(block: Block, kind: Kind, net: str) -> list:
     channels = block.channels[kind.device]
     if not channels:
-        return Ring(kind, net, 0, 0)
-    closed = list(_closed(block.taps[kind.device]))
-    enclosing = []
-    for ring, hole in closed:
-        enclosed = sum(1 for channel in channels if (db.Region(channel) - hole).is_empty())
-        if enclosed == len(channels):
-            enclosing.append((ring, enclosed))
-    if not enclosing:
-        raise GuardRingError(f"no closed {kind.tap} ring encloses all {len(channels)} {kind.channels} channels "
-                             f"({len(closed)} closed {kind.tap} ring{'' if len(closed) == 1 else 's'} found)")
+        return [Ring(kind, net, 0, 0)]
+
+    # channels in each ring
+    closed = _closed(block.taps[kind.device])
+    members = [{index for index, channel in enumerate(channels)
+                if any((db.Region(channel) - opening).is_empty() for opening in openings)}
+               for _, openings in closed]
+    ringed = set().union(*members)
+    outside = [channel for index, channel in enumerate(channels) if index not in ringed]
+    if outside:
+        if len(outside) == len(channels) == 1:
+            which = f"the only {kind.channels} channel"
+        elif len(outside) == len(channels):
+            which = f"all {len(channels)} {kind.channels} channels"
+        else:
+            which = f"{len(outside)} of the {len(channels)} {kind.channels} channels"
+        found = f"{len(closed)} closed {kind.tap} ring{'' if len(closed) == 1 else 's'} found"
+        first = "at" if len(outside) == 1 else "the first at"
+        raise GuardRingError(f"no closed {kind.tap} ring encloses {which} ({found}), "
+                             f"{first} {_where(block.layout, _leftmost(outside))}")
 
     # nets
-    # Every enclosing ring is judged, so that the message does not hang on the order of the rings.
-    problems = set()
-    for ring, enclosed in enclosing:
-        labels = block.net_labels(ring)
-        others = ", ".join(sorted(labels - {net}))
-        if labels == {net}:
-            return Ring(kind, net, enclosed, len(channels))
-        if net in labels:
-            problems.add(f"the {kind.tap} ring on {net} is also on {others}")
-        elif labels:
-            problems.add(f"the {kind.tap} ring is on {others}, not {net}")
-        elif net not in block.labels:
-            problems.add(f"the {kind.tap} ring is not contacted to {net}, and no label names {net}")
+    # A channel needs one of its rings on NET alone, so a ring on another net nested with
+    # a ring on NET fails nothing; it is left out of the result.
+    guarding = sorted(((ring, inside) for (ring, _), inside in zip(closed, members) if inside),
+                      key=lambda pair: (pair[0].bbox().left, pair[0].bbox().bottom))
+    several = len(guarding) > 1
+    unguarded = set(range(len(channels)))
+    passed, problems = [], []
+    for ring, inside in guarding:
+        where = _where(block.layout, ring.bbox()) if several else ""
+        problem = _problem(block, kind, net, ring, where)
+        if problem:
+            problems.append((inside, problem))
         else:
-            problems.add(f"the {kind.tap} ring is not contacted to {net}")
-    raise GuardRingError("; ".join(sorted(problems)))
+            passed.append(Ring(kind, net, len(inside), len(channels), where))
+            unguarded -= inside
+    if unguarded:
+        raise GuardRingError("; ".join(sorted({problem for inside, problem in problems if inside & unguarded})))
+    return passed
 
 
 def check(layout_path: Path, netlist_path: Path, kit_name: str = "sky130", cell: str = "comparator",
@@ -325,8 +418,7 @@ def check(layout_path: Path, netlist_path: Path, kit_name: str = "sky130", cell:
 
     # channels against the schematic
     if block.stray:
-        first = min(block.stray, key=lambda channel: (channel.bbox().left, channel.bbox().bottom)).bbox()
-        where = f"({first.left * block.layout.dbu:.3f}, {first.bottom * block.layout.dbu:.3f}) um"
+        where = _where(block.layout, _leftmost(block.stray))
         if len(block.stray) == 1:
             raise GuardRingError(f"found 1 channel that is neither NMOS nor PMOS, at {where}")
         raise GuardRingError(f"found {len(block.stray)} channels that are neither NMOS nor PMOS, the first at {where}")
@@ -338,4 +430,4 @@ def check(layout_path: Path, netlist_path: Path, kit_name: str = "sky130", cell:
 
     # rings
     nets = {"nfet": ground, "pfet": supply}
-    return Result(cell, tuple(_ring(block, kind, nets[kind.device]) for kind in KINDS))
+    return Result(cell, tuple(ring for kind in KINDS for ring in _rings(block, kind, nets[kind.device])))

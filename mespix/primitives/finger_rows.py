@@ -12,14 +12,12 @@ from fractions import Fraction
 from mespix import straps
 from mespix.cell import Box, Cell, Device, bounding
 from mespix.kits import get_kit
+from mespix.primitives.channel import RISER_PITCH, TRACK_PITCH
 from mespix.primitives.order import DUMMY
 from mespix.writers import for_kit
 
 KINDS = ("nfet", "pfet")
 SIDES = ("west", "east")
-
-TRACK_PITCH = 0.5
-RISER_PITCH = 0.6
 
 
 class RowsError(ValueError):

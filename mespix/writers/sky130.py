@@ -26,6 +26,7 @@ LAYERS = {
     "metal5": "metal5",
     "ptap":   "psubdiff",
     "ntap":   "nsubdiff",
+    "ndiode": "ndiode",
     "nwell":  "nwell",
 }
 
@@ -33,6 +34,7 @@ CONTACTS = {
     ("poly", "li"):       "polycont",
     ("ptap", "li"):       "psubdiffcont",
     ("ntap", "li"):       "nsubdiffcont",
+    ("ndiode", "li"):     "ndiodec",
     ("li", "metal1"):     "viali",
     ("metal1", "metal2"): "via1",
     ("metal2", "metal3"): "via2",

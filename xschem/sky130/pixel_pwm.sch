@@ -10,8 +10,8 @@ S {}
 E {}
 C {sky130_fd_pr/diode.sym} 100 -700 0 0 {name=D1
 model=diode_pw2nd_05v5
-area=100
-perim=40
+area=81
+perim=36
 spiceprefix=X
 }
 N 100 -730 100 -760 {lab=pd}

@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------
+# test_device_rows.py              device rows beside a track channel
+# ----------------------------------------------------------------------
+
+import pytest
+
+from mespix.kits import get_kit
+from mespix.primitives import device_rows
+from mespix.primitives.device_rows import DEVICE_GAP, GATE_INSET, SIDE_VIA, Switch
+from mespix.writers import sky130
+
+KIT = get_kit("sky130")
+SIZES = {"small": (0.42, 0.15), "wide": (1.26, 0.3), "switch": (0.84, 0.25)}
+HALF = 0.16
+TWO = [("MA", "wide", "a", "vss", "g"), ("MB", "small", "b", "vss", "g")]
+
+
+def _outline(device):
+    return sky130.footprint(device.kind, device.params).box.moved(device.x, device.y)
+
+
+def test_devices_sit_left_to_right_a_device_gap_apart():
+    row = device_rows.draw(KIT, "nfet", TWO, SIZES, +1)
+    first, second = (row.cell.device(name) for name in ("MA", "MB"))
+    assert first.nets == {"d": "a", "s": "vss", "g": "g", "b": "vss"}
+    assert row.gates["MA"][0] == GATE_INSET
+    assert _outline(second).x0 - (_outline(first).x1 + SIDE_VIA + HALF) == pytest.approx(DEVICE_GAP, abs=KIT.grid)
+
+    # channel nets towards the tracks, the supply towards the ring
+    assert [net for net, _, _ in row.channel] == ["a", "g", "b", "g"]
+    assert [net for net, _, _ in row.supply] == ["vss", "vss"]
+    assert row.region.contains(_outline(first)) and row.region.contains(_outline(second))
+
+
+def test_gates_on_direct_nets_get_no_stub():
+    row = device_rows.draw(KIT, "pfet", TWO, SIZES, -1, direct={"g"})
+    assert [net for net, _, _ in row.channel] == ["a", "b"]
+    assert set(row.gates) == {"MA", "MB"}
+    assert row.cell.device("MA").nets["b"] == "vdd"
+
+
+@pytest.mark.parametrize("kind, switch_kind, body", [("nfet", "nmos", "vss"), ("pfet", "pmos", "vdd")])
+def test_switch_entry_uses_its_names_and_nets(kind, switch_kind, body):
+    names = {"main": "MS", "dummy_a": "MSA", "dummy_b": "MSB"}
+    nets = {"a": "p", "b": "q", "phase": "on", "complement": "off"}
+    row = device_rows.draw(KIT, kind, [Switch(switch_kind, "switch", names, nets)], SIZES, +1)
+    assert [device.name for device in sorted(row.cell.devices, key=lambda device: device.x)] == ["MSA", "MS", "MSB"]
+    assert row.cell.device("MS").nets == {"d": "p", "g": "on", "s": "q", "b": body}
+    assert [net for net, _, _ in row.channel] == ["on", "off", "p", "q"]
+
+
+@pytest.mark.parametrize("size, fails", [((0.42, 0.15), False), ((0.415, 0.15), True), ((0.42, 0.145), True)])
+def test_sizes_under_the_kit_minimum_fail(size, fails):
+    for entries in ([("MA", "size", "a", "vss", "g")], [Switch("nmos", "size", {}, {})]):
+        if fails:
+            with pytest.raises(device_rows.RowError, match="under the kit's minimum"):
+                device_rows.draw(KIT, "nfet", entries, {"size": size}, +1)
+        else:
+            device_rows.draw(KIT, "nfet", entries, {"size": size}, +1)
+
+
+@pytest.mark.parametrize("kind, entries, sizes, towards_channel, direct, message", [
+    ("nmos", TWO, SIZES, +1, (), "unknown device kind 'nmos'"),
+    ("nfet", TWO, SIZES, 0, (), "towards_channel is"),
+    ("nfet", [], SIZES, +1, (), "list of entries"),
+    ("nfet", [("MA", "small", "a", "vss")], SIZES, +1, (), "neither"),
+    ("nfet", [("MA", "huge", "a", "vss", "g")], SIZES, +1, (), "MA asks for size 'huge'"),
+    ("nfet", TWO, {"wide": (1.26, 0.3), "small": 0.42}, +1, (), "size 'small' must be"),
+    ("nfet", [Switch("pmos", "switch", {}, {})], SIZES, +1, (), "a pmos switch does not fit"),
+    ("nfet", [Switch("nmos", "switch", {"gate": "M1"}, {})], SIZES, +1, (), "has no role gate"),
+    ("nfet", [Switch("nmos", "switch", {}, {"drain": "d"})], SIZES, +1, (), "has no terminal drain"),
+    ("nfet", TWO, SIZES, +1, "g", "not the string"),
+    ("nfet", TWO[:1] * 2, SIZES, +1, (), "device MA twice"),
+])
+def test_garbled_rows_fail(kind, entries, sizes, towards_channel, direct, message):
+    with pytest.raises(ValueError, match=message):
+        device_rows.draw(KIT, kind, entries, sizes, towards_channel, direct=direct)
