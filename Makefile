@@ -65,7 +65,7 @@ pictures: layouts
 rings: $(VENV)/done
 	@status=0; \
 	$(PYTHON) -m mespix rings build/$(KIT)/comparator.gds build/xschem/comparator.spice --kit $(KIT) || status=1; \
-	$(PYTHON) -m mespix rings build/$(KIT)/pixel_pwm.gds build/xschem/pixel_pwm.spice --kit $(KIT) --cell pixel_pwm || status=1; \
+	$(PYTHON) -m mespix rings build/$(KIT)/pixel_pwm.gds build/xschem/pixel_pwm.spice --kit $(KIT) --cell pixel_pwm --rings 2 || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------

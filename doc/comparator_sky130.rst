@@ -205,7 +205,7 @@ The delay holds for a load on out of the sample switch drawn as NMOS 0.84/0.15 a
 
 The layout is drawn by mespix.blocks.comparator through the SKY130 writer, which runs Magic's device generators in batch. The capacitor array lies over the device rows, between metal3 and metal4, and the rows and their wiring use local interconnect, metal1 and metal2 only. The NMOS devices lie inside one p+ substrate ring tied to vss, and the PMOS devices inside one n+ ring in n-well tied to vdd. The devices carry no rings of their own (guard 0).
 
-The project's guard-ring check (``python -m mespix rings``, run by ``make``) reads the GDS with klayout.db and requires one closed p+ ring on vss around every NMOS channel and one closed n+ ring on vdd around every PMOS channel, with the channel counts equal to the schematic's. It finds the 7 NMOS and 4 PMOS channels inside their rings. The planted fault guard_ring_removed, which leaves both rings out of the layout, is caught by this check in every sign-off run.
+The project's guard-ring check (``python -m mespix rings``, run by ``make``) reads the GDS with klayout.db and requires every NMOS channel inside a closed p+ ring on vss and every PMOS channel inside a closed n+ ring on vdd, with one ring of each kind for the comparator and the channel counts equal to the schematic's. It finds the 7 NMOS and 4 PMOS channels inside their rings. The planted fault guard_ring_removed, which leaves both rings out of the layout, is caught by this check in every sign-off run.
 
 The LEF, lef/sky130/comparator.lef, is written by Magic's ``lef write`` from the same layout. It gives the size of 35.65 um x 17.62 um, each port as a PIN with its direction and use, and all other metal as obstructions. The committed LEF is held equal to the one just built by the sign-off run's rebuilt check, and the lef check holds it true of the layout.
 

@@ -9,7 +9,7 @@ mespix design review
 1. Scope
 ========
 
-This table follows every finding of "mespix design review", every case of its second review, every finding of its review of the revised pixel plan (Section 6) and of its review of the pixel layout and calibration work (Section 7), and the cases that the comparator's characterisation set on the pixel. Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending. The pixel's figures come from ``signoff run signoff/pixel_pwm_sky130.toml``, run through ``.ci/run`` on a clean clone on 2026-12-23 on commit 2153745, on the pixel's schematic, because its layout is not drawn yet.
+This table follows every finding of "mespix design review", every case of its second review, every finding of its review of the revised pixel plan (Section 6) and of its review of the pixel layout and calibration work (Section 7), and the cases that the comparator's characterisation set on the pixel. Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending. The pixel's figures come from ``signoff run signoff/pixel_pwm_sky130.toml``, run through ``.ci/run`` on a clean clone on 2026-12-23 on commit 5fd3248, on the netlist extracted from the pixel's layout (the pixel's run). The schematic figures named below come from the same command on commit 2153745, before the layout was drawn, with a photodiode of 10 um x 10 um.
 
 2. Findings of the design review
 ================================
@@ -42,20 +42,20 @@ The findings are listed in the following table.
      - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - R5
      - Two hand checks had the wrong sense: reversing the ramp flips only the delay term, and the supply check must divide by k.
-     - The offset bench runs both ramp directions and prints the delay term (half the difference of the two crossings). The charge check of the offset bench (row charge_check of comparator_sky130) puts a known charge on x and compares the shift with -Q / C_IN at tt. The pixel's supply bench (benches/supply.sp) divides the first inverter's switching-point shift by the measured k = C_IN / C_X, and its row supply_check of pixel_pwm_sky130 met 0.979 at tt on the schematic in the pixel's run of Section 1.
-     - covered; the pixel's row waits for its layout
+     - The offset bench runs both ramp directions and prints the delay term (half the difference of the two crossings). The charge check of the offset bench (row charge_check of comparator_sky130) puts a known charge on x and compares the shift with -Q / C_IN at tt. The pixel's supply bench (benches/supply.sp) divides the first inverter's switching-point shift by the measured k = C_IN / C_X, and its row supply_check of pixel_pwm_sky130 met 0.937 at tt in the pixel's run (0.979 on the schematic).
+     - covered
    * - L1
      - V_func and vramp stepped at the same instant leave the held value between codes.
      - The calibration bench, with each V_func step leading its vramp step. mespix.schedule takes the larger P_k through its least process time. The bench is not built yet.
      - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - L2
      - guard_ring_removed escapes where devices carry their own rings, and a check that finds no channels passes.
-     - The comparator is drawn with guard 0 and one ring of each kind encloses its channels (tests/test_comparator.py). The guard-ring check (mespix.checks.guard_rings, ``make rings``) reads the GDS with klayout.db, requires one closed p+ ring on vss around every NMOS channel and one closed n+ ring on vdd around every PMOS channel, and fails when the channel counts differ from the schematic's, zero included. Its unit tests include per-device rings only, an empty layout, a wrong top cell and a schematic with one nfet more, each of which fails. The fault guard_ring_removed is a [[fault]] entry of comparator_sky130, caught by the check as a command fault in every sign-off run.
+     - The comparator is drawn with guard 0 and one ring of each kind encloses its channels (tests/test_comparator.py). The guard-ring check (mespix.checks.guard_rings, ``make rings``) reads the GDS with klayout.db, requires every NMOS channel inside a closed p+ ring on vss and every PMOS channel inside a closed n+ ring on vdd, with no more rings of each kind than the block draws (one for the comparator, two for the pixel), and fails when the channel counts differ from the schematic's, zero included. Its unit tests include per-device rings where one ring is drawn, an empty layout, a wrong top cell and a schematic with one nfet more, each of which fails. The fault guard_ring_removed is also an entry of pixel_pwm_sky130, where the check on the pixel's GDS finds 7 of its 16 NMOS channels outside every ring. The fault guard_ring_removed is a [[fault]] entry of comparator_sky130, caught by the check as a command fault in every sign-off run.
      - covered for the comparator
    * - L3
      - c_sh_shrunk at 10 fF may pass every row.
-     - The fault and its hand check, with the pixel's sample-and-hold.
-     - open, unbuilt:fault:c_sh_shrunk
+     - The fault c_sh_shrunk of pixel_pwm_sky130 cuts C_SH to 1 um x 1 um, the smallest MiM that capm.1 allows, in schematic and layout. The hand check takes the residual charge of SW at the drawn C_SH (the sample error of 2.84 mV at tt and 0.4 V times the hold node's capacitance of about 244 fF, 0.69 fC) over the patched node's capacitance of about 12 fF and predicts about 57 mV, over ten times the 5 mV limit. The pixel's run caught it on spec:sample_error with 38.5 mV at ff and 0.4 V.
+     - covered
    * - B1
      - CI on a 2-core machine must stay within 90 CPU minutes.
      - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 117 s of CPU (111 s user, 6 s system) on 2026-12-22 on commit 0806527, on 8 cores.
@@ -70,8 +70,8 @@ The findings are listed in the following table.
      - covered for the comparator
    * - B4
      - The second stage drew crossover current during auto-zero.
-     - The second stage is a NOR2 with az (xschem/sky130/comparator.sch). The pixel's current bench counts the auto-zero current and the later stages' crossings in its hand figure. The stretch row supply_current of pixel_pwm_sky130 read 2.54, 0.39 and 8.85 uA at tt, ss and ff on the schematic in the pixel's run of Section 1, against at most 10 uA.
-     - covered on the schematic; the row waits for the pixel's layout
+     - The second stage is a NOR2 with az (xschem/sky130/comparator.sch). The pixel's current bench counts the auto-zero current and the later stages' crossings in its hand figure. The stretch row supply_current of pixel_pwm_sky130 read 2.70, 0.41 and 10.58 uA at tt, ss and ff in the pixel's run (2.54, 0.39 and 8.85 uA on the schematic), against at most 10 uA.
+     - measured, stretch row missed at ff, listed as a comment in signoff/pending
    * - B5
      - Log-scale decisions could fall after the 150 us hold.
      - t_max from the lowest test pixel, in the calibration bench. Not built yet.
@@ -92,15 +92,15 @@ Each case was checked with the shortest simulation that could show it, or, for a
      - state
    * - 1
      - An NMOS source follower cannot bring codes near the bottom of the V_func range onto col, and no bench looks at col.
-     - The pixel reads hold through a select transmission gate into a charge amplifier outside the pixel (doc/pixel_pwm.rst). The column bench (benches/column.sp) reads 0.4, 0.9 and 1.4 V, and the row readout_error of pixel_pwm_sky130 met 0.07 mV to 0.21 mV at every corner on the schematic in the pixel's run of Section 1, against +/-5 mV.
-     - covered on the schematic; the row waits for the pixel's layout
+     - The pixel reads hold through a select transmission gate into a charge amplifier outside the pixel (doc/pixel_pwm.rst). The column bench (benches/column.sp) reads 0.4, 0.9 and 1.4 V, and the row readout_error of pixel_pwm_sky130 met -0.49 mV to 0.80 mV at every corner in the pixel's run, against +/-5 mV.
+     - covered
    * - 2
      - Averaging the falling and rising crossings halves a leakage offset that only the falling frame shows.
      - vos_mv is now the falling frame alone, as the pixel uses it, with the ramp slowed to 1 mV/us for the last 20 mV so that the delay term stays under 1 mV. The rising frame stays for the delay term. The estimated 18 mV did not appear: a DC run of the kit model at ff gave S_AZ 0.06 pA off at 1.1 V across it (L 0.25 um), a run outside sign-off, and on the extracted netlist the two frames differ by at most 0.31 mV in any sample at any corner in the sign-off run of 2026-12-22 on the design of commit 0b90aa4.
      - fixed
    * - 3
      - The end of a frame is not defined, so returning vramp or V_func before readout overwrites held codes.
-     - Every pixel bench ends its frame with V_func at code 0 and then the vramp lift. The frame_end bench (benches/frame_end.sp) runs a zero-current pixel, moves V_func to the top code before the read and requires code 0 within 5 mV (row frame_end_code, -0.07 mV to 0.45 mV on the schematic in the pixel's run of Section 1) and the decision after the lift (row frame_end_trip, 7.6 ns to 8.8 ns after it). The calibration bench must still step V_func to code n - 1 before it reads hold.
+     - Every pixel bench ends its frame with V_func at code 0 and then the vramp lift. The frame_end bench (benches/frame_end.sp) runs a zero-current pixel, moves V_func to the top code before the read and requires code 0 within 5 mV (row frame_end_code, 1.69 mV to 3.55 mV in the pixel's run) and the decision after the lift (row frame_end_trip, 8.4 ns to 10.8 ns after it). The calibration bench must still step V_func to code n - 1 before it reads hold.
      - covered for the pixel; calibration open, unbuilt:case:frame_end
 
 4. Findings of the review of the revised pixel plan
@@ -118,22 +118,24 @@ The findings of "mespix design review", Section 6, are listed in the following t
      - state
    * - P1
      - The first-cut comparator is too slow at ss for the 100 nA pulse, which comes out 8.5 % longer than Eq. (1).
-     - Row delay of comparator_sky130: delay at most 30 ns at tt, ss and ff on the extracted netlist (benches/delay.sp), with the hand check delay_check at ss. The first inverter and the NOR inputs were resized, and the sign-off run of 2026-12-22 on the design of commit 0b90aa4, with the array over the device rows, gave 8.2, 23.9 and 5.3 ns at tt, ss and ff (7.9, 22.9 and 5.5 ns with the array beside the rows, commit ddcc8ce). The pixel's pulse bench (benches/pulse.sp) met pulse_width_error from -0.54 % to +0.13 % at 1, 10 and 100 nA at every corner on the schematic in the pixel's run of Section 1.
-     - covered for the comparator and on the pixel's schematic; the pulse row waits for the pixel's layout
+     - Row delay of comparator_sky130: delay at most 30 ns at tt, ss and ff on the extracted netlist (benches/delay.sp), with the hand check delay_check at ss. The first inverter and the NOR inputs were resized, and the sign-off run of 2026-12-22 on the design of commit 0b90aa4, with the array over the device rows, gave 8.2, 23.9 and 5.3 ns at tt, ss and ff (7.9, 22.9 and 5.5 ns with the array beside the rows, commit ddcc8ce). The pixel's pulse bench (benches/pulse.sp) met pulse_width_error from -0.41 % to +1.73 % at 1, 10 and 100 nA at every corner in the pixel's run, the largest at ss and 100 nA.
+     - covered
    * - P2
      - The vramp gain taken from the jump of pd is 7.6 times too small for the schedule.
      - The calibration bench, which measures G from two pulses. Not built yet.
      - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - P3
      - A fixed feedback capacitor reads the MiM corner as up to 73 mV of column error.
-     - The column bench's feedback capacitor is a replica of the hold node, a kit MiM of the drawn C_SH with the same switch devices, each fixed terminal referred to the amplifier's output (benches/column.sp). Row readout_error met 0.07 mV to 0.21 mV at every corner on the schematic in the pixel's run of Section 1. In variants of the bench run outside sign-off on 2026-12-23, a fixed 220 fF feedback capacitor read up to 75.5 mV at ss and 55.8 mV at ff.
-     - covered on the schematic; the row waits for the pixel's layout
+     - The column bench's feedback capacitor is a replica of the hold node: a second pixel, its SW and select gate open, its hold joined to the amplifier's input and every other port referred to the amplifier's output (benches/column.sp). Row readout_error met -0.49 mV to 0.80 mV at every corner in the pixel's run. On the extracted pixel, a replica of a kit MiM with the switch devices alone read -64 mV to +56 mV, because the extraction puts 13.4 fF of wiring with the MiM on hold, and in variants of the bench run outside sign-off on 2026-12-23 on the schematic, a fixed 220 fF feedback capacitor read up to 75.5 mV at ss and 55.8 mV at ff.
+     - covered
    * - P4
      - The supply-step stretch row sits at its 10 % limit.
-     - The supply bench of the pixel (benches/supply.sp). The stretch row supply_step read +10.49 % and -10.21 % at tt, +9.58 % and -9.47 % at ss and +11.19 % and -11.02 % at ff for steps of -5 % and +5 % on the schematic in the pixel's run of Section 1, so it misses at tt and ff, with the hand figure within 5 % of each. The remedy is a first stage whose trip level does not follow vdd, a change to the signed-off comparator that is not made.
+     - The supply bench of the pixel (benches/supply.sp). The stretch row supply_step read +10.52 % and -10.26 % at tt, +9.66 % and -9.53 % at ss and +11.23 % and -11.11 % at ff for steps of -5 % and +5 % in the pixel's run, so it misses at tt and ff, and the hand check supply_check read 0.937 at tt. The remedy is a first stage whose trip level does not follow vdd, a change to the signed-off comparator that is not made.
      - measured, stretch row missed at tt and ff, listed as a comment in signoff/pending
 
 The same section of the review also finds that the first comparator layout routes its track channels on metal3, which cannot stay under a capacitor array placed over the rows. The comparator is now drawn with its array over the device rows and routes below it in local interconnect, metal1 and metal2 only. The layout generator fails when the block's own routing puts metal3 or metal4 under the array outside a bottom-plate contact window (capacitor_array.keep_clear and its unit tests), and the goal comparator.area_um2 of comparator_sky130 holds the area at most 720 um2 (628 um2 in the sign-off run of 2026-12-22 on commit 0b90aa4). This finding is covered.
+
+In the pixel, the comparator is placed as its generator draws it, and the pixel keeps vfunc, sel, sel_b and col away from pd: in the pixel's run the extraction couples pd to vfunc by 0.098 fF, to sel and sel_b by 0.052 fF and 0.051 fF and to col not at all, which moves the trip at 1 nA by at most about 98 ns for a full step (README, Section 4.2.3). A vss track lies between the out jog and the col jog, because a decision in one row would otherwise couple 0.9 fF onto col while another row is read.
 
 5. Findings of the review of the pixel layout and calibration work
 ==================================================================
@@ -158,12 +160,12 @@ The findings of "mespix design review", Section 7, are listed in the following t
      - covered for the pixel; calibration open, unbuilt:case:frame_end
    * - Q3
      - t_max taken for each scale puts the linear scale's decisions past 150 us.
-     - One I_0 of 1.35 nA for both scales, in the calibration bench. With the pixel's C_PD of 116.8 fF to 159.4 fF on the schematic, t_max = C_PD (V_reset - V_min) / I_0 is 87 us to 118 us.
+     - One I_0 of 1.35 nA for both scales, in the calibration bench. With the pixel's C_PD of 131.1 fF to 169.0 fF in the pixel's run, t_max = C_PD (V_reset - V_min) / I_0 is 97 us to 125 us.
      - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
    * - Q4
      - The supply-current hand check leaves out the first inverter's current during integration.
-     - The current bench's hand figure counts it, and also the first inverter's current below V_M after the decision, which at tt is about a third of the frame's charge (doc/pixel_pwm.rst, Section 5). Row current_check met 1.159 at tt on the schematic in the pixel's run of Section 1.
-     - covered on the schematic; the row waits for the pixel's layout
+     - The current bench's hand figure counts it, and also the first inverter's current below V_M after the decision, which at tt is about a third of the frame's charge (doc/pixel_pwm.rst, Section 5). Row current_check met 1.159 at tt in the pixel's run.
+     - covered
    * - Q5
      - A readout error taken over the drawn C_SH reads the MiM corner again.
      - readout_error_mv is the amplifier's output step, negated, less V_hold - V_cm (benches/column.sp).
@@ -188,5 +190,5 @@ The comparator's characterisation set two cases on the pixel, listed in the foll
      - covered for the benches
    * - coupling
      - vin couples to y, out and out_b under the array's bottom plates, which the comparator's delay bench cannot show.
-     - The pixel's pulse benches drive the comparator from the photodiode. The schematic carries no wiring, so the coupling shows only on the extracted layout.
-     - open, waits for the pixel's layout (pixel_pwm_sky130:spec:pulse_width_error)
+     - The pixel's pulse benches drive the comparator from the photodiode. On the extracted pixel the pulse at ss and 100 nA is 1.73 % longer than Eq. (1), against 0.13 % on the schematic, and every pulse row is met.
+     - covered

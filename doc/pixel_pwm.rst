@@ -9,9 +9,9 @@ PWM pixel, SKY130
 1. Description
 ==============
 
-The pixel is the pulse-width-modulation pixel of "Pulse-Modulated Vision Chips with Versatile-Interconnected Pixels", Section 2, drawn as a schematic around the signed-off comparator (xschem/sky130/pixel_pwm.sch). The photodiode is reset to V_reset and discharges under its photocurrent. The comparator, auto-zeroed with the photodiode held at V_ref, ends the pulse when pd crosses V_ref, so the pulse is T = C_PD (V_reset - V_ref) / I_ph. While the pulse is high the sample switch SW tracks the line vfunc onto the hold capacitor C_SH, and at the trip it opens and C_SH holds the value that vfunc had at that moment. A select switch delivers the held charge onto the column line.
+The pixel is the pulse-width-modulation pixel of "Pulse-Modulated Vision Chips with Versatile-Interconnected Pixels", Section 2, drawn around the signed-off comparator (schematic xschem/sky130/pixel_pwm.sch, layout mespix/blocks/pixel_pwm.py). The photodiode is reset to V_reset and discharges under its photocurrent. The comparator, auto-zeroed with the photodiode held at V_ref, ends the pulse when pd crosses V_ref, so the pulse is T = C_PD (V_reset - V_ref) / I_ph. While the pulse is high the sample switch SW tracks the line vfunc onto the hold capacitor C_SH, and at the trip it opens and C_SH holds the value that vfunc had at that moment. A select switch delivers the held charge onto the column line.
 
-The layout is not drawn yet, so every row of the specification is held on the schematic. The cell contains no ideal element. The photocurrent, the column amplifier and every line driver are in the benches.
+The pixel is 37.15 um x 37.91 um, and its rows are held on the netlist extracted from its layout. The cell contains no ideal element. The photocurrent, the column amplifier and every line driver are in the benches.
 
 2. Ports
 ========
@@ -73,8 +73,8 @@ The devices and the reason for each size are listed in the following table. All 
      - reason
    * - photodiode
      - D1
-     - sky130_fd_pr__diode_pw2nd_05v5, 10 um x 10 um (area 100 um2, perimeter 40 um)
-     - C_PD with the comparator's input load lies between 100 fF and 180 fF at every corner (Section 6)
+     - sky130_fd_pr__diode_pw2nd_05v5, 9 um x 9 um (area 81 um2, perimeter 36 um)
+     - C_PD with the comparator's input load lies between 100 fF and 180 fF at every corner. 10 um x 10 um gave 189.5 fF at ss on the extracted layout, because the comparator's vin carries about 28 fF of wiring there
    * - reset switch
      - MRST*
      - NMOS and PMOS 0.84/0.15, dummies 0.42/0.15
@@ -105,7 +105,9 @@ Every bench runs the frame of "mespix architecture", Section 3.2. With rst high 
 
 The frame ends in a defined state. The frame end comes after the pulse that the largest allowed C_PD (180 fF) would give at the bench's current. V_func then returns to code 0 (0.4 V), and 100 ns later vramp steps from 0.9 V to 0 V, which lifts the trip point well above V_reset, so every pixel that has not yet tripped trips and holds code 0. vramp stays there until the read ends.
 
-The photocurrent of the benches falls to zero as pd nears vss. Held at its full value after the decision, it forward-biases the junctions on pd, and the solver stops. hold floats until out first rises, so the benches start it at V_func.
+The photocurrent of the benches falls smoothly to zero as pd nears vss, within 0.2 % of its value above 0.2 V. Held at its full value after the decision, it forward-biases the junctions on pd, and the solver stops. hold floats until out first rises, so the benches start it at V_func. The droop bench closes the reset switch again after the lift, as the next frame's reset would, because pd left below vss for a millisecond stops the solver at ff.
+
+The benches use a relative tolerance of 1e-4, not the offset bench's 1e-5. At 1e-5 the solver stops at ff when the lift pulls pd below vss, and at tt the figures of the pulse and hold benches moved by under 0.003 % and 2 uV between the two (runs of ``signoff sim`` on 2026-12-23, outside sign-off).
 
 5. Benches
 ==========
@@ -153,7 +155,7 @@ The benches are plain ngspice decks under benches/, run by ``signoff run signoff
      - zero_error_mv, trip_margin_us
      - none, the figures are levels and times read directly
 
-The width is measured against Eq. (1) with C_PD from the photodiode's own ramp, C_PD = I_ph (t_b - t_a) / (V_a - V_b) between V_a = V_reset - 50 mV and V_b = V_ref. The hand check of C_PD takes the comparator's load as C_IN (79 fF) in series with the rest of x (C_X of 185 fF, less C_IN), or 45 fF.
+The width is measured against Eq. (1) with C_PD from the photodiode's own ramp, C_PD = I_ph (t_b - t_a) / (V_a - V_b) between V_a = V_reset - 50 mV and V_b = V_ref. The hand check of C_PD takes the comparator's load as C_IN (79 fF) in series with the rest of x (C_X of 185 fF, less C_IN), or 45 fF, plus 13.7 fF of vin's wiring to nets other than x, read from the comparator's extracted layout. On the schematic, which has no wiring, the ratio reads about 0.89.
 
 The spread's hand figure is the comparator's offset sigma at tt (1.03 mV) over 0.8 V, or 0.00129. The bench also prints the trip level on pd (trip_mv), which spreads less than the comparator's offset (0.70 mV against 1.03 mV at tt). The pixel decides 11 us after auto-zero rather than 150 us, which was not tested as the cause.
 
@@ -163,18 +165,28 @@ The supply bench measures k from the jump of x while vrst moves pd by 0.8 V (abo
 
 The current bench's hand figure has four parts: the first inverter at its switching point from the start of auto-zero until vrst moves pd, its mean current over a DC sweep of x from V_M to V_M + k (V_reset - V_ref) times the pulse width, its mean current below V_M after the decision until the lift, and about 20 fF of later-stage nodes charged once a frame. The third part is not in the hand check of "mespix architecture", Section 6. x goes on falling after the decision, and at tt that part is about a third of the frame's charge. Without it, the measured current was about 1.8 times the hand figure at tt in a run of the bench outside sign-off, so a correct design would fail the check. The frame of this bench runs from the start of auto-zero to 1 us after the lift, 18.2 us at 10 nA. The replica inverters in the supply and current benches carry the comparator's sizes as numbers, so they must be changed with the comparator.
 
-The column amplifier is an ideal op-amp with one pole at a unity-gain frequency of 1 GHz, reset until 50 ns before sel rises. Its feedback capacitor is a replica of the hold node, a kit MiM of the drawn C_SH with the same SW, dummy and select devices as hold sees them before the read. Every fixed terminal of the replica (gates, far sides, wells and the MiM's bottom plate) is referred to the amplifier's output through an ideal source, so the replica's junction, overlap and channel charges follow the hold node's over the same swing, and the MiM corner cancels. readout_error_mv is the amplifier's output step, negated because the amplifier inverts, less V_hold - V_cm. In runs of variants of this bench outside sign-off, on the schematic of commit 2153745 on 2026-12-23, a fixed 220 fF feedback capacitor read +75.5 mV and -73.9 mV at ss and -54.3 mV and +55.8 mV at ff at the ends of the range, and replica devices tied to the rails read about 10 mV at every corner.
+The column amplifier is an ideal op-amp with one pole at a unity-gain frequency of 1 GHz, reset until 50 ns before sel rises. Its feedback capacitor is a replica of the hold node: a second pixel, the same extracted cell, with az high so that out holds SW open and with its select gate open, as the pixel stands before sel rises. Its hold joins the amplifier's input, and every other port is referred to the amplifier's output through an ideal source of its level less V_cm. The replica's hold then moves against its own rails as the pixel's hold does, so its MiM, wiring, junction and channel charges follow the pixel's over the same swing, and the MiM corner cancels. A replica of a kit MiM with the switch devices alone read -64 mV to +56 mV on the extracted pixel, because the extraction puts 13.4 fF of wiring on hold with the MiM (an extraction of the same layout without C_SH gives 1.5 fF from hold to vss, against 14.9 fF with it). readout_error_mv is the amplifier's output step, negated because the amplifier inverts, less V_hold - V_cm. In runs of variants of this bench outside sign-off, on the schematic of commit 2153745 on 2026-12-23, a fixed 220 fF feedback capacitor read +75.5 mV and -73.9 mV at ss and -54.3 mV and +55.8 mV at ff at the ends of the range, and replica devices tied to the rails read about 10 mV at every corner.
 
-6. Characteristics
+6. Layout
+=========
+
+The floor plan, the ports by edge and pd's couplings are given in the README, Section 4.2. The picture below is rendered from the built GDS by ``make pictures`` (mespix.picture, KLayout in batch with the kit's layer properties), on commit 5fd3248.
+
+.. image:: pixel_pwm_sky130.png
+   :width: 100 %
+
+The comparator lies between a south band of row lines (vss, vramp, az, az_b) and a north band (vdd, sel_b, sel, vfunc, rst_b, rst, vrst, vss), and the photodiode and the switches lie above. The three transmission gates stand side by side, their NMOS halves in one p+ ring and their PMOS halves above in one n+ ring, under C_SH. Each gate's nets run on metal2 columns: a and b on their stubs, the PMOS gate's net through the middle gap of both halves and the NMOS gate's net beside both sides of the gate, so that each of a and b lies between one column of each gate net and the two edges of a decision or a read couple equally onto hold and col. The columns reach the row lines and five local jog slots above the north band, all drawn by the shared track channel. The guard-ring check finds the comparator's 7 NMOS and 4 PMOS channels in its own rings and the 9 NMOS and 9 PMOS channels of the switches in theirs.
+
+7. Characteristics
 ==================
 
-The figures of every row at tt, ss and ff on the schematic, from the run named there, are given in the README, Section 4.2.
+The figures of every row at tt, ss and ff, on the extracted layout and on the schematic, from the runs named there, are given in the README, Section 4.2.
 
-The width error is about -0.5 % at every current and corner. The junction capacitance of the photodiode is lower near V_reset than over the ramp, so the first 50 mV, which the measurement of C_PD leaves out, discharge faster than Eq. (1) assumes. With C_PD at 138 fF, of which 94 fF is junction, a hand estimate from the model's grading coefficient gives about -0.4 %. The comparator's delay appears at 100 nA, most at ss, where the error is +0.13 %.
+On the schematic, the width error is about -0.5 % at every current and corner. The junction capacitance of the photodiode is lower near V_reset than over the ramp, so the first 50 mV, which the measurement of C_PD leaves out, discharge faster than Eq. (1) assumes. With C_PD at 138 fF, of which 94 fF is junction, a hand estimate from the model's grading coefficient gives about -0.4 %. The comparator's delay appears at 100 nA, most at ss, where the error is +0.13 % on the schematic and +1.73 % on the layout, where y, out and out_b couple onto pd at the decision.
 
 The supply-step stretch row misses its 10 % at tt and ff. The first inverter's switching point moves about 0.44 V for each volt of supply, as design review P4 found, and the measured changes agree with the hand figure within 5 % at every corner. A first stage whose trip level does not follow vdd is the remedy that "mespix architecture", Section 3.4, names. It is a change to the signed-off comparator and is not made here.
 
-7. Requirements and their cover
+8. Requirements and their cover
 ===============================
 
 The comparator's characterisation and the second review of "mespix architecture" set four requirements on the pixel. Their cover is listed in the following table.
@@ -197,9 +209,9 @@ The comparator's characterisation and the second review of "mespix architecture"
      - every bench drives them with 10 ns edges, the edges of the comparator's sign-off
    * - coupling onto the photodiode
      - the pulse rows include the coupling of y, out and out_b onto vin
-     - the pulse benches drive the comparator from the photodiode. On the schematic that coupling is not present, so the rows will show it only on the extracted layout.
+     - the pulse benches drive the comparator from the photodiode, and every pulse row is met on the extracted layout
 
-8. What was not run
+9. What was not run
 ===================
 
-The layout, its DRC, LVS and extraction, and the rows on the extracted netlist wait for the pixel's layout, and the calibration rows wait for the calibration bench. Each is a row of signoff/pending. The fault c_sh_shrunk waits for the layout, because it cuts C_SH in schematic and layout.
+The calibration rows wait for the calibration bench, and each is a row of signoff/pending. The area goal of 1200 um2 is missed at 1408 um2 and stands in signoff/pending with its reason. Antenna rules and density rules are not run by the sign-off. The 4x4 tile is not built, so abutment of the pixel with its neighbours has not been checked.

@@ -28,7 +28,7 @@ def netlist(arguments) -> None:
 
 def rings(arguments) -> None:
     result = guard_rings.check(Path(arguments.layout), Path(arguments.netlist), arguments.kit, arguments.cell,
-                               arguments.ground, arguments.supply)
+                               arguments.ground, arguments.supply, arguments.rings)
     print(f"mespix: {arguments.cell} on {arguments.kit}: {result}")
 
 
@@ -65,6 +65,7 @@ def main(argv=None) -> int:
     command.add_argument("--cell", default="comparator")
     command.add_argument("--ground", default="vss")
     command.add_argument("--supply", default="vdd")
+    command.add_argument("--rings", type=int, default=1, help="rings of each kind that the block draws")
     command.set_defaults(run=rings)
     command = commands.add_parser("schedule", help="print the V_ref schedule of Algorithm 1 for a scale")
     command.add_argument("--scale", required=True, choices=schedule.SCALES)

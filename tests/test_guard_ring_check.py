@@ -257,7 +257,7 @@ def in_block(tmp_path, comparator_gds, views):
 
 
 def test_comparator_in_a_block_keeps_its_rings(views, tmp_path):
-    result = check(*in_block(tmp_path, views[0], views), cell="block")
+    result = check(*in_block(tmp_path, views[0], views), cell="block", rings=2)
     assert re.fullmatch(r"p\+ ring on vss at \(-10.690, -0.690\) um around 2 of 9 NMOS channels; "
                         r"p\+ ring on vss at \([-0-9.]+, [-0-9.]+\) um around 7 of 9 NMOS channels; "
                         r"n\+ ring on vdd around 4 of 4 PMOS channels", str(result)), str(result)
@@ -288,8 +288,13 @@ def test_one_ring_around_both_passes(tmp_path):
     assert str(result) == "p+ ring on vss around 2 of 2 NMOS channels; no PMOS channels, so no n+ ring"
 
 
-def test_separate_rings_around_each_device_pass(tmp_path):
-    result = check(pair(tmp_path, [0, 1]), CASES / "pair.spice", cell="pair")
+def test_separate_rings_around_each_device_fail_where_one_is_drawn(tmp_path):
+    with pytest.raises(GuardRingError, match="2 p\\+ rings enclose the 2 NMOS channels, more than the 1 that pair"):
+        check(pair(tmp_path, [0, 1]), CASES / "pair.spice", cell="pair")
+
+
+def test_separate_rings_around_each_device_pass_where_two_are_drawn(tmp_path):
+    result = check(pair(tmp_path, [0, 1]), CASES / "pair.spice", cell="pair", rings=2)
     assert str(result) == ("p+ ring on vss at (-0.690, -0.690) um around 1 of 2 NMOS channels; "
                            "p+ ring on vss at (2.310, -0.690) um around 1 of 2 NMOS channels; "
                            "no PMOS channels, so no n+ ring")
@@ -319,7 +324,7 @@ def test_nested_rings_are_each_reported(tmp_path):
     nfet(drawing, 3.0, 0.0)
     ring(drawing, -0.4, -0.4, 1.2, 0.82, ["vss"])
     ring(drawing, -1.4, -1.4, 4.2, 1.82, ["vss"])
-    assert str(check(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", cell="pair")) == (
+    assert str(check(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", cell="pair", rings=2)) == (
         "p+ ring on vss at (-1.690, -1.690) um around 2 of 2 NMOS channels; "
         "p+ ring on vss at (-0.690, -0.690) um around 1 of 2 NMOS channels; no PMOS channels, so no n+ ring")
 
@@ -363,8 +368,19 @@ def groups(tmp_path, sizes):
     return drawing.write(tmp_path / "quad.gds")
 
 
+@pytest.mark.parametrize("rings", [0, True, "2"])
+def test_garbled_number_of_rings_fails(tmp_path, rings):
+    with pytest.raises(GuardRingError, match="whole number"):
+        check(groups(tmp_path, [2, 2]), CASES / "quad.spice", cell="quad", rings=rings)
+
+
+def test_two_rings_where_one_is_drawn_fail(tmp_path):
+    with pytest.raises(GuardRingError, match="more than the 1"):
+        check(groups(tmp_path, [2, 2]), CASES / "quad.spice", cell="quad")
+
+
 def test_two_rings_around_two_groups_pass(tmp_path):
-    result = check(groups(tmp_path, [2, 2]), CASES / "quad.spice", cell="quad")
+    result = check(groups(tmp_path, [2, 2]), CASES / "quad.spice", cell="quad", rings=2)
     assert str(result) == ("p+ ring on vss at (-0.690, -0.690) um around 2 of 4 NMOS channels; "
                            "p+ ring on vss at (-0.690, 2.310) um around 2 of 4 NMOS channels; "
                            "no PMOS channels, so no n+ ring")

@@ -242,7 +242,7 @@ class Block:
     """Shapes, channels, taps and nets of one flattened cell."""
 
     def __init__(self, layout: db.Layout, cell: str, layers):
-        self.layout, self.top, self.layers = layout, layout.cell(cell), layers
+        self.layout, self.top, self.layers, self.cell = layout, layout.cell(cell), layers, cell
         self.shapes = {name: self._region(name) for name in ("nwell", "diff", "tap", "poly", "nimplant", "pimplant")}
         well = self.shapes["nwell"]
         self.taps = {}
@@ -360,7 +360,7 @@ def _problem(block: Block, kind: Kind, net: str, ring: db.Polygon, where: str):
     return f"{name} is not contacted to {net}"
 
 
-def _rings(block: Block, kind: Kind, net: str) -> list:
+def _rings(block: Block, kind: Kind, net: str, most: int) -> list:
     channels = block.channels[kind.device]
     if not channels:
         return [Ring(kind, net, 0, 0)]
@@ -402,11 +402,17 @@ def _rings(block: Block, kind: Kind, net: str) -> list:
             unguarded -= inside
     if unguarded:
         raise GuardRingError("; ".join(sorted({problem for inside, problem in problems if inside & unguarded})))
+
+    # A ring around each device would pass the rules above, so the block states how many it draws.
+    if len(passed) > most:
+        raise GuardRingError(f"{len(passed)} {kind.tap} rings enclose the {len(channels)} {kind.channels} channels, "
+                             f"more than the {most} that {block.cell} is drawn with")
     return passed
 
 
 def check(layout_path: Path, netlist_path: Path, kit_name: str = "sky130", cell: str = "comparator",
-          ground: str = "vss", supply: str = "vdd") -> Result:
+          ground: str = "vss", supply: str = "vdd", rings: int = 1) -> Result:
+    """Every channel inside a closed ring of its kind on its supply, with at most RINGS rings of each kind."""
     try:
         kit = get_kit(kit_name)
     except UnknownKit as error:
@@ -430,4 +436,6 @@ def check(layout_path: Path, netlist_path: Path, kit_name: str = "sky130", cell:
 
     # rings
     nets = {"nfet": ground, "pfet": supply}
-    return Result(cell, tuple(ring for kind in KINDS for ring in _rings(block, kind, nets[kind.device])))
+    if isinstance(rings, bool) or not isinstance(rings, int) or rings < 1:
+        raise GuardRingError(f"the number of rings of each kind must be a whole number of at least 1, not {rings!r}")
+    return Result(cell, tuple(ring for kind in KINDS for ring in _rings(block, kind, nets[kind.device], rings)))

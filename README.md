@@ -10,9 +10,9 @@ The blocks built so far are listed in the following table.
 |---|---|---|---|---|
 | comparator | SKY130 | xschem/sky130/comparator.sch | mespix/blocks/comparator.py | signoff/comparator_sky130.toml |
 | primitive test structures | SKY130 | spice/sky130/*.spice | mespix/blocks/structures.py | signoff/primitives_sky130.toml |
-| PWM pixel | SKY130 | xschem/sky130/pixel_pwm.sch | not drawn yet | signoff/pixel_pwm_sky130.toml |
+| PWM pixel | SKY130 | xschem/sky130/pixel_pwm.sch | mespix/blocks/pixel_pwm.py | signoff/pixel_pwm_sky130.toml |
 
-The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), the guard-ring check (mespix/checks/guard_rings.py) and the V_ref schedule (mespix/schedule.py, Section 5). The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
+The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), the guard-ring check (mespix/checks/guard_rings.py), the V_ref schedule (mespix/schedule.py, Section 5) and a layout picture rendered by KLayout in batch (mespix/picture.py, `make pictures`). Blocks draw their device rows and join them on horizontal metal1 tracks through two shared modules (mespix/primitives/device_rows.py and mespix/primitives/channel.py). The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
 
 The views of the comparator are listed in the following table. The datasheet, "Auto-zeroed comparator, SKY130" (doc/comparator_sky130.rst), gives its ports, sizes and characteristics at every corner.
 
@@ -76,7 +76,7 @@ The capacitor array lies over the device rows, as the pixel's floor plan needs. 
 
 The comparator is 35.65 um x 17.62 um, or 628 um2, against the goal of at most 720 um2 ([[goal]] comparator.area_um2). With the array beside the rows it was 1547 um2, and 1130 um2 with the first cut's smaller units.
 
-The NMOS devices lie inside one p+ ring on vss and the PMOS devices inside one n+ ring in n-well on vdd, and the devices carry no rings of their own, because extraction cannot see a missing ring. The guard-ring check (`make rings`, run by `make` before the sign-off) reads the GDS with klayout.db and requires one closed p+ ring on vss around every NMOS channel and one closed n+ ring on vdd around every PMOS channel, with the channel counts equal to the schematic's, zero included. The planted fault guard_ring_removed leaves both rings out and is caught by this check as a command fault.
+The NMOS devices lie inside one p+ ring on vss and the PMOS devices inside one n+ ring in n-well on vdd, and the devices carry no rings of their own, because extraction cannot see a missing ring. The guard-ring check (`make rings`, run by `make` before the sign-off) reads the GDS with klayout.db and requires every NMOS channel inside a closed p+ ring on vss and every PMOS channel inside a closed n+ ring on vdd, with no more rings of each kind than the block draws (one for the comparator, two for the pixel, whose own switches have rings beside the comparator's) and with the channel counts equal to the schematic's, counted through its subcircuits, zero included. The planted fault guard_ring_removed leaves both rings out and is caught by this check as a command fault.
 
 The array keeps its common-centroid order (ABBA over BAAB) and its ring of dummy units. The NMOS row with its p+ ring lies under the lower core row, the PMOS row with its n+ ring under the upper one, and one channel of horizontal metal1 tracks runs between them, under the gap between the core rows. Every device reaches the channel with a metal2 stub, and every unit of C_IN and C_RAMP drops through a via2 in its own bottom plate onto a vin or vramp track below it. x leaves the top plates through a metal3 pad in the widened gap between the two middle columns, which lands on the metal2 line that joins the gates of M1 and M2. Below the array, x is no more than that line and one track to the switch. Its top plates are shielded from below by the bottom plates, but the middle spine that joins them runs over the channel, between the core rows.
 
@@ -183,45 +183,88 @@ The five test structures (pair_interdigitated, pair_centroid, mirror_1to4, capac
 
 "Layout primitives, SKY130" gives the sizes and the benches in Sections 2 to 4, and what was not run in Section 6.
 
-### 4.2 PWM pixel on the schematic
+### 4.2 PWM pixel
 
-The PWM pixel places the photodiode, a reset transmission gate, the signed-off comparator, the sample switch SW with its hold capacitor C_SH of 220 fF and a select transmission gate onto the column line (xschem/sky130/pixel_pwm.sch). Its datasheet, "PWM pixel, SKY130" (doc/pixel_pwm.rst), gives the devices, the frame and the benches. The layout is not drawn yet, so `layout = ""` in its configuration and every row is held on the schematic.
+The PWM pixel places the photodiode, a reset transmission gate, the signed-off comparator, the sample switch SW with its hold capacitor C_SH of 220 fF and a select transmission gate onto the column line (xschem/sky130/pixel_pwm.sch). Its layout is drawn by mespix/blocks/pixel_pwm.py from the comparator as its generator draws it, the switch and guard-ring primitives and the shared track channel (mespix/primitives/channel.py). Its datasheet, "PWM pixel, SKY130" (doc/pixel_pwm.rst), gives the devices, the frame, the benches and a picture of the layout.
 
-The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c), run through `.ci/run` on a clean clone on 2026-12-23 on commit 2153745, read from that run's spec/values.csv. The run ended SIGNOFF OPEN, because every row waits for the layout or, for the two calibration rows, for the calibration bench, and each is a row of signoff/pending. It took 181 s of user CPU and 6 s of system CPU on 8 cores. The corners are tt at 1.8 V, ss at 1.62 V with high resistance and capacitance, and ff at 1.98 V with low resistance and capacitance. The figures of every row are given in the following table.
+#### 4.2.1 Floor plan
 
-| row | figure | condition | tt | ss | ff | limit |
-|---|---|---|---|---|---|---|
-| pulse_width_error | pulse.width_error_pct (%) | 1 nA | -0.54 | -0.51 | -0.42 | -5 to 5 |
-| pulse_width_error | pulse.width_error_pct (%) | 10 nA | -0.50 | -0.39 | -0.41 | -5 to 5 |
-| pulse_width_error | pulse.width_error_pct (%) | 100 nA | -0.48 | 0.13 | -0.54 | -5 to 5 |
-| width_spread | spread.width_us, sigma/mean | 10 nA, 40 samples | 0.00101 | 0.00093 | 0.00125 | at most 0.0167 |
-| sample_error | hold.sample_error_mv (mV) | V_func 0.4 V | 1.56 | 0.74 | 2.65 | -5 to 5 |
-| sample_error | hold.sample_error_mv (mV) | V_func 0.9 V | 0.62 | 0.24 | 1.37 | -5 to 5 |
-| sample_error | hold.sample_error_mv (mV) | V_func 1.4 V | 0.17 | 0.19 | -0.20 | -5 to 5 |
-| supply_step (stretch) | supply.width_change_pct (%) | vdd -5 % | 10.49 | 9.58 | 11.19 | -10 to 10 |
-| supply_step (stretch) | supply.width_change_pct (%) | vdd +5 % | -10.21 | -9.47 | -11.02 | -10 to 10 |
-| hold_droop (stretch) | droop.droop_mv (mV) | 1 ms | -0.027 | -0.036 | -0.025 | -2 to 2 |
-| supply_current (stretch) | current.idd_ua (uA) | 10 nA | 2.54 | 0.39 | 8.85 | at most 10 |
-| photodiode_capacitance | pulse.cpd_ff (fF) | 10 nA | 138.4 | 159.4 | 116.8 | 100 to 180 |
-| readout_error | column.readout_error_mv (mV) | V_func 0.4 V | 0.14 | 0.07 | 0.21 | -5 to 5 |
-| readout_error | column.readout_error_mv (mV) | V_func 0.9 V | 0.14 | 0.07 | 0.21 | -5 to 5 |
-| readout_error | column.readout_error_mv (mV) | V_func 1.4 V | 0.14 | 0.07 | 0.21 | -5 to 5 |
-| frame_end_code | frame_end.zero_error_mv (mV) | no photocurrent | 0.11 | -0.07 | 0.45 | -5 to 5 |
-| frame_end_trip | frame_end.trip_margin_us (ns) | no photocurrent | 7.9 | 8.8 | 7.6 | 0 to 1000 |
+The pixel is 37.15 um x 37.91 um, or 1408 um2, within the 40 um x 40 um of the specification. Its regions are listed in the following table, from the south edge up.
 
-The supply_step stretch row misses its 10 % at tt and ff, because the first inverter's switching point follows vdd (design review P4). It gates nothing and is listed as a comment in signoff/pending. The rows pixel_width, pixel_height, calibration_linear and calibration_log have no figure yet.
+| region | x (um) | y (um) | contents |
+|---|---|---|---|
+| south band | 0 to 37.15 | 0 to 2.1 | row lines vss, vramp, az and az_b on metal1, at a pitch of 0.5 um |
+| comparator | 0 to 35.65 | 2.31 to 19.93 | the signed-off cell, its array over its device rows |
+| north band | 0 to 37.15 | 20.27 to 24.09 | row lines vdd, sel_b, sel, vfunc, rst_b, rst, vrst and vss on metal1 |
+| jogs | local | 24.27 to 26.59 | metal1 slots for pd, out_b, out, a vss shield and col |
+| photodiode | 0.3 to 10.66 | 26.79 to 37.15 | 9 um x 9 um of n+ on p-substrate inside a p+ ring on vss, no metal over it but the corner of its contact |
+| switches | 12.73 to 26.89 | 26.79 to 35.62 | the three transmission gates, NMOS halves in one p+ ring, PMOS halves above in one n+ ring |
+| C_SH | 13.64 to 25.82 | 26.79 to 37.51 | one cap_mim_m3_1 of 10.32 um x 10.32 um over all 18 switch devices, its bottom plate on vss |
+| east strip | 35.65 to 37.15 | 0 to 37.91 | the vss riser that joins both bands and the bottom plate of C_SH, and col on metal2 |
 
-Each bench has a check at one point at tt in a row of the project's own configuration, with the results given in the following table.
+The pixel is 1408 um2 against the goal of at most 1200 um2 (the pending row pixel_pwm_sky130:goals:pixel_pwm.area_um2). The comparator's width and height, the photodiode's row, across which no row line may pass, and the two bands fix most of it.
+
+The ports lie at the edges where a neighbour or the periphery reaches them, as listed in the following table. Every row line runs from the west edge to the east edge, and col from the south edge to the north edge, so the 4x4 tile is a step and repeat.
+
+| edge | ports | layer |
+|---|---|---|
+| west and east | vss, vramp, az, az_b, vdd, sel_b, sel, vfunc, rst_b, rst, vrst (labelled at the west edge) | metal1 |
+| south and north | col (labelled at the south edge) | metal2 |
+| inner | pd on the photodiode's wire and out above the comparator, for the benches | metal2 |
+
+The nets hold and x are labelled in the top cell for the benches' probes.
+
+#### 4.2.2 Results
+
+The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c), run through `.ci/run` on a clean clone on 2026-12-23 on commit 5fd3248, on the netlist extracted from the layout, and read from that run's spec/values.csv. The run ended SIGNOFF OPEN, because the two calibration rows wait for the calibration bench and the area goal is missed, and each is a row of signoff/pending. It passed drc, lvs, pex, the LEF's lef and rebuilt checks and the four planted faults, and took 248 s of user CPU and 12 s of system CPU on 8 cores. The schematic figures come from the same command on commit 2153745 on 2026-12-23, with the layout not yet drawn. Between the two runs the photodiode was reduced from 10 um x 10 um to 9 um x 9 um, because the extracted layout put C_PD at 189.5 fF at ss against the limit of 180 fF, and the benches' photocurrent, solver tolerance and column replica changed (doc/pixel_pwm.rst, Sections 4 and 5). The figures of every row at tt / ss / ff are given in the following table.
+
+| row | figure | condition | layout, 5fd3248 | schematic, 2153745 | limit |
+|---|---|---|---|---|---|
+| pulse_width_error | pulse.width_error_pct (%) | 1 nA | -0.41 / -0.33 / -0.38 | -0.54 / -0.51 / -0.42 | -5 to 5 |
+| pulse_width_error | pulse.width_error_pct (%) | 10 nA | -0.34 / 0.02 / -0.41 | -0.50 / -0.39 / -0.41 | -5 to 5 |
+| pulse_width_error | pulse.width_error_pct (%) | 100 nA | 0.16 / 1.73 / -0.19 | -0.48 / 0.13 / -0.54 | -5 to 5 |
+| width_spread | spread.width_us, sigma/mean | 10 nA, 40 samples | 0.00134 / 0.00129 / 0.00171 | 0.00101 / 0.00093 / 0.00125 | at most 0.0167 |
+| sample_error | hold.sample_error_mv (mV) | V_func 0.4 V | 2.84 / 1.62 / 4.23 | 1.56 / 0.74 / 2.65 | -5 to 5 |
+| sample_error | hold.sample_error_mv (mV) | V_func 0.9 V | 1.75 / 1.32 / 2.78 | 0.62 / 0.24 / 1.37 | -5 to 5 |
+| sample_error | hold.sample_error_mv (mV) | V_func 1.4 V | 1.65 / 1.07 / 1.57 | 0.17 / 0.19 / -0.20 | -5 to 5 |
+| supply_step | supply.width_change_pct (%), stretch | vdd -5 % | 10.52 / 9.66 / 11.23 | 10.49 / 9.58 / 11.19 | -10 to 10 |
+| supply_step | supply.width_change_pct (%), stretch | vdd +5 % | -10.26 / -9.53 / -11.11 | -10.21 / -9.47 / -11.02 | -10 to 10 |
+| hold_droop | droop.droop_mv (mV), stretch | 1 ms | -0.020 / -0.029 / -0.017 | -0.027 / -0.036 / -0.025 | -2 to 2 |
+| supply_current | current.idd_ua (uA), stretch | 10 nA | 2.70 / 0.41 / 10.58 | 2.54 / 0.39 / 8.85 | at most 10 |
+| photodiode_capacitance | pulse.cpd_ff (fF) | 10 nA | 150.3 / 169.0 / 131.1 | 138.4 / 159.4 / 116.8 | 100 to 180 |
+| readout_error | column.readout_error_mv (mV) | V_func 0.4 V | 0.67 / 0.55 / 0.80 | 0.14 / 0.07 / 0.21 | -5 to 5 |
+| readout_error | column.readout_error_mv (mV) | V_func 0.9 V | 0.10 / 0.04 / 0.16 | 0.14 / 0.07 / 0.21 | -5 to 5 |
+| readout_error | column.readout_error_mv (mV) | V_func 1.4 V | -0.47 / -0.47 / -0.49 | 0.14 / 0.07 / 0.21 | -5 to 5 |
+| frame_end_code | frame_end.zero_error_mv (mV) | no photocurrent | 2.41 / 1.69 / 3.55 | 0.11 / -0.07 / 0.45 | -5 to 5 |
+| frame_end_trip | frame_end.trip_margin_us (ns) | no photocurrent | 9.1 / 10.8 / 8.4 | 7.9 / 8.8 / 7.6 | 0 to 1000 |
+
+Every row but the two calibration rows is met on the extracted pixel. The supply_step stretch row misses its 10 % at tt and ff, because the first inverter's switching point follows vdd (design review P4), and the supply_current stretch row reads 10.58 uA at ff against at most 10 uA. Both gate nothing and are listed as comments in signoff/pending. The sample error grew by about 1.3 mV to 1.5 mV on the layout. The switches' own wiring couples hold to out, out_b, sel and sel_b by 0.65 fF to 0.74 fF each, and the layout puts a column of each gate net on both sides of a and b, so that the edges of each pair cancel on hold (0.744 fF to out against 0.734 fF to out_b).
+
+Each bench has a check at one point at tt in a row of the project's own configuration, with the results of the layout run given in the following table.
 
 | row | compares | tt | band |
 |---|---|---|---|
-| cpd_check | C_PD over the diode's junction charge from the model values plus the comparator's load | 0.990 | 0.8 to 1.25 |
-| spread_check | width sigma over mean, against 0.00129 from the comparator's offset sigma | 0.00101 | 0.00077 to 0.00206 |
-| hold_check | shift of hold for a known charge over Q / C_SH | 0.979 | 0.8 to 1.25 |
-| droop_check | shift of hold for a known current over I t / C_SH | 0.983 | 0.8 to 1.25 |
-| supply_check | width change over the switching-point shift divided by k | 0.979 | 0.7 to 1.4 |
+| cpd_check | C_PD over the diode's junction charge from the model values plus the comparator's load | 1.107 | 0.8 to 1.25 |
+| spread_check | width sigma over mean, against 0.00129 from the comparator's offset sigma | 0.00134 | 0.00077 to 0.00206 |
+| hold_check | shift of hold for a known charge over Q / C_SH | 0.882 | 0.8 to 1.25 |
+| droop_check | shift of hold for a known current over I t / C_SH | 0.886 | 0.8 to 1.25 |
+| supply_check | width change over the switching-point shift divided by k | 0.937 | 0.7 to 1.4 |
 | current_check | supply current over the first inverter's and later stages' charge | 1.159 | 0.7 to 1.4 |
 | readout_check | error of a select gate without dummies over its channel and overlap charge | 0.956 | 0.8 to 1.25 |
+
+hold_check and droop_check read 0.88 on the layout against 0.98 on the schematic. The extraction puts 19.6 fF of wiring on hold, 14.9 fF of it to vss, and 13.4 fF of that comes with the MiM itself (an extraction of the same layout without C_SH gives 1.5 fF to vss), while the hand figures take C_SH from the kit's model alone.
+
+#### 4.2.3 Coupling onto the photodiode
+
+pd floats during integration, so a step on a net coupled to it moves the trip time. The couplings below were read from the extracted netlist of the layout run, by summing the capacitors between pd and each net. The trip-time shift for a full-swing step is the coupling over C_PD, times the swing, over the slope I_ph / C_PD at 1 nA, which is the coupling times the swing over 1 nA. The couplings and shifts are given in the following table.
+
+| net | coupling to pd (fF) | swing (V) | trip-time shift at 1 nA (ns) | note |
+|---|---|---|---|---|
+| vfunc | 0.098 | 1.0, the V_func range | 98 | 0.09 % of the 1 nA pulse |
+| sel | 0.052 | 1.8 | 93 | sel_b moves the other way by 92 ns, so a read in another row moves the trip by about 1 ns |
+| sel_b | 0.051 | 1.8 | 92 | |
+| col | none extracted | | 0 | col runs on the east strip, away from pd |
+| vramp | 4.369 | 0.9, the frame-end lift | 3932 | inside the comparator, between the plates of C_IN and C_RAMP, and part of the vramp gain G that the calibration measures and the schedule applies |
 
 ## 5. Calibration schedule
 
