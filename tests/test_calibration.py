@@ -1,0 +1,237 @@
+# ----------------------------------------------------------------------
+# test_calibration.py              calibration bench's own code
+# ----------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import pytest
+
+from mespix import calibration, schedule
+from mespix.calibration import CalibrationError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/calibration"
+STEP = 1.0 / 7                       # V_func of one code
+
+
+def boundaries(kind):
+    return schedule.scale(kind, calibration.I_0, calibration.LEVELS)
+
+
+def pixel_schedule(kind, capacitance, least=calibration.LEAD + calibration.DELAY):
+    t_max = capacitance * (calibration.V_RESET - calibration.V_MIN) / calibration.I_0
+    dt = t_max / calibration.STEPS
+    return schedule.schedule(boundaries(kind), capacitance, calibration.V_RESET, calibration.V_MIN,
+                             calibration.V_MAX, t_max, dt, calibration.DELTA_V,
+                             schedule.process_times(calibration.LEVELS, dt, least))
+
+
+# ----------------------------------------------------------------------
+# Bins and codes
+# ----------------------------------------------------------------------
+
+def test_bin_middles_and_their_codes():
+    currents = [8.0, 4.0, 2.0, 1.0, 0.5, 0.25, 0.125]
+    found = calibration.pixels(currents)
+    assert [pixel.code for pixel in found] == [7, 6, 5, 4, 3, 2, 1, 0, 0]
+    assert found[0].current == 16.0                       # twice i_1
+    assert found[1].current == pytest.approx(math.sqrt(8.0 * 4.0))
+    assert found[6].current == pytest.approx(math.sqrt(0.25 * 0.125))
+    assert found[7].current == 0.0625                     # half of i_7
+    assert found[8].current == 0.0
+
+
+@pytest.mark.parametrize("currents", [[0.125, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0], [8.0, 4.0, 4.0, 1.0, 0.5, 0.25, 0.125],
+                                      [8.0, 4.0], []])
+def test_boundaries_out_of_order_or_of_the_wrong_number_fail(currents):
+    with pytest.raises(ValueError):
+        calibration.pixels(currents)
+
+
+@pytest.mark.parametrize("offset, errors", [(0.0, 0), (0.49 * STEP, 0), (-0.49 * STEP, 0), (0.51 * STEP, 1),
+                                            (-0.51 * STEP, 1)])
+def test_held_level_inside_and_outside_half_a_code(offset, errors):
+    assert calibration.code_errors([3], [calibration.level(3) + offset], [1e-6]) == errors
+
+
+@pytest.mark.parametrize("volts", [0.4 - 0.51 * STEP, 1.4 + 0.51 * STEP, math.nan, None])
+def test_held_level_off_the_range_or_garbled_is_no_code(volts):
+    assert calibration.held_code(volts) is None
+
+
+def test_code_errors_count_wrong_codes_and_missing_trips():
+    expected = [7, 0, 3]
+    held = [calibration.level(7), calibration.level(0), calibration.level(3)]
+    assert calibration.code_errors(expected, held, [1e-6, 2e-6, 3e-6]) == 0
+    assert calibration.code_errors(expected, held, [1e-6, None, 3e-6]) == 1
+    assert calibration.code_errors(expected, list(reversed(held)), [1e-6, 2e-6, 3e-6]) == 2
+    assert calibration.code_errors(list(reversed(expected)), held, [1e-6, 2e-6, 3e-6]) == 2
+    with pytest.raises(ValueError):
+        calibration.code_errors(expected, held, [1e-6])
+
+
+# ----------------------------------------------------------------------
+# Ideal-comparator replay
+# ----------------------------------------------------------------------
+
+# C_PD of the extracted pixel at ff, tt and ss, and the specification's most
+@pytest.mark.parametrize("capacitance", [131e-15, 150e-15, 169e-15, 180e-15])
+@pytest.mark.parametrize("kind", schedule.SCALES)
+def test_interval_timing_holds_every_code(kind, capacitance):
+    result = pixel_schedule(kind, capacitance)
+    bins = calibration.pixels(boundaries(kind))
+    held = calibration.replay([pixel.current for pixel in bins], capacitance, result)
+    assert held == [pixel.code for pixel in bins]
+
+
+@pytest.mark.parametrize("kind", schedule.SCALES)
+def test_stepping_only_at_t_k_gives_one_code_too_many(kind):
+    result = pixel_schedule(kind, 150e-15)
+    bins = calibration.pixels(boundaries(kind))
+    held = calibration.replay([pixel.current for pixel in bins], 150e-15, result, from_interval_start=False)
+    wrong = [(pixel.code, code) for pixel, code in zip(bins, held) if code != pixel.code]
+    assert wrong and all(code == expected + 1 for expected, code in wrong)
+
+
+def test_t_max_under_the_offset_hold_at_the_largest_c_pd():
+    assert 180e-15 * (calibration.V_RESET - calibration.V_MIN) / calibration.I_0 < 150e-6
+
+
+def test_staircase_applies_v_k_through_the_gain():
+    result = pixel_schedule("linear", 150e-15)
+    steps = calibration.staircase(result, -1.3)
+    assert len(steps) == calibration.LEVELS
+    assert steps[0][0] == 0.0 and steps[0][2] == pytest.approx(1.4)
+    assert steps[-1][1] == pytest.approx(calibration.V_LINE + (1.4 - 0.4) / -1.3)
+    assert steps[-1][2] == pytest.approx(0.4)
+    with pytest.raises(CalibrationError):
+        calibration.staircase(result, 0.0)
+
+
+# ----------------------------------------------------------------------
+# Logs, headers and netlists
+# ----------------------------------------------------------------------
+
+def test_measures_read_each_name_once():
+    log = "t_a                 =   2.71102e-06\nt_b = 1.7e-05 from= 0\nheld0 =  1.4012e+00\n"
+    assert calibration.measures(log, ["t_a", "t_b", "held0"]) == {"t_a": 2.71102e-06, "t_b": 1.7e-05, "held0": 1.4012}
+
+
+@pytest.mark.parametrize("log", ["t_b = 1.0\n", "t_a = 1.0\nt_a = 2.0\n", "t_a = failed\n", ""])
+def test_missing_repeated_or_garbled_measure_fails(log):
+    with pytest.raises(CalibrationError, match="t_a"):
+        calibration.measures(log, ["t_a"])
+
+
+def test_mim_constants_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {CASES / 'capacitors.spice'}\n.include {tmp_path / 'absent.spice'}\n")
+    assert calibration.mim_constants(header) == (2.00e-15, 0.19e-15)
+    header.write_text("* tt\n")
+    with pytest.raises(CalibrationError, match="camimc"):
+        calibration.mim_constants(header)
+
+
+UNIT = 2.00e-15 * 9 + 0.19e-15 * 2 * 6          # one 3 um x 3 um unit
+
+
+def test_coupling_of_the_extracted_pixel():
+    parts = calibration.coupling(CASES / "flat.spice", 2.00e-15, 0.19e-15)
+    assert parts["c_in"] == pytest.approx(2 * UNIT + 1e-15)
+    assert parts["c_ramp"] == pytest.approx(2 * UNIT + 2e-15)
+    gates = 8.3e-15 * (1 * 0.5 + 2 * 0.5)
+    assert parts["c_x"] == pytest.approx(4 * UNIT + 3e-15 + 3e-15 + gates)
+
+
+def test_coupling_of_the_schematic():
+    parts = calibration.coupling(CASES / "hierarchy.spice", 2.00e-15, 0.19e-15)
+    assert (parts["c_in"], parts["c_ramp"]) == pytest.approx((UNIT, UNIT))
+    assert parts["c_x"] == pytest.approx(2 * UNIT + 8.3e-15 * 0.5)
+
+
+@pytest.mark.parametrize("name", ["no_capacitor.spice", "capacitors.spice"])
+def test_netlist_without_c_in_or_pixel_fails(name):
+    with pytest.raises(CalibrationError):
+        calibration.coupling(CASES / name, 2.00e-15, 0.19e-15)
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def fake_logs(missing=None):
+    """ngspice logs of a pixel at 152 fF with G -1.34 and J 0.31, every code held."""
+    logs = {
+        "measure": "t_a = 2.711e-06\nt_b = 1.7176e-05\nt_plain = 1.7189e-05\nt_step = 1.3119e-05\n"
+                   "j_before = 1.3995\nj_after = 1.3375\n",
+        "pulse": "cpd_ff = 150.26\n",
+    }
+    scale = "".join(f"trip{index} = {20e-6 + index * 1e-6}\nheld{index} = {calibration.level(code)}\n"
+                    for index, code in enumerate([7, 6, 5, 4, 3, 2, 1, 0, 0]))
+    logs["linear"] = logs["log"] = scale
+    if missing:
+        logs["measure"] = logs["measure"].replace(missing, "other")
+    return logs
+
+
+@pytest.fixture
+def header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(f".include {CASES / 'capacitors.spice'}\n")
+    return path
+
+
+def test_command_figures_from_its_logs(monkeypatch, tmp_path, header):
+    logs = fake_logs()
+    monkeypatch.setattr(calibration, "run", lambda deck, folder, name: logs[name])
+    figures = calibration.calibrate(header, CASES / "flat.spice", tmp_path, 1.8, ROOT)
+    assert figures["cpd_ff"] == pytest.approx(10e-9 * (1.7176e-05 - 2.711e-06) / 0.95 * 1e15)
+    assert figures["vramp_gain"] == pytest.approx(-10e-9 * (1.3119e-05 - 1.7189e-05) / (figures["cpd_ff"] * 1e-15 * -0.2))
+    assert figures["vramp_jump"] == pytest.approx((1.3375 - 1.3995) / -0.2)
+    assert figures["cpd_ratio"] == pytest.approx(figures["cpd_ff"] / 150.26)
+    assert figures["linear_code_errors"] == figures["log_code_errors"] == 0
+
+
+def test_pixel_without_a_trip_is_a_code_error(monkeypatch, tmp_path, header):
+    logs = fake_logs()
+    logs["log"] = logs["log"].replace("trip3 =", "other =")
+    monkeypatch.setattr(calibration, "run", lambda deck, folder, name: logs[name])
+    figures = calibration.calibrate(header, CASES / "flat.spice", tmp_path, 1.8, ROOT)
+    assert (figures["linear_code_errors"], figures["log_code_errors"]) == (0, 1)
+
+
+def test_rejected_schedule_is_eight_code_errors(monkeypatch, tmp_path, header):
+    monkeypatch.setattr(calibration, "run", lambda deck, folder, name: fake_logs()[name])
+
+    def reject(*arguments):
+        raise schedule.ScheduleError("abnormal termination at k = 6")
+
+    monkeypatch.setattr(calibration.schedule, "schedule", reject)
+    figures = calibration.calibrate(header, CASES / "flat.spice", tmp_path, 1.8, ROOT)
+    assert figures["linear_code_errors"] == figures["log_code_errors"] == 8
+
+
+def test_failed_measurement_fails_the_command(monkeypatch, tmp_path, header):
+    monkeypatch.setattr(calibration, "run", lambda deck, folder, name: fake_logs("t_step")[name])
+    with pytest.raises(CalibrationError, match="t_step"):
+        calibration.calibrate(header, CASES / "flat.spice", tmp_path, 1.8, ROOT)
+
+
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert calibration.main([]) == 1
+    assert "is not set" in capsys.readouterr().err
+
+
+def test_scale_deck_holds_each_step_after_its_lead():
+    result = pixel_schedule("log", 150e-15)
+    steps = calibration.staircase(result, -1.3)
+    deck, start = calibration.scale_deck(Path("header.spice"), Path("cells.spice"), 1.8, steps, result.t_max,
+                                         [1e-9] * 9)
+    for name in ("vvfunc", "vvramp"):
+        line = next(line for line in deck.splitlines() if line.startswith(name))
+        times = [float(value) for value in line.split("(")[1].rstrip(")").split()[0::2]]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+    assert deck.count("pixel_pwm\n") == 9 and ".include header.spice" in deck
