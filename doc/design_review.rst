@@ -9,7 +9,7 @@ mespix design review
 1. Scope
 ========
 
-This table follows every finding of "mespix design review", every case of its second review, every finding of its review of the revised pixel plan (Section 6) and of its review of the pixel layout and calibration work (Section 7), and the cases that the comparator's characterisation set on the pixel. Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending. The pixel's figures come from ``signoff run signoff/pixel_pwm_sky130.toml``, run through ``.ci/run`` on a clean clone on 2026-12-23 on commit 5fd3248, on the netlist extracted from the pixel's layout (the pixel's run). The schematic figures named below come from the same command on commit 2153745, before the layout was drawn, with a photodiode of 10 um x 10 um.
+This table follows every finding of "mespix design review", every case of its second review, every finding of its review of the revised pixel plan (Section 6) and of its review of the pixel layout and calibration work (Section 7), and the cases that the comparator's characterisation set on the pixel. Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending. The pixel's figures come from ``signoff run signoff/pixel_pwm_sky130.toml``, run through ``.ci/run`` on a clean clone on 2026-12-23 on commit 5fd3248, on the netlist extracted from the pixel's layout (the pixel's run). The schematic figures named below come from the same command on commit 2153745, before the layout was drawn, with a photodiode of 10 um x 10 um. The calibration figures come from the same command, run through ``.ci/run`` on a clean clone on 2026-12-23 on commit e007b71, which added the calibration bench to the same pixel (the calibration run).
 
 2. Findings of the design review
 ================================
@@ -26,8 +26,8 @@ The findings are listed in the following table.
      - state
    * - R1
      - A vramp step of the log-scale schedule pulls the floating photodiode down through C_IN, so the code-0 pixel holds code 1 unless the vramp gain is measured and applied.
-     - The calibration bench of the pixel. mespix.schedule is built, the bench is not.
-     - open, pixel_pwm_sky130:spec:calibration_log
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) measures the vramp gain G from two pulses at its own corner and applies each V_k as the vramp step (V_k - V_min) / G. G was -1.34, -1.35 and -1.32 at tt, ss and ff in the calibration run of Section 1, and the zero-current pixel held code 0 in both scales at every corner.
+     - covered
    * - R2
      - The fault dummies_deleted may escape LVS if the dummies are dropped as shorted devices.
      - The fault dummies_deleted, tried on a patched copy with ``signoff run --only lvs`` before it landed: LVS kept both dummies, which have gate, source and drain on different nets, and failed on the copy without them. It stands as a [[fault]] entry of comparator_sky130.
@@ -38,16 +38,16 @@ The findings are listed in the following table.
      - covered
    * - R4
      - Calibration at ss and ff cannot use the typical C_PD.
-     - The calibration bench, which measures C_PD at its own corner. Not built yet.
-     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) measures C_PD from the photodiode's ramp at 10 nA at its own corner: 152.3, 171.4 and 132.7 fF at tt, ss and ff, and row calibration_cpd_check holds it within 10 % of the pulse bench's cpd_ff at tt (1.013).
+     - covered
    * - R5
      - Two hand checks had the wrong sense: reversing the ramp flips only the delay term, and the supply check must divide by k.
      - The offset bench runs both ramp directions and prints the delay term (half the difference of the two crossings). The charge check of the offset bench (row charge_check of comparator_sky130) puts a known charge on x and compares the shift with -Q / C_IN at tt. The pixel's supply bench (benches/supply.sp) divides the first inverter's switching-point shift by the measured k = C_IN / C_X, and its row supply_check of pixel_pwm_sky130 met 0.937 at tt in the pixel's run (0.979 on the schematic).
      - covered
    * - L1
      - V_func and vramp stepped at the same instant leave the held value between codes.
-     - The calibration bench, with each V_func step leading its vramp step. mespix.schedule takes the larger P_k through its least process time. The bench is not built yet.
-     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) steps V_func 120 ns before each vramp step, and mespix.schedule takes P_k as the larger of the document's value and that lead plus the comparator's 30 ns. A lead of 20 ns left 30 mV of a 143 mV code step on hold at ss, in a run of the bench outside sign-off on 2026-12-23, which puts the time constant of SW and C_SH near 22 ns. With 120 ns every held level lay within 5 mV of its code in the calibration run.
+     - covered
    * - L2
      - guard_ring_removed escapes where devices carry their own rings, and a check that finds no channels passes.
      - The comparator is drawn with guard 0 and one ring of each kind encloses its channels (tests/test_comparator.py). The guard-ring check (mespix.checks.guard_rings, ``make rings``) reads the GDS with klayout.db, requires every NMOS channel inside a closed p+ ring on vss and every PMOS channel inside a closed n+ ring on vdd, with no more rings of each kind than the block draws (one for the comparator, two for the pixel), and fails when the channel counts differ from the schematic's, zero included. Its unit tests include per-device rings where one ring is drawn, an empty layout, a wrong top cell and a schematic with one nfet more, each of which fails. The fault guard_ring_removed is also an entry of pixel_pwm_sky130, where the check on the pixel's GDS finds 7 of its 16 NMOS channels outside every ring. The fault guard_ring_removed is a [[fault]] entry of comparator_sky130, caught by the check as a command fault in every sign-off run.
@@ -62,8 +62,8 @@ The findings are listed in the following table.
      - covered for the comparator
    * - B2
      - Calibration as separate pixel runs costs about 36 CPU minutes.
-     - The calibration bench with eight pixels in one transient. Not built yet.
-     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) runs the eight pixels and a zero-current pixel of one scale in one transient, and took about 25 s of CPU at each corner in runs of ``signoff sim`` on 2026-12-23.
+     - covered
    * - B3
      - CACE sweeps in CI would overrun the budget.
      - CACE runs outside CI, through ``make cace``. The comparator's datasheet (cace/comparator_sky130.yaml) ran 18 nominal points on 2026-12-22 on commit c593faf, and the whole ``make cace``, views and extraction included, took 83 s of user CPU. Its report is committed.
@@ -74,8 +74,8 @@ The findings are listed in the following table.
      - measured, stretch row missed at ff, listed as a comment in signoff/pending
    * - B5
      - Log-scale decisions could fall after the 150 us hold.
-     - t_max from the lowest test pixel, in the calibration bench. Not built yet.
-     - open, pixel_pwm_sky130:spec:calibration_log
+     - One I_0 of 1.35 nA for both scales (Q3), so t_max is 98 us to 127 us at the measured C_PD of ff to ss, inside the 150 us of the offset row.
+     - covered
 
 3. Cases of the second review
 =============================
@@ -100,8 +100,8 @@ Each case was checked with the shortest simulation that could show it, or, for a
      - fixed
    * - 3
      - The end of a frame is not defined, so returning vramp or V_func before readout overwrites held codes.
-     - Every pixel bench ends its frame with V_func at code 0 and then the vramp lift. The frame_end bench (benches/frame_end.sp) runs a zero-current pixel, moves V_func to the top code before the read and requires code 0 within 5 mV (row frame_end_code, 1.69 mV to 3.55 mV in the pixel's run) and the decision after the lift (row frame_end_trip, 8.4 ns to 10.8 ns after it). The calibration bench must still step V_func to code n - 1 before it reads hold.
-     - covered for the pixel; calibration open, unbuilt:case:frame_end
+     - Every pixel bench ends its frame with V_func at code 0 and then the vramp lift. The frame_end bench (benches/frame_end.sp) runs a zero-current pixel, moves V_func to the top code before the read and requires code 0 within 5 mV (row frame_end_code, 1.69 mV to 3.55 mV in the pixel's run) and the decision after the lift (row frame_end_trip, 8.4 ns to 10.8 ns after it). The calibration bench ends its frame the same way and steps V_func to code n - 1 before it reads hold.
+     - covered
 
 4. Findings of the review of the revised pixel plan
 ===================================================
@@ -122,8 +122,8 @@ The findings of "mespix design review", Section 6, are listed in the following t
      - covered
    * - P2
      - The vramp gain taken from the jump of pd is 7.6 times too small for the schedule.
-     - The calibration bench, which measures G from two pulses. Not built yet.
-     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) measures G from two pulses, G = -I_ph (T_step - T_plain) / (C dU) with dU = -0.2 V, and J apart with rst open and no photocurrent. Row gain_check holds G against -(C_RAMP / C_IN + J) at tt (1.021) and row jump_check holds J against C_RAMP C_IN / (C_X C_PD) at tt (1.179), with C_X, C_IN and C_RAMP read from the netlist that the bench simulates.
+     - covered
    * - P3
      - A fixed feedback capacitor reads the MiM corner as up to 73 mV of column error.
      - The column bench's feedback capacitor is a replica of the hold node: a second pixel, its SW and select gate open, its hold joined to the amplifier's input and every other port referred to the amplifier's output (benches/column.sp). Row readout_error met -0.49 mV to 0.80 mV at every corner in the pixel's run. On the extracted pixel, a replica of a kit MiM with the switch devices alone read -64 mV to +56 mV, because the extraction puts 13.4 fF of wiring with the MiM on hold, and in variants of the bench run outside sign-off on 2026-12-23 on the schematic, a fixed 220 fF feedback capacitor read up to 75.5 mV at ss and 55.8 mV at ff.
@@ -152,16 +152,16 @@ The findings of "mespix design review", Section 7, are listed in the following t
      - state
    * - Q1
      - Stepping vramp to V_k only at t_k gives one code too many to pixels that cross a run of V_k at V_min.
-     - The calibration bench, holding V_k and code n - k together over (t_(k-1), t_k]. Not built yet.
-     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) holds V_k and code n - k together over (t_(k-1), t_k]. Its unit tests replay both scales with ideal comparators at C_PD of 131, 150, 169 and 180 fF, with no code error, and show the one-code error of stepping only at t_k. The calibration run held every code at every corner.
+     - covered
    * - Q2
      - A pixel whose SW never opened reads code 0 when hold is read with V_func at code 0.
-     - The frame_end bench moves V_func to the top code before the read, and a zero-current pixel holds code 0 (row frame_end_code). The calibration bench must do the same.
-     - covered for the pixel; calibration open, unbuilt:case:frame_end
+     - The frame_end bench and the calibration bench move V_func to the top code before the read, and a zero-current pixel holds code 0 (rows frame_end_code and calibration_linear and calibration_log). A pixel without a trip counts as a code error in the calibration bench.
+     - covered
    * - Q3
      - t_max taken for each scale puts the linear scale's decisions past 150 us.
-     - One I_0 of 1.35 nA for both scales, in the calibration bench. With the pixel's C_PD of 131.1 fF to 169.0 fF in the pixel's run, t_max = C_PD (V_reset - V_min) / I_0 is 97 us to 125 us.
-     - open, pixel_pwm_sky130:spec:calibration_linear and calibration_log
+     - One I_0 of 1.35 nA for both scales in the calibration bench. With the bench's C_PD of 132.7 fF to 171.4 fF, t_max = C_PD (V_reset - V_min) / I_0 was 98 us to 127 us, and a unit test holds it under 150 us at 180 fF.
+     - covered
    * - Q4
      - The supply-current hand check leaves out the first inverter's current during integration.
      - The current bench's hand figure counts it, and also the first inverter's current below V_M after the decision, which at tt is about a third of the frame's charge (doc/pixel_pwm.rst, Section 5). Row current_check met 1.159 at tt in the pixel's run.

@@ -154,6 +154,10 @@ The benches are plain ngspice decks under benches/, run by ``signoff run signoff
      - one frame with no photocurrent, then V_func at the top code before the read
      - zero_error_mv, trip_margin_us
      - none, the figures are levels and times read directly
+   * - calibration
+     - a command bench (mespix.calibration): C_PD, G and J at the corner, then the eight pixels and a zero-current pixel of each n = 8 scale in one transient
+     - cpd_ff, vramp_gain, vramp_jump, linear_code_errors, log_code_errors
+     - J and G against the netlist's C_X, C_IN and C_RAMP, C_PD against the pulse bench (jump_check, gain_check, calibration_cpd_check)
 
 The width is measured against Eq. (1) with C_PD from the photodiode's own ramp, C_PD = I_ph (t_b - t_a) / (V_a - V_b) between V_a = V_reset - 50 mV and V_b = V_ref. The hand check of C_PD takes the comparator's load as C_IN (79 fF) in series with the rest of x (C_X of 185 fF, less C_IN), or 45 fF, plus 13.7 fF of vin's wiring to nets other than x, read from the comparator's extracted layout. On the schematic, which has no wiring, the ratio reads about 0.89.
 
@@ -180,7 +184,7 @@ The comparator lies between a south band of row lines (vss, vramp, az, az_b) and
 7. Characteristics
 ==================
 
-The figures of every row at tt, ss and ff, on the extracted layout and on the schematic, from the runs named there, are given in the README, Section 4.2.
+The figures of every row at tt, ss and ff, on the extracted layout and on the schematic, from the runs named there, are given in the README, Section 4.2. The calibration bench's figures, the schedule at each corner and the held code of every pixel are given in the README, Section 5.1.
 
 On the schematic, the width error is about -0.5 % at every current and corner. The junction capacitance of the photodiode is lower near V_reset than over the ramp, so the first 50 mV, which the measurement of C_PD leaves out, discharge faster than Eq. (1) assumes. With C_PD at 138 fF, of which 94 fF is junction, a hand estimate from the model's grading coefficient gives about -0.4 %. The comparator's delay appears at 100 nA, most at ss, where the error is +0.13 % on the schematic and +1.73 % on the layout, where y, out and out_b couple onto pd at the decision.
 
@@ -203,7 +207,7 @@ The comparator's characterisation and the second review of "mespix architecture"
      - the column bench reads 0.4, 0.9 and 1.4 V through the select gate into a charge amplifier at V_cm, row readout_error at every corner
    * - frame end
      - V_func returns to code 0, then vramp lifts the trip point above V_reset until the read ends
-     - every bench ends its frame so, and the frame_end bench holds code 0 in a zero-current pixel after V_func has moved to the top code (rows frame_end_code and frame_end_trip). The calibration bench, not built yet, must step V_func to code n - 1 before it reads hold.
+     - every bench ends its frame so, and the frame_end bench holds code 0 in a zero-current pixel after V_func has moved to the top code (rows frame_end_code and frame_end_trip). The calibration bench ends its frame the same way and moves V_func to code n - 1 before it reads hold.
    * - auto-zero drive
      - az and az_b switch with edges in the range over which the offset meets its design target (8 ns to 42 ns at every corner)
      - every bench drives them with 10 ns edges, the edges of the comparator's sign-off
@@ -214,4 +218,4 @@ The comparator's characterisation and the second review of "mespix architecture"
 9. What was not run
 ===================
 
-The calibration rows wait for the calibration bench, and each is a row of signoff/pending. The area goal of 1200 um2 is missed at 1408 um2 and stands in signoff/pending with its reason. Antenna rules and density rules are not run by the sign-off. The 4x4 tile is not built, so abutment of the pixel with its neighbours has not been checked.
+The area goal of 1200 um2 is missed at 1408 um2 and stands in signoff/pending with its reason. Antenna rules and density rules are not run by the sign-off. The 4x4 tile is not built, so abutment of the pixel with its neighbours has not been checked.

@@ -276,7 +276,71 @@ The schedule is printed as a table by a command, for example for the logarithmic
 
     python -m mespix schedule --scale log --n 8 --cpd 138.4e-15 --i0 1.35e-9 --vreset 1.4 --vmin 0.4 --vmax 1.4
 
-t_max defaults to C (V_reset - V_min) / I_0 and Delta t to t_max / 10000. `--least` raises every P_k to a given time, rounded up to Delta t. The unit tests (tests/test_schedule.py) hold a case of n = 4 worked by hand with both branches of the algorithm, cases just past each limit of the algorithm, the document's own setting of n = 64 for both scales and the reduced n = 8 scales at the pixel's levels, and missing, garbled and unordered inputs. The planted fault schedule_swapped exchanges V_min and V_max inside the module, and these tests catch it as a command fault of pixel_pwm_sky130 (`make schedule-tests`). The calibration itself runs in the calibration bench, which is not built yet.
+t_max defaults to C (V_reset - V_min) / I_0 and Delta t to t_max / 10000. `--least` raises every P_k to a given time, rounded up to Delta t. The unit tests (tests/test_schedule.py) hold a case of n = 4 worked by hand with both branches of the algorithm, cases just past each limit of the algorithm, the document's own setting of n = 64 for both scales and the reduced n = 8 scales at the pixel's levels, and missing, garbled and unordered inputs. The planted fault schedule_swapped exchanges V_min and V_max inside the module, and these tests catch it as a command fault of pixel_pwm_sky130 (`make schedule-tests`). The calibration itself runs in the calibration bench of Section 5.1.
+
+### 5.1 Calibration bench
+
+The calibration bench (mespix/calibration.py) is a command bench of signoff/pixel_pwm_sky130.toml that runs once for each corner on the extracted pixel. It measures C_PD from the photodiode's ramp at 10 nA down to V_min, the vramp gain G from two pulses at 10 nA with and without a vramp step of -0.2 V shortly after rst falls, and the jump J of pd for that step with rst open and no photocurrent. It then asks mespix.schedule for the schedule of each n = 8 scale with I_0 = 1.35 nA and t_max = C_PD (V_reset - V_min) / I_0, applies each V_k as the vramp step (V_k - V_min) / G and holds V_k with code n - k over (t_(k-1), t_k]. Each V_func step leads its vramp step by 120 ns, about five time constants of SW and C_SH at ss, and P_k is the larger of the document's value and that lead plus the comparator's 30 ns. Eight pixels at the middles of the code bins and one without photocurrent run in one transient a scale. After the frame end V_func moves to code 7 before hold is read, and a pixel whose held level is not within half a code of its expected code, or that never tripped, is a code error.
+
+The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c), run through `.ci/run` on a clean clone on 2026-12-23 on commit e007b71, read from the command's log at each corner. Both calibration rows read 0 code errors at tt, ss and ff. The measured figures and their checks at one point are given in the following table.
+
+| figure | tt | ss | ff | check at tt |
+|---|---|---|---|---|
+| C_PD (fF) | 152.3 | 171.4 | 132.8 | 1.013 times the pulse bench's cpd_ff (calibration_cpd_check, 0.9 to 1.1) |
+| G | -1.336 | -1.350 | -1.325 | 1.021 times -(C_RAMP / C_IN + J) (gain_check, 0.8 to 1.25) |
+| J | 0.310 | 0.321 | 0.302 | 1.179 times C_RAMP C_IN / (C_X C_PD) (jump_check, 0.8 to 1.25) |
+| linear_code_errors | 0 | 0 | 0 | |
+| log_code_errors | 0 | 0 | 0 | |
+
+C_X, C_IN and C_RAMP of the hand checks are read from the netlist that the bench simulates, with the MiM constants of the corner. The measured J is 1.15 to 1.24 times the hand figure at the three corners. The hand figure takes the gates on x at their full oxide capacitance and leaves out the first inverter's Miller effect, and which of these accounts for the difference was not tested.
+
+The schedules at each corner, as the schedule command prints them (`python -m mespix schedule --scale SCALE --n 8 --cpd C --i0 1.35e-9 --vreset 1.4 --vmin 0.4 --vmax 1.4 --least 150e-9` with the measured C_PD), are given in the following two tables, the linear scale first. t_8 = t_max and V_8 = V_max = 1.4 V.
+
+| k | code | i_k (nA) | t_k tt (us) | V_k tt (V) | t_k ss (us) | V_k ss (V) | t_k ff (us) | V_k ff (V) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 7 | 2.268 | 67.143 | 0.40 | 75.575 | 0.40 | 58.538 | 0.40 |
+| 2 | 6 | 1.944 | 78.331 | 0.40 | 88.169 | 0.40 | 68.293 | 0.40 |
+| 3 | 5 | 1.62 | 93.998 | 0.40 | 105.802 | 0.40 | 81.951 | 0.40 |
+| 4 | 4 | 1.296 | 112.157 | 0.45 | 126.292 | 0.45 | 97.704 | 0.45 |
+| 5 | 3 | 0.972 | 112.314 | 0.69 | 126.457 | 0.69 | 97.861 | 0.69 |
+| 6 | 2 | 0.648 | 112.472 | 0.93 | 126.623 | 0.93 | 98.019 | 0.93 |
+| 7 | 1 | 0.324 | 112.630 | 1.17 | 126.788 | 1.17 | 98.176 | 1.17 |
+
+| k | code | i_k (nA) | t_k tt (us) | V_k tt (V) | t_k ss (us) | V_k ss (V) | t_k ff (us) | V_k ff (V) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 7 | 23.1 | 6.598 | 0.40 | 7.427 | 0.40 | 5.753 | 0.40 |
+| 2 | 6 | 9.331 | 16.320 | 0.40 | 18.370 | 0.40 | 14.229 | 0.40 |
+| 3 | 5 | 3.769 | 40.412 | 0.40 | 45.487 | 0.40 | 35.233 | 0.40 |
+| 4 | 4 | 1.522 | 100.043 | 0.40 | 112.607 | 0.40 | 87.222 | 0.40 |
+| 5 | 3 | 0.6147 | 112.314 | 0.95 | 126.457 | 0.95 | 97.861 | 0.95 |
+| 6 | 2 | 0.2483 | 112.472 | 1.22 | 126.623 | 1.22 | 98.019 | 1.22 |
+| 7 | 1 | 0.1003 | 112.630 | 1.33 | 126.788 | 1.33 | 98.176 | 1.33 |
+
+The held level of every pixel is given in the following two tables, the linear scale first, with each pixel's trip time from the start of integration. The pixels of the lower bins trip on the vramp steps of the last intervals, the pixel of the lowest bin when the trip point reaches V_max at t_7, and the zero-current pixel on the frame-end lift.
+
+| pixel (nA) | expected code | tt: trip (us), held (V), code | ss | ff |
+|---|---|---|---|---|
+| 4.536 | 7 | 33.428, 1.4012, 7 | 37.707, 1.4006, 7 | 29.136, 1.3996, 7 |
+| 2.1 | 6 | 72.160, 1.2591, 6 | 81.361, 1.2586, 6 | 62.923, 1.2578, 6 |
+| 1.775 | 5 | 85.355, 1.1172, 5 | 96.234, 1.1166, 5 | 74.433, 1.1173, 5 |
+| 1.449 | 4 | 99.186, 0.9747, 4 | 111.828, 0.9742, 4 | 86.501, 0.9755, 4 |
+| 1.122 | 3 | 112.165, 0.8294, 3 | 126.307, 0.8300, 3 | 97.711, 0.8301, 3 |
+| 0.7936 | 2 | 112.323, 0.6870, 2 | 126.472, 0.6866, 2 | 97.869, 0.6880, 2 |
+| 0.4582 | 1 | 112.482, 0.5449, 1 | 126.638, 0.5443, 1 | 98.027, 0.5462, 1 |
+| 0.162 | 0 | 112.640, 0.4029, 0 | 126.804, 0.4021, 0 | 98.184, 0.4044, 0 |
+| 0 | 0 | 112.912, 0.4027, 0 | 127.079, 0.4018, 0 | 98.456, 0.4041, 0 |
+
+| pixel (nA) | expected code | tt: trip (us), held (V), code | ss | ff |
+|---|---|---|---|---|
+| 46.21 | 7 | 3.292, 1.4019, 7 | 3.729, 1.4015, 7 | 2.866, 1.4021, 7 |
+| 14.68 | 6 | 10.338, 1.2595, 6 | 11.677, 1.2590, 6 | 9.007, 1.2599, 6 |
+| 5.93 | 5 | 25.566, 1.1172, 5 | 28.846, 1.1167, 5 | 22.281, 1.1178, 5 |
+| 2.395 | 4 | 63.245, 0.9746, 4 | 71.317, 0.9741, 4 | 55.142, 0.9755, 4 |
+| 0.9673 | 3 | 100.053, 0.8293, 3 | 112.620, 0.8300, 3 | 87.230, 0.8299, 3 |
+| 0.3907 | 2 | 112.325, 0.6870, 2 | 126.474, 0.6867, 2 | 97.870, 0.6880, 2 |
+| 0.1578 | 1 | 112.486, 0.5453, 1 | 126.653, 0.5446, 1 | 98.029, 0.5466, 1 |
+| 0.05014 | 0 | 112.648, 0.4039, 0 | 126.837, 0.4029, 0 | 98.188, 0.4054, 0 |
+| 0 | 0 | 112.912, 0.4027, 0 | 127.079, 0.4018, 0 | 98.456, 0.4041, 0 |
 
 ## 6. Open items
 
