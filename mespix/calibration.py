@@ -1,14 +1,7 @@
 # ----------------------------------------------------------------------
 # calibration.py                   calibration bench of the PWM pixel
 # ----------------------------------------------------------------------
-"""python -m mespix.calibration, a command bench run by signoff once a corner.
-
-It measures C_PD, the vramp gain G and the jump J of the pixel at its own
-corner, asks mespix.schedule for the schedule of each n = 8 scale, and runs
-eight pixels at the middles of the code bins and one without photocurrent
-in one transient a scale, counting the pixels whose held V_func is not
-within half a code of the expected code.
-"""
+"""python -m mespix.calibration, a command bench that signoff runs once a corner."""
 
 from __future__ import annotations
 
