@@ -126,7 +126,7 @@ The findings of "mespix design review", Section 6, are listed in the following t
      - covered
    * - P3
      - A fixed feedback capacitor reads the MiM corner as up to 73 mV of column error.
-     - The column bench's feedback capacitor is a replica of the hold node: a second pixel, its SW and select gate open, its hold joined to the amplifier's input and every other port referred to the amplifier's output (benches/column.sp). Row readout_error met -0.49 mV to 0.80 mV at every corner in the pixel's run. On the extracted pixel, a replica of a kit MiM with the switch devices alone read -64 mV to +56 mV, because the extraction puts 13.4 fF of wiring with the MiM on hold, and in variants of the bench run outside sign-off on 2026-12-23 on the schematic, a fixed 220 fF feedback capacitor read up to 75.5 mV at ss and 55.8 mV at ff.
+     - The column bench's feedback capacitor is a replica of the hold node: a second pixel, its SW and select gate open, its hold joined to the amplifier's input and every other port referred to the amplifier's output (benches/column.sp). Row readout_error met -0.49 mV to 0.80 mV at every corner in the pixel's run. On an earlier state of the extracted pixel, in a sign-off run outside the project's history on 2026-12-23, a replica of a kit MiM with the switch devices alone read -64 mV to +56 mV, because the extraction puts wiring on hold that comes with the MiM, and in variants of the bench run outside sign-off on 2026-12-23 on the schematic, a fixed 220 fF feedback capacitor read up to 75.5 mV at ss and 55.8 mV at ff.
      - covered
    * - P4
      - The supply-step stretch row sits at its 10 % limit.
@@ -135,7 +135,7 @@ The findings of "mespix design review", Section 6, are listed in the following t
 
 The same section of the review also finds that the first comparator layout routes its track channels on metal3, which cannot stay under a capacitor array placed over the rows. The comparator is now drawn with its array over the device rows and routes below it in local interconnect, metal1 and metal2 only. The layout generator fails when the block's own routing puts metal3 or metal4 under the array outside a bottom-plate contact window (capacitor_array.keep_clear and its unit tests), and the goal comparator.area_um2 of comparator_sky130 holds the area at most 720 um2 (628 um2 in the sign-off run of 2026-12-22 on commit 0b90aa4). This finding is covered.
 
-In the pixel, the comparator is placed as its generator draws it, and the pixel keeps vfunc, sel, sel_b and col away from pd: in the pixel's run the extraction couples pd to vfunc by 0.098 fF, to sel and sel_b by 0.052 fF and 0.051 fF and to col not at all, which moves the trip at 1 nA by at most about 98 ns for a full step (README, Section 4.2.3). A vss track lies between the out jog and the col jog, because a decision in one row would otherwise couple 0.9 fF onto col while another row is read.
+In the pixel, the comparator is placed as its generator draws it, and the pixel keeps vfunc, sel, sel_b and col away from pd: in the pixel's run the extraction couples pd to vfunc by 0.098 fF, to sel and sel_b by 0.052 fF and 0.051 fF and to col not at all, which moves the trip at 1 nA by at most about 98 ns for a full step (README, Section 4.2.3). A vss track lies between the out jog and the col jog, because in an extraction of an earlier state of the layout without it, outside sign-off on 2026-12-23, out coupled 0.9 fF onto col, so a decision in one row would disturb a read in another.
 
 5. Findings of the review of the pixel layout and calibration work
 ==================================================================

@@ -74,7 +74,7 @@ The devices and the reason for each size are listed in the following table. All 
    * - photodiode
      - D1
      - sky130_fd_pr__diode_pw2nd_05v5, 9 um x 9 um (area 81 um2, perimeter 36 um)
-     - C_PD with the comparator's input load lies between 100 fF and 180 fF at every corner. 10 um x 10 um gave 189.5 fF at ss on the extracted layout, because the comparator's vin carries about 28 fF of wiring there
+     - C_PD with the comparator's input load lies between 100 fF and 180 fF at every corner. 10 um x 10 um gave 189.5 fF at ss on the extracted layout, where pd carries about 28 fF of wiring
    * - reset switch
      - MRST*
      - NMOS and PMOS 0.84/0.15, dummies 0.42/0.15
@@ -169,7 +169,7 @@ The supply bench measures k from the jump of x while vrst moves pd by 0.8 V (abo
 
 The current bench's hand figure has four parts: the first inverter at its switching point from the start of auto-zero until vrst moves pd, its mean current over a DC sweep of x from V_M to V_M + k (V_reset - V_ref) times the pulse width, its mean current below V_M after the decision until the lift, and about 20 fF of later-stage nodes charged once a frame. The third part is not in the hand check of "mespix architecture", Section 6. x goes on falling after the decision, and at tt that part is about a third of the frame's charge. Without it, the measured current was about 1.8 times the hand figure at tt in a run of the bench outside sign-off, so a correct design would fail the check. The frame of this bench runs from the start of auto-zero to 1 us after the lift, 18.2 us at 10 nA. The replica inverters in the supply and current benches carry the comparator's sizes as numbers, so they must be changed with the comparator.
 
-The column amplifier is an ideal op-amp with one pole at a unity-gain frequency of 1 GHz, reset until 50 ns before sel rises. Its feedback capacitor is a replica of the hold node: a second pixel, the same extracted cell, with az high so that out holds SW open and with its select gate open, as the pixel stands before sel rises. Its hold joins the amplifier's input, and every other port is referred to the amplifier's output through an ideal source of its level less V_cm. The replica's hold then moves against its own rails as the pixel's hold does, so its MiM, wiring, junction and channel charges follow the pixel's over the same swing, and the MiM corner cancels. A replica of a kit MiM with the switch devices alone read -64 mV to +56 mV on the extracted pixel, because the extraction puts 13.4 fF of wiring on hold with the MiM (an extraction of the same layout without C_SH gives 1.5 fF from hold to vss, against 14.9 fF with it). readout_error_mv is the amplifier's output step, negated because the amplifier inverts, less V_hold - V_cm. In runs of variants of this bench outside sign-off, on the schematic of commit 2153745 on 2026-12-23, a fixed 220 fF feedback capacitor read +75.5 mV and -73.9 mV at ss and -54.3 mV and +55.8 mV at ff at the ends of the range, and replica devices tied to the rails read about 10 mV at every corner.
+The column amplifier is an ideal op-amp with one pole at a unity-gain frequency of 1 GHz, reset until 50 ns before sel rises. Its feedback capacitor is a replica of the hold node: a second pixel, the same extracted cell, with az high so that out holds SW open and with its select gate open, as the pixel stands before sel rises. Its hold joins the amplifier's input, and every other port is referred to the amplifier's output through an ideal source of its level less V_cm. The replica's hold then moves against its own rails as the pixel's hold does, so its MiM, wiring, junction and channel charges follow the pixel's over the same swing, and the MiM corner cancels. A replica of a kit MiM with the switch devices alone read -64 mV to +56 mV on an earlier state of the extracted pixel, in a sign-off run outside the project's history on 2026-12-23. The extraction puts wiring on hold that comes with the MiM: in extractions of that state by batch Magic, hold had 14.9 fF to vss with C_SH and 1.5 fF without it. readout_error_mv is the amplifier's output step, negated because the amplifier inverts, less V_hold - V_cm. In runs of variants of this bench outside sign-off, on the schematic of commit 2153745 on 2026-12-23, a fixed 220 fF feedback capacitor read +75.5 mV and -73.9 mV at ss and -54.3 mV and +55.8 mV at ff at the ends of the range, and replica devices tied to the rails read about 10 mV at every corner.
 
 6. Layout
 =========

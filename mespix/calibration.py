@@ -31,6 +31,7 @@ EDGE = 10e-9
 I_MEASURE = 10e-9
 STEP = -0.2                           # dU of the gain and jump measurement
 SPICE_TIMEOUT = 600                   # seconds of wall time for one ngspice run
+OXIDE = 8.3e-15                       # F/um2 of the 1.8 V devices' gates, for the hand check of C_X
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -192,7 +193,7 @@ def coupling(netlist: Path, camimc: float, cpmimc: float) -> dict:
             farads = _farads(words[3])
         elif "fet_01v8" in line and len(words) > 3 and words[2] == x:
             nets = [x, "gate"]
-            farads = 8.3e-15 * float(values["w"]) * float(values["l"])
+            farads = OXIDE * float(values["w"]) * float(values["l"])
         else:
             continue
         partner = nets[1] if nets[0] == x else nets[0]

@@ -140,14 +140,14 @@ def test_coupling_of_the_extracted_pixel():
     parts = calibration.coupling(CASES / "flat.spice", 2.00e-15, 0.19e-15)
     assert parts["c_in"] == pytest.approx(2 * UNIT + 1e-15)
     assert parts["c_ramp"] == pytest.approx(2 * UNIT + 2e-15)
-    gates = 8.3e-15 * (1 * 0.5 + 2 * 0.5)
+    gates = calibration.OXIDE * (1 * 0.5 + 2 * 0.5)
     assert parts["c_x"] == pytest.approx(4 * UNIT + 3e-15 + 3e-15 + gates)
 
 
 def test_coupling_of_the_schematic():
     parts = calibration.coupling(CASES / "hierarchy.spice", 2.00e-15, 0.19e-15)
     assert (parts["c_in"], parts["c_ramp"]) == pytest.approx((UNIT, UNIT))
-    assert parts["c_x"] == pytest.approx(2 * UNIT + 8.3e-15 * 0.5)
+    assert parts["c_x"] == pytest.approx(2 * UNIT + calibration.OXIDE * 0.5)
 
 
 @pytest.mark.parametrize("name", ["no_capacitor.spice", "capacitors.spice"])

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 from mespix import straps
 from mespix.blocks import comparator
-from mespix.cell import Box, Cell, Device
+from mespix.cell import Box, Cell, Device, bounding
 from mespix.kits import get_kit
 from mespix.primitives import guard_ring, switch
 from mespix.primitives.channel import TRACK_PITCH, Channel
@@ -111,8 +111,8 @@ def _strap(drawn, net: str) -> Box:
     return min((shape.box for shape in drawn.terminals[net] if shape.layer == "metal1"), key=lambda box: box.x0)
 
 
-def _gates(kit, sizes: dict, x: float, nmos_y: float, pmos_y: float) -> list[Gate]:
-    """The three gates, NMOS halves on one row and PMOS halves above, each net on one column.
+def _gates(kit, sizes: dict, x: float, nmos_y: float, gap: float) -> list[Gate]:
+    """The three gates, NMOS halves on one row and PMOS halves GAP above it, each net on its own columns.
 
     Each PMOS half is shifted so that its middle gap lies over the NMOS half's.
     a and b then fall on both halves' metal2 stubs, the PMOS gate's net runs
@@ -132,7 +132,7 @@ def _gates(kit, sizes: dict, x: float, nmos_y: float, pmos_y: float) -> list[Gat
         gap_p = (_stub(pmos, a, True).x1 + _stub(pmos, b, False).x0) / 2
         origin = kit.snap(x + STRAP_REACH)
         nmos = _moved(nmos, origin, nmos_y)
-        pmos = _moved(pmos, kit.snap(origin + gap_n - gap_p), pmos_y)
+        pmos = _moved(pmos, kit.snap(origin + gap_n - gap_p), 0.0)
 
         east_edge = max(nmos.regions["nmos"].x1, pmos.regions["pmos"].x1)
         columns = {gate_n: [kit.snap(origin - STRAP_REACH), kit.snap(east_edge + STRAP_REACH)],
@@ -147,18 +147,23 @@ def _gates(kit, sizes: dict, x: float, nmos_y: float, pmos_y: float) -> list[Gat
             outer = columns[gate_n][1 if east else 0]
             middle = columns[gate_p][0]
             columns[net] = [kit.snap(min(max((outer + middle) / 2, low), high))]
-        gap = min(_stub(half, b, False).x0 - _stub(half, a, True).x1 for half in (nmos, pmos))
-        if gap < wire.width + 2 * wire.spacing:
+        room = min(_stub(half, b, False).x0 - _stub(half, a, True).x1 for half in (nmos, pmos))
+        if room < wire.width + 2 * wire.spacing:
             raise ValueError(f"{prefix}: no room for the {gate_p} column between the stubs")
         gates.append(Gate(prefix, nets, nmos, pmos, columns))
         right = max(nmos.cell.outline(for_kit(kit.name).footprint).x1,
                     pmos.cell.outline(for_kit(kit.name).footprint).x1)
         x = kit.snap(right + SWITCH_GAP)
+
+    # PMOS row above the tallest NMOS half
+    pmos_y = kit.snap(max(gate.nmos.regions["nmos"].y1 for gate in gates) + gap)
+    for gate in gates:
+        _moved(gate.pmos, 0.0, pmos_y)
     return gates
 
 
 def _gate_wiring(cell: Cell, kit, gate: Gate) -> dict:
-    """Straps run out to the NMOS gate's column and vias on every landing; returns net -> (low, high) y."""
+    """Straps run out to the NMOS gate's two columns and vias on every landing; returns net -> (low, high) y."""
     a, b, gate_n, gate_p = gate.nets
     via = kit.via("metal1", "metal2")
     half = via.size / 2 + via.lower_margin
@@ -262,10 +267,8 @@ def build(kit_name: str = "sky130") -> Cell:
     reach_p = guard_ring.clearance("ntap", kit=kit.name)
     start = snap(ring_geometry.outer.x1 + RING_SPACE + 2.0 + reach_n)
     nmos_y = snap(region_y + reach_n)
-    gates = _gates(kit, sizes, start, nmos_y, 0.0)
-    nmos_top = max(gate.nmos.regions["nmos"].y1 for gate in gates)
-    pmos_base = snap(nmos_top + reach_n + kit.rules["ptap_to_nwell"] + reach_p)
-    gates = _gates(kit, sizes, start, nmos_y, pmos_base)
+    gates = _gates(kit, sizes, start, nmos_y, reach_n + kit.rules["ptap_to_nwell"] + reach_p)
+    pmos_base = snap(gates[0].pmos.regions["pmos"].y0)
 
     # out and out_b rise from the comparator past the band to their jogs, clear of every column
     columns = [x for gate in gates for xs in gate.columns.values() for x in xs]
@@ -278,7 +281,7 @@ def build(kit_name: str = "sky130") -> Cell:
         boxes = [getattr(gate, kind).regions[kind] for gate in gates]
         reaches = [Box(snap(column - 0.25), y, snap(column + 0.25), y + 0.1)
                    for gate in gates for column in gate.columns[gate.nets[2]]]
-        regions[kind] = _union(boxes + reaches)
+        regions[kind] = bounding(boxes + reaches)
     for gate in gates:
         cell.place(gate.nmos.cell)
         cell.place(gate.pmos.cell)
@@ -309,7 +312,7 @@ def build(kit_name: str = "sky130") -> Cell:
     # hold capacitor over the switches, its top plate out west on metal4 to a stack down to metal2
     params = {"w": sizes["hold"], "l": sizes["hold"], "nx": 1, "ny": 1}
     unit = writer.footprint("mim", params)
-    devices = _union([getattr(gate, kind).regions[kind] for gate in gates for kind in ("nmos", "pmos")])
+    devices = bounding([getattr(gate, kind).regions[kind] for gate in gates for kind in ("nmos", "pmos")])
     cap_x = snap(devices.center[0] - unit.box.width / 2)
     cap_y = snap(region_y)
     cell.add_device(Device("C1", "mim", cap_x, cap_y, params, {"top": "hold", "bottom": "vss"}))
@@ -351,13 +354,6 @@ def _tie(cell: Cell, kit, channel: Channel, net: str, x: float, ring, slot: int)
     y = kit.snap(ring.outer.y0 + ring.width / 2)
     straps.via_stack(cell, kit, x, y, "metal1", "metal2", net)
     channel.stub(cell, net, x, y, slot)
-
-
-def _union(boxes) -> Box:
-    result = boxes[0]
-    for box in boxes[1:]:
-        result = result.union(box)
-    return result
 
 
 def _labels(cell: Cell, kit, south: Channel, north: Channel, col_x: float, pin_x: float, ports: dict,

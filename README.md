@@ -12,7 +12,7 @@ The blocks built so far are listed in the following table.
 | primitive test structures | SKY130 | spice/sky130/*.spice | mespix/blocks/structures.py | signoff/primitives_sky130.toml |
 | PWM pixel | SKY130 | xschem/sky130/pixel_pwm.sch | mespix/blocks/pixel_pwm.py | signoff/pixel_pwm_sky130.toml |
 
-The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), the guard-ring check (mespix/checks/guard_rings.py), the V_ref schedule (mespix/schedule.py, Section 5) and a layout picture rendered by KLayout in batch (mespix/picture.py, `make pictures`). Blocks draw their device rows and join them on horizontal metal1 tracks through two shared modules (mespix/primitives/device_rows.py and mespix/primitives/channel.py). The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
+The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), the guard-ring check (mespix/checks/guard_rings.py), the V_ref schedule (mespix/schedule.py, Section 5) and a layout picture rendered by KLayout in batch (mespix/picture.py, `make pictures`). The comparator draws its device rows with mespix/primitives/device_rows.py, and the comparator and the pixel join their devices to horizontal metal1 tracks through mespix/primitives/channel.py. The pixel's transmission gates are drawn by the switch primitive and do not use the device rows. The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
 
 The views of the comparator are listed in the following table. The datasheet, "Auto-zeroed comparator, SKY130" (doc/comparator_sky130.rst), gives its ports, sizes and characteristics at every corner.
 
@@ -238,7 +238,7 @@ The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff
 | frame_end_code | frame_end.zero_error_mv (mV) | no photocurrent | 2.41 / 1.69 / 3.55 | 0.11 / -0.07 / 0.45 | -5 to 5 |
 | frame_end_trip | frame_end.trip_margin_us (ns) | no photocurrent | 9.1 / 10.8 / 8.4 | 7.9 / 8.8 / 7.6 | 0 to 1000 |
 
-Every row but the two calibration rows is met on the extracted pixel. The supply_step stretch row misses its 10 % at tt and ff, because the first inverter's switching point follows vdd (design review P4), and the supply_current stretch row reads 10.58 uA at ff against at most 10 uA. Both gate nothing and are listed as comments in signoff/pending. The sample error grew by about 1.3 mV to 1.5 mV on the layout. The switches' own wiring couples hold to out, out_b, sel and sel_b by 0.65 fF to 0.74 fF each, and the layout puts a column of each gate net on both sides of a and b, so that the edges of each pair cancel on hold (0.744 fF to out against 0.734 fF to out_b).
+Every row but the two calibration rows is met on the extracted pixel. The supply_step stretch row misses its 10 % at tt and ff, because the first inverter's switching point follows vdd (design review P4), and the supply_current stretch row reads 10.58 uA at ff against at most 10 uA. Both gate nothing and are listed as comments in signoff/pending. The sample error grew by 0.9 mV to 1.8 mV on the layout. The switches' own wiring couples hold to out, out_b, sel and sel_b by 0.67 fF to 0.76 fF each in the layout run's extraction, and the layout puts a column of each gate net on both sides of a and b, so that the edges of each pair nearly cancel on hold (0.759 fF to out against 0.742 fF to out_b).
 
 Each bench has a check at one point at tt in a row of the project's own configuration, with the results of the layout run given in the following table.
 
@@ -252,7 +252,7 @@ Each bench has a check at one point at tt in a row of the project's own configur
 | current_check | supply current over the first inverter's and later stages' charge | 1.159 | 0.7 to 1.4 |
 | readout_check | error of a select gate without dummies over its channel and overlap charge | 0.956 | 0.8 to 1.25 |
 
-hold_check and droop_check read 0.88 on the layout against 0.98 on the schematic. The extraction puts 19.6 fF of wiring on hold, 14.9 fF of it to vss, and 13.4 fF of that comes with the MiM itself (an extraction of the same layout without C_SH gives 1.5 fF to vss), while the hand figures take C_SH from the kit's model alone.
+hold_check and droop_check read 0.88 on the layout against 0.98 on the schematic. The layout run's extraction puts 19.3 fF of wiring on hold, 14.6 fF of it to vss, while the hand figures take C_SH from the kit's model alone. Most of it comes with the MiM itself: in extractions of an earlier state of this layout by batch Magic outside sign-off on 2026-12-23, hold had 14.9 fF to vss with C_SH and 1.5 fF without it.
 
 #### 4.2.3 Coupling onto the photodiode
 
