@@ -93,6 +93,14 @@ def stack(drawing, x, y, missing=None):
             drawing.box(layer, x - half, y - half, x + half, y + half)
 
 
+def two_nfets():
+    """Two nfets 3 um apart, the layout of pair.spice before its rings."""
+    drawing = Drawing()
+    nfet(drawing, 0.0, 0.0)
+    nfet(drawing, 3.0, 0.0)
+    return drawing
+
+
 def pair(tmp_path, rings, order=(0, 1), labels=("vss",)):
     """Two nfets, left and right, with rings around the listed ones: 'both', 0 or 1."""
     drawing = Drawing()
@@ -309,9 +317,7 @@ def test_one_device_outside_every_ring_fails_naming_it(tmp_path, ringed, where, 
 
 
 def test_both_devices_outside_every_ring_fail(tmp_path):
-    drawing = Drawing()
-    nfet(drawing, 0.0, 0.0)
-    nfet(drawing, 3.0, 0.0)
+    drawing = two_nfets()
     ring(drawing, 10.0, 0.0, 11.0, 1.0, ["vss"])
     fails(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice",
           r"^no closed p\+ ring encloses all 2 NMOS channels \(1 closed p\+ ring found\), "
@@ -319,9 +325,7 @@ def test_both_devices_outside_every_ring_fail(tmp_path):
 
 
 def test_nested_rings_are_each_reported(tmp_path):
-    drawing = Drawing()
-    nfet(drawing, 0.0, 0.0)
-    nfet(drawing, 3.0, 0.0)
+    drawing = two_nfets()
     ring(drawing, -0.4, -0.4, 1.2, 0.82, ["vss"])
     ring(drawing, -1.4, -1.4, 4.2, 1.82, ["vss"])
     assert str(check(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", cell="pair", rings=2)) == (
@@ -330,9 +334,7 @@ def test_nested_rings_are_each_reported(tmp_path):
 
 
 def test_inner_ring_on_another_net_inside_a_ring_on_vss_passes(tmp_path):
-    drawing = Drawing()
-    nfet(drawing, 0.0, 0.0)
-    nfet(drawing, 3.0, 0.0)
+    drawing = two_nfets()
     ring(drawing, -0.4, -0.4, 1.2, 0.82, ["out"])
     ring(drawing, -1.4, -1.4, 4.2, 1.82, ["vss"])
     assert str(check(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice", cell="pair")) == (
@@ -340,9 +342,7 @@ def test_inner_ring_on_another_net_inside_a_ring_on_vss_passes(tmp_path):
 
 
 def test_second_ring_on_another_net_fails_naming_it(tmp_path):
-    drawing = Drawing()
-    nfet(drawing, 0.0, 0.0)
-    nfet(drawing, 3.0, 0.0)
+    drawing = two_nfets()
     ring(drawing, -0.4, -0.4, 1.2, 0.82, ["vss"])
     ring(drawing, 2.6, -0.4, 4.2, 0.82, ["out"])
     fails(drawing.write(tmp_path / "pair.gds"), CASES / "pair.spice",
@@ -418,9 +418,7 @@ def test_no_label_names_the_ground(tmp_path):
 
 @pytest.mark.parametrize("missing", [None, "licon", "mcon", "via1", "via2", "via3"])
 def test_ring_reaches_its_label_through_every_cut(tmp_path, missing):
-    drawing = Drawing()
-    nfet(drawing, 0.0, 0.0)
-    nfet(drawing, 3.0, 0.0)
+    drawing = two_nfets()
     ring(drawing, -0.4, -0.4, 4.2, 0.82, contacts=False)
     stack(drawing, 1.9, -0.545, missing)
     drawing.label("metal4", "vss", 1.9, -0.545)
@@ -433,9 +431,7 @@ def test_ring_reaches_its_label_through_every_cut(tmp_path, missing):
 
 def test_via3_on_the_mim_plate_joins_the_plate_only(tmp_path):
     """A via3 on the MiM top plate lies over metal3 too, but must not join metal3 to metal4."""
-    drawing = Drawing()
-    nfet(drawing, 0.0, 0.0)
-    nfet(drawing, 3.0, 0.0)
+    drawing = two_nfets()
     ring(drawing, -0.4, -0.4, 4.2, 0.82, contacts=False)
     stack(drawing, 1.9, -0.545, missing="via3")
     drawing.box("metal3", 1.6, -0.845, 10.0, 3.0)
@@ -500,9 +496,7 @@ def test_undefined_subcircuit_fails(tmp_path):
                                              r"neither a device of the kit nor a .subckt of the netlist\): "
                                              r"x1 g d vdd vss inverter$"):
         schematic_channels(CASES / "undefined_subcircuit.spice", "pair", KIT)
-    drawing = Drawing()
-    nfet(drawing, 0.0, 0.0)
-    nfet(drawing, 3.0, 0.0)
+    drawing = two_nfets()
     ring(drawing, -0.4, -0.4, 4.2, 0.82, ["vss"])
     fails(drawing.write(tmp_path / "pair.gds"), CASES / "undefined_subcircuit.spice", "inverter is neither")
 
