@@ -3,7 +3,7 @@ PWM pixel supply-current testbench
 * current.sp                       mean supply current over one frame
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 iph=10n
+.param vdd=1.8 iph=10n ibias=3u
 .param vref=0.6 vreset=1.4 vline=0.9 vfunc=0.9 vcode0=0.4 vcm=0.9
 .param taz=1u tedge=10n tmove=100n
 
@@ -21,7 +21,15 @@ PWM pixel supply-current testbench
 * pulse and hold benches moved by under 0.003 % and 2 uV between the two.
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
-xdut pd vrst rst rst_b az az_b vramp vfunc out sel sel_b col vdd vss pixel_pwm
+xdut pd vrst rst rst_b az az_b vramp vbias vfunc out sel sel_b col vdd vss pixel_pwm
+
+* bias generator, outside the pixel
+* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
+* vbias a fixed voltage below vdd. Its own supply source carries vdd's
+* waveform, so that its current is not counted as the pixel's.
+vvdd_bias vdd_bias 0 {vdd}
+xbias     vbias    vbias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+ibias     vbias    0 {ibias}
 
 * supplies and lines, readout off
 vvdd   vdd   0 {vdd}
@@ -47,22 +55,10 @@ vrstb rst_b 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 vvfunc vfunc 0 pwl(0 {vfunc} {tframe} {vfunc} {tframe+tedge} {vcode0})
 vvramp vramp 0 pwl(0 {vline} {tlift} {vline} {tlift+tedge} 0)
 
-* replicas of the first inverter on their own supplies
-* One has its input tied to its output and sits at the switching point. The
-* other's input ramps slowly over the whole supply range, so its current
-* against time is the inverter's DC sweep.
-.param wn=1.26 wp=2.52 lfirst=0.3
-vvdd_threshold threshold_supply 0 {vdd}
-vvdd_sweep     sweep_supply     0 {vdd}
-vsweep         sweep            0 pwl(0 0 {tstop} {vdd})
-xmn_threshold  threshold threshold vss              vss              sky130_fd_pr__nfet_01v8 w={wn} l={lfirst}
-xmp_threshold  threshold threshold threshold_supply threshold_supply sky130_fd_pr__pfet_01v8 w={wp} l={lfirst}
-xmn_sweep      sweep_out sweep     vss              vss              sky130_fd_pr__nfet_01v8 w={wn} l={lfirst}
-xmp_sweep      sweep_out sweep     sweep_supply     sweep_supply     sky130_fd_pr__pfet_01v8 w={wp} l={lfirst}
-
 * charge of the later stages
-* y, out and out_b each charge once a frame from vdd, taken as about 20 fF
-* in all from their gate and drain areas.
+* out and out_b each charge once a frame from vdd, taken as about 20 fF in
+* all from their gate and drain areas. y is charged by M2's bias current,
+* which the first stage's term already counts.
 .param c_later=20f
 
 * hold floats until out first rises, so it starts at V_func
@@ -70,70 +66,25 @@ xmp_sweep      sweep_out sweep     sweep_supply     sweep_supply     sky130_fd_p
 
 .tran 1n {tstop} 0 {tmax}
 
-.csparam tend    = {tend}
-.csparam tbefore = {tend+0.15u}
-.csparam tafter  = {tend+0.45u}
-.csparam tjump   = {tend+0.2u+tmove/2}
-.csparam trst    = {trst}
-.csparam tlift   = {tlift}
-.csparam tstop   = {tstop}
-.csparam half    = {vdd/2}
-.csparam swing   = {vreset-vref}
-.csparam vref    = {vref}
-.csparam rate    = {vdd/tstop}
-.csparam q_later = {c_later*vdd}
-
-.control
-run
-
 * mean current over the frame
 * The frame runs from the start of auto-zero to 1 us after the lift.
-meas tran frame_charge integ i(vvdd) from=0 to=$&tstop
-let idd_ua = -frame_charge/tstop*1e6
+.meas tran frame_charge integ i(vvdd) from=0 to={tstop}
+.meas tran idd_ua       param='-frame_charge/tstop*1e6'
 
 * pulse
-meas tran t_start when v(rst)=$&half fall=1
-meas tran t_end   when v(out)=$&half fall=1 td=$&trst
-let width_us = (t_end-t_start)*1e6
-
-* coupling ratio from the jump of x
-meas tran x_low   find v(xdut.x1.x) at=$&tbefore
-meas tran x_high  find v(xdut.x1.x) at=$&tafter
-meas tran pd_low  find v(pd)        at=$&tbefore
-meas tran pd_high find v(pd)        at=$&tafter
-let coupling = (x_high-x_low)/(pd_high-pd_low)
-
-* switching point and its current
-meas tran v_m find v(threshold)      at=$&tend
-meas tran i_m find i(vvdd_threshold) at=$&tend
-let i_m_ua = -i_m*1e6
-
-* first inverter during the pulse
-let t_low  = v_m/rate
-let t_high = (v_m+coupling*swing)/rate
-meas tran i_falling avg i(vvdd_sweep) from=$&t_low to=$&t_high
-
-* first inverter after the decision
-* x goes on falling at the pulse's rate until the lift, or until pd is at vss.
-let t_decided = tlift-t_end
-let pd_drop   = swing*t_decided/(t_end-t_start)
-if pd_drop > vref
-  let pd_drop = vref
-end
-let t_lifted = (v_m-coupling*pd_drop)/rate
-meas tran i_decided avg i(vvdd_sweep) from=$&t_lifted to=$&t_low
+.meas tran t_start  when v(rst)={vdd/2} fall=1
+.meas tran t_end    when v(out)={vdd/2} fall=1 td={trst}
+.meas tran width_us param='(t_end-t_start)*1e6'
 
 * hand check
-* x stays at V_M until vrst moves pd, which is 0.2 us after az falls, so the
-* switching-point term runs to that move. The first inverter still conducts
-* below V_M after the decision, so that term is counted as well.
-let q_balance = -i_m*tjump
-let q_falling = -i_falling*(t_end-t_start)
-let q_decided = -i_decided*t_decided
-let idd_hand_ua = (q_balance+q_falling+q_decided+q_later)/tstop*1e6
-let idd_ratio   = idd_ua/idd_hand_ua
-
-print idd_ua width_us coupling v_m i_m_ua idd_hand_ua idd_ratio
-.endc
+* The first stage passes the bias current while x lies above its switching
+* point, from the start of auto-zero to the decision. The second stage
+* passes it from the decision to the frame's end: y is high, M6 is on and
+* M8, of M2's size, sets the current. During auto-zero M9 holds it off.
+.meas tran q_first_pc   param='ibias*t_end*1e12'
+.meas tran q_second_pc  param='ibias*(tstop-t_end)*1e12'
+.meas tran q_later_pc   param='c_later*vdd*1e12'
+.meas tran idd_hand_ua  param='(q_first_pc+q_second_pc+q_later_pc)*1e-12/tstop*1e6'
+.meas tran idd_ratio    param='idd_ua/idd_hand_ua'
 
 .end

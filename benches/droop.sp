@@ -3,7 +3,7 @@ PWM pixel hold droop testbench
 * droop.sp                         held value over a long hold
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 iph=10n hold=1m
+.param vdd=1.8 iph=10n hold=1m ibias=3u
 .param vref=0.6 vreset=1.4 vline=0.9 vfunc=1.4 vcode0=0.4 vcm=0.9
 .param taz=1u tedge=10n tmove=100n
 
@@ -34,7 +34,15 @@ PWM pixel hold droop testbench
 * pulse and hold benches moved by under 0.003 % and 2 uV between the two.
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
-xdut pd vrst rst rst_b az az_b vramp vfunc out sel sel_b col vdd vss pixel_pwm
+xdut pd vrst rst rst_b az az_b vramp vbias vfunc out sel sel_b col vdd vss pixel_pwm
+
+* bias generator, outside the pixel
+* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
+* vbias a fixed voltage below vdd. Its own supply source carries vdd's
+* waveform, so that its current is not counted as the pixel's.
+vvdd_bias vdd_bias 0 {vdd}
+xbias     vbias    vbias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+ibias     vbias    0 {ibias}
 
 * supplies and lines
 vvdd   vdd   0 {vdd}

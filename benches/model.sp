@@ -3,47 +3,71 @@ comparator model comparison testbench
 * model.sp                         Verilog-A model against the transistor level
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 hold=150u
+.param vdd=1.8 hold=150u ibias=3u
 .param vref=0.6 vreset=1.4 vlow=0.2 vline=0.9 dramp=-100m
+.param dbias=-10m bias_trip=5m
 .param taz=1u tedge=10n tstep=100n
 .param fast=10m/1u slow=1m/1u near=20m
-.param tframe={hold+70u}
+.param tframe={hold+100u}
 
 * frame timing
 * The second frame steps vramp by dramp after auto-zero, which moves the
-* trip point to vref - dramp at a ratio of 1.
+* trip point to vref - dramp at a ratio of 1. The third steps vbias by
+* dbias, and bias_trip is the comparator's trip shift for that step at tt,
+* which only centres the slow part of the ramp.
 .param vtrip2={vref-dramp}
+.param vtrip3={vref+bias_trip}
 .param tend1={taz+tedge}
 .param tend2={tframe+taz+tedge}
+.param tend3={2*tframe+taz+tedge}
 .param tramp={tend2+0.5u}
+.param tbias={tend3+0.5u}
 .param tcross1={tend1+hold}
 .param tcross2={tend2+hold}
+.param tcross3={tend3+hold}
 .param tnear={near/slow}
 .param tfall1={tcross1-tnear-(vreset-vref-near)/fast}
 .param tfall2={tcross2-tnear-(vreset-vtrip2-near)/fast}
+.param tfall3={tcross3-tnear-(vreset-vtrip3-near)/fast}
 .param tlow1={tcross1+tnear+(vref-near-vlow)/fast}
 .param tlow2={tcross2+tnear+(vtrip2-near-vlow)/fast}
+.param tlow3={tcross3+tnear+(vtrip3-near-vlow)/fast}
 
 * Tolerances are tightened because x floats after auto-zero.
 .option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
-xdut   vin vramp az az_b out       out_b       vdd vss comparator
-nmodel vin vramp az az_b out_model out_b_model vdd vss comparator_model
+xdut   vin vramp az az_b out       out_b       vbias vdd vss comparator
+nmodel vin vramp az az_b out_model out_b_model vbias vdd vss comparator_model
 
 .model comparator_model comparator
+
+* bias generator, outside the block
+* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
+* vbias a fixed voltage below vdd. Its own supply source carries vdd's
+* waveform, so that its current is not counted as the comparator's. The
+* step source carries no current, so it moves vbias by exactly dbias.
+vvdd_bias  vdd_bias 0         {vdd}
+xbias      bias_gen bias_gen  vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+ibias      bias_gen 0         {ibias}
+vbias_step vbias    bias_gen  pwl(0 0 {tbias} 0 {tbias+tstep} {dbias})
 
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * auto-zero phases
-vaz   az   0 pwl(0 {vdd} {taz} {vdd} {tend1} 0 {tframe-tedge} 0 {tframe} {vdd} {tend2-tedge} {vdd} {tend2} 0)
-vaz_b az_b 0 pwl(0 0 {taz} 0 {tend1} {vdd} {tframe-tedge} {vdd} {tframe} 0 {tend2-tedge} 0 {tend2} {vdd})
+vaz   az   0 pwl(0 {vdd} {taz} {vdd} {tend1} 0
++                 {tframe-tedge} 0 {tframe} {vdd} {tend2-tedge} {vdd} {tend2} 0
++                 {2*tframe-tedge} 0 {2*tframe} {vdd} {tend3-tedge} {vdd} {tend3} 0)
+vaz_b az_b 0 pwl(0 0 {taz} 0 {tend1} {vdd}
++                 {tframe-tedge} {vdd} {tframe} 0 {tend2-tedge} 0 {tend2} {vdd}
++                 {2*tframe-tedge} {vdd} {2*tframe} 0 {tend3-tedge} 0 {tend3} {vdd})
 
-* reference line, stepped in the second frame
-vvramp vramp 0 pwl(0 {vline} {tramp} {vline} {tramp+tstep} {vline+dramp})
+* reference line, stepped in the second frame and restored for the third
+vvramp vramp 0 pwl(0 {vline} {tramp} {vline} {tramp+tstep} {vline+dramp}
++                  {2*tframe-2u} {vline+dramp} {2*tframe-2u+tstep} {vline})
 
-* falling frame at a fixed vramp, then falling frame after the vramp step
+* falling frames at a fixed vramp, after the vramp step and after the vbias step
 * The ramp slows to 1 mV/us for the last 20 mV before each trip point so
 * that the delays of the two comparators add little to the crossing.
 vvin vin 0 pwl(
@@ -62,9 +86,17 @@ vvin vin 0 pwl(
 + {tcross2-tnear}       {vtrip2+near}
 + {tcross2+tnear}       {vtrip2-near}
 + {tlow2}               {vlow}
++ {2*tframe-2u}         {vlow}
++ {2*tframe-2u+tstep}   {vref}
++ {tend3+0.2u}          {vref}
++ {tend3+0.2u+tstep}    {vreset}
++ {tfall3}              {vreset}
++ {tcross3-tnear}       {vtrip3+near}
++ {tcross3+tnear}       {vtrip3-near}
++ {tlow3}               {vlow}
 + )
 
-.tran 10n {tlow2+1u} 0 0.5u
+.tran 10n {tlow3+1u} 0 0.5u
 
 * trip inputs, out at mid-swing in either direction
 * Each crossing is searched only while vin falls from V_reset to vlow, so a
@@ -73,6 +105,8 @@ vvin vin 0 pwl(
 .meas tran model_trip_v find v(vin) when v(out_model)={vdd/2} cross=1 from={tfall1} to={tlow1}
 .meas tran step_v       find v(vin) when v(out)={vdd/2}       cross=1 from={tfall2} to={tlow2}
 .meas tran model_step_v find v(vin) when v(out_model)={vdd/2} cross=1 from={tfall2} to={tlow2}
+.meas tran bias_v       find v(vin) when v(out)={vdd/2}       cross=1 from={tfall3} to={tlow3}
+.meas tran model_bias_v find v(vin) when v(out_model)={vdd/2} cross=1 from={tfall3} to={tlow3}
 
 * sense, +1 when out is high above the trip point and low below it
 .meas tran out_above       find v(out)       at={tfall1}
@@ -90,5 +124,8 @@ vvin vin 0 pwl(
 .meas tran shift_mv        param='(step_v-trip_v)*1000'
 .meas tran model_shift_mv  param='(model_step_v-model_trip_v)*1000'
 .meas tran shift_error_mv  param='model_shift_mv-shift_mv'
+.meas tran bias_shift_mv        param='(bias_v-trip_v)*1000'
+.meas tran model_bias_shift_mv  param='(model_bias_v-model_trip_v)*1000'
+.meas tran bias_shift_error_mv  param='model_bias_shift_mv-bias_shift_mv'
 
 .end

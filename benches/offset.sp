@@ -3,7 +3,7 @@ comparator offset testbench
 * offset.sp                        residual offset after auto-zero
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 hold=150u
+.param vdd=1.8 hold=150u ibias=3u
 .param vref=0.6 vreset=1.4 vmin=0.4 vline=0.9
 .param taz=1u tedge=10n tstep=100n
 .param fast=10m/1u slow=1m/1u near=20m
@@ -31,7 +31,15 @@ comparator offset testbench
 * defaults the stored level moves with the time step by up to 3 mV.
 .option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
-xdut vin vramp az az_b out out_b vdd vss comparator
+xdut vin vramp az az_b out out_b vbias vdd vss comparator
+
+* bias generator, outside the block
+* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
+* vbias a fixed voltage below vdd. Its own supply source carries vdd's
+* waveform, so that its current is not counted as the comparator's.
+vvdd_bias vdd_bias 0 {vdd}
+xbias     vbias    vbias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+ibias     vbias    0 {ibias}
 
 * supplies and reference line
 vvdd   vdd   0 {vdd}

@@ -3,7 +3,7 @@ PWM pixel pulse testbench
 * pulse.sp                         pulse width and photodiode capacitance
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 iph=10n
+.param vdd=1.8 iph=10n ibias=3u
 .param vref=0.6 vreset=1.4 vline=0.9 vfunc=0.9 vcode0=0.4 vcm=0.9
 .param taz=1u tedge=10n tmove=100n
 
@@ -23,7 +23,15 @@ PWM pixel pulse testbench
 * pulse and hold benches moved by under 0.003 % and 2 uV between the two.
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
-xdut pd vrst rst rst_b az az_b vramp vfunc out sel sel_b col vdd vss pixel_pwm
+xdut pd vrst rst rst_b az az_b vramp vbias vfunc out sel sel_b col vdd vss pixel_pwm
+
+* bias generator, outside the pixel
+* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
+* vbias a fixed voltage below vdd. Its own supply source carries vdd's
+* waveform, so that its current is not counted as the pixel's.
+vvdd_bias vdd_bias 0 {vdd}
+xbias     vbias    vbias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+ibias     vbias    0 {ibias}
 
 * supplies and lines
 vvdd   vdd   0 {vdd}
@@ -58,6 +66,11 @@ vvramp vramp 0 pwl(0 {vline} {tlift} {vline} {tlift+tedge} 0)
 .meas tran t_start when v(rst)={vdd/2} fall=1
 .meas tran t_end   when v(out)={vdd/2} fall=1 td={trst}
 .meas tran width_us param='(t_end-t_start)*1e6'
+
+* out's fall at the decision, 90 % to 10 % of vdd
+.meas tran t_fall_start when v(out)={0.9*vdd} fall=1 td={trst}
+.meas tran t_fall_end   when v(out)={0.1*vdd} fall=1 td={trst}
+.meas tran out_fall_ns  param='(t_fall_end-t_fall_start)*1e9'
 
 * photodiode capacitance from its own ramp
 .meas tran t_a    when v(pd)={vreset-50m} fall=1 td={trst}

@@ -3,7 +3,7 @@ PWM pixel supply-step testbench
 * supply.sp                        pulse-width change for a supply step
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 iph=10n supply_step=0.05
+.param vdd=1.8 iph=10n supply_step=0.05 ibias=3u
 .param vref=0.6 vreset=1.4 vline=0.9 vfunc=0.9 vcode0=0.4 vcm=0.9
 .param taz=1u tedge=10n tmove=100n
 
@@ -18,14 +18,36 @@ PWM pixel supply-step testbench
 .param tmax={min(0.2u, tlong/1000)}
 .param vdd_step={vdd*(1+supply_step)}
 
+* known vramp step for the hand check
+* C_RAMP / C_IN is 1 by drawing, four equal MiM units each. A step of -40 mV
+* moves the width by about -5 %, the size of the row's figure.
+.param dramp=-40m ramp_ratio=1
+
 * reltol is 1e-4, not the offset bench's 1e-5. At 1e-5 the solver stops at
 * ff when the vramp lift pulls pd below vss, and at tt the figures of the
 * pulse and hold benches moved by under 0.003 % and 2 uV between the two.
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18
 
-* plain and stepped pixels
-xplain pd      vrst rst      rst_b      az az_b      vramp vfunc out      sel sel_b      col vdd      vss pixel_pwm
-xstep  pd_step vrst rst_step rst_b_step az az_b_step vramp vfunc out_step sel sel_b_step col vdd_step vss pixel_pwm
+* plain, stepped and known-step pixels
+xplain pd       vrst rst      rst_b      az az_b      vramp       vbias       vfunc out       sel sel_b      col vdd      vss pixel_pwm
+xstep  pd_step  vrst rst_step rst_b_step az az_b_step vramp       vbias_step  vfunc out_step  sel sel_b_step col vdd_step vss pixel_pwm
+xknown pd_known vrst rst      rst_b      az az_b      vramp_known vbias_known vfunc out_known sel sel_b      col vdd      vss pixel_pwm
+
+* bias generators, outside the pixels
+* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
+* each vbias a fixed voltage below its pixel's vdd. Each pixel has its own,
+* because a decision kicks vbias through the sources' gates. Each supply
+* source carries its pixel's vdd waveform, so that its current is not
+* counted as the pixel's.
+vvdd_bias       vdd_bias       0 {vdd}
+vvdd_bias_step  vdd_bias_step  0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} {vdd_step})
+vvdd_bias_known vdd_bias_known 0 {vdd}
+xbias           vbias          vbias       vdd_bias       vdd_bias       sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xbias_step      vbias_step     vbias_step  vdd_bias_step  vdd_bias_step  sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xbias_known     vbias_known    vbias_known vdd_bias_known vdd_bias_known sky130_fd_pr__pfet_01v8 w=0.42 l=1
+ibias           vbias          0 {ibias}
+ibias_step      vbias_step     0 {ibias}
+ibias_known     vbias_known    0 {ibias}
 
 * supplies and lines
 * The stepped pixel's logic lines follow its own supply, as drivers on that
@@ -42,8 +64,9 @@ bselb     sel_b_step 0 v={v(sel_b)*v(vdd_step)/vdd}
 * Each current falls smoothly to zero as its pd nears vss, within 0.2 % of
 * its value above 0.2 V, so the junctions on pd
 * never forward-bias after the decision.
-bph      pd      0 i={iph*(1+tanh((v(pd)-0.1)/30m))/2}
-bph_step pd_step 0 i={iph*(1+tanh((v(pd_step)-0.1)/30m))/2}
+bph       pd       0 i={iph*(1+tanh((v(pd)-0.1)/30m))/2}
+bph_step  pd_step  0 i={iph*(1+tanh((v(pd_step)-0.1)/30m))/2}
+bph_known pd_known 0 i={iph*(1+tanh((v(pd_known)-0.1)/30m))/2}
 
 * auto-zero at V_ref, then reset to V_reset, then integration from the fall of rst
 vaz   az         0 pwl(0 {vdd} {taz} {vdd} {tend} 0)
@@ -59,24 +82,13 @@ brstb rst_b_step 0 v={v(rst_b)*v(vdd_step)/vdd}
 vvfunc vfunc 0 pwl(0 {vfunc} {tframe} {vfunc} {tframe+tedge} {vcode0})
 vvramp vramp 0 pwl(0 {vline} {tlift} {vline} {tlift+tedge} 0)
 
-* replicas of the first inverter at both supplies
-* Each replica has its input tied to its output, so its node settles at
-* the switching point V_M where x = y, as x does during auto-zero.
-.param wn=1.26 wp=2.52 lfirst=0.3
-vvdd_replica vdd_replica 0 {vdd_step}
-xmn_plain    replica_plain replica_plain vss         vss         sky130_fd_pr__nfet_01v8 w={wn} l={lfirst}
-xmp_plain    replica_plain replica_plain vdd         vdd         sky130_fd_pr__pfet_01v8 w={wp} l={lfirst}
-xmn_step     replica_step  replica_step  vss         vss         sky130_fd_pr__nfet_01v8 w={wn} l={lfirst}
-xmp_step     replica_step  replica_step  vdd_replica vdd_replica sky130_fd_pr__pfet_01v8 w={wp} l={lfirst}
+* known step at the moment of the supply step, while rst still holds pd
+vvramp_known vramp_known 0 pwl(0 {vline} {tstep} {vline} {tstep+tedge} {vline+dramp} {tlift} {vline+dramp} {tlift+tedge} 0)
 
 * hold floats until out first rises, so it starts at V_func
-.ic v(xplain.hold)={vfunc} v(xstep.hold)={vfunc}
+.ic v(xplain.hold)={vfunc} v(xstep.hold)={vfunc} v(xknown.hold)={vfunc}
 
 .tran 1n {tstop} 0 {tmax}
-
-* switching points at both supplies
-.meas tran vm_plain find v(replica_plain) at={tend}
-.meas tran vm_step  find v(replica_step)  at={tend}
 
 * pulse of each pixel
 .meas tran t_start_plain when v(rst)={vdd/2} fall=1
@@ -87,18 +99,13 @@ xmp_step     replica_step  replica_step  vdd_replica vdd_replica sky130_fd_pr__p
 .meas tran width_step_us    param='(t_end_step-t_start_step)*1e6'
 .meas tran width_change_pct param='100*(width_step_us-width_plain_us)/width_plain_us'
 
-* coupling ratio from the jump of x
-.meas tran x_low    find v(xplain.x1.x) at={tend+0.15u}
-.meas tran x_high   find v(xplain.x1.x) at={tend+0.45u}
-.meas tran pd_low   find v(pd)          at={tend+0.15u}
-.meas tran pd_high  find v(pd)          at={tend+0.45u}
-.meas tran coupling param='(x_high-x_low)/(pd_high-pd_low)'
-
 * hand check
-* The stored level on x stays put while the switching point moves, so the
-* trip point on pd moves by the shift over the coupling ratio.
-.meas tran vm_shift_mv           param='(vm_step-vm_plain)*1000'
-.meas tran width_change_hand_pct param='-100*(vm_step-vm_plain)/coupling/(vreset-vref)'
-.meas tran width_change_ratio    param='width_change_pct/width_change_hand_pct'
+* The known step moves the trip point on pd by -dU C_RAMP / C_IN, since pd
+* is held while it couples onto x, and so the width by that over V_reset - V_ref.
+.meas tran t_end_known            when v(out_known)={vdd/2} fall=1 td={trst}
+.meas tran width_known_us         param='(t_end_known-t_start_plain)*1e6'
+.meas tran width_change_known_pct param='100*(width_known_us-width_plain_us)/width_plain_us'
+.meas tran width_change_hand_pct  param='100*dramp*ramp_ratio/(vreset-vref)'
+.meas tran width_change_ratio     param='width_change_known_pct/width_change_hand_pct'
 
 .end

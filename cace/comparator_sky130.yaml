@@ -50,6 +50,10 @@ pins:
     description: complement of out
     type: digital
     direction: output
+  vbias:
+    description: gate of the first and second stages' current sources, held a fixed voltage below vdd by a bias generator outside the block
+    type: signal
+    direction: input
   vdd:
     description: supply
     type: power

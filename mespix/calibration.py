@@ -224,6 +224,14 @@ def _farads(text: str) -> float:
 # near vss when the staircase steps vramp down, and the solver stops.
 PHOTOCURRENT = "b{name} {node} 0 i={{{current}*(1+tanh((v({node})-0.3)/15m))/2}}"
 
+# Every pixel gets its own bias generator, outside the pixel, because a decision
+# kicks vbias through the sources' gates. Its supply source is its own, so that its
+# current is not counted as the pixel's.
+BIAS = 3e-6
+GENERATOR = ("vvdd_{node} vdd_{node} 0 {vdd}\n"
+             "x{node} {node} {node} vdd_{node} vdd_{node} sky130_fd_pr__pfet_01v8 w=0.42 l=1\n"
+             "i{node} {node} 0 {current}")
+
 
 def _frame(vdd: float, v_ref: float) -> tuple[str, float]:
     """Auto-zero at v_ref, reset to V_reset, integration from the fall of rst; returns lines and its time."""
@@ -263,9 +271,12 @@ def measure_deck(header: Path, netlist: Path, vdd: float) -> str:
 vvfunc vfunc 0 {V_LOW}
 vline  line  0 {V_LINE}
 vstep  ramp  0 pwl(0 {V_LINE} {step_at} {V_LINE} {step_at + EDGE} {V_LINE + STEP})
-xplain pd_plain vrst rst rst_b az az_b line vfunc out_plain sel sel_b col vdd vss pixel_pwm
-xstep  pd_step  vrst rst rst_b az az_b ramp vfunc out_step  sel sel_b col vdd vss pixel_pwm
-xjump  pd_jump  vrst rst rst_b az az_b ramp vfunc out_jump  sel sel_b col vdd vss pixel_pwm
+xplain pd_plain vrst rst rst_b az az_b line vbias_plain vfunc out_plain sel sel_b col vdd vss pixel_pwm
+xstep  pd_step  vrst rst rst_b az az_b ramp vbias_step  vfunc out_step  sel sel_b col vdd vss pixel_pwm
+xjump  pd_jump  vrst rst rst_b az az_b ramp vbias_jump  vfunc out_jump  sel sel_b col vdd vss pixel_pwm
+{GENERATOR.format(node="vbias_plain", vdd=vdd, current=BIAS)}
+{GENERATOR.format(node="vbias_step", vdd=vdd, current=BIAS)}
+{GENERATOR.format(node="vbias_jump", vdd=vdd, current=BIAS)}
 {PHOTOCURRENT.format(name="plain", node="pd_plain", current=I_MEASURE)}
 {PHOTOCURRENT.format(name="step", node="pd_step", current=I_MEASURE)}
 .ic v(xplain.hold)={V_LOW} v(xstep.hold)={V_LOW} v(xjump.hold)={V_LOW}
@@ -300,7 +311,9 @@ def scale_deck(header: Path, netlist: Path, vdd: float, steps: list, t_max: floa
     text += "vvfunc vfunc 0 pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in vfunc) + ")\n"
     text += "vvramp vramp 0 pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in vramp) + ")\n"
     for index, current in enumerate(currents):
-        text += (f"xp{index} pd{index} vrst rst rst_b az az_b vramp vfunc out{index} sel sel_b col vdd vss pixel_pwm\n"
+        text += (f"xp{index} pd{index} vrst rst rst_b az az_b vramp vbias{index} vfunc out{index} sel sel_b col vdd vss "
+                 "pixel_pwm\n"
+                 + GENERATOR.format(node=f"vbias{index}", vdd=vdd, current=BIAS) + "\n"
                  + PHOTOCURRENT.format(name=f"p{index}", node=f"pd{index}", current=current) + "\n")
     text += ".ic " + " ".join(f"v(xp{index}.hold)={V_LOW}" for index in range(len(currents))) + "\n"
     text += f".tran 1n {read + 0.2e-6} 0 0.2u\n"

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -140,7 +141,7 @@ def test_coupling_of_the_extracted_pixel():
     parts = calibration.coupling(CASES / "flat.spice", 2.00e-15, 0.19e-15)
     assert parts["c_in"] == pytest.approx(2 * UNIT + 1e-15)
     assert parts["c_ramp"] == pytest.approx(2 * UNIT + 2e-15)
-    gates = calibration.OXIDE * (1 * 0.5 + 2 * 0.5)
+    gates = calibration.OXIDE * 1 * 0.5                   # the source's gate is on vbias, not x
     assert parts["c_x"] == pytest.approx(4 * UNIT + 3e-15 + 3e-15 + gates)
 
 
@@ -235,3 +236,23 @@ def test_scale_deck_holds_each_step_after_its_lead():
         times = [float(value) for value in line.split("(")[1].rstrip(")").split()[0::2]]
         assert all(later > earlier for earlier, later in zip(times, times[1:])), name
     assert deck.count("pixel_pwm\n") == 9 and ".include header.spice" in deck
+
+
+def pixel_lines(deck):
+    return [line.split() for line in deck.splitlines() if line.endswith(" pixel_pwm")]
+
+
+def test_decks_give_each_pixel_its_ports_and_its_own_generator():
+    ports = re.search(r"(?m)^\.subckt pixel_pwm (.*)$", (CASES / "hierarchy.spice").read_text())[1].split()
+    result = pixel_schedule("log", 150e-15)
+    scale, _ = calibration.scale_deck(Path("header.spice"), Path("cells.spice"), 1.8,
+                                      calibration.staircase(result, -1.3), result.t_max, [1e-9] * 9)
+    measure = calibration.measure_deck(Path("header.spice"), Path("cells.spice"), 1.8)
+    for deck, count in ((scale, 9), (measure, 3)):
+        pixels = pixel_lines(deck)
+        assert len(pixels) == count and all(len(words) == len(ports) + 2 for words in pixels)
+        biases = {words[1 + ports.index("vbias")] for words in pixels}
+        assert len(biases) == count
+        for bias in biases:
+            assert f"x{bias} {bias} {bias} vdd_{bias} vdd_{bias} sky130_fd_pr__pfet_01v8" in deck
+            assert f"vvdd_{bias} vdd_{bias} 0 1.8" in deck

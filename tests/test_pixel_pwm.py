@@ -16,7 +16,7 @@ from mespix.writers import sky130
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem/sky130/pixel_pwm.sch"
-PORTS = "pd vrst rst rst_b az az_b vramp vfunc out sel sel_b col vdd vss".split()
+PORTS = "pd vrst rst rst_b az az_b vramp vbias vfunc out sel sel_b col vdd vss".split()
 
 # prefix -> (a, b, phase, complement, NMOS width, PMOS width)
 SWITCHES = {
@@ -63,9 +63,9 @@ def test_the_signed_off_comparator_is_instanced_once(netlist):
     _, lines = subcircuit(netlist, "pixel_pwm")
     found = elements(lines)
     assert [name for name, (model, _, _) in found.items() if model == "comparator"] == ["x1"]
-    assert found["x1"][1] == ["pd", "vramp", "az", "az_b", "out", "out_b", "vdd", "vss"]
+    assert found["x1"][1] == ["pd", "vramp", "az", "az_b", "out", "out_b", "vbias", "vdd", "vss"]
     comparator_ports, _ = subcircuit(netlist, "comparator")
-    assert comparator_ports == "vin vramp az az_b out out_b vdd vss".split()
+    assert comparator_ports == "vin vramp az az_b out out_b vbias vdd vss".split()
 
 
 def test_no_ideal_element(netlist):

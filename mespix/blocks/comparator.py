@@ -12,9 +12,9 @@ from mespix.primitives import capacitor_array, device_rows, guard_ring
 from mespix.primitives.channel import RISER_PITCH, TRACK_PITCH, Channel
 from mespix.writers import for_kit
 
-PORTS = ["vin", "vramp", "az", "az_b", "out", "out_b", "vdd", "vss"]
-DIRECTIONS = {"vin": "input", "vramp": "input", "az": "input", "az_b": "input",
-              "out": "output", "out_b": "output", "vdd": "inout", "vss": "inout"}
+PORTS = ["vin", "vramp", "az", "az_b", "out", "out_b", "vbias", "vdd", "vss"]
+DIRECTIONS = {"vin": "input", "vramp": "input", "az": "input", "az_b": "input", "out": "output",
+              "out_b": "output", "vbias": "input", "vdd": "inout", "vss": "inout"}
 USES = {"vdd": "power", "vss": "ground"}
 
 # ----------------------------------------------------------------------
@@ -23,11 +23,10 @@ USES = {"vdd": "power", "vss": "ground"}
 
 SIZES = {
     "sky130": {
-        "inverter_n":  (1.26, 0.3),
-        "inverter_p":  (2.52, 0.3),
+        "input_n":     (1.26, 0.3),
+        "source_p":    (0.42, 1.0),
         "switch":      (0.84, 0.25),
-        "nor_input_n": (0.42, 0.3),
-        "nor_input_p": (0.84, 0.3),
+        "nor_input_n": (1.26, 0.3),
         "nor_phase_n": (0.42, 0.15),
         "nor_phase_p": (1.68, 0.15),
         "output_n":    (0.42, 0.15),
@@ -40,7 +39,7 @@ SIZES = {
 # Each row lists its devices left to right as (name, size, left column, right column, gate).
 # A supply always sits on the right column, which is jogged out beside the device.
 NMOS_ROW = [
-    ("M1", "inverter_n", "y", "vss", "x"),
+    ("M1", "input_n", "y", "vss", "x"),
     device_rows.Switch("nmos", "switch", {"main": "M3", "dummy_a": "M4", "dummy_b": "M5"},
                        {"a": "x", "b": "y", "phase": "az", "complement": "az_b", "vss": "vss"}, name="switch_az"),
     ("M6", "nor_input_n", "out", "vss", "y"),
@@ -48,9 +47,9 @@ NMOS_ROW = [
     ("M10", "output_n", "out_b", "vss", "out"),
 ]
 PMOS_ROW = [
-    ("M2", "inverter_p", "y", "vdd", "x"),
+    ("M2", "source_p", "y", "vdd", "vbias"),
     ("M9", "nor_phase_p", "n1", "vdd", "az"),
-    ("M8", "nor_input_p", "out", "n1", "y"),
+    ("M8", "source_p", "out", "n1", "vbias"),
     ("M11", "output_p", "out_b", "vdd", "out"),
 ]
 # The channel between the rows, bottom to top, as (net, core row of the array served).
@@ -59,7 +58,9 @@ PMOS_ROW = [
 # Every vin track has a quiet driven net or a free slot between it and the next vramp
 # track. y is kept off the vin tracks, because it moves before the decision while vin, the
 # photodiode in the pixel, floats. out and out_b never share a track gap: they switch in
-# opposite directions at the decision, so their coupling counts twice in the delay.
+# opposite directions at the decision, so their coupling counts twice in the delay. vbias
+# lies furthest from x, because a step coupled onto it moves the first stage's switching
+# point and reaches vin enlarged by the stage's gain over its own.
 TRACKS = [
     ("x", None),
     ("az", None),
@@ -72,17 +73,13 @@ TRACKS = [
     ("vramp", "upper"),
     ("n1", None),
     ("vin", "upper"),
+    ("vbias", None),
 ]
 
 # Port edges: vin and out towards the photodiode and the sample switch (north), vramp,
 # az and az_b towards the row lines (south).
-NORTH = ["vin", "out", "out_b", "vdd"]
+NORTH = ["vin", "out", "out_b", "vbias", "vdd"]
 SOUTH = ["vramp", "az", "az_b", "vss"]
-
-# The floating node x is kept short: M2 sits above M1, one metal2 line joins their gates
-# across the channel, and the array's top plates drop onto that line from the centre
-# gap. The x track runs only from that line to the switch.
-DIRECT = {"x"}
 
 RING_GAP = 0.3         # ring edge to the nearest track edge
 CLEARANCE = 0.14       # metal2 spacing kept around a drop
@@ -115,6 +112,31 @@ def _drop(cell: Cell, kit, window: Box, track_y: float, net: str, half: float) -
         if not any(reach.overlaps(box) for box in taken):
             return x, y
     raise ValueError(f"no room for the {net} contact to its track at y {track_y:.3f} in {window}")
+
+
+def _clear_offset(kit, channel: Channel, nmos, pmos, nmos_x: float, nmos_y: float, pmos_y: float, line_x: float,
+                  line_top: float, start: float) -> float:
+    """The PMOS row's x nearest to START at which no stub of it passes a stub of the NMOS row or the x line.
+
+    Stubs of the two rows run towards each other across the channel, each to its own track.
+    """
+    via = kit.via("metal1", "metal2")
+    least = via.size / 2 + via.upper_margin + kit.wire("metal2").width / 2 + kit.wire("metal2").spacing
+
+    def track(net):
+        return channel.y(channel.slot(net))
+
+    below = [(net, nmos_x + x, nmos_y + y, track(net)) for net, x, y in nmos.channel]
+    below.append(("x", line_x, nmos_y + nmos.gates["M1"][1], line_top))
+    for step in range(int(round(2 * RISER_PITCH / kit.grid)) + 1):
+        for sign in (1, -1):
+            dx = kit.snap(start + sign * step * kit.grid)
+            above = [(net, dx + x, pmos_y + y, track(net)) for net, x, y in pmos.channel]
+            if not any(net != other and abs(x - other_x) < least and min(top, other_top) > max(low, other_low)
+                       for net, x, low, top in below
+                       for other, other_x, other_top, other_low in above):
+                return dx
+    raise ValueError(f"no place within {2 * RISER_PITCH} um of x {start} keeps the PMOS row's stubs clear")
 
 
 def build(kit_name: str = "sky130") -> Cell:
@@ -160,15 +182,16 @@ def build(kit_name: str = "sky130") -> Cell:
     channel = Channel(kit, [net for net, side in TRACKS], first, TRACK_PITCH)
     via1 = kit.via("metal1", "metal2")
 
-    # NMOS row below the channel, PMOS row above, M2's gate via over M1's on the x line
+    # NMOS row below the channel, PMOS row above
     nmos = device_rows.draw(kit, "nfet", NMOS_ROW, sizes, +1)
-    pmos = device_rows.draw(kit, "pfet", PMOS_ROW, sizes, -1, direct=DIRECT)
+    pmos = device_rows.draw(kit, "pfet", PMOS_ROW, sizes, -1)
     reach_n = guard_ring.clearance("ptap", kit=kit.name)
     reach_p = guard_ring.clearance("ntap", kit=kit.name) - kit.rules["nwell_over_ntap"]
     nmos_x = kit.snap(line_x - nmos.gates["M1"][0])
     nmos_y = kit.snap(channel.y(0) - channel.width / 2 - RING_GAP - reach_n - nmos.region.y1)
-    pmos_x = kit.snap(line_x - pmos.gates["M2"][0])
     pmos_y = kit.snap(channel.y(len(TRACKS) - 1) + channel.width / 2 + RING_GAP + reach_p - pmos.region.y0)
+    pmos_x = _clear_offset(kit, channel, nmos, pmos, nmos_x, nmos_y, pmos_y, line_x, pins["x"].box.y1,
+                           kit.snap(line_x - pmos.gates["M2"][0]))
     routing = Cell("routing")
     routing.place(nmos.cell, nmos_x, nmos_y)
     routing.place(pmos.cell, pmos_x, pmos_y)
@@ -191,8 +214,10 @@ def build(kit_name: str = "sky130") -> Cell:
     stubs(nmos, nmos_x, nmos_y, kit.snap(ring_n_geometry.outer.y0 + ring_n_geometry.width / 2))
     stubs(pmos, pmos_x, pmos_y, kit.snap(ring_p_geometry.outer.y1 - ring_p_geometry.width / 2))
 
-    # x: one metal2 line from M1's gate via to M2's, passing the array's drop
-    straps.vertical(routing, kit, "metal2", line_x, nmos_y + nmos.gates["M1"][1], pmos_y + pmos.gates["M2"][1], "x")
+    # x: one metal2 line from M1's gate via up to the array's drop
+    # The floating node is kept short: the top plates drop onto this line from the centre
+    # gap, and the x track runs only from it to the switch.
+    straps.vertical(routing, kit, "metal2", line_x, nmos_y + nmos.gates["M1"][1], pins["x"].box.y1, "x")
 
     # bottom plates dropped straight onto their tracks
     for window in windows:
@@ -213,7 +238,7 @@ def build(kit_name: str = "sky130") -> Cell:
     # column keeps the out and out_b risers apart, for the same reason as their tracks.
     risers = {"vin": (west, north), "vramp": (kit.snap(west - RISER_PITCH), south),
               "az_b": (east, south), "out_b": (east, north), "az": (kit.snap(east + RISER_PITCH), south),
-              "out": (kit.snap(east + 2 * RISER_PITCH), north)}
+              "out": (kit.snap(east + 2 * RISER_PITCH), north), "vbias": (kit.snap(east + 3 * RISER_PITCH), north)}
     ends = {}
     for net, (x, edge) in risers.items():
         slots = channel.slots(net)
@@ -263,4 +288,9 @@ def build(kit_name: str = "sky130") -> Cell:
     wire = kit.wire("metal2").width
     x_y = channel.y(channel.slot("x"))
     cell.add_label("x", "metal2", Box(line_x - wire / 2, x_y - wire / 2, line_x + wire / 2, x_y + wire / 2))
+
+    # y for the delay bench's probes, on its track beside the PMOS row's stub
+    y_x = kit.snap(pmos_x + next(x for net, x, _ in pmos.channel if net == "y"))
+    y_y = channel.y(channel.slot("y"))
+    cell.add_label("y", "metal2", Box(y_x - wire / 2, y_y - wire / 2, y_x + wire / 2, y_y + wire / 2))
     return cell

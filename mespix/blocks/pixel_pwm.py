@@ -15,7 +15,7 @@ from mespix.primitives import guard_ring, switch
 from mespix.primitives.channel import TRACK_PITCH, Channel
 from mespix.writers import for_kit
 
-PORTS = ["pd", "vrst", "rst", "rst_b", "az", "az_b", "vramp", "vfunc", "out", "sel", "sel_b", "col", "vdd", "vss"]
+PORTS = ["pd", "vrst", "rst", "rst_b", "az", "az_b", "vramp", "vbias", "vfunc", "out", "sel", "sel_b", "col", "vdd", "vss"]
 DIRECTIONS = {"pd": "inout", "out": "output", "col": "inout", "vdd": "inout", "vss": "inout"}
 USES = {"vdd": "power", "vss": "ground"}
 
@@ -45,10 +45,11 @@ SWITCHES = {
 # Row lines cross the pixel on metal1 tracks, bottom to top. The south band
 # serves the comparator's south edge. In the north band vdd lies lowest, so
 # that the comparator's vdd reaches it below every column from the switches,
-# and the nets that switch during integration lie next, furthest from the
-# photodiode, with the reset lines and vss between them and the pd wiring.
+# and vbias next to it, which it shields from the lines above. The nets that
+# switch during integration lie next, furthest from the photodiode, with the
+# reset lines and vss between them and the pd wiring.
 SOUTH_BAND = ["vss", "vramp", "az", "az_b"]
-NORTH_BAND = ["vdd", "sel_b", "sel", "vfunc", "rst_b", "rst", "vrst", "vss"]
+NORTH_BAND = ["vdd", "vbias", "sel_b", "sel", "vfunc", "rst_b", "rst", "vrst", "vss"]
 
 # Local slots above the north band, bottom to top: pd from the reset switch to
 # the photodiode's wire, out_b and out from the comparator to the sample
@@ -236,7 +237,7 @@ def build(kit_name: str = "sky130") -> Cell:
     south.stub(cell, "vss", tie_x, band.center[1])
 
     # comparator's north edge up to the north band and the jogs
-    for net in ("vdd", "out", "out_b"):
+    for net in ("vdd", "vbias", "out", "out_b"):
         north.stub(cell, net, snap(ports[net].center[0]), top)
 
     # photodiode with its p+ ring, contacted on its south edge over the comparator's vin

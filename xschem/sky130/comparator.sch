@@ -26,7 +26,7 @@ N 460 -390 460 -420 {lab=x}
 N 460 -330 460 -300 {lab=vramp}
 N 700 -590 700 -620 {lab=vdd}
 N 700 -530 700 -500 {lab=y}
-N 660 -560 620 -560 {lab=x}
+N 660 -560 620 -560 {lab=vbias}
 N 700 -560 740 -560 {lab=vdd}
 N 700 -390 700 -420 {lab=y}
 N 700 -330 700 -300 {lab=vss}
@@ -50,7 +50,7 @@ N 1100 -660 1060 -660 {lab=az}
 N 1140 -660 1180 -660 {lab=vdd}
 N 1140 -530 1140 -560 {lab=n1}
 N 1140 -470 1140 -440 {lab=out}
-N 1100 -500 1060 -500 {lab=y}
+N 1100 -500 1060 -500 {lab=vbias}
 N 1140 -500 1180 -500 {lab=vdd}
 N 1140 -330 1140 -360 {lab=out}
 N 1140 -270 1140 -240 {lab=vss}
@@ -74,6 +74,7 @@ C {ipin.sym} 40 -800 0 0 {name=p3 lab=az}
 C {ipin.sym} 40 -770 0 0 {name=p4 lab=az_b}
 C {opin.sym} 200 -860 0 0 {name=p5 lab=out}
 C {opin.sym} 200 -830 0 0 {name=p6 lab=out_b}
+C {ipin.sym} 40 -740 0 0 {name=p9 lab=vbias}
 C {iopin.sym} 200 -800 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 200 -770 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -560 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
@@ -101,8 +102,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -360 0 0 {name=C8 model=cap_mim_m3_1 W=3 L
 C {lab_pin.sym} 460 -420 3 0 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 460 -300 1 0 {name=l16 sig_type=std_logic lab=vramp}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -560 0 0 {name=M2
-W=2.52
-L=0.3
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -116,7 +117,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 700 -620 3 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 -500 1 0 {name=l18 sig_type=std_logic lab=y}
-C {lab_pin.sym} 620 -560 0 0 {name=l19 sig_type=std_logic lab=x}
+C {lab_pin.sym} 620 -560 0 0 {name=l19 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 740 -560 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -360 0 0 {name=M1
 W=1.26
@@ -209,8 +210,8 @@ C {lab_pin.sym} 1140 -600 1 0 {name=l38 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1060 -660 0 0 {name=l39 sig_type=std_logic lab=az}
 C {lab_pin.sym} 1180 -660 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -500 0 0 {name=M8
-W=0.84
-L=0.3
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,10 +225,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1140 -560 3 0 {name=l41 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1140 -440 1 0 {name=l42 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1060 -500 0 0 {name=l43 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1060 -500 0 0 {name=l43 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1180 -500 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -300 0 0 {name=M6
-W=0.42
+W=1.26
 L=0.3
 nf=1
 mult=1

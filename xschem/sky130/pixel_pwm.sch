@@ -167,6 +167,8 @@ N 1100 -800 1100 -830 {lab=vdd}
 C {lab_pin.sym} 1100 -830 3 0 {name=l33 sig_type=std_logic lab=vdd}
 N 1100 -600 1100 -570 {lab=vss}
 C {lab_pin.sym} 1100 -570 1 0 {name=l34 sig_type=std_logic lab=vss}
+N 1040 -600 1040 -570 {lab=vbias}
+C {lab_pin.sym} 1040 -570 1 0 {name=l85 sig_type=std_logic lab=vbias}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -800 0 0 {name=MSWNM
 W=0.84
 L=0.15
@@ -443,6 +445,7 @@ C {ipin.sym} 40 -1170 0 0 {name=p4 lab=rst_b}
 C {ipin.sym} 40 -1140 0 0 {name=p5 lab=az}
 C {ipin.sym} 40 -1110 0 0 {name=p6 lab=az_b}
 C {ipin.sym} 40 -1080 0 0 {name=p7 lab=vramp}
+C {ipin.sym} 40 -1050 0 0 {name=p15 lab=vbias}
 C {ipin.sym} 200 -1260 0 0 {name=p8 lab=vfunc}
 C {opin.sym} 200 -1230 0 0 {name=p9 lab=out}
 C {ipin.sym} 200 -1200 0 0 {name=p10 lab=sel}
