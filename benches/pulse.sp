@@ -84,11 +84,11 @@ vvramp vramp 0 pwl(0 {vline} {tlift} {vline} {tlift+tedge} 0)
 * hand check of C_PD
 * The diode's junction charge between V_b and V_a from the kit's model values
 * (cj, mj, pb, cjsw for 81 um2 and 36 um), plus the comparator's load on vin:
-* C_IN in series with the rest of x (C_X of 185 fF), and 13.7 fF of vin's
+* C_IN in series with the rest of x (C_X of 179 fF), and 14.3 fF of vin's
 * wiring to nets other than x in the comparator's extracted layout. The
 * schematic has no wiring, so its ratio reads about 0.85.
 .param area=81 perim=36 cj=1.3459f mj=0.44 pb=0.729 cjsw=0.036f
-.param c_in=79f c_x=185f c_wiring=13.7f
+.param c_in=79f c_x=179f c_wiring=14.3f
 .param va={vreset-50m} vb={vref}
 .param q_a={cj*area*pb/(1-mj)*((1+va/pb)**(1-mj)-1)}
 .param q_b={cj*area*pb/(1-mj)*((1+vb/pb)**(1-mj)-1)}

@@ -34,13 +34,14 @@ module comparator(vin, vramp, az, az_b, out, out_b, vbias, vdd, vss);
     parameter real bias_lag   = 300e-9 from (0:inf);
 
     // output, delay as the design's at tt for vin falling at 1 V/us
-    parameter real delay      = 8.2e-9 from [0:inf);
+    parameter real delay      = 13.8e-9 from [0:inf);
     parameter real r_out      = 1e3    from (0:inf);
 
-    // c_vin is the extracted load at tt with y at either rail. Near the trip
-    // point and during auto-zero the first inverter holds x nearly still,
-    // which raises the load to about 99 fF. The model leaves that out, and
-    // also the pull of a vramp step on a floating vin.
+    // c_vin is the extracted load at tt with y at either rail, measured on
+    // the earlier inverter stage. Near the trip point and during auto-zero
+    // that stage held x nearly still, which raised the load to about 99 fF.
+    // The model leaves that out, and also the pull of a vramp step on a
+    // floating vin.
     parameter real c_vin      = 60e-15 from [0:inf);
 
     // sample-and-hold
