@@ -207,11 +207,19 @@ def test_row_lines_cross_the_whole_width(cell):
         assert tracks, net
 
 
-def test_col_jog_shielded_from_the_decision(cell):
-    jogs = pixel_pwm.JOGS
-    assert jogs.index("vss") == jogs.index("col") - 1
-    assert abs(jogs.index("out") - jogs.index("col")) > 1 and abs(jogs.index("out_b") - jogs.index("col")) > 1
-    assert abs(jogs.index("pd") - jogs.index("col")) > 1
+def test_col_kept_away_from_the_decision(cell):
+    assert "col" not in pixel_pwm.JOGS
+    switches = [sky130.footprint(device.kind, device.params).box.moved(device.x, device.y)
+                for device in cell.devices if device.name.startswith(tuple(SWITCHES))]
+    east = max(box.x1 for box in switches)
+
+    # col and the jogs of out and out_b where they run east of the switches
+    col = [shape.box for shape in cell.shapes if shape.layer == "metal1" and shape.net == "col" and shape.box.x1 > east]
+    out = [shape.box for shape in cell.shapes
+           if shape.layer == "metal1" and shape.net in ("out", "out_b") and shape.box.x1 > east]
+    assert col and len(out) >= 2
+    assert min(box.y0 for box in col) > max(box.y1 for box in switches)
+    assert max(box.y1 for box in out) < min(box.y0 for box in switches)
 
 
 @pytest.mark.parametrize("prefix", sorted(SWITCHES))

@@ -12,7 +12,7 @@ from mespix.blocks import comparator
 from mespix.cell import Box, Cell, Device, bounding
 from mespix.kits import get_kit
 from mespix.primitives import guard_ring, switch
-from mespix.primitives.channel import TRACK_PITCH, Channel
+from mespix.primitives.channel import Channel
 from mespix.writers import for_kit
 
 PORTS = ["pd", "vrst", "rst", "rst_b", "az", "az_b", "vramp", "vbias", "vfunc", "out", "sel", "sel_b", "col", "vdd", "vss"]
@@ -45,18 +45,20 @@ SWITCHES = {
 # Row lines cross the pixel on metal1 tracks, bottom to top. The south band
 # serves the comparator's south edge. In the north band vdd lies lowest, so
 # that the comparator's vdd reaches it below every column from the switches,
-# and vbias next to it, which it shields from the lines above. The nets that
-# switch during integration lie next, furthest from the photodiode, with the
-# reset lines and vss between them and the pd wiring.
+# and vbias next to it, because a coupling to vdd moves the sources' gates
+# with their supply. The nets that switch during integration lie next,
+# furthest from the photodiode, with the reset lines and vss between them and
+# the pd wiring.
 SOUTH_BAND = ["vss", "vramp", "az", "az_b"]
 NORTH_BAND = ["vdd", "vbias", "sel_b", "sel", "vfunc", "rst_b", "rst", "vrst", "vss"]
 
 # Local slots above the north band, bottom to top: pd from the reset switch to
 # the photodiode's wire, out_b and out from the comparator to the sample
-# switch, col from the select switch to the east strip. A vss track lies
-# between out and col, because a decision in one row would otherwise couple
-# onto col while another row is read.
-JOGS = ["pd", "out_b", "out", "vss", "col"]
+# switch. The photodiode sits on the pd slot, and the slots above it run east
+# of its ring, under the switches. col leaves the select switch northwards,
+# over the n+ ring to the east strip, because a decision in one row would
+# otherwise couple onto col from the out jog while another row is read.
+JOGS = ["pd", "out_b", "out"]
 
 EDGE = 0.4             # first track centre from the pixel's south edge
 STRAP_REACH = 0.35     # a gate strap run out beside its switch to the via
@@ -212,7 +214,9 @@ def build(kit_name: str = "sky130") -> Cell:
     # comparator between the two bands, as its generator draws it
     block = comparator.build(kit.name)
     outline = block.outline(writer.footprint)
-    south = Channel(kit, SOUTH_BAND, EDGE, TRACK_PITCH)
+    # Row lines at the via pitch, the least that keeps the metal1 spacing between landings.
+    pitch = kit.via("metal1", "metal2").pitch
+    south = Channel(kit, SOUTH_BAND, EDGE, pitch)
     base = snap(south.y(len(SOUTH_BAND) - 1) + south.width / 2 + 0.25)
     cell.place(block, 0.0, base, prefix="x1_")
     ports = {label.net: label.box.moved(0.0, base) for label in block.labels}
@@ -220,13 +224,14 @@ def build(kit_name: str = "sky130") -> Cell:
     width = snap(outline.x1 + STRIP)
 
     # row lines run edge to edge, the jogs between their connections
-    north = Channel(kit, NORTH_BAND + JOGS, snap(top + 0.5), TRACK_PITCH)
+    north = Channel(kit, NORTH_BAND + JOGS, snap(top + 0.5), pitch)
     for channel, nets in ((south, SOUTH_BAND), (north, NORTH_BAND)):
         for slot in range(len(nets)):
             channel.join(slot, snap(channel.width / 2))
             channel.join(slot, snap(width - channel.width / 2))
+    diode_y = snap(north.y(north.slot("pd")) + north.width / 2 + 0.2)
     region_y = snap(north.y(len(NORTH_BAND) + len(JOGS) - 1) + north.width / 2 + 0.2)
-    band_vss, shield = north.slots("vss")
+    band_vss = north.slot("vss")
 
     # comparator's south edge down to the south band
     for net in ("vramp", "az", "az_b"):
@@ -244,7 +249,7 @@ def build(kit_name: str = "sky130") -> Cell:
     side = sizes["photodiode"]
     reach = guard_ring.clearance("ptap", kit=kit.name)
     pin_x = snap(ports["vin"].center[0])
-    diode = Box(snap(reach + 0.3), snap(region_y + reach), snap(reach + 0.3 + side), snap(region_y + reach + side))
+    diode = Box(snap(reach + 0.3), snap(diode_y + reach), snap(reach + 0.3 + side), snap(diode_y + reach + side))
     if not diode.x0 < pin_x < diode.x1:
         raise ValueError("the comparator's vin lies outside the photodiode's width")
     cell.add_shape("ndiode", diode, "pd")
@@ -260,8 +265,6 @@ def build(kit_name: str = "sky130") -> Cell:
     straps.via_stack(cell, kit, pin_x, north.y(north.slot("pd")), "metal1", "metal2", "pd")
     north.join(north.slot("pd"), pin_x)
     _tie(cell, kit, north, "vss", snap(ring_geometry.outer.x0 + 0.3), ring_geometry, band_vss)
-    straps.via_stack(cell, kit, snap(ring_geometry.outer.x0 + 0.3), north.y(shield), "metal1", "metal2", "vss")
-    north.join(shield, snap(ring_geometry.outer.x0 + 0.3))
 
     # switch rows: NMOS halves in a p+ ring, PMOS halves above in an n+ ring
     reach_n = guard_ring.clearance("ptap", kit=kit.name)
@@ -291,9 +294,10 @@ def build(kit_name: str = "sky130") -> Cell:
     cell.place(ring_n)
     cell.place(ring_p)
 
-    # every net on its column, down to its row line or jog where it leaves the block
+    # hold and col up over the n+ ring, every other net down to its row line or jog
     hold_top = snap(ring_p_geometry.outer.y1 + kit.rules["nwell_over_ntap"] + 0.4)
     hold_columns = []
+    col_columns = []
     # The NMOS gate's columns run up past the PMOS half, beside a and b, as the PMOS gate's does.
     for gate in gates:
         spans = _gate_wiring(cell, kit, gate)
@@ -303,6 +307,10 @@ def build(kit_name: str = "sky130") -> Cell:
                 if net == "hold":
                     straps.vertical(cell, kit, "metal2", x, low, hold_top, net)
                     hold_columns.append(x)
+                elif net == "col":
+                    straps.vertical(cell, kit, "metal2", x, low, hold_top, net)
+                    straps.via_stack(cell, kit, x, hold_top, "metal1", "metal2", net)
+                    col_columns.append(x)
                 else:
                     north.stub(cell, net, x, high)
 
@@ -310,12 +318,12 @@ def build(kit_name: str = "sky130") -> Cell:
     _tie(cell, kit, north, "vss", snap(ring_n_geometry.outer.x1 - 0.3), ring_n_geometry, band_vss)
     _tie(cell, kit, north, "vdd", snap(ring_p_geometry.outer.x0 + 0.3), ring_p_geometry, north.slot("vdd"))
 
-    # hold capacitor over the switches, its top plate out west on metal4 to a stack down to metal2
+    # hold capacitor centred over the switches, its top plate out west on metal4 to a stack down to metal2
     params = {"w": sizes["hold"], "l": sizes["hold"], "nx": 1, "ny": 1}
     unit = writer.footprint("mim", params)
     devices = bounding([getattr(gate, kind).regions[kind] for gate in gates for kind in ("nmos", "pmos")])
     cap_x = snap(devices.center[0] - unit.box.width / 2)
-    cap_y = snap(region_y)
+    cap_y = snap(devices.center[1] - unit.box.height / 2)
     cell.add_device(Device("C1", "mim", cap_x, cap_y, params, {"top": "hold", "bottom": "vss"}))
     plate = unit.pin("top").box.moved(cap_x, cap_y)
     stack_x = snap(cap_x - 1.4)
@@ -333,16 +341,20 @@ def build(kit_name: str = "sky130") -> Cell:
     straps.horizontal(cell, kit, "metal3", tie_y, bottom.x1 - 0.3, vss_x, "vss")
     straps.via_stack(cell, kit, vss_x, tie_y, "metal2", "metal3", "vss")
     straps.vertical(cell, kit, "metal2", vss_x, south.y(south.slot("vss")), tie_y, "vss")
-    for channel, slot in ((south, south.slot("vss")), (north, band_vss), (north, shield)):
+    for channel, slot in ((south, south.slot("vss")), (north, band_vss)):
         straps.via_stack(cell, kit, vss_x, channel.y(slot), "metal1", "metal2", "vss")
-    north.join(shield, vss_x)
 
-    # col runs the full height on the east strip
+    # col runs the full height on the east strip, joined over the n+ ring
     height = snap(max(ring_geometry.outer.y1, cap_y + unit.box.height, hold_top + 0.4) + 0.4)
     col_x = snap(width - 0.5)
     cell.add_shape("metal2", Box(snap(col_x - wire2 / 2), 0.0, snap(col_x + wire2 / 2), height), "col")
-    straps.via_stack(cell, kit, col_x, north.y(north.slot("col")), "metal1", "metal2", "col")
-    north.join(north.slot("col"), col_x)
+    straps.via_stack(cell, kit, col_x, hold_top, "metal1", "metal2", "col")
+    straps.horizontal(cell, kit, "metal1", hold_top, min(col_columns), col_x, "col", width=north.width)
+
+    # jogs beside the photodiode clear of its ring
+    for slot in range(north.slot("pd") + 1, len(north.nets)):
+        if min(north.connections[slot]) < ring_geometry.outer.x1 + 1.0:
+            raise ValueError(f"the {north.nets[slot]} jog reaches the photodiode's ring")
 
     south.draw(cell)
     north.draw(cell)
