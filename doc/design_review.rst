@@ -9,7 +9,7 @@ mespix design review
 1. Scope
 ========
 
-This table follows every finding of "mespix design review", every case of its second review, every finding of its review of the revised pixel plan (Section 6) and of its review of the pixel layout and calibration work (Section 7), and the cases that the comparator's characterisation set on the pixel. Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending. The pixel's figures come from ``signoff run signoff/pixel_pwm_sky130.toml``, run through ``.ci/run`` on a clean clone on 2026-12-23 on commit 5fd3248, on the netlist extracted from the pixel's layout (the pixel's run). The schematic figures named below come from the same command on commit 2153745, before the layout was drawn, with a photodiode of 10 um x 10 um. The calibration figures come from the same command, run through ``.ci/run`` on a clean clone on 2026-12-23 on commit e007b71, which added the calibration bench to the same pixel (the calibration run).
+This table follows every finding of "mespix design review", every case of its second review, every finding of its review of the revised pixel plan (Section 6), of its review of the pixel layout and calibration work (Section 7) and of its review of the first stage, the release studies and the SG13G2 port (Section 8), and the cases that the comparator's characterisation set on the pixel. Each row names the test or run that covers the finding and its state. A row stays open until the part that it guards is built, and its open work is a row of signoff/pending or an issue of the work order. The figures come from ``signoff run signoff/comparator_sky130.toml`` and ``signoff run signoff/pixel_pwm_sky130.toml``, run through ``.ci/run`` on a clean clone on 2026-12-23 on commit 33348d2, on the netlists extracted from the layouts (the comparator's run and the pixel's run), with the comparator's first stage loaded by a current source on vbias. Figures of the earlier inverter stage name their own runs: the pixel's run on commit 5fd3248 and the comparator's run on commit 0806527.
 
 2. Findings of the design review
 ================================
@@ -26,7 +26,7 @@ The findings are listed in the following table.
      - state
    * - R1
      - A vramp step of the log-scale schedule pulls the floating photodiode down through C_IN, so the code-0 pixel holds code 1 unless the vramp gain is measured and applied.
-     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) measures the vramp gain G from two pulses at its own corner and applies each V_k as the vramp step (V_k - V_min) / G. G was -1.34, -1.35 and -1.32 at tt, ss and ff in the calibration run of Section 1, and the zero-current pixel held code 0 in both scales at every corner.
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) measures the vramp gain G from two pulses at its own corner and applies each V_k as the vramp step (V_k - V_min) / G. G was -1.345, -1.357 and -1.337 at tt, ss and ff in the pixel's run, and the zero-current pixel held code 0 in both scales at every corner.
      - covered
    * - R2
      - The fault dummies_deleted may escape LVS if the dummies are dropped as shorted devices.
@@ -38,15 +38,15 @@ The findings are listed in the following table.
      - covered
    * - R4
      - Calibration at ss and ff cannot use the typical C_PD.
-     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) measures C_PD from the photodiode's ramp at 10 nA at its own corner: 152.3, 171.4 and 132.7 fF at tt, ss and ff, and row calibration_cpd_check holds it within 10 % of the pulse bench's cpd_ff at tt (1.013).
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) measures C_PD from the photodiode's ramp at 10 nA at its own corner: 151.5, 170.8 and 131.8 fF at tt, ss and ff, and row calibration_cpd_check holds it within 10 % of the pulse bench's cpd_ff at tt (1.014).
      - covered
    * - R5
      - Two hand checks had the wrong sense: reversing the ramp flips only the delay term, and the supply check must divide by k.
-     - The offset bench runs both ramp directions and prints the delay term (half the difference of the two crossings). The charge check of the offset bench (row charge_check of comparator_sky130) puts a known charge on x and compares the shift with -Q / C_IN at tt. The pixel's supply bench (benches/supply.sp) divides the first inverter's switching-point shift by the measured k = C_IN / C_X, and its row supply_check of pixel_pwm_sky130 met 0.937 at tt in the pixel's run (0.979 on the schematic).
+     - The offset bench runs both ramp directions and prints the delay term (half the difference of the two crossings). The charge check of the offset bench (row charge_check of comparator_sky130) puts a known charge on x and compares the shift with -Q / C_IN at tt. The supply check of the inverter stage divided its switching-point shift by the measured k = C_IN / C_X (0.937 at tt in the run on commit 5fd3248). With the current-source stage the shift is near zero, so the pixel's supply bench (benches/supply.sp) now tests its own measure with a vramp step of known size at the supply step (design review S3, Section 7).
      - covered
    * - L1
      - V_func and vramp stepped at the same instant leave the held value between codes.
-     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) steps V_func 120 ns before each vramp step, and mespix.schedule takes P_k as the larger of the document's value and that lead plus the comparator's 30 ns. A lead of 20 ns left 30 mV of a 143 mV code step on hold at ss, in a run of the bench outside sign-off on 2026-12-23, which puts the time constant of SW and C_SH near 22 ns. With 120 ns every held level lay within 5 mV of its code in the calibration run.
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) steps V_func 120 ns before each vramp step, and mespix.schedule takes P_k as the larger of the document's value and that lead plus the comparator's 30 ns. A lead of 20 ns left 30 mV of a 143 mV code step on hold at ss, in a run of the bench outside sign-off on 2026-12-23, which puts the time constant of SW and C_SH near 22 ns. With 120 ns every held level lay within 5 mV of its code in the pixel's run.
      - covered
    * - L2
      - guard_ring_removed escapes where devices carry their own rings, and a check that finds no channels passes.
@@ -54,11 +54,11 @@ The findings are listed in the following table.
      - covered for the comparator
    * - L3
      - c_sh_shrunk at 10 fF may pass every row.
-     - The fault c_sh_shrunk of pixel_pwm_sky130 cuts C_SH to 1 um x 1 um, the smallest MiM that capm.1 allows, in schematic and layout. The hand check takes the residual charge of SW at the drawn C_SH (the sample error of 2.84 mV at tt and 0.4 V times the hold node's capacitance of about 244 fF, 0.69 fC) over the patched node's capacitance of about 12 fF and predicts about 57 mV, over ten times the 5 mV limit. The pixel's run caught it on spec:sample_error with 38.5 mV at ff and 0.4 V.
+     - The fault c_sh_shrunk of pixel_pwm_sky130 cuts C_SH to 1 um x 1 um, the smallest MiM that capm.1 allows, in schematic and layout. The hand check takes the residual charge of SW at the drawn C_SH (the sample error of 2.84 mV at tt and 0.4 V times the hold node's capacitance of about 244 fF, 0.69 fC) over the patched node's capacitance of about 12 fF and predicts about 57 mV, over ten times the 5 mV limit. The pixel's run on commit 5fd3248 caught it on spec:sample_error with 38.5 mV at ff and 0.4 V, and the pixel's run caught it again.
      - covered
    * - B1
      - CI on a 2-core machine must stay within 90 CPU minutes.
-     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 117 s of CPU (111 s user, 6 s system) on 2026-12-22 on commit 0806527, on 8 cores.
+     - Each sign-off run prints its CPU time through ``make``. The whole comparator_sky130 run, faults included, took 90 s of user CPU and 8 s of system CPU in the comparator's run, on 8 cores.
      - covered for the comparator
    * - B2
      - Calibration as separate pixel runs costs about 36 CPU minutes.
@@ -66,15 +66,15 @@ The findings are listed in the following table.
      - covered
    * - B3
      - CACE sweeps in CI would overrun the budget.
-     - CACE runs outside CI, through ``make cace``. The comparator's datasheet (cace/comparator_sky130.yaml) ran 18 nominal points on 2026-12-22 on commit c593faf, and the whole ``make cace``, views and extraction included, took 83 s of user CPU. Its report is committed.
+     - CACE runs outside CI, through ``make cace``. The comparator's datasheet (cace/comparator_sky130.yaml) ran 18 nominal points on 2026-12-23 on commit 2fd88d5, and the whole ``make cace``, views and extraction included, took 97 s of user CPU. Its report is committed.
      - covered for the comparator
    * - B4
      - The second stage drew crossover current during auto-zero.
-     - The second stage is a NOR2 with az (xschem/sky130/comparator.sch). The pixel's current bench counts the auto-zero current and the later stages' crossings in its hand figure. The stretch row supply_current of pixel_pwm_sky130 read 2.70, 0.41 and 10.58 uA at tt, ss and ff in the pixel's run (2.54, 0.39 and 8.85 uA on the schematic), against at most 10 uA.
-     - measured, stretch row missed at ff, listed as a comment in signoff/pending
+     - The second stage is switched off by M9 during auto-zero (xschem/sky130/comparator.sch), so the comparator draws only the first stage's bias current, 2.95 uA to 3.00 uA at the three corners in the comparator's run. The pixel's current bench counts the bias current and the later stages' charge in its hand figure. The stretch row supply_current of pixel_pwm_sky130 read 3.40, 3.29 and 3.47 uA at tt, ss and ff in the pixel's run, against at most 10 uA and the target of 5 uA (2.70, 0.41 and 10.58 uA for the inverter stage in the run on commit 5fd3248).
+     - covered
    * - B5
      - Log-scale decisions could fall after the 150 us hold.
-     - One I_0 of 1.35 nA for both scales (Q3), so t_max is 98 us to 127 us at the measured C_PD of ff to ss, inside the 150 us of the offset row.
+     - One I_0 of 1.35 nA for both scales (Q3), so t_max is 97.7 us to 126.5 us at the measured C_PD of ff to ss, inside the 150 us of the offset row.
      - covered
 
 3. Cases of the second review
@@ -92,7 +92,7 @@ Each case was checked with the shortest simulation that could show it, or, for a
      - state
    * - 1
      - An NMOS source follower cannot bring codes near the bottom of the V_func range onto col, and no bench looks at col.
-     - The pixel reads hold through a select transmission gate into a charge amplifier outside the pixel (doc/pixel_pwm.rst). The column bench (benches/column.sp) reads 0.4, 0.9 and 1.4 V, and the row readout_error of pixel_pwm_sky130 met -0.49 mV to 0.80 mV at every corner in the pixel's run, against +/-5 mV.
+     - The pixel reads hold through a select transmission gate into a charge amplifier outside the pixel (doc/pixel_pwm.rst). The column bench (benches/column.sp) reads 0.4, 0.9 and 1.4 V, and the row readout_error of pixel_pwm_sky130 met -0.66 mV to 0.87 mV at every corner in the pixel's run, against +/-5 mV.
      - covered
    * - 2
      - Averaging the falling and rising crossings halves a leakage offset that only the falling frame shows.
@@ -100,7 +100,7 @@ Each case was checked with the shortest simulation that could show it, or, for a
      - fixed
    * - 3
      - The end of a frame is not defined, so returning vramp or V_func before readout overwrites held codes.
-     - Every pixel bench ends its frame with V_func at code 0 and then the vramp lift. The frame_end bench (benches/frame_end.sp) runs a zero-current pixel, moves V_func to the top code before the read and requires code 0 within 5 mV (row frame_end_code, 1.69 mV to 3.55 mV in the pixel's run) and the decision after the lift (row frame_end_trip, 8.4 ns to 10.8 ns after it). The calibration bench ends its frame the same way and steps V_func to code n - 1 before it reads hold.
+     - Every pixel bench ends its frame with V_func at code 0 and then the vramp lift. The frame_end bench (benches/frame_end.sp) runs a zero-current pixel, moves V_func to the top code before the read and requires code 0 within 5 mV (row frame_end_code, 1.95 mV to 4.50 mV in the pixel's run) and the decision after the lift (row frame_end_trip, 11.8 ns to 12.1 ns after it). The calibration bench ends its frame the same way and steps V_func to code n - 1 before it reads hold.
      - covered
 
 4. Findings of the review of the revised pixel plan
@@ -118,20 +118,20 @@ The findings of "mespix design review", Section 6, are listed in the following t
      - state
    * - P1
      - The first-cut comparator is too slow at ss for the 100 nA pulse, which comes out 8.5 % longer than Eq. (1).
-     - Row delay of comparator_sky130: delay at most 30 ns at tt, ss and ff on the extracted netlist (benches/delay.sp), with the hand check delay_check at ss. The first inverter and the NOR inputs were resized, and the sign-off run of 2026-12-22 on the design of commit 0b90aa4, with the array over the device rows, gave 8.2, 23.9 and 5.3 ns at tt, ss and ff (7.9, 22.9 and 5.5 ns with the array beside the rows, commit ddcc8ce). The pixel's pulse bench (benches/pulse.sp) met pulse_width_error from -0.41 % to +1.73 % at 1, 10 and 100 nA at every corner in the pixel's run, the largest at ss and 100 nA.
+     - Row delay of comparator_sky130: delay at most 30 ns at tt, ss and ff on the extracted netlist (benches/delay.sp), with the hand check delay_check at tt. The first stage's bias current of 3 uA gave 13.8, 15.2 and 13.1 ns at tt, ss and ff in the comparator's run (8.2, 23.9 and 5.3 ns for the inverter stage in the run on commit 0806527). The pixel's pulse bench (benches/pulse.sp) met pulse_width_error from -0.41 % to +0.76 % at 1, 10 and 100 nA at every corner in the pixel's run, the largest at ss and 100 nA.
      - covered
    * - P2
      - The vramp gain taken from the jump of pd is 7.6 times too small for the schedule.
-     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) measures G from two pulses, G = -I_ph (T_step - T_plain) / (C dU) with dU = -0.2 V, and J apart with rst open and no photocurrent. Row gain_check holds G against -(C_RAMP / C_IN + J) at tt (1.021) and row jump_check holds J against C_RAMP C_IN / (C_X C_PD) at tt (1.179), with C_X, C_IN and C_RAMP read from the netlist that the bench simulates.
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) measures G from two pulses, G = -I_ph (T_step - T_plain) / (C dU) with dU = -0.2 V, and J apart with rst open and no photocurrent. Row gain_check holds G against -(C_RAMP / C_IN + J) at tt (1.024) and row jump_check holds J against C_RAMP C_IN / (C_X C_PD) at tt (1.150), with C_X, C_IN and C_RAMP read from the netlist that the bench simulates.
      - covered
    * - P3
      - A fixed feedback capacitor reads the MiM corner as up to 73 mV of column error.
-     - The column bench's feedback capacitor is a replica of the hold node: a second pixel, its SW and select gate open, its hold joined to the amplifier's input and every other port referred to the amplifier's output (benches/column.sp). Row readout_error met -0.49 mV to 0.80 mV at every corner in the pixel's run. On an earlier state of the extracted pixel, in a sign-off run outside the project's history on 2026-12-23, a replica of a kit MiM with the switch devices alone read -64 mV to +56 mV, because the extraction puts wiring on hold that comes with the MiM, and in variants of the bench run outside sign-off on 2026-12-23 on the schematic, a fixed 220 fF feedback capacitor read up to 75.5 mV at ss and 55.8 mV at ff.
+     - The column bench's feedback capacitor is a replica of the hold node: a second pixel, its SW and select gate open, its hold joined to the amplifier's input and every other port referred to the amplifier's output (benches/column.sp). Row readout_error met -0.66 mV to 0.87 mV at every corner in the pixel's run. On an earlier state of the extracted pixel, in a sign-off run outside the project's history on 2026-12-23, a replica of a kit MiM with the switch devices alone read -64 mV to +56 mV, because the extraction puts wiring on hold that comes with the MiM, and in variants of the bench run outside sign-off on 2026-12-23 on the schematic, a fixed 220 fF feedback capacitor read up to 75.5 mV at ss and 55.8 mV at ff.
      - covered
    * - P4
      - The supply-step stretch row sits at its 10 % limit.
-     - The supply bench of the pixel (benches/supply.sp). The stretch row supply_step read +10.52 % and -10.26 % at tt, +9.66 % and -9.53 % at ss and +11.23 % and -11.11 % at ff for steps of -5 % and +5 % in the pixel's run, so it misses at tt and ff, and the hand check supply_check read 0.937 at tt. The remedy is a first stage whose trip level does not follow vdd, a change to the signed-off comparator that is not made.
-     - measured, stretch row missed at tt and ff, listed as a comment in signoff/pending
+     - The comparator's first stage is loaded by a current source on vbias, so its switching point does not follow vdd. The stretch row supply_step of the pixel's supply bench (benches/supply.sp) read -0.14 % and +0.15 % at tt, -0.07 % and +0.09 % at ss and -0.20 % and +0.21 % at ff for steps of -5 % and +5 % in the pixel's run, against +10.52 % and -10.26 % at tt and +11.23 % and -11.11 % at ff for the inverter stage in the run on commit 5fd3248. The hand check supply_check read 1.046 at tt.
+     - covered
 
 The same section of the review also finds that the first comparator layout routes its track channels on metal3, which cannot stay under a capacitor array placed over the rows. The comparator is now drawn with its array over the device rows and routes below it in local interconnect, metal1 and metal2 only. The layout generator fails when the block's own routing puts metal3 or metal4 under the array outside a bottom-plate contact window (capacitor_array.keep_clear and its unit tests), and the goal comparator.area_um2 of comparator_sky130 holds the area at most 720 um2 (628 um2 in the sign-off run of 2026-12-22 on commit 0b90aa4). This finding is covered.
 
@@ -152,7 +152,7 @@ The findings of "mespix design review", Section 7, are listed in the following t
      - state
    * - Q1
      - Stepping vramp to V_k only at t_k gives one code too many to pixels that cross a run of V_k at V_min.
-     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) holds V_k and code n - k together over (t_(k-1), t_k]. Its unit tests replay both scales with ideal comparators at C_PD of 131, 150, 169 and 180 fF, with no code error, and show the one-code error of stepping only at t_k. The calibration run held every code at every corner.
+     - The calibration bench (mespix.calibration, a command bench of pixel_pwm_sky130) holds V_k and code n - k together over (t_(k-1), t_k]. Its unit tests replay both scales with ideal comparators at C_PD of 131, 150, 169 and 180 fF, with no code error, and show the one-code error of stepping only at t_k. The pixel's run held every code at every corner.
      - covered
    * - Q2
      - A pixel whose SW never opened reads code 0 when hold is read with V_func at code 0.
@@ -160,11 +160,11 @@ The findings of "mespix design review", Section 7, are listed in the following t
      - covered
    * - Q3
      - t_max taken for each scale puts the linear scale's decisions past 150 us.
-     - One I_0 of 1.35 nA for both scales in the calibration bench. With the bench's C_PD of 132.7 fF to 171.4 fF, t_max = C_PD (V_reset - V_min) / I_0 was 98 us to 127 us, and a unit test holds it under 150 us at 180 fF.
+     - One I_0 of 1.35 nA for both scales in the calibration bench. With the bench's C_PD of 131.8 fF to 170.8 fF, t_max = C_PD (V_reset - V_min) / I_0 was 97.7 us to 126.5 us, and a unit test holds it under 150 us at 180 fF.
      - covered
    * - Q4
      - The supply-current hand check leaves out the first inverter's current during integration.
-     - The current bench's hand figure counts it, and also the first inverter's current below V_M after the decision, which at tt is about a third of the frame's charge (doc/pixel_pwm.rst, Section 5). Row current_check met 1.159 at tt in the pixel's run.
+     - With the current-source stage the supply current is the bias current of the first stage up to the decision and of the second stage after it. The current bench's hand figure counts both and the later stages' charge (doc/pixel_pwm.rst, Section 5), and row current_check met 1.131 at tt in the pixel's run (1.159 for the inverter stage on commit 5fd3248, whose hand figure counted the inverter's current during integration and after the decision).
      - covered
    * - Q5
      - A readout error taken over the drawn C_SH reads the MiM corner again.
@@ -185,10 +185,45 @@ The comparator's characterisation set two cases on the pixel, listed in the foll
      - covered by
      - state
    * - az drive
-     - The offset meets its design target of 5 mV at ff only for az edges from about 8 ns to 42 ns.
+     - The offset met its design target of 5 mV at ff only for az edges from about 8 ns to 42 ns with the inverter stage, and meets it from about 4 ns to 36 ns, and at 1 ns, with the current-source stage (README, Section 2.1).
      - Every pixel bench drives az and az_b with 10 ns edges, the edges of the comparator's sign-off. The drivers are outside the pixel, and the range is a condition of use in the comparator's datasheet.
      - covered for the benches
    * - coupling
      - vin couples to y, out and out_b under the array's bottom plates, which the comparator's delay bench cannot show.
-     - The pixel's pulse benches drive the comparator from the photodiode. On the extracted pixel the pulse at ss and 100 nA is 1.73 % longer than Eq. (1), against 0.13 % on the schematic, and every pulse row is met.
+     - The pixel's pulse benches drive the comparator from the photodiode. On the extracted pixel the pulse at ss and 100 nA is 0.76 % longer than Eq. (1) in the pixel's run (1.73 % for the inverter stage on commit 5fd3248, against 0.13 % on its schematic), and every pulse row is met.
      - covered
+
+7. Findings of the review of the first stage, the release studies and the SG13G2 port
+=======================================================================================
+
+The findings of "mespix design review", Section 8, are listed in the following table. S2 and S4 belong to the SKY130 release studies and S5 to the SG13G2 pixel, which later issues of the work order build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - id
+     - finding
+     - covered by
+     - state
+   * - S1
+     - Auto-zero stores only the first stage's threshold, so a second stage that trips elsewhere adds to the offset, and a source in series with a load falls into triode at ss.
+     - The second stage's input device M6 is M1's size at M1's current, with its pull-up M8 at M2's size on vbias (xschem/sky130/comparator.sch). The delay bench prints the difference of the two trip points referred to vin, and row trip_difference of comparator_sky130 (+/-2 mV at every corner) met 0.25, 0.15 and 0.36 mV at tt, ss and ff in the comparator's run. The source M2 is the first stage's only load. Row offset_residual met -2.19 mV to 3.50 mV, within the 5 mV design target, and the pixel's stretch row supply_step read at most 0.21 % for a 5 % step.
+     - covered
+   * - S2
+     - C_PD taken from the photodiode's ramp absorbs every constant current on pd, which on SG13G2 makes it read 5.5 % low at 1 nA.
+     - The pulse bench with a pixel without photocurrent, i_d and C_PD as (I_ph + i_d)(t_b - t_a) / (V_a - V_b): issue "Release 2 readiness on SKY130: dark current in the calibration, corner-crossing and transfer-curve studies, plots, supply continuity", and on SG13G2 the issue "PWM pixel on SG13G2 with its calibration and faults, signed off after extraction".
+     - open, in those issues
+   * - S3
+     - The hand checks written for a plain inverter break on the new stage.
+     - Every bench's bias generator has its own supply source with vdd's waveform, so its current is not the pixel's (tests/test_bias_generator.py holds each bench to one generator for each comparator or pixel). Row delay_check of comparator_sky130 takes M1's g_m alone and follows y to the second stage's trip point (0.913 at tt). Row current_check of pixel_pwm_sky130 counts the bias current while x lies above the switching point and the second stage's after the decision (1.131 at tt). Row supply_check tests the supply bench's measure with a vramp step of -40 mV at the supply step against dU C_RAMP / C_IN over V_reset - V_ref, within 0.8 to 1.25 (1.046 at tt). All in the runs named in Section 1.
+     - covered
+   * - S4
+     - The study's pixels around C (V_reset - V_k) / t_k fail a correct pixel at the upper boundaries, because the charge-averaged capacitance differs from one C.
+     - mespix.schedule with the charge curve Q(V), and the transfer-curve study: issue "Release 2 readiness on SKY130: dark current in the calibration, corner-crossing and transfer-curve studies, plots, supply continuity".
+     - open, in that issue
+   * - S5
+     - The SG13G2 pixel as planned is about 41 to 43 um tall, and its 12 um diode gives about 185 fF against 180 fF.
+     - The SG13G2 pixel with a diode of about 9 um x 9 um and a height budget for each region: issue "PWM pixel on SG13G2 with its calibration and faults, signed off after extraction". On SKY130 the vbias row line added one row-line track to the pixel, which is now 35.815 um tall after the attempts on its area (README, Section 4.2.1).
+     - open, in that issue
+

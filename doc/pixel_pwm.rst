@@ -11,7 +11,7 @@ PWM pixel, SKY130
 
 The pixel is the pulse-width-modulation pixel of "Pulse-Modulated Vision Chips with Versatile-Interconnected Pixels", Section 2, drawn around the signed-off comparator (schematic xschem/sky130/pixel_pwm.sch, layout mespix/blocks/pixel_pwm.py). The photodiode is reset to V_reset and discharges under its photocurrent. The comparator, auto-zeroed with the photodiode held at V_ref, ends the pulse when pd crosses V_ref, so the pulse is T = C_PD (V_reset - V_ref) / I_ph. While the pulse is high the sample switch SW tracks the line vfunc onto the hold capacitor C_SH, and at the trip it opens and C_SH holds the value that vfunc had at that moment. A select switch delivers the held charge onto the column line.
 
-The pixel is 37.15 um x 37.91 um, and its rows are held on the netlist extracted from its layout. The cell contains no ideal element. The photocurrent, the column amplifier and every line driver are in the benches.
+The pixel is 37.15 um x 35.815 um, and its rows are held on the netlist extracted from its layout. The cell contains no ideal element. The photocurrent, the column amplifier, the bias generator of vbias and every line driver are in the benches.
 
 2. Ports
 ========
@@ -40,6 +40,9 @@ The ports are listed in the following table, in the order of the subcircuit.
    * - vramp
      - input
      - schedule line of the comparator
+   * - vbias
+     - input
+     - gate of the comparator's current sources, held a fixed voltage below vdd by a bias generator outside the pixel
    * - vfunc
      - input
      - transfer-function line, sampled at the end of the pulse
@@ -81,7 +84,7 @@ The devices and the reason for each size are listed in the following table. All 
      - passes V_ref through the NMOS and V_reset through the PMOS at every corner, and its dummies take up the channel charge released onto pd when rst falls
    * - comparator
      - x1
-     - the signed-off cell
+     - the signed-off cell, its first stage loaded by a current source on vbias
      - vin on pd, out driving SW
    * - sample switch SW
      - MSW*
@@ -102,6 +105,8 @@ The V_func range (0.4 V to 1.4 V) lies inside the rails, so the open switches on
 ========
 
 Every bench runs the frame of "mespix architecture", Section 3.2. With rst high and vrst at V_ref (0.6 V), az is high for 1 us and the comparator auto-zeroes with pd at V_ref. az and az_b switch with 10 ns edges. 0.2 us later vrst moves to V_reset (1.4 V) in 100 ns, and pd follows through the reset switch. rst falls 1 us after az, which starts integration and the pulse. The pulse ends at the fall of out, each edge taken at half the supply.
+
+vbias is held by a bias generator outside the pixel, a diode-connected sky130_fd_pr__pfet_01v8 of 0.42/1 fed by an ideal 3 uA sink, on its own supply source that carries the waveform of the pixel's vdd. A supply step therefore moves vbias with vdd, and the generator's current is not counted as the pixel's. Each pixel of a bench has its own generator, because a decision kicks vbias through the gates of the comparator's sources.
 
 The frame ends in a defined state. The frame end comes after the pulse that the largest allowed C_PD (180 fF) would give at the bench's current. V_func then returns to code 0 (0.4 V), and 100 ns later vramp steps from 0.9 V to 0 V, which lifts the trip point well above V_reset, so every pixel that has not yet tripped trips and holds code 0. vramp stays there until the read ends.
 
@@ -141,11 +146,11 @@ The benches are plain ngspice decks under benches/, run by ``signoff run signoff
    * - supply
      - two pixels at 10 nA, one with vdd stepped by -5 % or +5 % 0.5 us after auto-zero
      - width_change_pct
-     - the first inverter's switching-point shift at both supplies over the measured coupling ratio k, as a fraction of V_reset - V_ref (supply_check, 0.7 to 1.4)
+     - a third pixel, on the unstepped supply, whose vramp steps by -40 mV at the moment of the supply step, against dU C_RAMP / C_IN over V_reset - V_ref (supply_check, 0.8 to 1.25)
    * - current
      - one frame at 10 nA, readout off
      - idd_ua
-     - the first inverter's charge at its switching point, during the pulse and after the decision, plus the later stages (current_check, 0.7 to 1.4)
+     - the first stage's bias current up to the decision, the second stage's after it, plus the later stages (current_check, 0.7 to 1.4)
    * - column
      - a frame at 100 nA holding 0.4, 0.9 and 1.4 V, then a read into the column amplifier
      - readout_error_mv
@@ -159,41 +164,65 @@ The benches are plain ngspice decks under benches/, run by ``signoff run signoff
      - cpd_ff, vramp_gain, vramp_jump, linear_code_errors, log_code_errors
      - J and G against the netlist's C_X, C_IN and C_RAMP, C_PD against the pulse bench (jump_check, gain_check, calibration_cpd_check)
 
-The width is measured against Eq. (1) with C_PD from the photodiode's own ramp, C_PD = I_ph (t_b - t_a) / (V_a - V_b) between V_a = V_reset - 50 mV and V_b = V_ref. The hand check of C_PD takes the comparator's load as C_IN (79 fF) in series with the rest of x (C_X of 185 fF, less C_IN), or 45 fF, plus 13.7 fF of vin's wiring to nets other than x, read from the comparator's extracted layout. On the schematic, which has no wiring, the ratio reads about 0.89.
+The width is measured against Eq. (1) with C_PD from the photodiode's own ramp, C_PD = I_ph (t_b - t_a) / (V_a - V_b) between V_a = V_reset - 50 mV and V_b = V_ref. The hand check of C_PD takes the comparator's load as C_IN (79 fF) in series with the rest of x (C_X of 179 fF, less C_IN), or 44 fF, plus 14.3 fF of vin's wiring to nets other than x, read from the comparator's extracted layout. On the schematic, which has no wiring, the ratio reads about 0.89.
 
-The spread's hand figure is the comparator's offset sigma at tt (1.03 mV) over 0.8 V, or 0.00129. The bench also prints the trip level on pd (trip_mv), which spreads less than the comparator's offset (0.70 mV against 1.03 mV at tt). The pixel decides 11 us after auto-zero rather than 150 us, which was not tested as the cause.
+The spread's hand figure is the comparator's offset sigma at tt (0.73 mV) over 0.8 V, or 0.00091. The bench also prints the trip level on pd (trip_mv), which spreads more than the comparator's offset (1.06 mV against 0.73 mV at tt in the pixel's run). Two layouts of the pixel that differ only in its own wiring read 0.80 mV and 1.06 mV in sign-off runs on 2026-12-23 (commits 2fd88d5 and fd0d4ff), so the draw of the 40 samples, which follows the order of the devices in the extracted netlist, moves the figure by about a third. The pixel decides 11 us after auto-zero rather than 150 us, and its vin is the floating photodiode rather than a source, and which of these accounts for the rest of the difference was not tested.
 
 The charge of SW over C_SH, the hand check that "mespix architecture", Section 6, gives for the hold bench, predicts about zero, because the dummies take the channel charge of the main devices. The droop's hand check is a small difference of the n+ and p+ junction leakages on hold, which flow in opposite directions. Neither gives a ratio that can be bounded, so both benches check their measure with a known input instead, against C_SH from the kit's MiM model at the same corner.
 
-The supply bench measures k from the jump of x while vrst moves pd by 0.8 V (about 0.47, against 0.43 from 79 fF over 185 fF). The switching points come from replica inverters of the first stage's sizes with input tied to output, one on each supply. A DC sweep of the whole deck does not converge at gmin 1e-15 S.
+The supply bench runs three pixels: one on the plain supply, one whose vdd, logic lines and bias generator step by -5 % or +5 % 0.5 us after auto-zero, and a third on the plain supply whose vramp steps by dU = -40 mV at that moment. While rst still holds pd, a vramp step couples onto x and moves the trip point on pd by -dU C_RAMP / C_IN, so the third pixel's width changes by dU C_RAMP / C_IN over V_reset - V_ref, -5 % at the drawn ratio of 1. The bench's measure of the width change is checked against that figure (supply_check), which a factor of 2 or a swapped sign leaves outside its band. With the current-source stage the supply step itself moves the switching point by well under a millivolt, so it gives no hand figure to divide by.
 
-The current bench's hand figure has four parts: the first inverter at its switching point from the start of auto-zero until vrst moves pd, its mean current over a DC sweep of x from V_M to V_M + k (V_reset - V_ref) times the pulse width, its mean current below V_M after the decision until the lift, and about 20 fF of later-stage nodes charged once a frame. The third part is not in the hand check of "mespix architecture", Section 6. x goes on falling after the decision, and at tt that part is about a third of the frame's charge. Without it, the measured current was about 1.8 times the hand figure at tt in a run of the bench outside sign-off, so a correct design would fail the check. The frame of this bench runs from the start of auto-zero to 1 us after the lift, 18.2 us at 10 nA. The replica inverters in the supply and current benches carry the comparator's sizes as numbers, so they must be changed with the comparator.
+The current bench's hand figure has three parts: the bias current through the first stage from the start of auto-zero to the decision, while x lies above the switching point, the bias current through the second stage from the decision to the frame's end, when M6 is on and M8 sets the current, and about 20 fF of the out and out_b nodes charged once a frame. During auto-zero M9 holds the second stage off. The generator's current flows from its own supply source and is not counted. The frame of this bench runs from the start of auto-zero to 1 us after the lift, 18.2 us at 10 nA. At tt the hand figure is 3.00 uA against the measured 3.40 uA (current_check 1.131 in the pixel's run), and the charge of the reset, select and sample switches' gates, which the drivers outside the pixel supply, is not in either.
 
 The column amplifier is an ideal op-amp with one pole at a unity-gain frequency of 1 GHz, reset until 50 ns before sel rises. Its feedback capacitor is a replica of the hold node: a second pixel, the same extracted cell, with az high so that out holds SW open and with its select gate open, as the pixel stands before sel rises. Its hold joins the amplifier's input, and every other port is referred to the amplifier's output through an ideal source of its level less V_cm. The replica's hold then moves against its own rails as the pixel's hold does, so its MiM, wiring, junction and channel charges follow the pixel's over the same swing, and the MiM corner cancels. A replica of a kit MiM with the switch devices alone read -64 mV to +56 mV on an earlier state of the extracted pixel, in a sign-off run outside the project's history on 2026-12-23. The extraction puts wiring on hold that comes with the MiM: in extractions of that state by batch Magic, hold had 14.9 fF to vss with C_SH and 1.5 fF without it. readout_error_mv is the amplifier's output step, negated because the amplifier inverts, less V_hold - V_cm. In runs of variants of this bench outside sign-off, on the schematic of commit 2153745 on 2026-12-23, a fixed 220 fF feedback capacitor read +75.5 mV and -73.9 mV at ss and -54.3 mV and +55.8 mV at ff at the ends of the range, and replica devices tied to the rails read about 10 mV at every corner.
 
 6. Layout
 =========
 
-The floor plan, the ports by edge and pd's couplings are given in the README, Section 4.2. The picture below is rendered from the built GDS by ``make pictures`` (mespix.picture, KLayout in batch with the kit's layer properties), on commit 5fd3248.
+The floor plan, the ports by edge and pd's couplings are given in the README, Section 4.2. The picture below is rendered from the built GDS by ``make pictures`` (mespix.picture, KLayout in batch with the kit's layer properties), on commit 33348d2.
 
 .. image:: pixel_pwm_sky130.png
    :width: 100 %
 
-The comparator lies between a south band of row lines (vss, vramp, az, az_b) and a north band (vdd, sel_b, sel, vfunc, rst_b, rst, vrst, vss), and the photodiode and the switches lie above. The three transmission gates stand side by side, their NMOS halves in one p+ ring and their PMOS halves above in one n+ ring, under C_SH. Each gate's nets run on metal2 columns: a and b on their stubs, the PMOS gate's net through the middle gap of both halves and the NMOS gate's net beside both sides of the gate, so that each of a and b lies between one column of each gate net and the two edges of a decision or a read couple equally onto hold and col. The columns reach the row lines and five local jog slots above the north band, all drawn by the shared track channel. The guard-ring check finds the comparator's 7 NMOS and 4 PMOS channels in its own rings and the 9 NMOS and 9 PMOS channels of the switches in theirs.
+The comparator lies between a south band of row lines (vss, vramp, az, az_b) and a north band (vdd, vbias, sel_b, sel, vfunc, rst_b, rst, vrst, vss), and the photodiode and the switches lie above. The three transmission gates stand side by side, their NMOS halves in one p+ ring and their PMOS halves above in one n+ ring, under C_SH. Each gate's nets run on metal2 columns: a and b on their stubs, the PMOS gate's net through the middle gap of both halves and the NMOS gate's net beside both sides of the gate, so that each of a and b lies between one column of each gate net and the two edges of a decision or a read couple equally onto hold and col. The columns reach the row lines and three local jog slots above the north band, all drawn by the shared track channel: pd under the photodiode, and out_b and out east of its ring. col leaves the select switch on metal1 over the n+ ring, away from the out jog. The guard-ring check finds the comparator's 7 NMOS and 4 PMOS channels in its own rings and the 9 NMOS and 9 PMOS channels of the switches in theirs.
 
 7. Characteristics
 ==================
 
-The figures of every row at tt, ss and ff, on the extracted layout and on the schematic, from the runs named there, are given in the README, Section 4.2. The calibration bench's figures, the schedule at each corner and the held code of every pixel are given in the README, Section 5.1.
+The figures of every row at tt, ss and ff on the extracted layout, from the run named there, are given in the README, Section 4.2. The calibration bench's figures, the schedule at each corner and the held code of every pixel are given in the README, Section 5.1.
 
-On the schematic, the width error is about -0.5 % at every current and corner. The junction capacitance of the photodiode is lower near V_reset than over the ramp, so the first 50 mV, which the measurement of C_PD leaves out, discharge faster than Eq. (1) assumes. With C_PD at 138 fF, of which 94 fF is junction, a hand estimate from the model's grading coefficient gives about -0.4 %. The comparator's delay appears at 100 nA, most at ss, where the error is +0.13 % on the schematic and +1.73 % on the layout, where y, out and out_b couple onto pd at the decision.
+The width error is -0.41 % to -0.21 % at 1 nA and 10 nA at every corner. The junction capacitance of the photodiode is lower near V_reset than over the ramp, so the first 50 mV, which the measurement of C_PD leaves out, discharge faster than Eq. (1) assumes. At 100 nA the comparator's delay of 13 ns to 15 ns adds +0.65 % to +0.76 %.
 
-The supply-step stretch row misses its 10 % at tt and ff. The first inverter's switching point moves about 0.44 V for each volt of supply, as design review P4 found, and the measured changes agree with the hand figure within 5 % at every corner. A first stage whose trip level does not follow vdd is the remedy that "mespix architecture", Section 3.4, names. It is a change to the signed-off comparator and is not made here.
+A supply step of 5 % after auto-zero changes the width by at most 0.21 % (at ff), against 10.5 % to 11.2 % at tt and ff with the earlier inverter stage, whose switching point followed vdd (design review P4). The supply current is 3.29 uA to 3.47 uA, nearly the comparator's bias current, against up to 10.58 uA with the inverter stage.
+
+out falls slowly at low photocurrents. Its fall from 90 % to 10 % of vdd, printed by the pulse bench as out_fall_ns, is given in the following table from the pixel's run, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - photocurrent
+     - tt
+     - ss
+     - ff
+   * - 1 nA
+     - 512
+     - 609
+     - 416
+   * - 10 nA
+     - 62.4
+     - 69.6
+     - 53.7
+   * - 100 nA
+     - 10.9
+     - 11.4
+     - 10.3
+
+At 1 nA and 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparator's out moves from 90 % to 10 % while vin moves by 2.1 mV to 2.4 mV over the corners, as the delay bench's slowed comparator shows in runs outside sign-off on 2026-12-23, which at 1 nA and tt, with 2.19 mV and C_PD of 149 fF, is about 330 ns. When out falls past the output inverter's threshold, out_b rises and couples 0.35 fF back onto the floating pd, which lifts pd by a few millivolts and lengthens the fall, while out's own fall, coupled by 0.55 fF, shortens it. In runs of the pulse bench at tt and 1 nA outside sign-off on 2026-12-23, on the pixel's extracted netlist, removing the pd to out_b capacitors cut the fall to 197 ns, and removing the pd to out capacitors lengthened it to 1046 ns. At 100 nA the fall is set by the comparator's own output stage. SW opens on this edge, and the sample_error row holds with it.
 
 8. Requirements and their cover
 ===============================
 
-The comparator's characterisation and the second review of "mespix architecture" set four requirements on the pixel. Their cover is listed in the following table.
+The comparator's characterisation and the second review of "mespix architecture" set five requirements on the pixel. Their cover is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +238,11 @@ The comparator's characterisation and the second review of "mespix architecture"
      - V_func returns to code 0, then vramp lifts the trip point above V_reset until the read ends
      - every bench ends its frame so, and the frame_end bench holds code 0 in a zero-current pixel after V_func has moved to the top code (rows frame_end_code and frame_end_trip). The calibration bench ends its frame the same way and moves V_func to code n - 1 before it reads hold.
    * - auto-zero drive
-     - az and az_b switch with edges in the range over which the offset meets its design target (8 ns to 42 ns at every corner)
+     - az and az_b switch with edges in the range over which the offset meets its design target (4 ns to 36 ns at every corner)
      - every bench drives them with 10 ns edges, the edges of the comparator's sign-off
+   * - bias
+     - vbias is held a fixed voltage below vdd by a generator outside the pixel that follows vdd
+     - every bench gives each pixel a diode-connected PMOS of the comparator's source size at 3 uA on its own supply source with vdd's waveform, and tests/test_bias_generator.py holds each bench to it
    * - coupling onto the photodiode
      - the pulse rows include the coupling of y, out and out_b onto vin
      - the pulse benches drive the comparator from the photodiode, and every pulse row is met on the extracted layout
@@ -218,4 +250,4 @@ The comparator's characterisation and the second review of "mespix architecture"
 9. What was not run
 ===================
 
-The area goal of 1200 um2 is missed at 1408 um2 and stands in signoff/pending with its reason. Antenna rules and density rules are not run by the sign-off. The 4x4 tile is not built, so abutment of the pixel with its neighbours has not been checked.
+The area goal of 1200 um2 is missed at 1330.5 um2 after three recorded attempts (README, Section 4.2.1) and stands in signoff/pending with its reason. A vbias line shared by several pixels, as in a row of the 4x4 tile, was not run in sign-off. Antenna rules and density rules are not run by the sign-off. The 4x4 tile is not built, so abutment of the pixel with its neighbours has not been checked.
