@@ -223,6 +223,8 @@ The hand checks and the model comparison are run at one corner each. They are gi
      - -0.17
      - -1 to 1
 
+M2's source-drain voltage at the switching point is vdd less the switching point, 1.10, 0.89 and 1.30 V at tt, ss and ff (the switching points 0.703, 0.728 and 0.679 V, printed by the delay bench). In DC operating points of the schematic, outside the project on 2026-12-23, that left at least 0.47 V above M2's saturation voltage, at ss, so the source stays in saturation at every corner.
+
 In the delay check, y lags the ramp of x by C_y A1 / g_m, the time constant of its node on the first stage's DC curve, and the second stage then discharges out by half the supply with a current that grows as g_m A1 slope_x t. At tt g_m is 53.8 uS, A1 is 58.1, C_y 13.2 fF and C_out 17.8 fF, which gives 14.3 ns and 5.2 ns, or 19.4 ns against the measured 17.7 ns.
 
 The cell measures 35.65 um x 17.62 um, or 628 um2, against the goal of at most 720 um2.

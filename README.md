@@ -45,7 +45,7 @@ The device sizes and their reasons are listed in the following table.
 | C_IN, C_RAMP | C1 to C8 | 4 units of 3 um x 3 um each | 79 fF each, unchanged; in the first sizing the mean offset at ff went from -6.3 mV with 2 um units to -1.0 mV with 3 um units |
 | bias current | generator | 3 uA | the delay at 1 V/us stays at about half its 30 ns limit at every corner (13.1 ns to 15.2 ns), and the pixel's supply current stays under its 5 uA target (3.3 uA to 3.5 uA) |
 
-The source stays in saturation at every corner. In the DC operating points named above, M2's source-drain voltage at the switching point exceeds its saturation voltage by at least 0.47 V, at ss.
+The source stays in saturation at every corner. Its source-drain voltage at the switching point is vdd less the switching point, 1.10, 0.89 and 1.30 V at tt, ss and ff in the sign-off run of Section 4, and in the DC operating points named above it exceeds M2's saturation voltage by at least 0.47 V, at ss.
 
 How closely the two stages trip together is printed by the delay bench, on a second comparator whose vin is slowed to 1 mV/us for the last 20 mV either side of V_ref, so that y passes both trip points at its DC levels. The first stage's switching point is y at the end of auto-zero, and the second stage trips where out crosses mid-swing. Both are read on vin as y passes them, and their difference is a row of the comparator's own configuration (trip_difference, +/-2 mV at every corner). The figures of the sign-off run of Section 4 are given in the following table.
 
