@@ -20,7 +20,7 @@ PWM pixel supply-step testbench
 
 * known vramp step for the hand check
 * C_RAMP / C_IN is 1 by drawing, four equal MiM units each. A step of -40 mV
-* moves the width by about -5 %, the size of the row's figure.
+* moves the width by about -5 %, the size of the row's design target.
 .param dramp=-40m ramp_ratio=1
 
 * reltol is 1e-4, not the offset bench's 1e-5. At 1e-5 the solver stops at
