@@ -126,7 +126,7 @@ C_IN and C_RAMP are one array of sky130_fd_pr__cap_mim_m3_1 units in common-cent
 4. Characteristics
 ==================
 
-Every figure in this section comes from one run of ``signoff run signoff/comparator_sky130.toml`` (signoff 1.6c), run through ``.ci/run`` on a clean clone on 2026-12-23 on commit 33348d2, on the netlist extracted from the layout. That run ended SIGNOFF PASS. The corners are tt at 1.8 V, ss at 1.62 V with high resistance and capacitance, and ff at 1.98 V with low resistance and capacitance, all at 27 C.
+Every figure in this section comes from one run of ``signoff run signoff/comparator_sky130.toml`` (signoff 1.6c), run through ``.ci/run`` on a clean clone on 2026-12-23 on commit 33348d2, on the netlist extracted from the layout, except where a paragraph names another run. That run ended SIGNOFF PASS. The corners are tt at 1.8 V, ss at 1.62 V with high resistance and capacitance, and ff at 1.98 V with low resistance and capacitance, all at 27 C.
 
 The residual offset is measured by the offset bench, which auto-zeroes at V_ref = 0.6 V and decides 150 us later as vin falls slowly through V_ref. Each corner holds 40 mismatch samples with fixed seeds. The offset is given in the following table, in mV.
 
@@ -223,7 +223,7 @@ The hand checks and the model comparison are run at one corner each. They are gi
      - -0.17
      - -1 to 1
 
-M2's source-drain voltage at the switching point is vdd less the switching point, 1.10, 0.89 and 1.30 V at tt, ss and ff (the switching points 0.703, 0.728 and 0.679 V, printed by the delay bench). In DC operating points of the schematic, outside the project on 2026-12-23, that left at least 0.47 V above M2's saturation voltage, at ss, so the source stays in saturation at every corner.
+M2's source-drain voltage at the switching point is vdd less the switching point, 1.10, 0.89 and 1.30 V at tt, ss and ff (the switching points 0.703, 0.728 and 0.679 V, printed by the delay bench). Its saturation voltage there is 0.40, 0.42 and 0.37 V, read from the device model at the end of auto-zero in copies of the delay bench's deck on the extracted comparator, run outside sign-off on 2026-12-23 on commit a9b983c. That leaves at least 0.47 V, at ss, so the source stays in saturation at every corner.
 
 In the delay check, y lags the ramp of x by C_y A1 / g_m, the time constant of its node on the first stage's DC curve, and the second stage then discharges out by half the supply with a current that grows as g_m A1 slope_x t. At tt g_m is 53.8 uS, A1 is 58.1, C_y 13.2 fF and C_out 17.8 fF, which gives 14.3 ns and 5.2 ns, or 19.4 ns against the measured 17.7 ns.
 
@@ -232,7 +232,7 @@ The cell measures 35.65 um x 17.62 um, or 628 um2, against the goal of at most 7
 5. Conditions of use
 ====================
 
-vbias must be held a fixed voltage below vdd by a bias generator outside the block, 1.34 V at tt, 1.39 V at ss and 1.31 V at ff for 3 uA (DC operating points of the generator alone, outside the project on 2026-12-23). The benches use a diode-connected sky130_fd_pr__pfet_01v8 of 0.42/1, M2's size, fed by an ideal 3 uA sink and supplied from its own source with vdd's waveform, and give each comparator its own generator. A decision kicks vbias through the gate overlap of M2 and M8. On the extracted comparator at tt vbias moved between 0.441 V and 0.504 V around its DC level of 0.457 V during a frame, in a transient run outside the project on 2026-12-23. A vbias left unconnected fails the simulation.
+vbias must be held a fixed voltage below vdd by a bias generator outside the block: 1.34 V at tt, 1.39 V at ss and 1.31 V at ff for 3 uA, so vbias lies at 0.457 V, 0.233 V and 0.673 V (the delay bench's generator at the end of auto-zero, in the copies of its deck named in Section 4). The benches use a diode-connected sky130_fd_pr__pfet_01v8 of 0.42/1, M2's size, fed by an ideal 3 uA sink and supplied from its own source with vdd's waveform, and give each comparator its own generator. A decision kicks vbias through the gate overlap of M2 and M8. In the delay bench at tt vbias moved between 0.441 V and 0.490 V around its level of 0.457 V, in the same copies. A vbias left unconnected fails the simulation.
 
 Comparators must not share one vbias line without decoupling. In a study of two and four extracted comparators on one generator, outside the project on 2026-12-23, one comparator's decision pulled the line down by about 18 mV, and another within about 1.5 mV of its trip point at 1 mV/us crossed mid-swing and recovered, a false decision of 7 ns to 150 ns. A capacitor of 1 pF from the line to vdd removed the false decisions of two comparators at every corner, and for four comparators 10 pF removed them at tt, where 1 pF was not enough.
 

@@ -50,7 +50,7 @@ The findings are listed in the following table.
      - covered
    * - L2
      - guard_ring_removed escapes where devices carry their own rings, and a check that finds no channels passes.
-     - The comparator is drawn with guard 0 and one ring of each kind encloses its channels (tests/test_comparator.py). The guard-ring check (mespix.checks.guard_rings, ``make rings``) reads the GDS with klayout.db, requires every NMOS channel inside a closed p+ ring on vss and every PMOS channel inside a closed n+ ring on vdd, with no more rings of each kind than the block draws (one for the comparator, two for the pixel), and fails when the channel counts differ from the schematic's, zero included. Its unit tests include per-device rings where one ring is drawn, an empty layout, a wrong top cell and a schematic with one nfet more, each of which fails. The fault guard_ring_removed is also an entry of pixel_pwm_sky130, where the check on the pixel's GDS finds 7 of its 16 NMOS channels outside every ring. The fault guard_ring_removed is a [[fault]] entry of comparator_sky130, caught by the check as a command fault in every sign-off run.
+     - The comparator is drawn with guard 0 and one ring of each kind encloses its channels (tests/test_comparator.py). The guard-ring check (mespix.checks.guard_rings, ``make rings``) reads the GDS with klayout.db, requires every NMOS channel inside a closed p+ ring on vss and every PMOS channel inside a closed n+ ring on vdd, with no more rings of each kind than the block draws (one for the comparator, two for the pixel), and fails when the channel counts differ from the schematic's, zero included. Its unit tests include per-device rings where one ring is drawn, an empty layout, a wrong top cell and a schematic with one nfet more, each of which fails. The fault guard_ring_removed is a [[fault]] entry of comparator_sky130, caught by the check as a command fault in every sign-off run. It is also an entry of pixel_pwm_sky130, where the check on the pixel's GDS finds 7 of its 16 NMOS channels outside every ring.
      - covered for the comparator
    * - L3
      - c_sh_shrunk at 10 fF may pass every row.
@@ -135,7 +135,7 @@ The findings of "mespix design review", Section 6, are listed in the following t
 
 The same section of the review also finds that the first comparator layout routes its track channels on metal3, which cannot stay under a capacitor array placed over the rows. The comparator is now drawn with its array over the device rows and routes below it in local interconnect, metal1 and metal2 only. The layout generator fails when the block's own routing puts metal3 or metal4 under the array outside a bottom-plate contact window (capacitor_array.keep_clear and its unit tests), and the goal comparator.area_um2 of comparator_sky130 holds the area at most 720 um2 (628 um2 in the sign-off run of 2026-12-22 on commit 0b90aa4). This finding is covered.
 
-In the pixel, the comparator is placed as its generator draws it, and the pixel keeps vfunc, sel, sel_b and col away from pd: in the pixel's run the extraction couples pd to vfunc by 0.098 fF, to sel and sel_b by 0.052 fF and 0.051 fF and to col not at all, which moves the trip at 1 nA by at most about 98 ns for a full step (README, Section 4.2.3). A vss track lies between the out jog and the col jog, because in an extraction of an earlier state of the layout without it, outside sign-off on 2026-12-23, out coupled 0.9 fF onto col, so a decision in one row would disturb a read in another.
+In the pixel, the comparator is placed as its generator draws it, and the pixel keeps vfunc, sel, sel_b and col away from pd: in the pixel's run the extraction couples pd to vfunc by 0.098 fF, to sel and sel_b by 0.051 fF each and to col not at all, which moves the trip at 1 nA by at most about 98 ns for a full step (README, Section 4.2.3). A vss track lies between the out jog and the col jog, because in an extraction of an earlier state of the layout without it, outside sign-off on 2026-12-23, out coupled 0.9 fF onto col, so a decision in one row would disturb a read in another.
 
 5. Findings of the review of the pixel layout and calibration work
 ==================================================================
@@ -208,7 +208,7 @@ The findings of "mespix design review", Section 8, are listed in the following t
      - state
    * - S1
      - Auto-zero stores only the first stage's threshold, so a second stage that trips elsewhere adds to the offset, and a source in series with a load falls into triode at ss.
-     - The second stage's input device M6 is M1's size at M1's current, with its pull-up M8 at M2's size on vbias (xschem/sky130/comparator.sch). The delay bench prints the difference of the two trip points referred to vin, and row trip_difference of comparator_sky130 (+/-2 mV at every corner) met 0.25, 0.15 and 0.36 mV at tt, ss and ff in the comparator's run. The source M2 is the first stage's only load. Row offset_residual met -2.19 mV to 3.50 mV, within the 5 mV design target, and the pixel's stretch row supply_step read at most 0.21 % for a 5 % step.
+     - The second stage's input device M6 is M1's size at M1's current, with its pull-up M8 at M2's size on vbias (xschem/sky130/comparator.sch). The delay bench prints the difference of the two trip points referred to vin, and row trip_difference of comparator_sky130 (+/-2 mV at every corner) met 0.25, 0.15 and 0.36 mV at tt, ss and ff in the comparator's run. The source M2 is the first stage's only load, and its source-drain voltage at the switching point exceeds its saturation voltage by at least 0.47 V, at ss (comparator datasheet, Section 4). Row offset_residual met -2.19 mV to 3.50 mV, within the 5 mV design target, and the pixel's stretch row supply_step read at most 0.21 % for a 5 % step.
      - covered
    * - S2
      - C_PD taken from the photodiode's ramp absorbs every constant current on pd, which on SG13G2 makes it read 5.5 % low at 1 nA.

@@ -189,7 +189,7 @@ The comparator lies between a south band of row lines (vss, vramp, az, az_b) and
 7. Characteristics
 ==================
 
-The figures of every row at tt, ss and ff on the extracted layout, from the run named there, are given in the README, Section 4.2. The calibration bench's figures, the schedule at each corner and the held code of every pixel are given in the README, Section 5.1.
+The figures of every row at tt, ss and ff on the extracted layout, from the run named there, are given in the README, Section 4.2. The figures of this section come from that run, the pixel's run, except where a sentence names another run. The calibration bench's figures, the schedule at each corner and the held code of every pixel are given in the README, Section 5.1.
 
 The width error is -0.41 % to -0.21 % at 1 nA and 10 nA at every corner. The junction capacitance of the photodiode is lower near V_reset than over the ramp, so the first 50 mV, which the measurement of C_PD leaves out, discharge faster than Eq. (1) assumes. At 100 nA the comparator's delay of 13 ns to 15 ns adds +0.65 % to +0.76 %.
 
@@ -217,7 +217,7 @@ out falls slowly at low photocurrents. Its fall from 90 % to 10 % of vdd, printe
      - 11.4
      - 10.3
 
-At 1 nA and 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparator's out moves from 90 % to 10 % while vin moves by 2.1 mV to 2.4 mV over the corners, as the delay bench's slowed comparator shows in runs outside sign-off on 2026-12-23, which at 1 nA and tt, with 2.19 mV and C_PD of 149 fF, is about 330 ns. When out falls past the output inverter's threshold, out_b rises and couples 0.35 fF back onto the floating pd, which lifts pd by a few millivolts and lengthens the fall, while out's own fall, coupled by 0.55 fF, shortens it. In runs of the pulse bench at tt and 1 nA outside sign-off on 2026-12-23, on the pixel's extracted netlist, removing the pd to out_b capacitors cut the fall to 197 ns, and removing the pd to out capacitors lengthened it to 1046 ns. At 100 nA the fall is set by the comparator's own output stage. SW opens on this edge, and the sample_error row holds with it.
+At 1 nA and 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparator's out moves from 90 % to 10 % while vin moves by 2.1 mV to 2.4 mV over the corners, as the delay bench's slowed comparator shows in runs outside sign-off on 2026-12-23, which at 1 nA and tt, with 2.19 mV and C_PD of 149 fF, is about 330 ns. When out falls past the output inverter's threshold, out_b rises and couples 0.35 fF back onto the floating pd, which lifts pd by a few millivolts and lengthens the fall, while out's own fall, coupled by 0.55 fF, shortens it. In runs of the pulse bench at tt and 1 nA outside sign-off on 2026-12-23, on the pixel's extracted netlist, removing the pd to out_b capacitors cut the fall to 194 ns, and removing the pd to out capacitors lengthened it to 1046 ns (copies of the deck on commit a9b983c). At 100 nA the fall is set by the comparator's own output stage. SW opens on this edge, and the sample_error row holds with it.
 
 8. Requirements and their cover
 ===============================

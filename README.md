@@ -26,7 +26,7 @@ The views of the comparator are listed in the following table. The datasheet, "A
 
 ## 2. Comparator design
 
-The first stage sets the comparator's speed and its supply rejection. At 100 nA the photodiode falls at about 1 V/us, and the delay from the crossing of V_ref to the falling edge of out adds directly to the pulse width. After auto-zero the stored level on x stays put, so the trip point moves with anything that moves the stage's switching point. In the earlier design, a plain CMOS inverter, the switching point followed vdd by 0.44 V per volt (design review P4), and a 5 % supply step after auto-zero stretched the pixel's pulse by 10.5 % at tt and 11.2 % at ff (the pixel's run on commit 5fd3248). The stage is now M1 with a PMOS current source M2 as its only load. M2's gate is vbias, held a fixed voltage below vdd by the bias generator, so the stage's current, and with it the switching point, does not follow vdd. In DC operating points of the schematic in plain ngspice outside the project on 2026-12-23, a 5 % supply step moved the switching point by 0.16 mV to 0.19 mV at tt, ss and ff.
+The first stage sets the comparator's speed and its supply rejection. At 100 nA the photodiode falls at about 1 V/us, and the delay from the crossing of V_ref to the falling edge of out adds directly to the pulse width. After auto-zero the stored level on x stays put, so the trip point moves with anything that moves the stage's switching point. In the earlier design, a plain CMOS inverter, the switching point followed vdd by 0.44 V per volt (design review P4), and a 5 % supply step after auto-zero stretched the pixel's pulse by 10.5 % at tt and 11.2 % at ff (the pixel's run on commit 5fd3248). The stage is now M1 with a PMOS current source M2 as its only load. M2's gate is vbias, held a fixed voltage below vdd by the bias generator, so the stage's current, and with it the switching point, does not follow vdd. At 5 % above and below the nominal supply, with the generator on the same supply, the switching point printed by the delay bench (v_sw) lay 0.14 mV to 0.22 mV from its nominal value at tt, ss and ff (`signoff sim signoff/comparator_sky130.toml delay --corner C --at vdd=V` on the extracted comparator, outside sign-off on 2026-12-23 on commit a9b983c).
 
 The second stage repeats the first. M6 is M1's size and M8, M2's size on the same vbias, sets its current, so both stages trip at the same gate voltage (design review S1). M9, switched by az, is in series with M8 and holds the second stage off during auto-zero, while M7 holds out low. The supply current during auto-zero is therefore the first stage's bias current alone.
 
@@ -45,7 +45,7 @@ The device sizes and their reasons are listed in the following table.
 | C_IN, C_RAMP | C1 to C8 | 4 units of 3 um x 3 um each | 79 fF each, unchanged; in the first sizing the mean offset at ff went from -6.3 mV with 2 um units to -1.0 mV with 3 um units |
 | bias current | generator | 3 uA | the delay at 1 V/us stays at about half its 30 ns limit at every corner (13.1 ns to 15.2 ns), and the pixel's supply current stays under its 5 uA target (3.3 uA to 3.5 uA) |
 
-The source stays in saturation at every corner. Its source-drain voltage at the switching point is vdd less the switching point, 1.10, 0.89 and 1.30 V at tt, ss and ff in the sign-off run of Section 4, and in the DC operating points named above it exceeds M2's saturation voltage by at least 0.47 V, at ss.
+The source stays in saturation at every corner. Its source-drain voltage at the switching point is vdd less the switching point, 1.10, 0.89 and 1.30 V at tt, ss and ff in the sign-off run of Section 4, and it exceeds M2's saturation voltage (0.40, 0.42 and 0.37 V, read from the device model at the end of auto-zero in copies of the delay bench's deck, run outside sign-off on 2026-12-23 on commit a9b983c) by at least 0.47 V, at ss.
 
 How closely the two stages trip together is printed by the delay bench, on a second comparator whose vin is slowed to 1 mV/us for the last 20 mV either side of V_ref, so that y passes both trip points at its DC levels. The first stage's switching point is y at the end of auto-zero, and the second stage trips where out crosses mid-swing. Both are read on vin as y passes them, and their difference is a row of the comparator's own configuration (trip_difference, +/-2 mV at every corner). The figures of the sign-off run of Section 4 are given in the following table.
 
@@ -67,7 +67,7 @@ The supply current during auto-zero is printed by the delay bench as idd_az_ua a
 
 ### 2.1 Conditions of use
 
-vbias must be driven by a bias generator that holds it a fixed voltage below vdd, 1.34 V at tt, 1.39 V at ss and 1.31 V at ff for 3 uA (DC operating points of the generator alone, outside the project on 2026-12-23). Every bench uses a diode-connected sky130_fd_pr__pfet_01v8 of 0.42/1, M2's size, fed by an ideal 3 uA sink and supplied from its own source that carries vdd's waveform, so that a supply step moves vbias with vdd and the generator's current is not counted as the comparator's. Each comparator of a bench has its own generator. A decision kicks vbias through the gate overlap of M2 and M8, and in the extracted comparator at tt vbias moved between 0.441 V and 0.504 V around its DC level of 0.457 V during a frame, in a transient run outside the project on 2026-12-23. A vbias left unconnected fails the simulation (tests/test_bias_generator.py), and in the pixel a comparator whose vbias is off the row line fails lvs (the planted fault vbias_open).
+vbias must be driven by a bias generator that holds it a fixed voltage below vdd: 1.34 V at tt, 1.39 V at ss and 1.31 V at ff for 3 uA, so vbias lies at 0.457 V, 0.233 V and 0.673 V (the delay bench's generator at the end of auto-zero, in the copies of its deck named in Section 2). Every bench uses a diode-connected sky130_fd_pr__pfet_01v8 of 0.42/1, M2's size, fed by an ideal 3 uA sink and supplied from its own source that carries vdd's waveform, so that a supply step moves vbias with vdd and the generator's current is not counted as the comparator's. Each comparator of a bench has its own generator. A decision kicks vbias through the gate overlap of M2 and M8, and in the delay bench at tt vbias moved between 0.441 V and 0.490 V around its level of 0.457 V, in the same copies. A vbias left unconnected fails the simulation (tests/test_bias_generator.py), and in the pixel a comparator whose vbias is off the row line fails lvs (the planted fault vbias_open).
 
 Comparators that share one vbias line disturb each other. In a study of two and four extracted comparators on one generator, outside the project on 2026-12-23, one comparator's decision pulled the shared line down by about 18 mV (47 mV when three of four decided together). A second comparator whose vin fell at 1 mV/us and lay within about 1.5 mV of its trip point (4 mV with three deciding) then crossed mid-swing and recovered after 7 ns to 150 ns, a false decision, and decided again within about 0.1 mV of its trip on the shared line. A capacitor of 1 pF from the line to vdd removed the false decisions of two comparators at every corner, with trip shifts of at most 0.3 mV. For four comparators on a line 1 pF was not enough at tt, and 10 pF removed them there, which was not run at ss and ff. A vbias line shared by a row of pixels therefore needs decoupling of about 10 pF to vdd, or a generator for each pixel, which the 4x4 tile must provide.
 
@@ -185,7 +185,7 @@ The hand check of the delay follows y along the first stage's DC curve. Near the
 | delay from x's switching point (ns) | 17.7 |
 | ratio (row delay_check, 0.7 to 1.4) | 0.913 |
 
-A factor of 2 in the delay, in g_m or in both capacitances takes the ratio outside its band. At ss and ff the bench printed 0.939 and 0.887, which are not judged.
+A factor of 2 in the delay, in g_m, in C_y or in both capacitances takes the ratio outside its band. C_out alone sets only the smaller term t2, and a factor of 2 in it does not. At ss and ff the bench printed 0.939 and 0.887, which are not judged.
 
 The Verilog-A model is compared with the extracted comparator in one deck at tt (bench model). Its trip input lies 0.93 mV below the comparator's (row model_trip_error, within 2 mV), both have the sense of out high above the trip point (rows sense and model_sense), for a vramp step of -100 mV after auto-zero their trip shifts differ by 0.22 mV (row model_shift_error, within 1 mV), and for a vbias step of -10 mV after auto-zero by -0.17 mV (row model_bias_shift_error, within 1 mV).
 
@@ -287,7 +287,7 @@ pd floats during integration, so a step on a net coupled to it moves the trip ti
 | sel | 0.051 | 1.8 | 92 | sel_b moves the other way by 91 ns, so a read in another row moves the trip by about 0.5 ns |
 | sel_b | 0.051 | 1.8 | 91 | |
 | col | none extracted | | 0 | col runs on the east strip and leaves the select switch over the n+ ring, away from pd |
-| vbias | 1.393 | none, but for a kick of about 16 mV at the pixel's own decision, which settles within about 10 ns | none lasting | the comparator's vbias wiring runs beside vin under the array |
+| vbias | 1.393 | none, but for a dip of 2.0 mV, 3.4 mV and 11.3 mV at 1 nA, 10 nA and 100 nA at the pixel's own decision, back within 1 mV of its level 50 ns after out's mid-swing (copies of the pulse bench's decks at tt, outside sign-off on 2026-12-23 on commit a9b983c) | none lasting | the comparator's vbias wiring runs beside vin under the array |
 | vramp | 4.426 | 0.9, the frame-end lift | 3983 | inside the comparator, between the plates of C_IN and C_RAMP, and part of the vramp gain G that the calibration measures and the schedule applies |
 
 In the same extraction the vbias row line couples 4.21 fF to sel_b, the row line above it, and 6.91 fF to vdd. A read of the row therefore kicks vbias. The pixels of a row have decided before their row is read, but on a vbias line shared with rows still integrating the kick would reach their comparators (Section 2.1).
