@@ -12,7 +12,7 @@ KIT      := sky130
 
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all test unit schedule-tests views netlists layouts models pictures rings signoff pending cace clean
+.PHONY: all test unit schedule-tests views netlists layouts models pictures rings signoff pending cace crossings transfer widths clean
 
 all: views rings signoff pending
 
@@ -114,6 +114,42 @@ cace: views
 	rm -rf build/cace/runs
 	$(CACE) cace/comparator_sky130.yaml --source schematic --jobs $(CACE_JOBS) --no-progress-bar
 	$(PYTHON) cace/offset_figures.py build/cace/runs/RUN_*
+
+# ----------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------
+
+STUDY_JOBS     ?= 6
+RUN_NAME        = $(shell date -u +%F) on commit $(shell git describe --always --dirty --abbrev=7)
+WIDTH_CURRENTS := 5e-10,1e-9,2e-9,5e-9,1e-8,2e-8,5e-8,1e-7,2e-7
+
+$(VENV)/plot-done: $(VENV)/done
+	$(PYTHON) -m pip install --quiet -e '.[plot]'
+	touch $@
+
+# Outside CI. Each writes its report into the pixel's datasheet, also when a row misses.
+crossings: views
+	@status=0; \
+	signoff run signoff/pixel_pwm_sky130_crossings.toml --only spec -j $(STUDY_JOBS) || status=1; \
+	$(PYTHON) -m mespix.studies crossings build/signoff/pixel_pwm_sky130_crossings doc/pixel_pwm_crossings.rst \
+	  --config signoff/pixel_pwm_sky130_crossings.toml --run "$(RUN_NAME)" || exit 1; \
+	exit $$status
+
+transfer: views $(VENV)/plot-done
+	@status=0; \
+	signoff sim signoff/pixel_pwm_sky130_transfer.toml transfer --corner tt,ss,ff -j 3 \
+	  --out build/studies/transfer || status=1; \
+	$(PYTHON) -m mespix.studies transfer build/studies/transfer doc/pixel_pwm_transfer.rst \
+	  --picture doc/pixel_pwm_transfer.png --run "$(RUN_NAME)" || exit 1; \
+	exit $$status
+
+widths: views $(VENV)/plot-done
+	@status=0; \
+	signoff sim signoff/pixel_pwm_sky130.toml pulse --corner tt,ss,ff --at iph=$(WIDTH_CURRENTS) -j $(STUDY_JOBS) \
+	  --out build/studies/widths || status=1; \
+	$(PYTHON) -m mespix.studies widths build/studies/widths doc/pixel_pwm_widths.rst \
+	  --picture doc/pixel_pwm_widths.png --run "$(RUN_NAME)" || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build

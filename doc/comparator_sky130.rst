@@ -206,6 +206,10 @@ The hand checks and the model comparison are run at one corner each. They are gi
      - offset shift for a known charge on x, over -Q / C_IN, at tt
      - 0.929
      - 0.8 to 1.25
+   * - delay_term_check
+     - half the difference of the offset bench's crossings at 100 mV/us, over the slope times the mean delay of steps across their midpoint by half the ramp's overdrive at the decision, at tt
+     - 1.022
+     - 0.8 to 1.25
    * - model_trip_error
      - trip input of the Verilog-A model less that of the comparator, at tt (mV)
      - -0.93
@@ -226,6 +230,8 @@ The hand checks and the model comparison are run at one corner each. They are gi
 M2's source-drain voltage at the switching point is vdd less the switching point, 1.10, 0.89 and 1.30 V at tt, ss and ff (the switching points 0.703, 0.728 and 0.679 V, printed by the delay bench). Its saturation voltage there is 0.40, 0.42 and 0.37 V, read from the device model at the end of auto-zero in copies of the delay bench's deck on the extracted comparator, run outside sign-off on 2026-12-23 on commit a9b983c. That leaves at least 0.47 V, at ss, so the source stays in saturation at every corner.
 
 In the delay check, y lags the ramp of x by C_y A1 / g_m, the time constant of its node on the first stage's DC curve, and the second stage then discharges out by half the supply with a current that grows as g_m A1 slope_x t. At tt g_m is 53.8 uS, A1 is 58.1, C_y 13.2 fF and C_out 17.8 fF, which gives 14.3 ns and 5.2 ns, or 19.4 ns against the measured 17.7 ns.
+
+In the delay-term check, vin passes V_ref at 100 mV/us in both frames of the offset bench. Two more frames then step vin across the midpoint of the two crossings, down and up, by half the overdrive that the ramp reaches at the decision, which is the ramp's mean overdrive over its delay. The delay term was -2.558 mV, the steps of 1.279 mV were decided after 26.2 ns and 23.8 ns, and the slope times their mean gives -2.502 mV. These figures come from the signoff run of 2026-12-23 on the working tree of commit 4e726c0.
 
 The cell measures 35.65 um x 17.62 um, or 628 um2, against the goal of at most 720 um2.
 

@@ -7,10 +7,11 @@ from __future__ import annotations
 
 import argparse
 import sys
+from functools import partial
 from pathlib import Path
 
 from mespix import blocks, magic, schedule, xschem
-from mespix.checks import guard_rings
+from mespix.checks import continuity, guard_rings
 from mespix.writers import for_kit
 
 
@@ -26,10 +27,18 @@ def netlist(arguments) -> None:
     print(f"mespix: netlist {path}")
 
 
-def rings(arguments) -> None:
-    result = guard_rings.check(Path(arguments.layout), Path(arguments.netlist), arguments.kit, arguments.cell,
-                               arguments.ground, arguments.supply, arguments.rings)
-    print(f"mespix: {arguments.cell} on {arguments.kit}: {result}")
+def rings(arguments) -> int:
+    # Both checks run even when the first fails, so that a cut supply tie is reported beside a ring fault.
+    block = (Path(arguments.layout), Path(arguments.netlist), arguments.kit, arguments.cell, arguments.ground,
+             arguments.supply)
+    status = 0
+    for check in (partial(guard_rings.check, *block, arguments.rings), partial(continuity.check, *block)):
+        try:
+            print(f"mespix: {arguments.cell} on {arguments.kit}: {check()}")
+        except guard_rings.GuardRingError as error:
+            print(f"mespix: error: {error}", file=sys.stderr)
+            status = 1
+    return status
 
 
 def schedule_table(arguments) -> None:
@@ -58,7 +67,7 @@ def main(argv=None) -> int:
     command.add_argument("--kit", required=True)
     command.add_argument("--out", required=True)
     command.set_defaults(run=netlist)
-    command = commands.add_parser("rings", help="check a block's guard rings against its schematic")
+    command = commands.add_parser("rings", help="check a block's guard rings and supply ties against its schematic")
     command.add_argument("layout")
     command.add_argument("netlist")
     command.add_argument("--kit", required=True)
@@ -82,11 +91,11 @@ def main(argv=None) -> int:
     command.set_defaults(run=schedule_table)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except (magic.ToolMissing, magic.ToolFailed, guard_rings.GuardRingError, ValueError, KeyError) as error:
         print(f"mespix: error: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

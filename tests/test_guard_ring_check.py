@@ -128,7 +128,7 @@ def fails(gds, netlist, match, **options):
 def test_clean_comparator_passes(views, capsys):
     assert str(check(*views)) == PASSED
     assert main(["rings", str(views[0]), str(views[1]), "--kit", "sky130"]) == 0
-    assert capsys.readouterr().out == f"mespix: comparator on sky130: {PASSED}\n"
+    assert capsys.readouterr().out.splitlines()[0] == f"mespix: comparator on sky130: {PASSED}"
 
 
 def edited(views, tmp_path, edit):

@@ -8,7 +8,7 @@ import pytest
 
 from mespix import schedule
 from mespix.__main__ import main
-from mespix.schedule import ScheduleError, ScheduleInputError
+from mespix.schedule import ChargeCurve, ScheduleError, ScheduleInputError
 
 # hand-worked case, n = 4
 C = 100e-15
@@ -16,6 +16,9 @@ V_RESET, V_MIN, V_MAX = 1.4, 0.4, 1.4
 T_MAX, DT, DV = 100e-6, 1e-6, 0.01
 P = [10e-6, 10e-6, 10e-6]
 CURRENTS = [2.1e-9, 0.99e-9, 0.52e-9]
+
+# 80 fF from 1.4 V to 0.9 V, 120 fF from 0.9 V to 0.4 V
+CURVE = ChargeCurve([1.4, 0.9, 0.4], [0.0, 40e-15, 100e-15])
 
 
 def run(currents=CURRENTS, process=P, **changes):
@@ -74,6 +77,118 @@ def test_level_at_v_min_sends_every_lower_k_to_the_second_branch():
     result = run(currents=[1.3e-9, 1.25e-9, 0.52e-9], process=[1e-6, 10e-6, 10e-6])
     assert result.branches == (2, 1, 1)
     assert result.times[0] == pytest.approx(77e-6)
+
+
+# ----------------------------------------------------------------------
+# Dark current
+# ----------------------------------------------------------------------
+
+# i_d = 0.1 nA adds to every i_k
+# k = 3: 1.4 - 0.62 nA x 90 us / 100 fF = 0.842 V, up to 0.85 V (0.94 V without i_d)
+# k = 2: 1.4 - 1.09 nA x 80 us / 100 fF = 0.528 V, up to 0.53 V (0.61 V)
+# k = 1: 2.2 nA x 70 us / 100 fF = 1.54 V is below V_min, so
+#        t_1 = 100 fF x 1.0 V / 2.2 nA = 45.45 us, up to 46 us (48 us)
+def test_dark_current_hand_worked_case():
+    result = run(dark_current=0.1e-9)
+    assert result.times == pytest.approx((46e-6, 80e-6, 90e-6))
+    assert result.levels == pytest.approx((0.40, 0.53, 0.85))
+    assert result.branches == (2, 1, 1)
+    assert result.dark_current == 0.1e-9
+    plain = run(dark_current=0.0)
+    assert (plain.times, plain.levels) == (run().times, run().levels)
+    assert (plain.times[0], plain.levels[1:]) != (result.times[0], result.levels[1:])
+
+
+# 100 fF x (1.4 - V_k) / t_k - 0.1 nA: 100 fC / 46 us - 0.1 nA = 2.07391 nA,
+# 87 fC / 80 us - 0.1 nA = 0.9875 nA, 55 fC / 90 us - 0.1 nA = 0.51111 nA
+def test_dark_current_boundaries():
+    result = run(dark_current=0.1e-9)
+    assert result.boundaries(C, V_RESET) == pytest.approx((2.07391e-9, 0.9875e-9, 0.51111e-9), rel=1e-5, abs=0)
+    assert result.boundaries() == result.boundaries(C, V_RESET)
+
+
+# i_3 = 0.45 nA, i_2 = 0.51 nA. V_3 falls faster with i_d than V_2, because t_3 is later.
+# i_d = 0.049 nA: V_3 = 1.4 - 0.499 x 0.9 = 0.9509 V and V_2 = 1.4 - 0.559 x 0.8 = 0.9528 V, both up to 0.96 V
+# i_d = 0.05 nA:  V_3 = 1.4 - 0.5 x 0.9 = 0.95 V exactly and V_2 = 1.4 - 0.56 x 0.8 = 0.952 V, up to 0.96 V
+def test_dark_current_just_past_feasibility():
+    result = run(currents=[2.1e-9, 0.51e-9, 0.45e-9], dark_current=0.049e-9)
+    assert result.levels == pytest.approx((0.40, 0.96, 0.96))
+    with pytest.raises(ScheduleError, match=r"k = 2: V_2 = 0.96 V lies above V_3 = 0.95 V"):
+        run(currents=[2.1e-9, 0.51e-9, 0.45e-9], dark_current=0.05e-9)
+
+
+# ----------------------------------------------------------------------
+# Charge curve
+# ----------------------------------------------------------------------
+
+# Q(1.15 V) = 80 fF x 0.25 V = 20 fC, V(70 fC) = 0.9 - 30 fC / 120 fF = 0.65 V,
+# and the end segments carry on to Q(1.5 V) = -8 fC and V(112 fC) = 0.3 V
+def test_curve_interpolates_and_extends_its_end_segments():
+    assert CURVE.charge_at(1.15) * 1e15 == pytest.approx(20)
+    assert CURVE.level_at(70e-15) == pytest.approx(0.65)
+    assert CURVE.charge_at(1.5) * 1e15 == pytest.approx(-8)
+    assert CURVE.level_at(112e-15) == pytest.approx(0.3)
+    assert (CURVE.charge_at(0.9), CURVE.level_at(40e-15)) == (40e-15, 0.9)
+    assert ChargeCurve([0.4, 0.9, 1.4], [100e-15, 40e-15, 0.0]) == CURVE
+
+
+# i_3 = 0.42 nA: Q = 37.8 fC at 90 us, on the upper segment, 1.4 - 37.8 fC / 80 fF = 0.9275 V, up to 0.93 V
+# i_2 = 0.99 nA: Q = 79.2 fC at 80 us, 0.9 - 39.2 fC / 120 fF = 0.5733 V, up to 0.58 V
+# i_1 = 2.1 nA:  Q = 147 fC at 70 us lies past Q(V_min) = 100 fC, so t_1 = 100 fC / 2.1 nA = 47.6 us, up to 48 us
+# realised: 37.6 fC / 90 us = 0.417778 nA, (40 + 0.32 x 120) fC / 80 us = 0.98 nA, 100 fC / 48 us = 2.08333 nA
+def test_curved_charge_hand_worked_case():
+    result = run(currents=[2.1e-9, 0.99e-9, 0.42e-9], capacitance=None, charge=CURVE)
+    assert result.times == pytest.approx((48e-6, 80e-6, 90e-6))
+    assert result.levels == pytest.approx((0.40, 0.58, 0.93))
+    assert result.branches == (2, 1, 1)
+    assert result.charge == CURVE
+    assert result.boundaries() == pytest.approx((2.08333e-9, 0.98e-9, 0.417778e-9), rel=1e-5, abs=0)
+
+
+# i_d = 0.1 nA
+# k = 3: Q = 0.52 nA x 90 us = 46.8 fC, 0.9 - 6.8 fC / 120 fF = 0.8433 V, up to 0.85 V
+# k = 2: Q = 1.09 nA x 80 us = 87.2 fC, 0.9 - 47.2 fC / 120 fF = 0.5067 V, up to 0.51 V
+# k = 1: t_1 = 100 fC / 2.2 nA = 45.45 us, up to 46 us
+# realised: (40 + 0.05 x 120) fC / 90 us - 0.1 nA = 0.411111 nA,
+#           (40 + 0.39 x 120) fC / 80 us - 0.1 nA = 0.985 nA, 100 fC / 46 us - 0.1 nA = 2.07391 nA
+def test_curve_with_dark_current_boundaries():
+    result = run(currents=[2.1e-9, 0.99e-9, 0.42e-9], charge=CURVE, dark_current=0.1e-9)
+    assert result.times == pytest.approx((46e-6, 80e-6, 90e-6))
+    assert result.levels == pytest.approx((0.40, 0.51, 0.85))
+    assert result.boundaries() == pytest.approx((2.07391e-9, 0.985e-9, 0.411111e-9), rel=1e-5, abs=0)
+    assert result.boundaries(C, V_RESET) == result.boundaries()
+
+
+# pixel's figures, and the bench's levels from the reset and then 1.35 V down to V_min in 50 mV steps
+@pytest.mark.parametrize("points", [[1.4, 0.4], [1.4] + [1.35 - 0.05 * j for j in range(20)]])
+@pytest.mark.parametrize("n", [8, 64])
+@pytest.mark.parametrize("kind", schedule.SCALES)
+def test_linear_curve_gives_the_one_c_schedule(kind, n, points):
+    capacitance, i_0 = 150e-15, 1.35e-9
+    t_max = capacitance * (1.4 - 0.4) / i_0
+    dt = t_max / 10000
+    values = (schedule.scale(kind, i_0, n), capacitance, 1.4, 0.4, 1.4, t_max, dt, 0.01,
+              schedule.process_times(n, dt, 150e-9))
+    curve = ChargeCurve(points, [capacitance * (1.4 - level) for level in points])
+    plain, curved = schedule.schedule(*values), schedule.schedule(*values, charge=curve)
+    assert (curved.times, curved.levels, curved.branches) == (plain.times, plain.levels, plain.branches)
+    assert set(plain.branches) == {1, 2}
+    assert curved.boundaries() == pytest.approx(plain.boundaries(), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("first, last, passes", [
+    (1.4 + 0.5e-9, 0.4 + 0.5e-9, True),
+    (1.4 + 2e-9, 0.4, False),
+    (1.4, 0.4 + 2e-9, False),
+    (1.4, 0.41, False),
+])
+def test_curve_ends_around_v_reset_and_v_min(first, last, passes):
+    curve = ChargeCurve([first, 0.9, last], [0.0, 40e-15, 100e-15])
+    if passes:
+        assert run(charge=curve).n == 4
+    else:
+        with pytest.raises(ScheduleInputError, match="charge curve"):
+            run(charge=curve)
 
 
 # ----------------------------------------------------------------------
@@ -202,6 +317,47 @@ def test_garbled_inputs_fail(changes, message):
         run(**changes)
 
 
+@pytest.mark.parametrize("dark_current, message", [
+    (-1e-12, "i_d must not be negative"),
+    (math.nan, "i_d must be finite"),
+    (math.inf, "i_d must be finite"),
+    (True, "i_d must be a number"),
+    ("0.1n", "i_d must be a number"),
+    (None, "i_d is missing"),
+])
+def test_garbled_dark_current_fails(dark_current, message):
+    with pytest.raises(ScheduleInputError, match=message):
+        run(dark_current=dark_current)
+
+
+@pytest.mark.parametrize("levels, charges, message", [
+    ([1.4, 0.9, 1.0, 0.4], [0.0, 40e-15, 60e-15, 100e-15], "levels must be strictly monotonic"),
+    ([1.4, 0.9, 0.9, 0.4], [0.0, 40e-15, 60e-15, 100e-15], "levels must be strictly monotonic"),
+    ([1.4, 0.9, 0.6, 0.4], [0.0, 40e-15, 30e-15, 100e-15], "charge must grow as the level falls"),
+    ([1.4, 0.9, 0.6, 0.4], [0.0, 40e-15, 40e-15, 100e-15], "charge must grow as the level falls"),
+    ([1.4], [0.0], "two points or more"),
+    ([1.4, 0.9, 0.4], [0.0, 100e-15], "3 curve levels for 2 charges"),
+    ([1.4, math.nan, 0.4], [0.0, 40e-15, 100e-15], "curve level 1 must be finite"),
+    ([1.4, 0.9, 0.4], [0.0, "40f", 100e-15], "curve charge 1 must be a number"),
+    ("1.4 0.4", [0.0, 100e-15], "curve levels must be a sequence"),
+    ([1.4, 0.4], None, "curve charges is missing"),
+])
+def test_garbled_charge_curve_fails(levels, charges, message):
+    with pytest.raises(ScheduleInputError, match=message):
+        ChargeCurve(levels, charges)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"charge": [1.4, 0.4]}, "charge must be a ChargeCurve"),
+    ({"charge": ChargeCurve([1.4, 0.4], [1e-15, 100e-15])}, "must start at V_reset = 1.4 V with Q = 0"),
+    ({"charge": CURVE, "capacitance": "100f"}, "C must be a number"),
+    ({"charge": None, "capacitance": None}, "C is missing"),
+])
+def test_charge_curve_that_does_not_fit_fails(changes, message):
+    with pytest.raises(ScheduleInputError, match=message):
+        run(**changes)
+
+
 @pytest.mark.parametrize("kind, n", [("nokit", 8), ("linear", 7), ("log", 1), ("log", True)])
 def test_unknown_scale_fails(kind, n):
     with pytest.raises(ScheduleInputError):
@@ -217,8 +373,15 @@ def test_command_prints_the_table(capsys):
                  "--vreset", "1.4", "--vmin", "0.4", "--vmax", "1.4"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("mespix: log scale, n = 8")
-    assert len(lines) == 10
+    assert lines[1] == "i_d = 0 nA, Q(V) = C (V_reset - V), C = 138.4 fF"
+    assert len(lines) == 11
     assert lines[-1].split()[:2] == ["8", "0"]
+
+
+def test_table_shows_dark_current_and_curve_boundaries():
+    lines = schedule.table(run(currents=[2.1e-9, 0.99e-9, 0.42e-9], charge=CURVE, dark_current=0.1e-9)).splitlines()
+    assert lines[0] == "i_d = 0.1 nA, Q(V) from 3 points, 1.400 V to 0.400 V"
+    assert [line.split()[-1] for line in lines[2:5]] == ["2.0739", "0.985", "0.41111"]
 
 
 def test_command_reports_abnormal_termination(capsys):

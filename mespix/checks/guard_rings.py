@@ -218,8 +218,8 @@ def schematic_channels(path: Path, cell: str, kit) -> dict:
 # Layout
 # ----------------------------------------------------------------------
 
-def read_layout(path: Path, cell: str) -> db.Layout:
-    """The GDS at PATH with CELL, one of its top cells, flattened."""
+def read_layout(path: Path, cell: str, flatten: bool = True) -> db.Layout:
+    """The GDS at PATH with CELL, one of its top cells, flattened unless told not to."""
     path = Path(path)
     if not path.is_file():
         raise GuardRingError(f"no layout at {path}")
@@ -234,7 +234,8 @@ def read_layout(path: Path, cell: str) -> db.Layout:
     tops = sorted(top.name for top in layout.top_cells())
     if cell not in tops:
         raise GuardRingError(f"{path.name} has no top cell {cell}; its top cells are {', '.join(tops) or 'none'}")
-    layout.cell(cell).flatten(True)
+    if flatten:
+        layout.cell(cell).flatten(True)
     return layout
 
 

@@ -13,4 +13,7 @@ Cw0 x1_x pd 1e-15
 Cw1 vramp x1_x 2f
 Cw2 x1_x vss 3e-15
 Cw3 pd vss 5e-15
+Cw4 pd vfunc 0.12f
+Cw5 hold pd 0.08e-15
+Cw6 hold vfunc 2f
 .ends pixel_pwm

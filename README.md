@@ -191,6 +191,8 @@ The Verilog-A model is compared with the extracted comparator in one deck at tt 
 
 The same run met the area goal (628 um2, at most 720 um2) and passed drc, lvs, pex, the LEF's lef and rebuilt checks, the hand check of the offset bench (a known charge on x moves vos by 0.929 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and the three planted faults. The fault az_cap_quarter, which cuts C_IN to one unit, is caught by row model_shift_error, because C_RAMP / C_IN becomes 4. With the current-source stage its offset reached only 9.6 mV at tt, inside the offset row's 10 mV, in a sign-off run of the fault on the design of commit 2fd88d5 on 2026-12-23, before the fault was moved to row model_shift_error. The run took 90 s of user CPU and 8 s of system CPU on 8 cores.
 
+The offset bench's second hand check, row delay_term_check at tt, compares its delay term with the comparator's step response. For the check, vin passes V_ref at 100 mV/us, because at the default 1 mV/us the delay term is under 0.1 mV. Two more frames then step vin across the midpoint of the two crossings, once down and once up, by half the overdrive that the ramp reaches at the decision, which is its mean overdrive over the delay. In the signoff run of 2026-12-23 on the working tree of commit 4e726c0, the delay term was -2.558 mV, the steps of 1.279 mV either side of the midpoint were decided after 26.2 ns (down) and 23.8 ns (up), and the slope times the mean of these delays gave -2.502 mV, a ratio of 1.022 (0.8 to 1.25). At ss and ff the bench printed 1.043 and 1.002, which are not judged. A factor of 2 in the delay term, the slope or the step delay moves the ratio to about 2 or 0.5, and the crossings taken in the wrong order make it negative.
+
 The offset over hold times from 10 us to 1 ms at the three corners, nominal and outside CI, is given in the datasheet, Section 8.
 
 ### 4.1 Primitive test structures
