@@ -127,15 +127,16 @@ $(VENV)/plot-done: $(VENV)/done
 	$(PYTHON) -m pip install --quiet -e '.[plot]'
 	touch $@
 
-# Outside CI. Each writes its report into the pixel's datasheet, also when a row misses.
-crossings: views
+# Outside CI, after make views. Each reads the views as built, so that two can run at
+# once, and writes its report into the pixel's datasheet, also when a row misses.
+crossings:
 	@status=0; \
 	signoff run signoff/pixel_pwm_sky130_crossings.toml --only spec -j $(STUDY_JOBS) || status=1; \
 	$(PYTHON) -m mespix.studies crossings build/signoff/pixel_pwm_sky130_crossings doc/pixel_pwm_crossings.rst \
 	  --config signoff/pixel_pwm_sky130_crossings.toml --run "$(RUN_NAME)" || exit 1; \
 	exit $$status
 
-transfer: views $(VENV)/plot-done
+transfer: $(VENV)/plot-done
 	@status=0; \
 	signoff sim signoff/pixel_pwm_sky130_transfer.toml transfer --corner tt,ss,ff -j 3 \
 	  --out build/studies/transfer || status=1; \
@@ -143,7 +144,7 @@ transfer: views $(VENV)/plot-done
 	  --picture doc/pixel_pwm_transfer.png --run "$(RUN_NAME)" || exit 1; \
 	exit $$status
 
-widths: views $(VENV)/plot-done
+widths: $(VENV)/plot-done
 	@status=0; \
 	signoff sim signoff/pixel_pwm_sky130.toml pulse --corner tt,ss,ff --at iph=$(WIDTH_CURRENTS) -j $(STUDY_JOBS) \
 	  --out build/studies/widths || status=1; \
