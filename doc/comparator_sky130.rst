@@ -231,7 +231,7 @@ M2's source-drain voltage at the switching point is vdd less the switching point
 
 In the delay check, y lags the ramp of x by C_y A1 / g_m, the time constant of its node on the first stage's DC curve, and the second stage then discharges out by half the supply with a current that grows as g_m A1 slope_x t. At tt g_m is 53.8 uS, A1 is 58.1, C_y 13.2 fF and C_out 17.8 fF, which gives 14.3 ns and 5.2 ns, or 19.4 ns against the measured 17.7 ns.
 
-In the delay-term check, vin passes V_ref at 100 mV/us in both frames of the offset bench. Two more frames then step vin across the midpoint of the two crossings, down and up, by half the overdrive that the ramp reaches at the decision, which is the ramp's mean overdrive over its delay. The delay term was -2.558 mV, the steps of 1.279 mV were decided after 26.2 ns and 23.8 ns, and the slope times their mean gives -2.502 mV. These figures come from the signoff run of 2026-12-23 on the working tree of commit 4e726c0.
+In the delay-term check, vin passes V_ref at 100 mV/us in both frames of the offset bench. Two more frames then step vin across the midpoint of the two crossings, down and up, by half the overdrive that the ramp reaches at the decision, which is the ramp's mean overdrive over its delay. The delay term was -2.558 mV, the steps of 1.279 mV were decided after 26.2 ns and 23.8 ns, and the slope times their mean gives -2.502 mV. These figures come from `signoff run signoff/comparator_sky130.toml` on commit 66f1cf4 on 2026-12-23, which ended SIGNOFF PASS with this row.
 
 The cell measures 35.65 um x 17.62 um, or 628 um2, against the goal of at most 720 um2.
 

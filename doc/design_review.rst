@@ -196,7 +196,7 @@ The comparator's characterisation set two cases on the pixel, listed in the foll
 7. Findings of the review of the first stage, the release studies and the SG13G2 port
 =======================================================================================
 
-The findings of "mespix design review", Section 8, are listed in the following table. S2 and S4 belong to the SKY130 release studies and S5 to the SG13G2 pixel, which later issues of the work order build.
+The findings of "mespix design review", Section 8, are listed in the following table. S2 and S4 belong to the SKY130 release studies, and S5 and the SG13G2 part of S2 to the SG13G2 pixel, which a later issue of the work order builds.
 
 .. list-table::
    :header-rows: 1
@@ -212,16 +212,16 @@ The findings of "mespix design review", Section 8, are listed in the following t
      - covered
    * - S2
      - C_PD taken from the photodiode's ramp absorbs every constant current on pd, which on SG13G2 makes it read 5.5 % low at 1 nA.
-     - The pulse bench with a pixel without photocurrent, i_d and C_PD as (I_ph + i_d)(t_b - t_a) / (V_a - V_b): issue "Release 2 readiness on SKY130: dark current in the calibration, corner-crossing and transfer-curve studies, plots, supply continuity", and on SG13G2 the issue "PWM pixel on SG13G2 with its calibration and faults, signed off after extraction".
-     - open, in those issues
+     - The pulse bench carries a pixel without photocurrent, takes i_d from its fall over the interval of the ramp and computes C_PD as (I_ph + i_d)(t_b - t_a) / (V_a - V_b) on a twin pixel whose decision comes after its pd passes V_ref (benches/pulse.sp). It prints i_d, 0.21 pA at tt in the pixel's run on commit 66f1cf4, and row dark_check of pixel_pwm_sky130 reads a known 10 pA on the dark pixel as 1.075 times it. The calibration bench measures i_d at its own corner in the same way and passes it to mespix.schedule, whose boundary slope is -(i_k + i_d) / C (tests/test_schedule.py, tests/test_calibration.py). On SG13G2, where the dark current matters, the issue "PWM pixel on SG13G2 with its calibration and faults, signed off after extraction" applies the same benches.
+     - covered on SKY130, open on SG13G2 in that issue
    * - S3
      - The hand checks written for a plain inverter break on the new stage.
      - Every bench's bias generator has its own supply source with vdd's waveform, so its current is not the pixel's (tests/test_bias_generator.py holds each bench to one generator for each comparator or pixel). Row delay_check of comparator_sky130 takes M1's g_m alone and follows y to the second stage's trip point (0.913 at tt). Row current_check of pixel_pwm_sky130 counts the bias current while x lies above the switching point and the second stage's after the decision (1.131 at tt). Row supply_check tests the supply bench's measure with a vramp step of -40 mV at the supply step against dU C_RAMP / C_IN over V_reset - V_ref, within 0.8 to 1.25 (1.046 at tt). All in the runs named in Section 1.
      - covered
    * - S4
      - The study's pixels around C (V_reset - V_k) / t_k fail a correct pixel at the upper boundaries, because the charge-averaged capacitance differs from one C.
-     - mespix.schedule with the charge curve Q(V), and the transfer-curve study: issue "Release 2 readiness on SKY130: dark current in the calibration, corner-crossing and transfer-curve studies, plots, supply continuity".
-     - open, in that issue
+     - mespix.schedule takes the charge curve Q(V) in place of C (V_reset - V), and with a straight curve gives exactly the one-C schedule (tests/test_schedule.py). The calibration bench reads Q(V) from its 10 nA ramp at 20 levels, and its curve lies 4 % to 6 % below one C over [V_k, V_reset] at the levels of 0.9 V and above (README, Section 5.1). The transfer study (`make transfer`, mespix/transfer.py) places pixels 3 %, 2 %, 1 % and 0.5 % either side of each realised boundary Q(V_k) / t_k - i_d of both n = 8 scales, with the bin middles, at tt, ss and ff, and sets each realised boundary beside i_k (pixel datasheet, Section 9).
+     - covered
    * - S5
      - The SG13G2 pixel as planned is about 41 to 43 um tall, and its 12 um diode gives about 185 fF against 180 fF.
      - The SG13G2 pixel with a diode of about 9 um x 9 um and a height budget for each region: issue "PWM pixel on SG13G2 with its calibration and faults, signed off after extraction". On SKY130 the vbias row line added one row-line track to the pixel, which is now 35.815 um tall after the attempts on its area (README, Section 4.2.1).

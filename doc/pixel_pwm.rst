@@ -128,9 +128,9 @@ The benches are plain ngspice decks under benches/, run by ``signoff run signoff
      - prints
      - check at one point (row)
    * - pulse
-     - one frame at 1, 10 and 100 nA
-     - width_us, cpd_ff, width_error_pct
-     - C_PD against the diode's junction charge from the kit's model values plus C_IN in series with the rest of x (cpd_check, 0.8 to 1.25)
+     - one frame at 0.5, 1, 10 and 100 nA, with a twin pixel auto-zeroed 100 mV lower and a pixel without photocurrent
+     - width_us, cpd_ff, i_dark_pa, width_error_pct, out_fall_ns
+     - C_PD against the diode's junction charge from the kit's model values plus C_IN in series with the rest of x (cpd_check, 0.8 to 1.25), and i_d of the dark pixel with a known 10 pA on its pd against those 10 pA (dark_check, 0.8 to 1.25)
    * - spread
      - one frame at 10 nA, 40 mismatch samples
      - width_us, trip_mv
@@ -160,11 +160,11 @@ The benches are plain ngspice decks under benches/, run by ``signoff run signoff
      - zero_error_mv, trip_margin_us
      - none, the figures are levels and times read directly
    * - calibration
-     - a command bench (mespix.calibration): C_PD, G and J at the corner, then the eight pixels and a zero-current pixel of each n = 8 scale in one transient
-     - cpd_ff, vramp_gain, vramp_jump, linear_code_errors, log_code_errors
-     - J and G against the netlist's C_X, C_IN and C_RAMP, C_PD against the pulse bench (jump_check, gain_check, calibration_cpd_check)
+     - a command bench (mespix.calibration): C_PD, i_d, the charge curve, G, J, the vramp ladder and V_func's coupling onto pd at the corner, then the eight pixels and a zero-current pixel of each n = 8 scale in one transient
+     - cpd_ff, dark_current_pa, vramp_gain, vramp_jump, vfunc_coupling_ff, linear_code_errors, log_code_errors
+     - J and G against the netlist's C_X, C_IN and C_RAMP, V_func's coupling against the netlist's capacitance of pd to vfunc and hold, C_PD against the pulse bench (jump_check, gain_check, coupling_check, calibration_cpd_check)
 
-The width is measured against Eq. (1) with C_PD from the photodiode's own ramp, C_PD = I_ph (t_b - t_a) / (V_a - V_b) between V_a = V_reset - 50 mV and V_b = V_ref. The hand check of C_PD takes the comparator's load as C_IN (79 fF) in series with the rest of x (C_X of 179 fF, less C_IN), or 44 fF, plus 14.3 fF of vin's wiring to nets other than x, read from the comparator's extracted layout. On the schematic, which has no wiring, the ratio reads about 0.89.
+The width is measured against Eq. (1) with C_PD from the photodiode's own ramp, C_PD = (I_ph + i_d)(t_b - t_a) / (V_a - V_b) between V_a = V_reset - 50 mV and V_b = V_ref, so that a constant current on pd is not absorbed into C_PD (design review S2). The ramp is read on a twin pixel of the same current whose comparator is auto-zeroed 100 mV below V_ref, so that its decision comes after its pd has passed V_ref. On the pixel itself at 0.5 nA, and at ff at 1.62 V at 1 nA, out falls before pd reaches V_ref, and out_b then couples back onto pd. The first stage's input load also grows as x nears its switching point, so the pixel's own ramp read C_PD 0.6 % higher at tt than the twin (149.4 fF against 148.5 fF at 10 nA, in copies of the bench's deck at tt outside sign-off on 2026-12-23 on the extracted pixel of commit 4e726c0, which later commits leave unchanged, with the twin auto-zeroed 0 mV, 20 mV, 50 mV, 100 mV and 200 mV lower reading 149.4, 148.9, 148.6, 148.5 and 148.4 fF). That charge near the trip is part of the pulse and appears as a width error. The dark current i_d comes from a third pixel without photocurrent, which sits near V_reset. Its fall over the interval from t_a to t_b, a share r of V_a - V_b, gives i_d = I_ph r / (1 - r). The junction is smaller near V_reset than over the ramp, so the method reads a known current about 5 % high, and dark_check holds it with a known 10 pA. The width against Eq. (1) of "A Software-Controlled Pixel-Level A-D Conversion Method", which counts i_d, is printed as width_dark_error_pct. The hand check of C_PD takes the comparator's load as C_IN (79 fF) in series with the rest of x (C_X of 179 fF, less C_IN), or 44 fF, plus 14.3 fF of vin's wiring to nets other than x, read from the comparator's extracted layout. On the schematic, which has no wiring, the ratio reads about 0.89.
 
 The spread's hand figure is the comparator's offset sigma at tt (0.73 mV) over 0.8 V, or 0.00091. The bench also prints the trip level on pd (trip_mv), which spreads more than the comparator's offset (1.06 mV against 0.73 mV at tt in the pixel's run). Two layouts of the pixel that differ only in its own wiring read 0.80 mV and 1.06 mV in sign-off runs on 2026-12-23 (commits 2fd88d5 and fd0d4ff), so the draw of the 40 samples, which follows the order of the devices in the extracted netlist, moves the figure by about a third. The pixel decides 11 us after auto-zero rather than 150 us, and its vin is the floating photodiode rather than a source, and which of these accounts for the rest of the difference was not tested.
 
@@ -184,14 +184,14 @@ The floor plan, the ports by edge and pd's couplings are given in the README, Se
 .. image:: pixel_pwm_sky130.png
    :width: 100 %
 
-The comparator lies between a south band of row lines (vss, vramp, az, az_b) and a north band (vdd, vbias, sel_b, sel, vfunc, rst_b, rst, vrst, vss), and the photodiode and the switches lie above. The three transmission gates stand side by side, their NMOS halves in one p+ ring and their PMOS halves above in one n+ ring, under C_SH. Each gate's nets run on metal2 columns: a and b on their stubs, the PMOS gate's net through the middle gap of both halves and the NMOS gate's net beside both sides of the gate, so that each of a and b lies between one column of each gate net and the two edges of a decision or a read couple equally onto hold and col. The columns reach the row lines and three local jog slots above the north band, all drawn by the shared track channel: pd under the photodiode, and out_b and out east of its ring. col leaves the select switch on metal1 over the n+ ring, away from the out jog. The guard-ring check finds the comparator's 7 NMOS and 4 PMOS channels in its own rings and the 9 NMOS and 9 PMOS channels of the switches in theirs.
+The comparator lies between a south band of row lines (vss, vramp, az, az_b) and a north band (vdd, vbias, sel_b, sel, vfunc, rst_b, rst, vrst, vss), and the photodiode and the switches lie above. The three transmission gates stand side by side, their NMOS halves in one p+ ring and their PMOS halves above in one n+ ring, under C_SH. Each gate's nets run on metal2 columns: a and b on their stubs, the PMOS gate's net through the middle gap of both halves and the NMOS gate's net beside both sides of the gate, so that each of a and b lies between one column of each gate net and the two edges of a decision or a read couple equally onto hold and col. The columns reach the row lines and three local jog slots above the north band, all drawn by the shared track channel: pd under the photodiode, and out_b and out east of its ring. col leaves the select switch on metal1 over the n+ ring, away from the out jog. The guard-ring check finds the comparator's 7 NMOS and 4 PMOS channels in its own rings and the 9 NMOS and 9 PMOS channels of the switches in theirs. The supply-tie check (README, Section 2.2) finds the three p+ rings on vss, the two n+ rings on vdd, the 16 dummy MiM units and the bottom plate of C_SH tied to their labels through metal alone, so the vss tracks of both bands and the east riser that joins them are each on metal to the vss label. The planted fault vss_riser_cut opens that riser between the bands and is caught by this check, while drc and lvs pass on it.
 
 7. Characteristics
 ==================
 
 The figures of every row at tt, ss and ff on the extracted layout, from the run named there, are given in the README, Section 4.2. The figures of this section come from that run, the pixel's run, except where a sentence names another run. The calibration bench's figures, the schedule at each corner and the held code of every pixel are given in the README, Section 5.1.
 
-The width error is -0.41 % to -0.21 % at 1 nA and 10 nA at every corner. The junction capacitance of the photodiode is lower near V_reset than over the ramp, so the first 50 mV, which the measurement of C_PD leaves out, discharge faster than Eq. (1) assumes. At 100 nA the comparator's delay of 13 ns to 15 ns adds +0.65 % to +0.76 %.
+The width error is -0.01 % to +0.19 % at 0.5 nA, +0.04 % to +0.15 % at 1 nA, +0.29 % to +0.37 % at 10 nA and +1.28 % to +1.38 % at 100 nA over the corners. At low currents the first 50 mV, which the measurement of C_PD leaves out and where the junction is smallest, discharge faster than Eq. (1) assumes, and the charge that the first stage's input load takes near the trip makes the pulse longer. At 100 nA the comparator's delay of 13 ns to 15 ns adds about 1.1 %. C_PD is 148.5 fF, 167.3 fF and 129.3 fF at tt, ss and ff, and the dark current on pd is 0.20 pA to 0.21 pA, under 0.05 % of 0.5 nA.
 
 A supply step of 5 % after auto-zero changes the width by at most 0.21 % (at ff), against 10.5 % to 11.2 % at tt and ff with the earlier inverter stage, whose switching point followed vdd (design review P4). The supply current is 3.29 uA to 3.47 uA, nearly the comparator's bias current, against up to 10.58 uA with the inverter stage.
 
@@ -204,20 +204,24 @@ out falls slowly at low photocurrents. Its fall from 90 % to 10 % of vdd, printe
      - tt
      - ss
      - ff
+   * - 0.5 nA
+     - 978
+     - 1176
+     - 793
    * - 1 nA
      - 512
-     - 609
-     - 416
+     - 610
+     - 418
    * - 10 nA
-     - 62.4
-     - 69.6
-     - 53.7
+     - 62.6
+     - 69.8
+     - 53.8
    * - 100 nA
      - 10.9
      - 11.4
      - 10.3
 
-At 1 nA and 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparator's out moves from 90 % to 10 % while vin moves by 2.1 mV to 2.4 mV over the corners, as the delay bench's slowed comparator shows in runs outside sign-off on 2026-12-23, which at 1 nA and tt, with 2.19 mV and C_PD of 149 fF, is about 330 ns. When out falls past the output inverter's threshold, out_b rises and couples 0.35 fF back onto the floating pd, which lifts pd by a few millivolts and lengthens the fall, while out's own fall, coupled by 0.55 fF, shortens it. In runs of the pulse bench at tt and 1 nA outside sign-off on 2026-12-23, on the pixel's extracted netlist, removing the pd to out_b capacitors cut the fall to 194 ns, and removing the pd to out capacitors lengthened it to 1046 ns (copies of the deck on commit a9b983c). At 100 nA the fall is set by the comparator's own output stage. SW opens on this edge, and the sample_error row holds with it.
+From 0.5 nA to 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparator's out moves from 90 % to 10 % while vin moves by 2.1 mV to 2.4 mV over the corners, as the delay bench's slowed comparator shows in runs outside sign-off on 2026-12-23, which at 1 nA and tt, with 2.19 mV and C_PD of 149 fF, is about 330 ns. When out falls past the output inverter's threshold, out_b rises and couples 0.35 fF back onto the floating pd, which lifts pd by a few millivolts and lengthens the fall, while out's own fall, coupled by 0.55 fF, shortens it. In runs of the pulse bench at tt and 1 nA outside sign-off on 2026-12-23, on the pixel's extracted netlist, removing the pd to out_b capacitors cut the fall to 194 ns, and removing the pd to out capacitors lengthened it to 1046 ns (copies of the deck on commit a9b983c). At 100 nA the fall is set by the comparator's own output stage. SW opens on this edge, and the sample_error row holds with it.
 
 8. Requirements and their cover
 ===============================

@@ -95,10 +95,11 @@ def crossings(folder: Path, config: Path, run: str) -> str:
         raise StudyError(f"{config} names no crossing")
     names = [corner["name"] for corner in crossing]
 
-    values = {}
+    values, units = {}, {}
     for line in csv.DictReader(_read(folder / "spec/values.csv").splitlines()):
         corner = line["where"].split()[0].rstrip(",")
         values.setdefault(line["row"], {}).setdefault(corner, []).append(float(line["value"]))
+        units[line["row"]] = line["unit"]
 
     verdicts = {item["name"]: item for item in items}
     for note in notes:
@@ -108,8 +109,9 @@ def crossings(folder: Path, config: Path, run: str) -> str:
 
     text = _banner("`make crossings`")
     text += (f"The crossings run is `signoff run {config} --only spec` (signoff {report.get('version', '')}) of "
-             f"{run}, on the extracted pixel. It ended {report.get('verdict')}, with "
-             f"{sum(1 for item in items if item['status'] == 'pass')} of {len(items)} items passed. "
+             f"{run}, on the extracted pixel. It ended SIGNOFF {report.get('verdict')}, because a run of the spec "
+             f"group alone is no sign-off, with {sum(1 for item in items if item['status'] == 'pass')} of "
+             f"{len(items)} spec items passed. "
              "The crossings are listed in the following table.\n\n")
     text += _table(["corner", "process", "vdd (V)", "R and C"],
                    [[corner["name"], corner["process"], corner["vdd"], corner.get("res", "nominal")] for corner in crossing],
@@ -125,11 +127,12 @@ def crossings(folder: Path, config: Path, run: str) -> str:
         if verdict is None:
             raise StudyError(f"row {name} has figures but no verdict")
         limit = re.search(r"\((at (?:least|most)[^)]*)\)", verdict["text"])
-        rows.append([name] + [shown(by_corner[corner]) if corner in by_corner else "" for corner in names]
+        rows.append([name, units[name]] + [shown(by_corner[corner]) if corner in by_corner else ""
+                                           for corner in names]
                     + [limit[1] if limit else "", "met" if verdict["status"] == "pass" else verdict["status"]])
     if not rows:
         raise StudyError("no row was measured at a crossing")
-    text += _table(["row"] + names + ["limit", "verdict"], rows, [22] + [10] * len(names) + [16, 10])
+    text += _table(["row", "unit"] + names + ["limit", "verdict"], rows, [22, 6] + [10] * len(names) + [16, 10])
     return text
 
 
@@ -210,6 +213,7 @@ def _plot_codes(runs: dict, picture: Path) -> None:
         for current in intended:
             axis.axvline(current, color="0.8", linewidth=0.8, zorder=0)
         axis.set_xscale("log")
+        axis.xaxis.set_minor_formatter(_ticker().NullFormatter())
         axis.set_xlabel("photocurrent (nA)")
         axis.set_ylabel("held code")
         axis.set_title(f"{kind} scale, n = 8")
@@ -306,6 +310,11 @@ def _plot_widths(table: dict, picture: Path) -> None:
     lower.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(picture, dpi=100)
+
+
+def _ticker():
+    from matplotlib import ticker
+    return ticker
 
 
 def _pyplot():

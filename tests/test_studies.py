@@ -86,7 +86,7 @@ def test_crossing_report_of_a_run(tmp_path):
         "stretch row hold_droop, missed: -4.43946 mV (at least -2, at most 2) at ff_1v62 hold=0.001"])
     text = studies.crossings(folder, config, "2026-12-23 on commit 0000000")
     assert "2026-12-23 on commit 0000000" in text and "signoff 1.6c" in text
-    assert "     - 2.6 to 3.3\n     - 2.5\n     - at least -5, at most 5\n     - met" in text
+    assert "   * - sample_error\n     - mV\n     - 2.6 to 3.3\n     - 2.5\n     - at least -5, at most 5\n     - met" in text
     assert "     - -4.44\n     - at least -2, at most 2\n     - stretch missed" in text
     assert "cpd_check" not in text                           # measured at tt alone
     assert "   * - ff_1v62\n     - ff\n     - 1.62\n     - low" in text

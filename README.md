@@ -12,7 +12,7 @@ The blocks built so far are listed in the following table.
 | primitive test structures | SKY130 | spice/sky130/*.spice | mespix/blocks/structures.py | signoff/primitives_sky130.toml |
 | PWM pixel | SKY130 | xschem/sky130/pixel_pwm.sch | mespix/blocks/pixel_pwm.py | signoff/pixel_pwm_sky130.toml |
 
-The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), the guard-ring check (mespix/checks/guard_rings.py), the V_ref schedule (mespix/schedule.py, Section 5) and a layout picture rendered by KLayout in batch (mespix/picture.py, `make pictures`). The comparator draws its device rows with mespix/primitives/device_rows.py, and the comparator and the pixel join their devices to horizontal metal1 tracks through mespix/primitives/channel.py. The pixel's transmission gates are drawn by the switch primitive and do not use the device rows. The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
+The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), the layout check of guard rings and supply ties (mespix/checks/guard_rings.py and continuity.py), the V_ref schedule (mespix/schedule.py, Section 5) and a layout picture rendered by KLayout in batch (mespix/picture.py, `make pictures`). The comparator draws its device rows with mespix/primitives/device_rows.py, and the comparator and the pixel join their devices to horizontal metal1 tracks through mespix/primitives/channel.py. The pixel's transmission gates are drawn by the switch primitive and do not use the device rows. The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
 
 The views of the comparator are listed in the following table. The datasheet, "Auto-zeroed comparator, SKY130" (doc/comparator_sky130.rst), gives its ports, sizes and characteristics at every corner.
 
@@ -97,6 +97,8 @@ The comparator is 35.65 um x 17.62 um, or 628 um2, against the goal of at most 7
 
 The NMOS devices lie inside one p+ ring on vss and the PMOS devices inside one n+ ring in n-well on vdd, and the devices carry no rings of their own, because extraction cannot see a missing ring. The guard-ring check (`make rings`, run by `make` before the sign-off) reads the GDS with klayout.db and requires every NMOS channel inside a closed p+ ring on vss and every PMOS channel inside a closed n+ ring on vdd, with no more rings of each kind than the block draws (one for the comparator, two for the pixel, whose own switches have rings beside the comparator's) and with the channel counts equal to the schematic's, counted through its subcircuits, zero included. The planted fault guard_ring_removed leaves both rings out and is caught by this check as a command fault.
 
+The same command then checks the supply ties (mespix/checks/continuity.py). Every substrate and well tap, every guard ring and every MiM plate tied to a supply must reach a vss or vdd label in the top cell through metal and vias alone, p+ taps to vss and n+ taps in n-well to vdd. Conduction through the substrate or the n-well is not counted, because Magic's extraction joins pieces of a supply net through the substrate, so a cut supply strap passes drc and lvs. In the comparator the check covers both rings and the 16 dummy MiM units, and in the pixel the three p+ rings, the two n+ rings, the dummy units and the bottom plate of C_SH. Each failing piece is reported with its layers and its position in um. The planted fault vss_riser_cut opens the pixel's vss riser on metal2 between its two bands in a DRC-legal way and writes the LEF again, and drc and lvs pass on it, but this check fails it as a command fault of pixel_pwm_sky130.
+
 The array keeps its common-centroid order (ABBA over BAAB) and its ring of dummy units. The NMOS row with its p+ ring lies under the lower core row, the PMOS row with its n+ ring under the upper one, and one channel of horizontal metal1 tracks runs between them, under the gap between the core rows. Every device reaches the channel with a metal2 stub, and every unit of C_IN and C_RAMP drops through a via2 in its own bottom plate onto a vin or vramp track below it. x leaves the top plates through a metal3 pad in the widened gap between the two middle columns, which lands on a metal2 line from M1's gate. Below the array, x is no more than that line and one track to the switch. The PMOS row is placed at the nearest position to the x line at which none of its stubs passes a stub of the NMOS row.
 
 The tracks are listed from the NMOS row upwards in the following table.
@@ -144,7 +146,15 @@ Two commands do all set-up on a fresh machine.
 | `make` | makes the virtual environment, netlists every schematic, draws every layout, runs `signoff run` on every configuration and prints each verdict and signoff/pending |
 | `make test` | runs the unit tests, then the same build and sign-off; fails when a unit test or a sign-off fails |
 
-`make` also compiles the Verilog-A model, runs the guard-ring check and prints the CPU time of each sign-off run. `make cace` runs the CACE datasheet outside CI, with CACE 2.13.0 (the optional dependency `cace` of the package) given as `CACE=path/to/cace`.
+`make` also compiles the Verilog-A model, runs the layout check (guard rings and supply ties, `make rings`) and prints the CPU time of each sign-off run. `make cace` runs the CACE datasheet outside CI, with CACE 2.13.0 (the optional dependency `cace` of the package) given as `CACE=path/to/cace`.
+
+Three studies of the pixel run outside CI, after `make views`, and each writes its report and plot into the pixel's datasheet. They are listed in the following table. The plots need matplotlib, the optional dependency `plot` of the package, which the targets install into the virtual environment.
+
+| command | what it does |
+|---|---|
+| `make crossings` | `signoff run signoff/pixel_pwm_sky130_crossings.toml --only spec`, every row of the pixel at tt, ss, ff and the six corner crossings, and its report doc/pixel_pwm_crossings.rst |
+| `make transfer` | the transfer bench (mespix.transfer) at tt, ss and ff, its report doc/pixel_pwm_transfer.rst and the plot of held code against photocurrent |
+| `make widths` | the pulse bench from 0.5 nA to 200 nA at tt, ss and ff, and the plot of pulse width against Eq. (1) |
 
 The project needs these tools on PATH: Magic, xschem, ngspice, netgen, OpenVAF and `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which CI prints.
 
@@ -191,7 +201,7 @@ The Verilog-A model is compared with the extracted comparator in one deck at tt 
 
 The same run met the area goal (628 um2, at most 720 um2) and passed drc, lvs, pex, the LEF's lef and rebuilt checks, the hand check of the offset bench (a known charge on x moves vos by 0.929 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and the three planted faults. The fault az_cap_quarter, which cuts C_IN to one unit, is caught by row model_shift_error, because C_RAMP / C_IN becomes 4. With the current-source stage its offset reached only 9.6 mV at tt, inside the offset row's 10 mV, in a sign-off run of the fault on the design of commit 2fd88d5 on 2026-12-23, before the fault was moved to row model_shift_error. The run took 90 s of user CPU and 8 s of system CPU on 8 cores.
 
-The offset bench's second hand check, row delay_term_check at tt, compares its delay term with the comparator's step response. For the check, vin passes V_ref at 100 mV/us, because at the default 1 mV/us the delay term is under 0.1 mV. Two more frames then step vin across the midpoint of the two crossings, once down and once up, by half the overdrive that the ramp reaches at the decision, which is its mean overdrive over the delay. In the signoff run of 2026-12-23 on the working tree of commit 4e726c0, the delay term was -2.558 mV, the steps of 1.279 mV either side of the midpoint were decided after 26.2 ns (down) and 23.8 ns (up), and the slope times the mean of these delays gave -2.502 mV, a ratio of 1.022 (0.8 to 1.25). At ss and ff the bench printed 1.043 and 1.002, which are not judged. A factor of 2 in the delay term, the slope or the step delay moves the ratio to about 2 or 0.5, and the crossings taken in the wrong order make it negative.
+The offset bench's second hand check, row delay_term_check at tt, compares its delay term with the comparator's step response. For the check, vin passes V_ref at 100 mV/us, because at the default 1 mV/us the delay term is under 0.1 mV. Two more frames then step vin across the midpoint of the two crossings, once down and once up, by half the overdrive that the ramp reaches at the decision, which is its mean overdrive over the delay. In `signoff run signoff/comparator_sky130.toml` on commit 66f1cf4 on 2026-12-23, which ended SIGNOFF PASS with this row, the delay term was -2.558 mV, the steps of 1.279 mV either side of the midpoint were decided after 26.2 ns (down) and 23.8 ns (up), and the slope times the mean of these delays gave -2.502 mV, a ratio of 1.022 (0.8 to 1.25). At ss and ff the bench printed 1.043 and 1.002 in runs of `signoff sim` outside sign-off on the same day, which are not judged. A factor of 2 in the delay term, the slope or the step delay moves the ratio to about 2 or 0.5, and the crossings taken in the wrong order make it negative.
 
 The offset over hold times from 10 us to 1 ms at the three corners, nominal and outside CI, is given in the datasheet, Section 8.
 
@@ -240,13 +250,14 @@ The nets hold and x are labelled in the top cell for the benches' probes.
 
 #### 4.2.2 Results
 
-The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c), run through `.ci/run` on a clean clone on 2026-12-23 on commit 33348d2, on the netlist extracted from the layout, and read from that run's spec/values.csv (the pixel's run). The run ended SIGNOFF OPEN, because the area goal is missed, which is a row of signoff/pending. It passed drc, lvs, pex, the LEF's lef and rebuilt checks and the five planted faults, and took 197 s of user CPU and 16 s of system CPU on 8 cores. The inverter stage's figures come from the same command on commit 5fd3248 on 2026-12-23, on that design's extracted layout. The figures of every row at tt / ss / ff are given in the following table.
+The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c) on commit 66f1cf4 on 2026-12-23, on the netlist extracted from the layout, and read from that run's spec/values.csv (the pixel's run). The run ended SIGNOFF OPEN, because the area goal is missed, which is a row of signoff/pending. It passed drc, lvs, pex, the LEF's lef and rebuilt checks and the six planted faults, and took 273 s of user CPU and 22 s of system CPU on 8 cores. The layout and the comparator are those of commit 33348d2, whose run the earlier state of this table gave. Since then the pulse bench reads C_PD on a twin pixel whose decision cannot disturb it (datasheet, Section 5), which moved the width errors by up to +0.6 %. The inverter stage's figures come from the same command on commit 5fd3248 on 2026-12-23, on that design's extracted layout. The figures of every row at tt / ss / ff are given in the following table.
 
 | row | figure | condition | current-source stage | inverter stage, 5fd3248 | limit |
 |---|---|---|---|---|---|
-| pulse_width_error | pulse.width_error_pct (%) | 1 nA | -0.38 / -0.34 / -0.41 | -0.41 / -0.33 / -0.38 | -5 to 5 |
-| pulse_width_error | pulse.width_error_pct (%) | 10 nA | -0.29 / -0.21 / -0.31 | -0.34 / 0.02 / -0.41 | -5 to 5 |
-| pulse_width_error | pulse.width_error_pct (%) | 100 nA | 0.64 / 0.76 / 0.68 | 0.16 / 1.73 / -0.19 | -5 to 5 |
+| pulse_width_error | pulse.width_error_pct (%) | 1 nA | 0.04 / 0.15 / 0.05 | -0.41 / -0.33 / -0.38 | -5 to 5 |
+| pulse_width_error | pulse.width_error_pct (%) | 10 nA | 0.29 / 0.37 / 0.32 | -0.34 / 0.02 / -0.41 | -5 to 5 |
+| pulse_width_error | pulse.width_error_pct (%) | 100 nA | 1.28 / 1.33 / 1.38 | 0.16 / 1.73 / -0.19 | -5 to 5 |
+| pulse_width_error_low | pulse.width_error_pct (%) | 0.5 nA | -0.01 / 0.19 / -0.01 | not run | -5 to 5 |
 | width_spread | spread.width_us, sigma/mean | 10 nA, 40 samples | 0.00106 / 0.00099 / 0.00116 | 0.00134 / 0.00129 / 0.00171 | at most 0.0167 |
 | sample_error | hold.sample_error_mv (mV) | V_func 0.4 V | 2.96 / 1.67 / 4.42 | 2.84 / 1.62 / 4.23 | -5 to 5 |
 | sample_error | hold.sample_error_mv (mV) | V_func 0.9 V | 1.97 / 1.31 / 2.90 | 1.75 / 1.32 / 2.78 | -5 to 5 |
@@ -255,7 +266,7 @@ The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff
 | supply_step | supply.width_change_pct (%), stretch | vdd +5 % | 0.15 / 0.09 / 0.21 | -10.26 / -9.53 / -11.11 | -10 to 10 |
 | hold_droop | droop.droop_mv (mV), stretch | 1 ms | -0.020 / -0.029 / -0.017 | -0.020 / -0.029 / -0.017 | -2 to 2 |
 | supply_current | current.idd_ua (uA), stretch | 10 nA | 3.40 / 3.29 / 3.47 | 2.70 / 0.41 / 10.58 | at most 10 |
-| photodiode_capacitance | pulse.cpd_ff (fF) | 10 nA | 149.4 / 168.3 / 130.1 | 150.3 / 169.0 / 131.1 | 100 to 180 |
+| photodiode_capacitance | pulse.cpd_ff (fF) | 10 nA | 148.5 / 167.3 / 129.3 | 150.3 / 169.0 / 131.1 | 100 to 180 |
 | readout_error | column.readout_error_mv (mV) | V_func 0.4 V | 0.74 / 0.61 / 0.87 | 0.67 / 0.55 / 0.80 | -5 to 5 |
 | readout_error | column.readout_error_mv (mV) | V_func 0.9 V | 0.06 / 0.01 / 0.10 | 0.10 / 0.04 / 0.16 | -5 to 5 |
 | readout_error | column.readout_error_mv (mV) | V_func 1.4 V | -0.62 / -0.60 / -0.66 | -0.47 / -0.47 / -0.49 | -5 to 5 |
@@ -269,13 +280,15 @@ Each bench has a check at one point at tt in a row of the project's own configur
 
 | row | compares | tt | band |
 |---|---|---|---|
-| cpd_check | C_PD over the diode's junction charge from the model values plus the comparator's load | 1.105 | 0.8 to 1.25 |
+| cpd_check | C_PD over the diode's junction charge from the model values plus the comparator's load | 1.099 | 0.8 to 1.25 |
+| dark_check | i_d of the dark pixel with 10 pA put on its pd, over those 10 pA | 1.075 | 0.8 to 1.25 |
 | spread_check | width sigma over mean, against 0.00091 from the comparator's offset sigma | 0.00106 | 0.00055 to 0.00146 |
 | hold_check | shift of hold for a known charge over Q / C_SH | 0.882 | 0.8 to 1.25 |
 | droop_check | shift of hold for a known current over I t / C_SH | 0.887 | 0.8 to 1.25 |
 | supply_check | width change for a vramp step of -40 mV at the supply step over dU C_RAMP / C_IN / (V_reset - V_ref) | 1.046 | 0.8 to 1.25 |
 | current_check | supply current over the bias current of the two stages and the later stages' charge | 1.131 | 0.7 to 1.4 |
 | readout_check | error of a select gate without dummies over its channel and overlap charge | 0.956 | 0.8 to 1.25 |
+| coupling_check | charge onto pd for each volt that V_func falls, from two pulses, over the extracted capacitance of pd to vfunc and hold | 1.003 | 0.8 to 1.25 |
 
 hold_check and droop_check read 0.88 on the layout against 0.98 on the schematic of commit 2153745. The pixel's extraction puts 19.1 fF of wiring on hold, 14.4 fF of it to vss, while the hand figures take C_SH from the kit's model alone. Most of it comes with the MiM itself: in extractions of an earlier state of this layout by batch Magic outside sign-off on 2026-12-23, hold had 14.9 fF to vss with C_SH and 1.5 fF without it. The spread check's band is 0.6 to 1.6 times its hand figure, and 40 samples give sigma to about 11 %, so a draw of other seeds moves the figure by about that much.
 
@@ -285,7 +298,7 @@ pd floats during integration, so a step on a net coupled to it moves the trip ti
 
 | net | coupling to pd (fF) | swing (V) | trip-time shift at 1 nA (ns) | note |
 |---|---|---|---|---|
-| vfunc | 0.098 | 1.0, the V_func range | 98 | 0.09 % of the 1 nA pulse |
+| vfunc | 0.098, and 0.098 more through hold | 1.0, the V_func range | 196, and 193 measured | hold follows vfunc while SW is closed and couples onto pd as well. A 1 V step of vfunc in the middle of the 1 nA pulse lengthened it by 193 ns, 0.16 %, in copies of the pulse bench's deck at tt outside sign-off on 2026-12-23, on commit 66f1cf4. The calibration measures this coupling (0.196 fF at tt) and its staircase makes it up (Section 5.1) |
 | sel | 0.051 | 1.8 | 92 | sel_b moves the other way by 91 ns, so a read in another row moves the trip by about 0.5 ns |
 | sel_b | 0.051 | 1.8 | 91 | |
 | col | none extracted | | 0 | col runs on the east strip and leaves the select switch over the n+ ring, away from pd |
@@ -296,79 +309,118 @@ In the same extraction the vbias row line couples 4.21 fF to sel_b, the row line
 
 ## 5. Calibration schedule
 
-mespix.schedule computes the V_ref schedule of Algorithm 1 of "A Software-Controlled Pixel-Level A-D Conversion Method for Digital Vision Chips", Section 4, with dark current taken as zero. It takes the boundary currents i_1 > ... > i_(n-1), C, V_reset, V_min, V_max, t_max, Delta t, Delta V and the P_k, and returns the largest feasible readout times t_k and the levels V_k, with t_n = t_max and V_n = V_max. Where the document terminates abnormally, it raises an error that names k and the condition and returns no schedule. The scales of the document's Section 5 (Eq. (2) and Eq. (3)), their reduced forms of every eighth boundary for n = 8, and the process times P_k = (3 floor(log2 k) + 7) Delta t are part of the module.
+mespix.schedule computes the V_ref schedule of Algorithm 1 of "A Software-Controlled Pixel-Level A-D Conversion Method for Digital Vision Chips", Section 4. It takes the boundary currents i_1 > ... > i_(n-1), C, V_reset, V_min, V_max, t_max, Delta t, Delta V and the P_k, and returns the largest feasible readout times t_k and the levels V_k, with t_n = t_max and V_n = V_max. Where the document terminates abnormally, it raises an error that names k and the condition and returns no schedule. The scales of the document's Section 5 (Eq. (2) and Eq. (3)), their reduced forms of every eighth boundary for n = 8, and the process times P_k = (3 floor(log2 k) + 7) Delta t are part of the module.
 
-The extracted text of the document does not show whether its brackets round up or down. Both V_k and t_k are rounded up to Delta V and Delta t. A larger V_k or a later t_k moves the realised boundary C (V_reset - V_k) / t_k to at most one step below i_k, so a pixel at i_k itself gets code n - k, as the document's bins i_k <= i < i_(k-1) ask.
+The schedule also takes the mean dark current i_d, zero by default, in the boundary slope -(i_k + i_d) / C of the document's Section 3.1, Eq. (1) and Algorithm 1, and the photodiode's charge curve Q(V), the charge that a constant current removes between V_reset and V, in place of C (V_reset - V). The curve is given as measured points from V_reset (Q = 0) down to V_min or below, joined by straight lines and continued on its end segments, and with a straight curve the schedule is exactly that of one C. The photodiode's junction capacitance falls as its reverse bias grows, so one C misplaces the upper boundaries, where the swing V_reset - V_k is short (design review S4). The realised boundary of each k is Q(V_k) / t_k - i_d.
 
-The schedule is printed as a table by a command, for example for the logarithmic scale of the pixel at its typical C_PD:
+The extracted text of the document does not show whether its brackets round up or down. Both V_k and t_k are rounded up to Delta V and Delta t. Q grows as V falls, so a larger V_k or a later t_k moves the realised boundary to at most one step below i_k, and a pixel at i_k itself gets code n - k, as the document's bins i_k <= i < i_(k-1) ask.
+
+The schedule is printed as a table by a command, for example for the logarithmic scale of the pixel at its typical C_PD with one C and no dark current:
 
     python -m mespix schedule --scale log --n 8 --cpd 138.4e-15 --i0 1.35e-9 --vreset 1.4 --vmin 0.4 --vmax 1.4
 
-t_max defaults to C (V_reset - V_min) / I_0 and Delta t to t_max / 10000. `--least` raises every P_k to a given time, rounded up to Delta t. The unit tests (tests/test_schedule.py) hold a case of n = 4 worked by hand with both branches of the algorithm, cases just past each limit of the algorithm, the document's own setting of n = 64 for both scales and the reduced n = 8 scales at the pixel's levels, and missing, garbled and unordered inputs. The planted fault schedule_swapped exchanges V_min and V_max inside the module, and these tests catch it as a command fault of pixel_pwm_sky130 (`make schedule-tests`). The calibration itself runs in the calibration bench of Section 5.1.
+t_max defaults to C (V_reset - V_min) / I_0 and Delta t to t_max / 10000. `--least` raises every P_k to a given time, rounded up to Delta t. The unit tests (tests/test_schedule.py) hold a case of n = 4 worked by hand with both branches of the algorithm, a case with i_d worked by hand, a case just past infeasibility caused by i_d, a curved Q worked by hand, the straight curve against the one-C schedule for both scales at n = 8 and n = 64, cases just past each limit of the algorithm, the document's own setting of n = 64 for both scales and the reduced n = 8 scales at the pixel's levels, and missing, garbled and unordered inputs, among them a negative or garbled i_d and a non-monotonic or garbled curve. The planted fault schedule_swapped exchanges V_min and V_max inside the module, and these tests catch it as a command fault of pixel_pwm_sky130 (`make schedule-tests`). The calibration itself runs in the calibration bench of Section 5.1.
 
 ### 5.1 Calibration bench
 
-The calibration bench (mespix/calibration.py) is a command bench of signoff/pixel_pwm_sky130.toml that runs once for each corner on the extracted pixel. It measures C_PD from the photodiode's ramp at 10 nA down to V_min, the vramp gain G from two pulses at 10 nA with and without a vramp step of -0.2 V shortly after rst falls, and the jump J of pd for that step with rst open and no photocurrent. It then asks mespix.schedule for the schedule of each n = 8 scale with I_0 = 1.35 nA and t_max = C_PD (V_reset - V_min) / I_0, applies each V_k as the vramp step (V_k - V_min) / G and holds V_k with code n - k over (t_(k-1), t_k]. Each V_func step leads its vramp step by 120 ns, about five time constants of SW and C_SH at ss, and P_k is the larger of the document's value and that lead plus the comparator's 30 ns. Eight pixels at the middles of the code bins and one without photocurrent run in one transient a scale. After the frame end V_func moves to code 7 before hold is read, and a pixel whose held level is not within half a code of its expected code, or that never tripped, is a code error.
+The calibration bench (mespix/calibration.py) is a command bench of signoff/pixel_pwm_sky130.toml that runs once for each corner on the extracted pixel. One transient of pixels auto-zeroed at V_min measures what the schedule and its staircase need at that corner:
 
-The figures below come from the pixel's run of Section 4.2.2, read from the command's log at each corner. Both calibration rows read 0 code errors at tt, ss and ff. The measured figures and their checks at one point are given in the following table.
+- C_PD from the photodiode's ramp at 10 nA between V_reset - 50 mV and V_min, with the dark current counted in the current,
+- the dark current i_d from a pixel without photocurrent, whose fall over the interval in which the 10 nA pixel falls by V_a - V_b gives i_d / (I + i_d),
+- the charge curve Q(V) from the times at which the 10 nA pixel crosses each level from V_reset - 50 mV down to V_min in 50 mV steps, the charge counted from the start of integration, so that it holds the charge that the fall of rst injects,
+- the vramp gain G from two pulses at 10 nA with and without a vramp step of -0.2 V shortly after rst falls, and the jump J of pd for that step with rst open and no photocurrent,
+- a ladder of seven 10 nA pixels whose vramp steps by -0.1 V to -0.7 V as rst opens. Each trips sooner than the plain pixel, and the charge of that time less, found on the charge curve, is the level that the step applies. The plain pixel's own delay drops out of the difference,
+- the charge that V_func puts onto pd for each volt that it falls, from a 10 nA pixel whose V_func falls over its range 1 us after rst opens, against the plain pixel.
+
+The bench then asks mespix.schedule for the schedule of each n = 8 scale with I_0 = 1.35 nA, t_max = C_PD (V_reset - V_min) / I_0, the measured i_d and the measured charge curve. Code n - k holds over (t_(k-1), t_k], so V_func steps to it at t_(k-1). The vramp step that applies V_k follows 120 ns later, about five time constants of SW and C_SH at ss, so that a pixel tripping on the step holds a settled code, and the lead moves no boundary. P_k is the larger of the document's value and that lead plus 0.5 us, the time in which a pixel just past a boundary decides after a vramp step of a few millivolts or on a ramp under 1 nA. Each V_k is applied through the ladder, at the level where pd holds the charge Q(V_k) plus the charge that V_func has put onto it since the start of the frame. Eight pixels at the middles of the code bins and one without photocurrent run in one transient a scale. After the frame end V_func moves to code 7 before hold is read, and a pixel whose held level is not within half a code of its expected code, or that never tripped, is a code error.
+
+The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` on commit 66f1cf4 on 2026-12-23 (the pixel's run, Section 4.2.2), read from the command's log at each corner. Both calibration rows read 0 code errors at tt, ss and ff with the measured dark current. The measured figures and their checks at one point are given in the following table.
 
 | figure | tt | ss | ff | check at tt |
 |---|---|---|---|---|
-| C_PD (fF) | 151.5 | 170.8 | 131.8 | 1.014 times the pulse bench's cpd_ff (calibration_cpd_check, 0.9 to 1.1) |
+| C_PD (fF) | 151.5 | 170.8 | 131.8 | 1.020 times the pulse bench's cpd_ff (calibration_cpd_check, 0.9 to 1.1) |
+| i_d (pA) | 0.212 | 0.206 | 0.223 | the pulse bench's method reads a known 10 pA as 1.075 times it (dark_check, 0.8 to 1.25) |
 | G | -1.345 | -1.357 | -1.337 | 1.024 times -(C_RAMP / C_IN + J) (gain_check, 0.8 to 1.25) |
 | J | 0.316 | 0.326 | 0.310 | 1.150 times C_RAMP C_IN / (C_X C_PD) (jump_check, 0.8 to 1.25) |
+| V_func's charge onto pd (fF) | 0.196 | 0.197 | 0.196 | 1.003 times the extracted capacitance of pd to vfunc and hold (coupling_check, 0.8 to 1.25) |
 | linear_code_errors | 0 | 0 | 0 | |
 | log_code_errors | 0 | 0 | 0 | |
 
-C_X, C_IN and C_RAMP of the hand checks are read from the netlist that the bench simulates, with the MiM constants of the corner. The hand figure of J takes the gates on x at their full oxide capacitance and leaves out the first stage's Miller effect, and which of these accounts for the measured J lying 1.15 times above it at tt was not tested.
+C_X, C_IN and C_RAMP of the hand checks are read from the netlist that the bench simulates, with the MiM constants of the corner. The hand figure of J takes the gates on x at their full oxide capacitance and leaves out the first stage's Miller effect, and which of these accounts for the measured J lying 1.15 times above it at tt was not tested. The dark current of the SKY130 photodiode is about 0.2 % of the lowest pixel of the logarithmic scale (50 pA).
 
-The schedules at each corner, as the schedule command prints them (`python -m mespix schedule --scale SCALE --n 8 --cpd C --i0 1.35e-9 --vreset 1.4 --vmin 0.4 --vmax 1.4 --least 150e-9` with the measured C_PD), are given in the following two tables, the linear scale first. t_8 = t_max and V_8 = V_max = 1.4 V.
+The charge curve is given against one C at a few of its 20 levels in the following table. Near V_reset it lies 8 % below C (V_reset - V), of which the first 50 mV carry the charge that rst injects, and the charge-averaged capacitance over [V_k, V_reset] lies 4 % to 6 % below C at the levels of 0.9 V and above, as design review S4 gives.
 
-| k | code | i_k (nA) | t_k tt (us) | V_k tt (V) | t_k ss (us) | V_k ss (V) | t_k ff (us) | V_k ff (V) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 7 | 2.268 | 66.810 | 0.40 | 75.318 | 0.40 | 58.135 | 0.40 |
-| 2 | 6 | 1.944 | 77.943 | 0.40 | 87.869 | 0.40 | 67.822 | 0.40 |
-| 3 | 5 | 1.62 | 93.532 | 0.40 | 105.442 | 0.40 | 81.386 | 0.40 |
-| 4 | 4 | 1.296 | 111.601 | 0.45 | 125.863 | 0.45 | 97.031 | 0.45 |
-| 5 | 3 | 0.972 | 111.758 | 0.69 | 126.027 | 0.69 | 97.187 | 0.69 |
-| 6 | 2 | 0.648 | 111.915 | 0.93 | 126.192 | 0.93 | 97.343 | 0.93 |
-| 7 | 1 | 0.324 | 112.072 | 1.17 | 126.356 | 1.17 | 97.499 | 1.17 |
+| V (V) | Q tt (fC) | Q / C (V_reset - V) tt | ss | ff |
+|---|---|---|---|---|
+| 1.35 | 6.95 | 0.918 | 0.922 | 0.913 |
+| 1.25 | 21.19 | 0.932 | 0.934 | 0.932 |
+| 1.15 | 35.58 | 0.939 | 0.940 | 0.940 |
+| 1.00 | 57.51 | 0.949 | 0.949 | 0.950 |
+| 0.90 | 72.37 | 0.955 | 0.955 | 0.956 |
+| 0.80 | 87.44 | 0.962 | 0.962 | 0.963 |
+| 0.60 | 118.29 | 0.976 | 0.976 | 0.976 |
+| 0.40 | 150.89 | 0.996 | 0.996 | 0.996 |
 
-| k | code | i_k (nA) | t_k tt (us) | V_k tt (V) | t_k ss (us) | V_k ss (V) | t_k ff (us) | V_k ff (V) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 7 | 23.1 | 6.565 | 0.40 | 7.401 | 0.40 | 5.713 | 0.40 |
-| 2 | 6 | 9.331 | 16.240 | 0.40 | 18.308 | 0.40 | 14.131 | 0.40 |
-| 3 | 5 | 3.769 | 40.212 | 0.40 | 45.332 | 0.40 | 34.990 | 0.40 |
-| 4 | 4 | 1.522 | 99.547 | 0.40 | 112.224 | 0.40 | 86.621 | 0.40 |
-| 5 | 3 | 0.6147 | 111.758 | 0.95 | 126.027 | 0.95 | 97.187 | 0.95 |
-| 6 | 2 | 0.2483 | 111.915 | 1.22 | 126.192 | 1.22 | 97.343 | 1.22 |
-| 7 | 1 | 0.1003 | 112.072 | 1.33 | 126.356 | 1.33 | 97.499 | 1.33 |
+The ladder's levels are given beside those of one gain G in the following table. With one G the level of the -0.6 V step would be 30 mV too high at tt, because G is measured near the top of the swing, where C_PD is smallest. In the transfer study before the ladder, the pixels 3 % above the upper boundaries of the linear scale held the code below (Section 4.2.4).
 
-The held level of every pixel is given in the following two tables, the linear scale first, with each pixel's trip time from the start of integration. The pixels of the lower bins trip on the vramp steps of the last intervals, the pixel of the lowest bin when the trip point reaches V_max at t_7, and the zero-current pixel on the frame-end lift.
+| vramp step (V) | level tt (V) | with one G tt (V) | level ss (V) | level ff (V) |
+|---|---|---|---|---|
+| 0.0 | 0.4000 | 0.4000 | 0.4000 | 0.4000 |
+| -0.1 | 0.5237 | 0.5345 | 0.5246 | 0.5229 |
+| -0.2 | 0.6523 | 0.6691 | 0.6542 | 0.6510 |
+| -0.3 | 0.7821 | 0.8036 | 0.7851 | 0.7802 |
+| -0.4 | 0.9128 | 0.9381 | 0.9170 | 0.9103 |
+| -0.5 | 1.0445 | 1.0727 | 1.0498 | 1.0413 |
+| -0.6 | 1.1770 | 1.2072 | 1.1834 | 1.1730 |
+| -0.7 | 1.3103 | 1.3417 | 1.3178 | 1.3055 |
+
+The schedules at each corner are given in the following two tables, the linear scale first, with the realised boundary Q(V_k) / t_k - i_d at tt. t_8 = t_max and V_8 = V_max = 1.4 V.
+
+| k | code | i_k (nA) | t_k tt (us) | V_k tt (V) | realised tt (nA) | t_k ss (us) | V_k ss (V) | t_k ff (us) | V_k ff (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 7 | 2.268 | 66.531 | 0.40 | 2.268 | 75.016 | 0.40 | 57.882 | 0.40 |
+| 2 | 6 | 1.944 | 77.619 | 0.40 | 1.944 | 87.517 | 0.40 | 67.521 | 0.40 |
+| 3 | 5 | 1.62 | 93.141 | 0.40 | 1.62 | 105.015 | 0.40 | 81.027 | 0.40 |
+| 4 | 4 | 1.296 | 109.718 | 0.45 | 1.296 | 123.994 | 0.45 | 95.159 | 0.46 |
+| 5 | 3 | 0.972 | 110.346 | 0.68 | 0.9589 | 124.626 | 0.67 | 95.784 | 0.68 |
+| 6 | 2 | 0.648 | 110.975 | 0.91 | 0.6385 | 125.259 | 0.91 | 96.409 | 0.91 |
+| 7 | 1 | 0.324 | 111.603 | 1.15 | 0.3186 | 125.892 | 1.15 | 97.034 | 1.15 |
+
+| k | code | i_k (nA) | t_k tt (us) | V_k tt (V) | realised tt (nA) | t_k ss (us) | V_k ss (V) | t_k ff (us) | V_k ff (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 7 | 23.103 | 6.532 | 0.40 | 23.1 | 7.376 | 0.40 | 5.684 | 0.40 |
+| 2 | 6 | 9.3308 | 16.173 | 0.40 | 9.33 | 18.245 | 0.40 | 14.073 | 0.40 |
+| 3 | 5 | 3.7686 | 40.044 | 0.40 | 3.768 | 45.157 | 0.40 | 34.835 | 0.40 |
+| 4 | 4 | 1.5221 | 99.123 | 0.40 | 1.522 | 111.771 | 0.40 | 86.233 | 0.40 |
+| 5 | 3 | 0.61473 | 110.346 | 0.94 | 0.6016 | 124.626 | 0.93 | 95.784 | 0.94 |
+| 6 | 2 | 0.24828 | 110.975 | 1.21 | 0.2424 | 125.259 | 1.21 | 96.409 | 1.21 |
+| 7 | 1 | 0.10028 | 111.603 | 1.32 | 0.1003 | 125.892 | 1.33 | 97.034 | 1.32 |
+
+The held level of every pixel is given in the following two tables, the linear scale first, with each pixel's trip time from the start of integration. The pixels of the lower bins trip on the vramp steps of the last intervals, the pixel of the lowest bin when the trip point reaches V_max after t_7, and the zero-current pixel on the frame-end lift.
 
 | pixel (nA) | expected code | tt: trip (us), held (V), code | ss | ff |
 |---|---|---|---|---|
 | 4.536 | 7 | 33.269, 1.4013, 7 | 37.537, 1.4010, 7 | 28.943, 1.4014, 7 |
-| 2.1 | 6 | 71.813, 1.2593, 6 | 81.032, 1.2589, 6 | 62.468, 1.2596, 6 |
-| 1.775 | 5 | 84.945, 1.1172, 5 | 95.853, 1.1168, 5 | 73.888, 1.1178, 5 |
-| 1.449 | 4 | 98.710, 0.9748, 4 | 111.394, 0.9742, 4 | 85.858, 0.9757, 4 |
-| 1.122 | 3 | 111.613, 0.8295, 3 | 125.875, 0.8301, 3 | 97.043, 0.8303, 3 |
-| 0.7936 | 2 | 111.770, 0.6872, 2 | 126.040, 0.6867, 2 | 97.199, 0.6883, 2 |
-| 0.4582 | 1 | 111.928, 0.5452, 1 | 126.205, 0.5443, 1 | 97.356, 0.5466, 1 |
-| 0.162 | 0 | 112.085, 0.4032, 0 | 126.370, 0.4021, 0 | 97.512, 0.4049, 0 |
-| 0 | 0 | 112.355, 0.4030, 0 | 126.647, 0.4020, 0 | 97.781, 0.4046, 0 |
+| 2.1 | 6 | 71.826, 1.2593, 6 | 81.045, 1.2589, 6 | 62.481, 1.2596, 6 |
+| 1.775 | 5 | 84.975, 1.1172, 5 | 95.884, 1.1168, 5 | 73.918, 1.1178, 5 |
+| 1.449 | 4 | 98.304, 0.9748, 4 | 110.921, 0.9742, 4 | 84.520, 0.9757, 4 |
+| 1.122 | 3 | 109.850, 0.8295, 3 | 124.127, 0.8301, 3 | 95.291, 0.8304, 3 |
+| 0.7936 | 2 | 110.479, 0.6872, 2 | 124.759, 0.6867, 2 | 95.916, 0.6883, 2 |
+| 0.4582 | 1 | 111.107, 0.5452, 1 | 125.392, 0.5443, 1 | 96.541, 0.5466, 1 |
+| 0.162 | 0 | 111.735, 0.4031, 0 | 126.024, 0.4020, 0 | 97.165, 0.4048, 0 |
+| 0 | 0 | 111.769, 0.4046, 0 | 126.066, 0.4031, 0 | 97.196, 0.4064, 0 |
 
 | pixel (nA) | expected code | tt: trip (us), held (V), code | ss | ff |
 |---|---|---|---|---|
 | 46.21 | 7 | 3.281, 1.4020, 7 | 3.701, 1.4018, 7 | 2.856, 1.4022, 7 |
-| 14.68 | 6 | 10.292, 1.2596, 6 | 11.611, 1.2592, 6 | 8.955, 1.2599, 6 |
-| 5.93 | 5 | 25.446, 1.1172, 5 | 28.710, 1.1168, 5 | 22.137, 1.1178, 5 |
-| 2.395 | 4 | 62.943, 0.9748, 4 | 71.025, 0.9741, 4 | 54.750, 0.9756, 4 |
-| 0.9673 | 3 | 99.560, 0.8295, 3 | 112.237, 0.8301, 3 | 86.633, 0.8302, 3 |
-| 0.3907 | 2 | 111.772, 0.6873, 2 | 126.041, 0.6867, 2 | 97.200, 0.6884, 2 |
-| 0.1578 | 1 | 111.936, 0.5457, 1 | 126.214, 0.5445, 1 | 97.363, 0.5473, 1 |
-| 0.05014 | 0 | 112.100, 0.4042, 0 | 126.387, 0.4027, 0 | 97.525, 0.4060, 0 |
-| 0 | 0 | 112.355, 0.4030, 0 | 126.647, 0.4020, 0 | 97.781, 0.4046, 0 |
+| 14.68 | 6 | 10.294, 1.2596, 6 | 11.612, 1.2592, 6 | 8.957, 1.2599, 6 |
+| 5.93 | 5 | 25.455, 1.1172, 5 | 28.720, 1.1168, 5 | 22.146, 1.1178, 5 |
+| 2.395 | 4 | 62.977, 0.9748, 4 | 71.059, 0.9741, 4 | 54.783, 0.9756, 4 |
+| 0.9673 | 3 | 99.255, 0.8295, 3 | 111.904, 0.8301, 3 | 86.365, 0.8302, 3 |
+| 0.3907 | 2 | 110.479, 0.6872, 2 | 124.760, 0.6867, 2 | 95.916, 0.6884, 2 |
+| 0.1578 | 1 | 111.110, 0.5454, 1 | 125.394, 0.5444, 1 | 96.544, 0.5470, 1 |
+| 0.05014 | 0 | 111.738, 0.4036, 0 | 126.026, 0.4023, 0 | 97.168, 0.4054, 0 |
+| 0 | 0 | 111.767, 0.4046, 0 | 126.063, 0.4031, 0 | 97.194, 0.4064, 0 |
 
 ## 6. Open items
 
