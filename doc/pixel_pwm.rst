@@ -223,8 +223,53 @@ out falls slowly at low photocurrents. Its fall from 90 % to 10 % of vdd, printe
 
 From 0.5 nA to 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparator's out moves from 90 % to 10 % while vin moves by 2.1 mV to 2.4 mV over the corners, as the delay bench's slowed comparator shows in runs outside sign-off on 2026-12-23, which at 1 nA and tt, with 2.19 mV and C_PD of 149 fF, is about 330 ns. When out falls past the output inverter's threshold, out_b rises and couples 0.35 fF back onto the floating pd, which lifts pd by a few millivolts and lengthens the fall, while out's own fall, coupled by 0.55 fF, shortens it. In runs of the pulse bench at tt and 1 nA outside sign-off on 2026-12-23, on the pixel's extracted netlist, removing the pd to out_b capacitors cut the fall to 194 ns, and removing the pd to out capacitors lengthened it to 1046 ns (copies of the deck on commit a9b983c). At 100 nA the fall is set by the comparator's own output stage. SW opens on this edge, and the sample_error row holds with it.
 
-8. Requirements and their cover
-===============================
+8. Corner crossings
+===================
+
+Every bench of the pixel and the calibration bench also ran at the corner crossings of "mespix architecture", Section 6.1, by ``make crossings``. Every binding row of the pixel, and the project's own rows, are met at every crossing. The one miss is the stretch row hold_droop at ff at 1.62 V, -4.44 mV over 1 ms against +/-2 mV. It appears only with 1.4 V on hold: the same bench at that crossing read -0.018 mV with 1.2 V on hold and 0.0002 mV with 0.9 V (``signoff sim`` of the droop bench outside sign-off on 2026-12-23 on commit 58395bd). At 1.62 V the open PMOS devices on hold have only 0.22 V of reverse gate bias (Section 3), and at ff their lower threshold lets about 1 pA through. The row gates nothing and is reported here. The report of the run follows.
+
+.. include:: pixel_pwm_crossings.rst
+
+9. Transfer curve
+=================
+
+The transfer study of "mespix architecture", Section 6.1, applies the calibration bench's schedules to pixels placed either side of each realised boundary, by ``make transfer``. Every pixel 3 % above a boundary holds code n - k and every pixel 3 % below it code n - k - 1, for both scales at tt, ss and ff. The margin that remains is set at the top boundaries of the logarithmic scale, whose swing V_reset - V_k is 80 mV, so that the comparator's offset of about 1 mV alone is 1 % of the charge.
+
+The study changed the calibration. Its runs outside sign-off on 2026-12-23, each on the working tree before commit 66f1cf4, are listed in the following table, each on the one before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - calibration
+     - pixels that held another code
+     - cause
+   * - one gain G, V_func leading vramp by 120 ns, P_k at least 150 ns
+     - at tt, 3 % above the linear boundaries k = 6 and 7 and 2 % above k = 5, and 3 % above the logarithmic k = 5 to 7, one code low
+     - G is measured near the top of the swing, where C_PD is smallest, so one G applied the upper levels up to 30 mV low
+   * - the vramp ladder, P_k at least 620 ns
+     - 2 % and less above the logarithmic k = 1 at every corner, one code low, and 3 % below the logarithmic k = 7 at ff, one code high
+     - V_func left code 7 120 ns before t_1, 1.8 % of t_1 = 6.5 us
+   * - vramp 120 ns after V_func, the code changing at t_k
+     - 3 % below the logarithmic k = 7 at tt and ff, one code high
+     - each V_func step of 143 mV puts 0.028 fC onto pd through vfunc and hold, 0.17 fC by the last interval, 1.5 % of Q(V_7)
+   * - the staircase making up V_func's charge (commit 66f1cf4)
+     - none at 3 %
+     - every boundary holds
+
+The report of the last run follows. One realised boundary was worked by hand from the run's figures: at tt the charge curve gives Q(1.32 V) = 6.953 fC + 0.6 (14.052 fC - 6.953 fC) = 11.212 fC between its levels of 1.35 V and 1.30 V, and with t_7 = 111.603 us and i_d = 0.21 pA the logarithmic boundary k = 7 is 0.10046 nA - 0.00021 nA = 0.10025 nA, as the report gives to four figures.
+
+.. include:: pixel_pwm_transfer.rst
+
+10. Pulse width against photocurrent
+====================================
+
+.. include:: pixel_pwm_widths.rst
+
+The difference from Eq. (1) grows with the current, because the comparator's delay of 13 ns to 15 ns is a larger share of a shorter pulse.
+
+11. Requirements and their cover
+================================
 
 The comparator's characterisation and the second review of "mespix architecture" set five requirements on the pixel. Their cover is listed in the following table.
 
@@ -251,7 +296,7 @@ The comparator's characterisation and the second review of "mespix architecture"
      - the pulse rows include the coupling of y, out and out_b onto vin
      - the pulse benches drive the comparator from the photodiode, and every pulse row is met on the extracted layout
 
-9. What was not run
-===================
+12. What was not run
+====================
 
-The area goal of 1200 um2 is missed at 1330.5 um2 after three recorded attempts (README, Section 4.2.1) and stands in signoff/pending with its reason. A vbias line shared by several pixels, as in a row of the 4x4 tile, was not run in sign-off. Antenna rules and density rules are not run by the sign-off. The 4x4 tile is not built, so abutment of the pixel with its neighbours has not been checked.
+The area goal of 1200 um2 is missed at 1330.5 um2 after three recorded attempts (README, Section 4.2.1) and stands in signoff/pending with its reason. The stretch row hold_droop is missed at the crossing ff at 1.62 V (Section 8) and gates nothing. The transfer study and the crossings run outside CI, and the crossings run no mismatch but the spread's. The dark current of the SKY130 photodiode is about 0.2 pA, so the dark-current path of the calibration is exercised here with a small i_d, and its check with a known current (dark_check) stands in for a larger one. A vbias line shared by several pixels, as in a row of the 4x4 tile, was not run in sign-off. Antenna rules and density rules are not run by the sign-off. The 4x4 tile is not built, so abutment of the pixel with its neighbours has not been checked.

@@ -315,7 +315,7 @@ def table(result: Schedule, capacitance: float | None = None, v_reset: float | N
     else:
         curve = result.charge
         model = f"Q(V) from {len(curve.levels)} points, {curve.levels[0]:.3f} V to {curve.levels[-1]:.3f} V"
-    lines = [f"i_d = {result.dark_current * 1e9:.5g} nA, {model}",
+    lines = [f"dark current {result.dark_current * 1e9:.5g} nA, {model}",
              f"{'k':>3} {'code':>4} {'i_k (nA)':>12} {'t_k (us)':>12} {'V_k (V)':>8} {'branch':>6} "
              f"{'realised (nA)':>14}"]
     realised = result.boundaries(capacitance, v_reset)

@@ -373,14 +373,14 @@ def test_command_prints_the_table(capsys):
                  "--vreset", "1.4", "--vmin", "0.4", "--vmax", "1.4"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("mespix: log scale, n = 8")
-    assert lines[1] == "i_d = 0 nA, Q(V) = C (V_reset - V), C = 138.4 fF"
+    assert lines[1] == "dark current 0 nA, Q(V) = C (V_reset - V), C = 138.4 fF"
     assert len(lines) == 11
     assert lines[-1].split()[:2] == ["8", "0"]
 
 
 def test_table_shows_dark_current_and_curve_boundaries():
     lines = schedule.table(run(currents=[2.1e-9, 0.99e-9, 0.42e-9], charge=CURVE, dark_current=0.1e-9)).splitlines()
-    assert lines[0] == "i_d = 0.1 nA, Q(V) from 3 points, 1.400 V to 0.400 V"
+    assert lines[0] == "dark current 0.1 nA, Q(V) from 3 points, 1.400 V to 0.400 V"
     assert [line.split()[-1] for line in lines[2:5]] == ["2.0739", "0.985", "0.41111"]
 
 

@@ -361,7 +361,7 @@ The charge curve is given against one C at a few of its 20 levels in the followi
 | 0.60 | 118.29 | 0.976 | 0.976 | 0.976 |
 | 0.40 | 150.89 | 0.996 | 0.996 | 0.996 |
 
-The ladder's levels are given beside those of one gain G in the following table. With one G the level of the -0.6 V step would be 30 mV too high at tt, because G is measured near the top of the swing, where C_PD is smallest. In the transfer study before the ladder, the pixels 3 % above the upper boundaries of the linear scale held the code below (Section 4.2.4).
+The ladder's levels are given beside those of one gain G in the following table. With one G the level of the -0.6 V step would be 30 mV too high at tt, because G is measured near the top of the swing, where C_PD is smallest. In the transfer study before the ladder, the pixels 3 % above the upper boundaries of the linear scale held the code below (pixel datasheet, Section 9).
 
 | vramp step (V) | level tt (V) | with one G tt (V) | level ss (V) | level ff (V) |
 |---|---|---|---|---|
