@@ -425,3 +425,5 @@ The held level of every pixel is given in the following two tables, the linear s
 ## 6. Open items
 
 Every figure not yet met and every part of the specification not built yet is a row of signoff/pending, which `make` and CI print.
+
+`signoff run --release` was run on both SKY130 blocks outside CI, on commit f64ccee on 2026-12-23. comparator_sky130 ended SIGNOFF PASS under the release bars, with every check, its 12 spec rows and its three faults passed. pixel_pwm_sky130 ended SIGNOFF FAIL, because the release bars let no open item stand and its area goal (1330.5 um2 against 1200 um2) is open, while every other check, its 27 spec rows and its six faults passed. No release is cut while signoff/pending holds rows, and it still holds the pixel's area goal, the SG13G2 blocks and the blocks of the later phase.
