@@ -242,20 +242,20 @@ The study changed the calibration. Its runs outside sign-off on 2026-12-23, each
    :widths: 30 35 35
 
    * - calibration
-     - pixels that held another code
+     - pixels 2 % or 3 % from a boundary that held another code
      - cause
-   * - one gain G, V_func leading vramp by 120 ns, P_k at least 150 ns
-     - at tt, 3 % above the linear boundaries k = 6 and 7 and 2 % above k = 5, and 3 % above the logarithmic k = 5 to 7, one code low
+   * - one gain G, V_func leading vramp by 120 ns, P_k at least 150 ns (tt alone)
+     - above the linear boundaries k = 6 and 7 at 2 % and 3 % and k = 5 at 2 %, and above the logarithmic k = 5 to 7 at 2 % and 3 %, each one code low
      - G is measured near the top of the swing, where C_PD is smallest, so one G applied the upper levels up to 30 mV low
    * - the vramp ladder, P_k at least 620 ns
-     - 2 % and less above the logarithmic k = 1 at every corner, one code low, and 3 % below the logarithmic k = 7 at ff, one code high
-     - V_func left code 7 120 ns before t_1, 1.8 % of t_1 = 6.5 us
+     - above the logarithmic k = 1 at 2 % at every corner, one code low, and below the logarithmic k = 7 at 2 % at every corner and at 3 % at ff, one code high
+     - V_func left code 7 120 ns before t_1, 1.8 % of t_1 = 6.5 us, and the cause of the next row
    * - vramp 120 ns after V_func, the code changing at t_k
-     - 3 % below the logarithmic k = 7 at tt and ff, one code high
+     - below the logarithmic k = 7 at 2 % at every corner and at 3 % at tt and ff, one code high
      - each V_func step of 143 mV puts 0.028 fC onto pd through vfunc and hold, 0.17 fC by the last interval, 1.5 % of Q(V_7)
    * - the staircase making up V_func's charge (commit 66f1cf4)
-     - none at 3 %
-     - every boundary holds
+     - none
+     - every boundary holds at 2 % and 3 %
 
 The report of the last run follows. One realised boundary was worked by hand from the run's figures: at tt the charge curve gives Q(1.32 V) = 6.953 fC + 0.6 (14.052 fC - 6.953 fC) = 11.212 fC between its levels of 1.35 V and 1.30 V, and with t_7 = 111.603 us and i_d = 0.21 pA the logarithmic boundary k = 7 is 0.10046 nA - 0.00021 nA = 0.10025 nA, as the report gives to four figures.
 

@@ -631,7 +631,8 @@ def calibrate(header: Path, netlist: Path, folder: Path, vdd: float, root: Path)
     return figures
 
 
-def main(argv=None) -> int:
+def command(bench) -> int:
+    """Run a command bench on signoff's header, netlist, folder and supply, and print its figures."""
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -641,13 +642,17 @@ def main(argv=None) -> int:
         print(f"mespix: error: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
         return 1
     try:
-        figures = calibrate(header, netlist, folder, vdd, Path.cwd())
+        figures = bench(header, netlist, folder, vdd)
     except (CalibrationError, ValueError, OSError) as error:
         print(f"mespix: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None) -> int:
+    return command(lambda header, netlist, folder, vdd: calibrate(header, netlist, folder, vdd, Path.cwd()))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import csv
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -135,22 +134,7 @@ def _write(path: Path, header: list, rows: list) -> None:
 
 
 def main(argv=None) -> int:
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"mespix: error: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
-        return 1
-    try:
-        figures = study(header, netlist, folder, vdd)
-    except (CalibrationError, schedule.ScheduleError, ValueError, OSError) as error:
-        print(f"mespix: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return calibration.command(study)
 
 
 if __name__ == "__main__":
