@@ -44,6 +44,9 @@ class Kit:
     rules: dict = field(default_factory=dict)
     grid: float = 0.005
     layers: Layers | None = None
+    stack: tuple = ()          # wiring layers from the lowest upwards, for via stacks
+    tap_path: tuple = ()       # layers between a tap or diffusion contact and metal1
+    mim_plates: tuple = ()     # bottom and top plate layers of the MiM capacitor
 
     def wire(self, layer: str) -> Wire:
         try:
@@ -150,6 +153,9 @@ SKY130 = Kit(
         },
         plates={"via3": "mim"},
     ),
+    stack=("li", "metal1", "metal2", "metal3", "metal4", "metal5"),
+    tap_path=("li",),
+    mim_plates=("metal3", "metal4"),
 )
 
 
