@@ -21,10 +21,13 @@ class Wire:
 
 @dataclass(frozen=True)
 class Via:
-    size: float        # the contact area as drawn, cuts included
+    size: float                 # the contact area as drawn, cuts included
     lower_margin: float
     upper_margin: float
-    pitch: float       # centre to centre of two separate contacts in a row
+    pitch: float                # centre to centre of two separate contacts in a row
+    spacing: float = 0.0        # between the cuts of one contact, where the writer draws each cut
+    array_spacing: float = 0.0  # between the cuts of an array larger than array_above in both directions
+    array_above: int = 0
 
 
 @dataclass(frozen=True)
@@ -118,9 +121,12 @@ SKY130 = Kit(
         "min_length_pfet":     0.15,
         "diff_spacing":        0.27,
         "mim_plate_spacing":   1.48,
+        "mim_to_bottom_metal": 1.34,
+        "mim_to_bottom_via":   0.1,
+        "bottom_wide_spacing": 0.4,      # beside metal3 wider than 3 um (met3.3d)
         "mim_to_metal3":       1.34,
         "mim_to_via2":         0.1,
-        "metal3_wide_spacing": 0.4,      # beside metal3 wider than 3 um (met3.3d)
+        "metal3_wide_spacing": 0.4,
         "tap_width":           0.15,     # diff and tap (difftap.1)
     },
     layers=Layers(
@@ -159,7 +165,103 @@ SKY130 = Kit(
 )
 
 
-KITS = {kit.name: kit for kit in (SKY130,)}
+# ----------------------------------------------------------------------
+# SG13G2
+# ----------------------------------------------------------------------
+
+# Values by rule name of "SG13G2 Layout Rules". A contact's margins are the endcap
+# enclosures (M1.c1, V1.c1, M2.c1) on every side, so that any side may end a wire.
+SG13G2 = Kit(
+    name="sg13g2",
+    devices={
+        "nfet":       "sg13_lv_nmos",
+        "pfet":       "sg13_lv_pmos",
+        "mim":        "cap_cmim",
+        "photodiode": "dantenna",
+    },
+    wires={
+        "metal1":    Wire(0.16, 0.18, 0.09),
+        "metal2":    Wire(0.20, 0.21, 0.144),
+        "metal3":    Wire(0.20, 0.21, 0.144),
+        "metal4":    Wire(0.20, 0.21, 0.144),
+        "metal5":    Wire(0.20, 0.21, 0.144),
+        "topmetal1": Wire(1.64, 1.64),
+        "poly":      Wire(0.13, 0.18, 0.09),
+        "ptap":      Wire(0.25, 0.21, 0.25),    # pSD.a and pSD.k, with pSD 0.03 beyond the Activ (pSD.c1)
+        "ntap":      Wire(0.15, 0.21, 0.122),
+        "ndiode":    Wire(0.15, 0.21, 0.122),
+    },
+    vias={
+        ("poly", "metal1"):      Via(0.16, 0.07, 0.05, 0.48, 0.18, 0.20, 4),
+        ("ptap", "metal1"):      Via(0.16, 0.07, 0.05, 0.51, 0.18, 0.20, 4),
+        ("ntap", "metal1"):      Via(0.16, 0.07, 0.05, 0.51, 0.18, 0.20, 4),
+        ("ndiode", "metal1"):    Via(0.16, 0.07, 0.05, 0.51, 0.18, 0.20, 4),
+        ("metal1", "metal2"):    Via(0.19, 0.05, 0.05, 0.50, 0.22, 0.29, 3),
+        ("metal2", "metal3"):    Via(0.19, 0.05, 0.05, 0.50, 0.22, 0.29, 3),
+        ("metal3", "metal4"):    Via(0.19, 0.05, 0.05, 0.50, 0.22, 0.29, 3),
+        ("metal4", "metal5"):    Via(0.19, 0.05, 0.05, 0.50, 0.22, 0.29, 3),
+        ("metal5", "topmetal1"): Via(0.42, 0.10, 0.42, 3.28, 0.42, 0.42, 0),    # pitch of two TopMetal1 wires (TM1.a, TM1.b)
+    },
+    rules={
+        "nwell_width":         0.62,     # NW.a
+        "nwell_spacing":       1.80,     # wells on different nets (NW.b1)
+        "nwell_over_ntap":     0.24,     # NW.e
+        "nwell_over_pdiff":    0.31,     # NW.c
+        "nwell_to_ndiff":      0.31,     # NW.d
+        "tap_spacing":         0.21,     # Act.b
+        "ptap_to_nwell":       0.24,     # NW.f
+        "min_width_nfet":      0.15,
+        "min_width_pfet":      0.15,
+        "min_length_nfet":     0.13,
+        "min_length_pfet":     0.13,
+        "diff_spacing":        0.21,
+        "mim_plate_spacing":   0.60,     # MIM.b
+        "mim_to_bottom_metal": 0.81,     # Metal5 beyond the MIM (MIM.c) and the Metal5 space (Mn.b)
+        "mim_to_bottom_via":   0.0,      # the rules set no MIM to Via4 space
+        "bottom_wide_spacing": 0.60,     # beside Metal5 wider than 10 um (Mn.f)
+        "tap_width":           0.15,     # Act.a
+    },
+    layers=Layers(
+        gds={
+            "activ":     (1, 0),
+            "gatpoly":   (5, 0),
+            "cont":      (6, 0),
+            "nsd":       (7, 0),
+            "metal1":    (8, 0),
+            "psd":       (14, 0),
+            "via1":      (19, 0),
+            "metal2":    (10, 0),
+            "via2":      (29, 0),
+            "metal3":    (30, 0),
+            "nwell":     (31, 0),
+            "mim":       (36, 0),
+            "via3":      (49, 0),
+            "metal4":    (50, 0),
+            "via4":      (66, 0),
+            "metal5":    (67, 0),
+            "diode":     (99, 31),
+            "topvia1":   (125, 0),
+            "topmetal1": (126, 0),
+            "vmim":      (129, 0),
+        },
+        stack=("activ", "cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
+               "topvia1", "topmetal1"),
+        texts={
+            "metal1":    ((8, 25), (8, 2)),
+            "metal2":    ((10, 25), (10, 2)),
+            "metal3":    ((30, 25), (30, 2)),
+            "metal4":    ((50, 25), (50, 2)),
+            "metal5":    ((67, 25), (67, 2)),
+            "topmetal1": ((126, 25), (126, 2)),
+        },
+    ),
+    stack=("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"),
+    tap_path=(),
+    mim_plates=("metal5", "topmetal1"),
+)
+
+
+KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
 
 
 def get_kit(name: str) -> Kit:

@@ -10,16 +10,28 @@ import math
 from mespix.cell import Box, Cell
 from mespix.kits import Kit
 
-STACK = ["li", "metal1", "metal2", "metal3", "metal4", "metal5"]
 
-
-def via_stack(cell: Cell, kit: Kit, x: float, y: float, lower: str, upper: str, net: str | None = None) -> Box:
-    """Contacts from LOWER up to UPPER centred on (x, y); returns the largest landing box."""
-    start, end = STACK.index(lower), STACK.index(upper)
+def climb(kit: Kit, lower: str, upper: str) -> list[tuple[str, str]]:
+    """The consecutive layer pairs of the kit's stack from LOWER up to UPPER."""
+    stack = list(kit.stack)
+    for layer in (lower, upper):
+        if layer not in stack:
+            raise ValueError(f"kit {kit.name} has no layer {layer} in its stack {', '.join(stack)}")
+    start, end = stack.index(lower), stack.index(upper)
     if end <= start:
         raise ValueError(f"a via stack goes up, not from {lower} to {upper}")
+    return list(zip(stack[start:end], stack[start + 1:end + 1]))
+
+
+def via_stack(cell: Cell, kit: Kit, x: float, y: float, lower: str, upper: str, net: str | None = None,
+              bare: tuple = ()) -> Box:
+    """Contacts from LOWER up to UPPER centred on (x, y); returns the largest landing box.
+
+    A layer in BARE is passed through without a pad, for a caller that draws its own.
+    """
+    pairs = climb(kit, lower, upper)
     largest = Box(x, y, x, y)
-    for bottom, top in zip(STACK[start:end], STACK[start + 1:end + 1]):
+    for bottom, top in pairs:
         via = kit.via(bottom, top)
         half = via.size / 2
         box = Box(kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
@@ -27,7 +39,9 @@ def via_stack(cell: Cell, kit: Kit, x: float, y: float, lower: str, upper: str, 
         largest = largest.union(box.grown(max(via.lower_margin, via.upper_margin)))
 
     # A layer that the stack only passes through gets a pad of the layer's minimum area.
-    for layer in STACK[start + 1:end]:
+    for layer in (top for _, top in pairs[:-1]):
+        if layer in bare:
+            continue
         side = kit.snap(max(largest.width, kit.wire(layer).area ** 0.5) + kit.grid)
         cell.add_shape(layer, Box(kit.snap(x - side / 2), kit.snap(y - side / 2), kit.snap(x + side / 2), kit.snap(y + side / 2)), net)
     return largest

@@ -2,11 +2,13 @@
 # test_capacitor_array.py          MiM footprint and unit-capacitor array
 # ----------------------------------------------------------------------
 
+import dataclasses
 import itertools
 
 import klayout.db as kdb
 import pytest
 
+from mespix import kits
 from mespix.cell import Box, Cell, Device
 from mespix.kits import UnknownKit
 from mespix.primitives import capacitor_array as ca
@@ -247,6 +249,63 @@ def test_keep_clear_fails_on_a_drop_of_the_wrong_net():
     drop = Box(centre[0] - 0.14, centre[1] - 0.14, centre[0] + 0.14, centre[1] + 0.14)
     with pytest.raises(ca.ArrayError, match="vramp on metal3"):
         _clear(contacts=[("metal2", "metal3", drop, "vramp")])
+
+
+# ----------------------------------------------------------------------
+# Other plate layers
+# ----------------------------------------------------------------------
+
+@pytest.fixture
+def higher_plates(monkeypatch):
+    """SKY130 with its MiM plates moved up to metal4 and metal5."""
+    kit = dataclasses.replace(kits.SKY130, mim_plates=("metal4", "metal5"))
+    monkeypatch.setitem(kits.KITS, "sky130", kit)
+    return kit
+
+
+def _layers(cell, net):
+    return {shape.layer for shape in cell.shapes if shape.net == net}
+
+
+def test_plates_drawn_on_the_kit_plate_layers(higher_plates):
+    cell, pins, _ = ca.capacitor_array("cap_array", {"A": 4, "B": 4}, NETS, bottom_routing="lines", top_exit="north")
+    assert {net: shape.layer for net, shape in pins.items()} == {"x": "metal5", "vin": "metal2", "vramp": "metal2",
+                                                                 "vss": "metal4"}
+    assert _layers(cell, "x") == {"metal5"}
+    assert _layers(cell, "vss") == {"metal4", "metal5"}
+
+    # each bottom-plate line climbs through a metal3 pad to its patch on metal4
+    for net in ("vin", "vramp"):
+        contacts = [contact for contact in cell.contacts if contact.net == net]
+        assert {(contact.lower, contact.upper) for contact in contacts} == {("metal2", "metal3"), ("metal3", "metal4")}
+        assert _layers(cell, net) == {"metal2", "metal3", "metal4"}
+        pads = [shape.box for shape in cell.shapes if shape.net == net and shape.layer == "metal3"]
+        assert all(pad.width * pad.height >= higher_plates.wire("metal3").area for pad in pads)
+
+
+def test_centre_exit_climbs_to_the_top_plate(higher_plates):
+    place, cell, pins, found = _drops()
+    assert pins["x"].layer == "metal2"
+    assert [(contact.lower, contact.upper) for contact in cell.contacts] == [
+        ("metal2", "metal3"), ("metal3", "metal4"), ("metal4", "metal5")]
+    stack = [shape for shape in cell.shapes if shape.net == "x" and shape.layer in ("metal3", "metal4")]
+    assert sorted(shape.layer for shape in stack) == ["metal3", "metal4"]
+    assert all(pins["x"].box.center == pytest.approx(shape.box.center, abs=0.003) for shape in stack)
+
+    # a window lands on the bottom plate through the metal3 to metal4 contact
+    landing = higher_plates.via("metal3", "metal4")
+    unit = next(window for window in found if window.net == "vin")
+    device = next(device for device in cell.devices if device.name == unit.unit)
+    dielectric = sky130.mim_plate(device.params).moved(device.x, device.y)
+    assert unit.box.x0 + landing.upper_margin == pytest.approx(dielectric.x1 + higher_plates.rules["mim_to_via2"])
+
+
+def test_keep_clear_guards_the_kit_plate_layers(higher_plates):
+    _clear(shapes=[("metal3", Box(0, 5, 30, 5.3), "az")])
+    with pytest.raises(ca.ArrayError, match="az on metal4 .* route there in the layers below metal4"):
+        _clear(shapes=[("metal4", Box(0, 5, 30, 5.3), "az")])
+    with pytest.raises(ca.ArrayError, match="out on metal5"):
+        _clear(shapes=[("metal5", Box(10, 0, 11.6, 17), "out")])
 
 
 # ----------------------------------------------------------------------

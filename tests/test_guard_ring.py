@@ -2,11 +2,14 @@
 # test_guard_ring.py               tap ring closure, pitch and options
 # ----------------------------------------------------------------------
 
+import dataclasses
+
 import klayout.db as db
 import pytest
 
+from mespix import kits
 from mespix.cell import Box
-from mespix.kits import get_kit
+from mespix.kits import Via, get_kit
 from mespix.primitives import guard_ring
 from mespix.writers import sky130
 
@@ -70,6 +73,63 @@ def test_drawn_ring_has_one_hole(tmp_path):
     hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
     inside = db.Region(db.Box(round(REGION.x0 * 1000), round(REGION.y0 * 1000), round(REGION.x1 * 1000), round(REGION.y1 * 1000)))
     assert (inside - hole).is_empty()
+
+
+def _bands_hold_contacts(cell):
+    """Every contact lies inside a band of each of its layers, its margins included."""
+    rules = get_kit("sky130")
+    for contact in cell.contacts:
+        via = rules.via(contact.lower, contact.upper)
+        for layer, margin in ((contact.lower, via.lower_margin), (contact.upper, via.upper_margin)):
+            bands = [shape.box for shape in cell.shapes if shape.layer == layer]
+            assert any(band.contains(contact.box.grown(margin - 1e-9)) for band in bands), (layer, contact.box)
+
+
+def test_sky130_bands_hold_their_contacts():
+    for kind in guard_ring.KINDS:
+        cell, _ = guard_ring.ring(REGION, kind, "vss")
+        _bands_hold_contacts(cell)
+
+
+# ----------------------------------------------------------------------
+# Other tap paths
+# ----------------------------------------------------------------------
+
+def _without_li(kit):
+    """KIT with its taps contacted straight to metal1 and no li at all."""
+    tap = Via(0.16, 0.07, 0.05, 0.36)
+    vias = {pair: via for pair, via in kit.vias.items() if "li" not in pair}
+    vias |= {("ptap", "metal1"): tap, ("ntap", "metal1"): tap}
+    wires = {layer: wire for layer, wire in kit.wires.items() if layer != "li"}
+    return dataclasses.replace(kit, tap_path=(), vias=vias, wires=wires, stack=kit.stack[1:])
+
+
+def test_ring_without_tap_path_contacts_metal1_directly(monkeypatch):
+    kit = _without_li(KIT)
+    monkeypatch.setitem(kits.KITS, "sky130", kit)
+    tap = kit.via("ptap", "metal1")
+    assert guard_ring.limits("ptap") == {"width": 0.3, "pitch": tap.pitch}
+    for kind in guard_ring.KINDS:
+        cell, ring = guard_ring.ring(REGION, kind, "vss")
+        assert {(contact.lower, contact.upper) for contact in cell.contacts} == {(kind, "metal1")}
+        assert not [shape for shape in cell.shapes if shape.layer == "li"]
+        assert all(contact.box.width == pytest.approx(tap.size) for contact in cell.contacts)
+        metal = [shape.box for shape in cell.shapes if shape.layer == "metal1"]
+        inset = tap.lower_margin - tap.upper_margin
+        assert min(box.x0 for box in metal) == pytest.approx(ring.outer.x0 + inset)
+        assert max(box.y1 for box in metal) == pytest.approx(ring.outer.y1 - inset)
+        assert ring.closed()
+        _bands_hold_contacts(cell)
+
+
+def test_ring_bands_grow_for_a_larger_upper_contact(monkeypatch):
+    kit = dataclasses.replace(KIT, vias=KIT.vias | {("li", "metal1"): Via(0.23, 0.03, 0.06, 0.56)})
+    monkeypatch.setitem(kits.KITS, "sky130", kit)
+    cell, ring = guard_ring.ring(REGION, "ptap", "vss")
+    assert ring.pitch == 0.56
+    sizes = {(contact.lower, contact.upper): round(contact.box.width, 6) for contact in cell.contacts}
+    assert sizes == {("ptap", "li"): 0.17, ("li", "metal1"): 0.23}
+    _bands_hold_contacts(cell)
 
 
 def test_bad_options():

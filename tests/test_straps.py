@@ -2,6 +2,8 @@
 # test_straps.py                   via stacks and pad growth
 # ----------------------------------------------------------------------
 
+import dataclasses
+
 import pytest
 
 from mespix import straps
@@ -40,3 +42,20 @@ def test_via_stack_pads_passing_layers_to_minimum_area():
 def test_via_stack_must_go_up():
     with pytest.raises(ValueError, match="goes up"):
         straps.via_stack(Cell("down"), KIT, 0.0, 0.0, "metal3", "metal1")
+
+
+def test_via_stack_walks_the_kit_stack():
+    kit = dataclasses.replace(KIT, stack=KIT.stack[1:])
+    cell = Cell("stack")
+    straps.via_stack(cell, kit, 1.0, 1.0, "metal1", "metal3")
+    assert [(contact.lower, contact.upper) for contact in cell.contacts] == [("metal1", "metal2"), ("metal2", "metal3")]
+    assert [shape.layer for shape in cell.shapes] == ["metal2"]
+    with pytest.raises(ValueError, match="kit sky130 has no layer li in its stack metal1, metal2"):
+        straps.via_stack(Cell("li"), kit, 0.0, 0.0, "li", "metal1")
+
+
+def test_via_stack_leaves_bare_layers_to_the_caller():
+    cell = Cell("bare")
+    straps.via_stack(cell, KIT, 1.0, 1.0, "metal1", "metal4", bare=("metal3",))
+    assert len(cell.contacts) == 3
+    assert [shape.layer for shape in cell.shapes] == ["metal2"]

@@ -9,6 +9,7 @@ import math
 from dataclasses import dataclass
 from fractions import Fraction
 
+from mespix import straps
 from mespix.cell import Box, Cell, Device, Shape
 from mespix.kits import get_kit
 from mespix.primitives import order
@@ -166,10 +167,15 @@ class Pitch:
 @dataclass(frozen=True)
 class _Unit:
     """One MiM unit as the generator draws it, relative to its lower-left corner."""
-    plate: Box                     # capm
-    bottom: Box                    # metal3 of the bottom plate
-    strip: Box                     # metal4 of the via3 strip that brings the bottom plate up
-    top: Box                       # metal4 of the top plate
+    plate: Box                     # dielectric
+    bottom: Box                    # bottom plate metal
+    strip: Box                     # top plate metal of the strip that brings the bottom plate up
+    top: Box                       # top plate metal
+
+
+def _landing(kit):
+    """The contact that lands on the bottom plate from the layer below it."""
+    return kit.via(*straps.climb(kit, "metal2", kit.mim_plates[0])[-1])
 
 
 def _unit(kit: str, width: float, length: float) -> _Unit:
@@ -184,21 +190,21 @@ def pitch(kit: str = "sky130", width: float = 2.0, length: float = 2.0) -> Pitch
     rules = get_kit(kit)
     unit = _unit(kit, width, length)
     plate, bottom, strip, top = unit.plate, unit.bottom, unit.strip, unit.top
-    metal3, metal4 = rules.wire("metal3"), rules.wire("metal4")
+    bottom_metal, top_metal = (rules.wire(layer) for layer in rules.mim_plates)
     keepout = rules.rules["mim_to_metal3"]
 
-    # The generator's via3 strip extends the bottom plate to the right, so the
-    # next unit's capm sits one capm.11 keep-out beyond the strip's metal3.
+    # The generator's strip extends the bottom plate to the right, so the next
+    # unit's dielectric sits one keep-out beyond the strip's bottom-plate metal.
     x = max(bottom.x1 - plate.x0 + keepout,
             plate.x1 - bottom.x0 + keepout,
-            bottom.width + metal3.spacing,
+            bottom.width + bottom_metal.spacing,
             plate.width + rules.rules["mim_plate_spacing"],
-            strip.x1 + 2 * metal4.spacing + metal4.width - top.x0)
+            strip.x1 + 2 * top_metal.spacing + top_metal.width - top.x0)
     y = max(plate.y1 - bottom.y0 + keepout,
             bottom.y1 - plate.y0 + keepout,
-            bottom.height + metal3.spacing,
+            bottom.height + bottom_metal.spacing,
             plate.height + rules.rules["mim_plate_spacing"],
-            strip.y1 + 2 * metal4.spacing + metal4.width - strip.y0)
+            strip.y1 + 2 * top_metal.spacing + top_metal.width - strip.y0)
     step = 2 * rules.grid
     return Pitch(math.ceil(round(x / step, 6)) * step, math.ceil(round(y / step, 6)) * step)
 
@@ -213,11 +219,11 @@ TOP_EXITS = ("north", "centre")
 
 @dataclass(frozen=True)
 class Window:
-    """Where a block may drop a metal2 contact onto one unit's bottom plate."""
+    """Where a block may drop a via stack from metal2 onto one unit's bottom plate."""
     unit: str
     net: str
     row: int | None                # None for the dummy band
-    box: Box                       # metal3 of the contact, margins included, must lie inside
+    box: Box                       # bottom-plate metal of the stack, margins included, must lie inside
 
 
 @dataclass(frozen=True)
@@ -237,13 +243,13 @@ class _Frame:
 
 
 def _centre_gap(kit: str, width: float, length: float) -> tuple[float, float]:
-    """Extra pitch of the centre column gap, and the metal3 width of the top-plate stack in it."""
+    """Extra pitch of the centre column gap, and the width of the top-plate stack's pad on the bottom-plate layer."""
     rules = get_kit(kit)
     unit = _unit(kit, width, length)
     plate, bottom = unit.plate, unit.bottom
     keepout, spacing = rules.rules["mim_to_metal3"], rules.rules["metal3_wide_spacing"]
-    via2, via3 = rules.via("metal2", "metal3"), rules.via("metal3", "metal4")
-    pad = rules.snap(max(via2.size + 2 * via2.upper_margin, via3.size + 2 * via3.lower_margin))
+    landing, rise = _landing(rules), rules.via(*rules.mim_plates)
+    pad = rules.snap(max(landing.size + 2 * landing.upper_margin, rise.size + 2 * rise.lower_margin))
     gap = (max(plate.x1 + keepout, bottom.x1 + spacing) + pad + rules.grid
            + max(keepout - plate.x0, spacing - bottom.x0))
     step = 2 * rules.grid
@@ -266,14 +272,13 @@ def _frame(place: Placement, bottom_routing: str, top_exit: str, width: float, l
 
 def windows(place: Placement, nets: dict, width: float = 2.0, length: float = 2.0, bottom_routing: str = "drops",
             top_exit: str = "centre", dummy: str = "vss", kit: str = "sky130") -> list[Window]:
-    """Contact windows of every active unit, left of its via3 strip and clear of its capm, and the dummy band."""
+    """Contact windows of every active unit, left of its strip and clear of its dielectric, and the dummy band."""
     rules = get_kit(kit)
     frame = _frame(place, bottom_routing, top_exit, width, length, kit)
     unit = _unit(kit, width, length)
-    bottom, strip, capm = unit.bottom, unit.strip, unit.plate
-    via2 = rules.via("metal2", "metal3")
-    inset = via2.upper_margin
-    local = Box(capm.x1 + rules.rules["mim_to_via2"] - inset, bottom.y0, strip.x0, bottom.y1)
+    bottom, strip, dielectric = unit.bottom, unit.strip, unit.plate
+    inset = _landing(rules).upper_margin
+    local = Box(dielectric.x1 + rules.rules["mim_to_via2"] - inset, bottom.y0, strip.x0, bottom.y1)
     found = []
     for row, text in enumerate(place.grid):
         for column, letter in enumerate(text):
@@ -288,14 +293,17 @@ def windows(place: Placement, nets: dict, width: float = 2.0, length: float = 2.
     return found
 
 
-def keep_clear(cell: Cell, region: Box, allowed: list[Window], layers=("metal3", "metal4"), kit: str = "sky130") -> None:
+def keep_clear(cell: Cell, region: Box, allowed: list[Window], layers: tuple | None = None, kit: str = "sky130") -> None:
     """Fail when CELL puts LAYERS inside REGION anywhere but in a contact window of its own net.
 
     A block routes under an array in the layers below the bottom plates only;
-    metal3 there is the bottom plates' own, reached through the windows. A
-    contact counts with the metal that it draws on each of its layers.
+    the bottom-plate layer there is the plates' own, reached through the
+    windows. LAYERS are the plate layers unless given. A contact counts with
+    the metal that it draws on each of its layers.
     """
     rules = get_kit(kit)
+    plate, _ = rules.mim_plates
+    layers = rules.mim_plates if layers is None else layers
     pieces = [(shape.layer, shape.box, shape.net) for shape in cell.shapes]
     for contact in cell.contacts:
         via = rules.via(contact.lower, contact.upper)
@@ -304,7 +312,7 @@ def keep_clear(cell: Cell, region: Box, allowed: list[Window], layers=("metal3",
     for layer, box, net in pieces:
         if layer not in layers or not box.overlaps(region):
             continue
-        if layer == "metal3" and any(window.net == net and window.box.contains(box) for window in allowed):
+        if layer == plate and any(window.net == net and window.box.contains(box) for window in allowed):
             continue
         raise ArrayError(f"{net or 'unnamed'} on {layer} at {box} lies under the capacitor array; "
                          f"route there in the layers below {layers[0]}")
@@ -317,14 +325,15 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
 
     NETS maps each capacitor letter to its bottom-plate net. The top plates of
     all active units form net TOP, and both plates of every dummy are on DUMMY,
-    with a metal3 pin along the south edge.
+    with a pin on the bottom-plate layer along the south edge.
 
     With BOTTOM_ROUTING lines, each capacitor's units are joined on metal2 under
     the array, with pins at the west and east edges. With drops, the array draws
     no bottom-plate wiring and the block joins the units through the windows.
-    TOP_EXIT north takes TOP out on metal4 at the north edge. Centre widens the
-    gap between the middle columns and drops TOP there from the spine to a
-    metal2 pin, so that an array placed over device rows reaches them directly.
+    TOP_EXIT north takes TOP out on the top-plate layer at the north edge.
+    Centre widens the gap between the middle columns and drops TOP there from
+    the spine to a metal2 pin, so that an array placed over device rows
+    reaches them directly.
     """
     rules = get_kit(kit)
     writer = for_kit(kit)
@@ -343,11 +352,13 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
     plate_box = unit.pin("top").box
     bottom = unit.pin("bottom", 0).box
     strip = unit.pin("bottom", 1).box
-    capm = writer.mim_plate(params)
+    dielectric = writer.mim_plate(params)
     step = frame.step
     snap = rules.snap
-    metal4 = rules.wire("metal4")
-    via2 = rules.via("metal2", "metal3")
+    lower_plate, upper_plate = rules.mim_plates
+    top_metal = rules.wire(upper_plate)
+    rising = rules.via(*straps.climb(rules, "metal2", lower_plate)[0])
+    landing = _landing(rules)
 
     rows, columns, ring = place.rows, place.columns, place.ring
     array_width = (columns - 1) * step.x + frame.split + bottom.width
@@ -378,19 +389,19 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
     first, last = core_columns[0], core_columns[-1]
     spines = []
     for index in range(0, len(core_rows), 2):
-        upper = core_rows[index]
-        lower = core_rows[index + 1] if index + 1 < len(core_rows) else upper + 1
-        below = snap(base + (rows - 1 - lower) * step.y)
-        spine = Box(at(plate_box, 0, first).x0, snap(below + strip.y1 + metal4.spacing),
-                    at(plate_box, 0, last).x1, snap(below + step.y + strip.y0 - metal4.spacing))
+        upper_row = core_rows[index]
+        lower_row = core_rows[index + 1] if index + 1 < len(core_rows) else upper_row + 1
+        below = snap(base + (rows - 1 - lower_row) * step.y)
+        spine = Box(at(plate_box, 0, first).x0, snap(below + strip.y1 + top_metal.spacing),
+                    at(plate_box, 0, last).x1, snap(below + step.y + strip.y0 - top_metal.spacing))
         spines.append(spine)
-        cell.add_shape("metal4", spine, top)
+        cell.add_shape(upper_plate, spine, top)
         for column in core_columns:
-            upper_plate = at(plate_box, upper, column)
-            cell.add_shape("metal4", Box(upper_plate.x0, spine.y0, upper_plate.x1, upper_plate.y0), top)
-            if lower in core_rows:
-                lower_plate = at(plate_box, lower, column)
-                cell.add_shape("metal4", Box(lower_plate.x0, lower_plate.y1, lower_plate.x1, spine.y1), top)
+            above = at(plate_box, upper_row, column)
+            cell.add_shape(upper_plate, Box(above.x0, spine.y0, above.x1, above.y0), top)
+            if lower_row in core_rows:
+                beneath = at(plate_box, lower_row, column)
+                cell.add_shape(upper_plate, Box(beneath.x0, beneath.y1, beneath.x1, spine.y1), top)
 
     bus_column = ring + len(core_columns) // 2
     outer_top = snap(base + array_height)
@@ -402,9 +413,9 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
 
     # bottom plates: one metal2 line per capacitor in every core row
     if bottom_routing == "lines":
-        line_width = max(rules.wire("metal2").width, via2.size + 2 * via2.lower_margin)
-        patch = _channel_width(math.sqrt(rules.wire("metal3").area), 10 * rules.grid) + 10 * rules.grid
-        via_x0 = capm.x1 + rules.rules["mim_to_via2"] + (patch - via2.size) / 2
+        line_width = max(rules.wire("metal2").width, rising.size + 2 * rising.lower_margin)
+        patch = _channel_width(math.sqrt(rules.wire(lower_plate).area), 10 * rules.grid) + 10 * rules.grid
+        via_x0 = dielectric.x1 + rules.rules["mim_to_via2"] + (patch - landing.size) / 2
         for slot, letter in enumerate(letters):
             net = nets[letter]
             centre = bottom.y0 + bottom.height * (1 + 2 * slot) / 4
@@ -414,13 +425,13 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
                 if not columns_here:
                     continue
                 for column in columns_here:
-                    cut = at(Box(via_x0, centre - via2.size / 2, via_x0 + via2.size, centre + via2.size / 2), row, column)
-                    cell.add_contact("metal2", "metal3", cut, net)
-                    cell.add_shape("metal3", cut.grown((patch - via2.size) / 2), net)
+                    cut = at(Box(via_x0, centre - landing.size / 2, via_x0 + landing.size, centre + landing.size / 2), row, column)
+                    straps.via_stack(cell, rules, *cut.center, "metal2", lower_plate, net)
+                    cell.add_shape(lower_plate, cut.grown((patch - landing.size) / 2), net)
                 _, y = corner(row, 0)
                 line_y0, line_y1 = snap(y + centre - line_width / 2), snap(y + centre + line_width / 2)
                 if slot == 0:
-                    far = at(Box(via_x0 + via2.size, 0, via_x0 + via2.size, 0), row, columns_here[-1]).x1
+                    far = at(Box(via_x0 + landing.size, 0, via_x0 + landing.size, 0), row, columns_here[-1]).x1
                     cell.add_shape("metal2", Box(0.0, line_y0, far, line_y1), net)
                 else:
                     near = at(Box(via_x0, 0, via_x0, 0), row, columns_here[0]).x0
@@ -433,28 +444,28 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
             cell.add_shape("metal2", bar, net)
             pins[net] = Shape("metal2", bar, net)
 
-    # dummies: own plates tied on metal4, neighbours joined on metal3
+    # dummies: own plates tied on the top-plate layer, neighbours joined on the bottom-plate layer
     if ring:
         dummies = set(place.dummies())
         tie = Box(plate_box.x0, plate_box.y0, strip.x1, plate_box.y1)
         for row, column in sorted(dummies):
-            cell.add_shape("metal4", at(tie, row, column), dummy)
+            cell.add_shape(upper_plate, at(tie, row, column), dummy)
         opening = {(0, bus_column - 1), (0, bus_column)} if top_exit == "north" else set()
-        # Vertical joins are held one metal3 space inside the plate edges, so that
-        # they never meet a horizontal join at a corner of the ring: Magic checks
+        # Vertical joins are held one bottom-plate space inside the plate edges, so
+        # that they never meet a horizontal join at a corner of the ring: Magic checks
         # the top cell's own paint there and flags a point contact or a diagonal
         # neck as width and spacing errors.
-        inset = rules.wire("metal3").spacing
+        inset = rules.wire(lower_plate).spacing
         for row, column in sorted(dummies):
             if (row, column + 1) in dummies and {(row, column), (row, column + 1)} != opening:
                 here, there = at(bottom, row, column), at(bottom, row, column + 1)
-                cell.add_shape("metal3", Box(here.x1, here.y0, there.x0, here.y1), dummy)
+                cell.add_shape(lower_plate, Box(here.x1, here.y0, there.x0, here.y1), dummy)
             if (row + 1, column) in dummies:
                 here, there = at(bottom, row, column), at(bottom, row + 1, column)
-                cell.add_shape("metal3", Box(snap(here.x0 + inset), there.y1, snap(here.x1 - inset), here.y0), dummy)
+                cell.add_shape(lower_plate, Box(snap(here.x0 + inset), there.y1, snap(here.x1 - inset), here.y0), dummy)
         band = Box(left, 0.0, outer_right, base)
-        cell.add_shape("metal3", band, dummy)
-        pins[dummy] = Shape("metal3", band, dummy)
+        cell.add_shape(lower_plate, band, dummy)
+        pins[dummy] = Shape(lower_plate, band, dummy)
 
     # ports
     order = [top] + [nets[letter] for letter in letters if nets[letter] in pins] + ([dummy] if ring else [])
@@ -466,9 +477,10 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
 
 def _north_exit(cell: Cell, place: Placement, frame: _Frame, at, spines: list, top: str, bus_column: int,
                 outer_top: float, unit, letters: list, rules) -> dict:
-    """Top plates out on metal4 at the north edge; returns the pin."""
+    """Top plates out on the top-plate layer at the north edge; returns the pin."""
     snap = rules.snap
-    metal4 = rules.wire("metal4")
+    _, layer = rules.mim_plates
+    metal = rules.wire(layer)
     plate_box, strip = unit.pin("top").box, unit.pin("bottom", 1).box
     ring = place.ring
     core_rows = range(ring, place.rows - ring)
@@ -481,18 +493,18 @@ def _north_exit(cell: Cell, place: Placement, frame: _Frame, at, spines: list, t
     lowest = min(spine.y0 for spine in spines)
     if ring:
         row_y = frame.corner(core_rows[0], 0)[1]
-        channel = (snap(row_y + strip.y1 + metal4.spacing), snap(row_y + frame.step.y + strip.y0 - metal4.spacing))
-        gap_x0 = frame.corner(0, bus_column - 1)[0] + strip.x1 + metal4.spacing
-        gap_x1 = frame.corner(0, bus_column)[0] + plate_box.x0 - metal4.spacing
+        channel = (snap(row_y + strip.y1 + metal.spacing), snap(row_y + frame.step.y + strip.y0 - metal.spacing))
+        gap_x0 = frame.corner(0, bus_column - 1)[0] + strip.x1 + metal.spacing
+        gap_x1 = frame.corner(0, bus_column)[0] + plate_box.x0 - metal.spacing
         exit_width = _channel_width(gap_x1 - gap_x0, 10 * rules.grid)
         exit_x0 = snap((gap_x0 + gap_x1 - exit_width) / 2)
         exit_x1 = snap(exit_x0 + exit_width)
-        cell.add_shape("metal4", Box(bus_plate.x0, lowest, bus_plate.x1, channel[1]), top)
-        cell.add_shape("metal4", Box(exit_x0, channel[0], bus_plate.x1, channel[1]), top)
-        cell.add_shape("metal4", Box(exit_x0, channel[0], exit_x1, snap(outer_top + PIN_DEPTH)), top)
+        cell.add_shape(layer, Box(bus_plate.x0, lowest, bus_plate.x1, channel[1]), top)
+        cell.add_shape(layer, Box(exit_x0, channel[0], bus_plate.x1, channel[1]), top)
+        cell.add_shape(layer, Box(exit_x0, channel[0], exit_x1, snap(outer_top + PIN_DEPTH)), top)
     else:
         exit_x0, exit_x1 = bus_plate.x0, bus_plate.x1
-        cell.add_shape("metal4", Box(exit_x0, lowest, exit_x1, snap(outer_top + PIN_DEPTH)), top)
+        cell.add_shape(layer, Box(exit_x0, lowest, exit_x1, snap(outer_top + PIN_DEPTH)), top)
 
     # The bus crosses the bottom-plate border of its own unit; an equal stub
     # on the nearest unit of every other capacitor keeps the wiring coupling
@@ -506,8 +518,8 @@ def _north_exit(cell: Cell, place: Placement, frame: _Frame, at, spines: list, t
         if candidates:
             column = min(candidates, key=lambda column: (abs(column - bus_column), column))
             plate = at(plate_box, core_rows[0], column)
-            cell.add_shape("metal4", Box(plate.x0, plate.y0, plate.x1, stub_top), top)
-    return {top: Shape("metal4", Box(exit_x0, outer_top, exit_x1, snap(outer_top + PIN_DEPTH)), top)}
+            cell.add_shape(layer, Box(plate.x0, plate.y0, plate.x1, stub_top), top)
+    return {top: Shape(layer, Box(exit_x0, outer_top, exit_x1, snap(outer_top + PIN_DEPTH)), top)}
 
 
 def _centre_exit(cell: Cell, place: Placement, frame: _Frame, spines: list, top: str, width: float, length: float,
@@ -516,27 +528,25 @@ def _centre_exit(cell: Cell, place: Placement, frame: _Frame, spines: list, top:
     rules = get_kit(kit)
     snap = rules.snap
     unit = _unit(kit, width, length)
-    bottom, capm = unit.bottom, unit.plate
+    bottom, dielectric = unit.bottom, unit.plate
     _, pad = _centre_gap(kit, width, length)
-    via2, via3 = rules.via("metal2", "metal3"), rules.via("metal3", "metal4")
+    lower_plate, upper_plate = rules.mim_plates
+    rising = rules.via(*straps.climb(rules, "metal2", upper_plate)[0])
 
     # stack centred in the gap and on the middle spine, equally far from the units above and below
     left_unit = frame.corner(0, frame.columns // 2 - 1)[0]
     right_unit = frame.corner(0, frame.columns // 2)[0]
     spacing = rules.rules["metal3_wide_spacing"]
-    low = left_unit + max(capm.x1 + rules.rules["mim_to_metal3"], bottom.x1 + spacing)
-    high = right_unit + min(capm.x0 - rules.rules["mim_to_metal3"], bottom.x0 - spacing)
+    low = left_unit + max(dielectric.x1 + rules.rules["mim_to_metal3"], bottom.x1 + spacing)
+    high = right_unit + min(dielectric.x0 - rules.rules["mim_to_metal3"], bottom.x0 - spacing)
     x = snap((low + high) / 2)
     spine = spines[len(spines) // 2]
     y = snap(spine.center[1])
-    height = snap(max(pad, rules.wire("metal3").area / pad) + rules.grid)
-    cell.add_shape("metal3", Box(snap(x - pad / 2), snap(y - height / 2), snap(x + pad / 2), snap(y + height / 2)), top)
-    for via in (via2, via3):
-        half = via.size / 2
-        lower, upper = ("metal2", "metal3") if via is via2 else ("metal3", "metal4")
-        cell.add_contact(lower, upper, Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half)), top)
-    landing = Box(snap(x - via2.size / 2 - via2.lower_margin), snap(y - via2.size / 2 - via2.lower_margin),
-                  snap(x + via2.size / 2 + via2.lower_margin), snap(y + via2.size / 2 + via2.lower_margin))
+    height = snap(max(pad, rules.wire(lower_plate).area / pad) + rules.grid)
+    cell.add_shape(lower_plate, Box(snap(x - pad / 2), snap(y - height / 2), snap(x + pad / 2), snap(y + height / 2)), top)
+    straps.via_stack(cell, rules, x, y, "metal2", upper_plate, top, bare=(lower_plate,))
+    landing = Box(snap(x - rising.size / 2 - rising.lower_margin), snap(y - rising.size / 2 - rising.lower_margin),
+                  snap(x + rising.size / 2 + rising.lower_margin), snap(y + rising.size / 2 + rising.lower_margin))
     return {top: Shape("metal2", landing, top)}
 
 

@@ -77,13 +77,19 @@ def encloses(boxes, region: Box) -> bool:
 # Geometry
 # ----------------------------------------------------------------------
 
+def tap_path(kind: str, rules) -> list[tuple[str, str]]:
+    """Layer pairs from the tap up to metal1, one contact for each pair."""
+    layers = (kind, *rules.tap_path, "metal1")
+    return list(zip(layers, layers[1:]))
+
+
 def limits(kind: str, kit: str = "sky130") -> dict:
     """Smallest and default ring width and contact pitch, from the kit's contact rules."""
     rules = get_kit(kit)
-    tap = rules.via(kind, "li")
-    strap = rules.via("li", "metal1")
+    vias = [rules.via(lower, upper) for lower, upper in tap_path(kind, rules)]
+    tap = vias[0]
     width = max(rules.snap(tap.size + 2 * tap.lower_margin), rules.wire(kind).width)
-    pitch = max(tap.pitch, strap.pitch)
+    pitch = max(via.pitch for via in vias)
     return {"width": width, "pitch": pitch}
 
 
@@ -104,7 +110,7 @@ def _contacts_along(start: float, stop: float, pitch: float, snap) -> list[float
 
 def ring(region: Box, kind: str = "ptap", net: str = "vss", width: float | None = None,
          pitch: float | None = None, kit: str = "sky130", name: str | None = None) -> tuple[Cell, Ring]:
-    """Tap ring around region, its inner edge at the kit's tap spacing (difftap.3) from the region."""
+    """Tap ring around region, its inner edge at the kit's tap spacing from the region."""
     rules = get_kit(kit)
     if kind not in KINDS:
         raise RingError(f"unknown guard ring kind {kind!r}; use {' or '.join(KINDS)}")
@@ -141,29 +147,36 @@ def ring(region: Box, kind: str = "ptap", net: str = "vss", width: float | None 
         "west":  [(outer.x0 + middle, y) for y in along_y],
         "east":  [(outer.x1 - middle, y) for y in along_y],
     }
-    half = rules.via(kind, "li").size / 2
-    contacts = {side: [Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half)) for x, y in points]
-                for side, points in centres.items()}
+    pairs = tap_path(kind, rules)
+    vias = [rules.via(lower, upper) for lower, upper in pairs]
+    tap = vias[0]
+    contacts = {side: [_square(x, y, tap.size, snap) for x, y in points] for side, points in centres.items()}
 
-    # tap, li and metal1 rings; li and metal1 are inset so that they keep their own spacing to the region
+    # Each band above the tap is inset from the tap's edges by as much as its contacts
+    # allow, so that it keeps its own spacing to the region.
     cell = Cell(name or f"ring_{kind}")
-    tap = rules.via(kind, "li")
-    strap = rules.via("li", "metal1")
-    li_inset = tap.lower_margin - tap.upper_margin
-    metal_inset = tap.lower_margin - strap.upper_margin
     for box in sides.values():
         cell.add_shape(kind, box, net)
-    for layer, inset in (("li", li_inset), ("metal1", metal_inset)):
+    for index, (_, layer) in enumerate(pairs):
+        touching = [(vias[index], vias[index].upper_margin)]
+        if index + 1 < len(vias):
+            touching.append((vias[index + 1], vias[index + 1].lower_margin))
+        inset = tap.lower_margin - max(margin + (via.size - tap.size) / 2 for via, margin in touching)
         for box in _band(outer.grown(-inset), inner.grown(inset)):
             cell.add_shape(layer, box, net)
-    for boxes in contacts.values():
-        for box in boxes:
-            cell.add_contact(kind, "li", box, net)
-            cell.add_contact("li", "metal1", box, net)
+    for points in centres.values():
+        for x, y in points:
+            for (lower, upper), via in zip(pairs, vias):
+                cell.add_contact(lower, upper, _square(x, y, via.size, snap), net)
     if kind == "ntap":
         cell.add_shape("nwell", outer.grown(rules.rules["nwell_over_ntap"]), net)
 
     return cell, Ring(kind, net, region, inner, outer, width, pitch, list(sides.values()), contacts)
+
+
+def _square(x: float, y: float, size: float, snap) -> Box:
+    half = size / 2
+    return Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
 
 
 def _band(outer: Box, inner: Box) -> list[Box]:

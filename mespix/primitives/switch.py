@@ -225,7 +225,7 @@ def _row(layout: Placement, roles: tuple, gate_up: bool, nets: dict, kit) -> _Ro
             reach.append(shape)
 
     # The main gate's pads go to one strap and the dummies' to the other. A pad left free is
-    # grown away from its device to the metal1 minimum area (met1.6).
+    # grown away from its device to the metal1 minimum area.
     area = kit.wire("metal1").area
     gate = layout.parts[main_role].nets["g"]
     other = next(part.nets["g"] for part in parts if part.role != main_role)
