@@ -6,9 +6,13 @@ SHELL    := /bin/bash
 PYTHON3  ?= python3
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
-CONFIGS  := signoff/comparator_sky130.toml signoff/pixel_pwm_sky130.toml signoff/primitives_sky130.toml
+CONFIGS  := signoff/comparator_sky130.toml signoff/pixel_pwm_sky130.toml signoff/primitives_sky130.toml \
+            signoff/primitives_sg13g2.toml
 BLOCKS   := comparator pixel_pwm pair_interdigitated pair_centroid mirror_1to4 capacitor_array switch_az
 KIT      := sky130
+ACTIVE_SG13G2     := pair_interdigitated pair_centroid mirror_1to4 switch_az
+PASSIVE_SG13G2    := capacitor_array photodiode
+STRUCTURES_SG13G2 := $(ACTIVE_SG13G2) $(PASSIVE_SG13G2)
 
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
@@ -43,6 +47,9 @@ layouts: $(VENV)/done
 	for block in $(BLOCKS); do \
 	  $(PYTHON) -m mespix layout $$block --kit $(KIT) --out build/$(KIT) || exit 1; \
 	done
+	for block in $(STRUCTURES_SG13G2); do \
+	  $(PYTHON) -m mespix layout $$block --kit sg13g2 --out build/sg13g2 || exit 1; \
+	done
 
 models:
 	mkdir -p build/models
@@ -55,17 +62,30 @@ models:
 # Outside CI. The PNG is committed for the datasheet; the GDS it comes from is not.
 pictures: layouts
 	$(PYTHON) -m mespix.picture build/$(KIT)/pixel_pwm.gds doc/pixel_pwm_$(KIT).png --cell pixel_pwm --width 700
+	for block in $(STRUCTURES_SG13G2); do \
+	  $(PYTHON) -m mespix.picture build/sg13g2/$$block.gds doc/primitives_sg13g2_$$block.png --cell $$block \
+	    --width 500 --kit sg13g2 || exit 1; \
+	done
 
 # ----------------------------------------------------------------------
 # Guard-ring check
 # ----------------------------------------------------------------------
 
 # The check reads the views as built and does not rebuild them, because a planted
-# fault's build step has made them already. Both blocks are checked even when one fails.
+# fault's build step has made them already. Every block is checked even when one fails.
+# The SG13G2 structures without transistors are checked for their supply ties alone.
 rings: $(VENV)/done
 	@status=0; \
 	$(PYTHON) -m mespix rings build/$(KIT)/comparator.gds build/xschem/comparator.spice --kit $(KIT) || status=1; \
 	$(PYTHON) -m mespix rings build/$(KIT)/pixel_pwm.gds build/xschem/pixel_pwm.spice --kit $(KIT) --cell pixel_pwm --rings 2 || status=1; \
+	for block in $(ACTIVE_SG13G2); do \
+	  $(PYTHON) -m mespix rings build/sg13g2/$$block.gds spice/sg13g2/$$block.spice --kit sg13g2 --cell $$block \
+	    || status=1; \
+	done; \
+	for block in $(PASSIVE_SG13G2); do \
+	  $(PYTHON) -m mespix rings build/sg13g2/$$block.gds spice/sg13g2/$$block.spice --kit sg13g2 --cell $$block \
+	    --no-transistors || status=1; \
+	done; \
 	exit $$status
 
 # ----------------------------------------------------------------------

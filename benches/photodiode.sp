@@ -4,7 +4,6 @@ photodiode capacitance and leakage testbench
 * ----------------------------------------------------------------------
 
 .param vdd=1.2 vreset=0.9 vref=0.4 iramp=10n
-.param tedge=1n
 
 * ramp time of the largest capacitance the pixel allows (180 fF), and more
 .param tramp={180f*(vreset-vref)/iramp}
@@ -22,7 +21,10 @@ xlow  low  vss photodiode
 vvss vss 0 0
 vtop top 0 {vreset}
 vlow low 0 {vref}
-iramp pd 0 pwl(0 0 {tedge} {iramp})
+* The current falls smoothly to zero below V_ref, within 1 ppm of its value
+* above 0.4 V. Left on, it takes pd towards vss, where the solver stops on the
+* diode's internal node.
+bramp pd 0 i={iramp*(1+tanh((v(pd)-0.25)/20m))/2}
 .ic v(pd)={vreset}
 
 .tran 10p {tstop} 0 {tstop/2000} uic

@@ -32,7 +32,8 @@ def rings(arguments) -> int:
     block = (Path(arguments.layout), Path(arguments.netlist), arguments.kit, arguments.cell, arguments.ground,
              arguments.supply)
     status = 0
-    for check in (partial(guard_rings.check, *block, arguments.rings), partial(continuity.check, *block)):
+    rings_check = partial(guard_rings.check, *block, arguments.rings, not arguments.no_transistors)
+    for check in (rings_check, partial(continuity.check, *block)):
         try:
             print(f"mespix: {arguments.cell} on {arguments.kit}: {check()}")
         except guard_rings.GuardRingError as error:
@@ -75,6 +76,8 @@ def main(argv=None) -> int:
     command.add_argument("--ground", default="vss")
     command.add_argument("--supply", default="vdd")
     command.add_argument("--rings", type=int, default=1, help="rings of each kind that the block draws")
+    command.add_argument("--no-transistors", action="store_true",
+                         help="the cell holds no transistor, so only the absence of channels is checked for rings")
     command.set_defaults(run=rings)
     command = commands.add_parser("schedule", help="print the V_ref schedule of Algorithm 1 for a scale")
     command.add_argument("--scale", required=True, choices=schedule.SCALES)

@@ -35,7 +35,8 @@ class Layers:
     gds: dict                                    # name -> (layer, datatype)
     stack: tuple                                 # conductors and cuts from the tap contact upwards
     texts: dict = field(default_factory=dict)    # conductor -> GDS layers of its labels and pins
-    plates: dict = field(default_factory=dict)   # cut -> capacitor plate that it joins where it lands on one
+    plates: dict = field(default_factory=dict)   # cut -> plate it joins where it lands on one, or (plate, own cut)
+    derived: dict = field(default_factory=dict)  # name -> layer it stands for, or (layer, operation, layer)
 
 
 @dataclass(frozen=True)
@@ -50,6 +51,7 @@ class Kit:
     stack: tuple = ()          # wiring layers from the lowest upwards, for via stacks
     tap_path: tuple = ()       # layers between a tap or diffusion contact and metal1
     mim_plates: tuple = ()     # bottom and top plate layers of the MiM capacitor
+    layer_properties: str = "" # KLayout layer colours, under PDK_ROOT
 
     def wire(self, layer: str) -> Wire:
         try:
@@ -124,9 +126,6 @@ SKY130 = Kit(
         "mim_to_bottom_metal": 1.34,
         "mim_to_bottom_via":   0.1,
         "bottom_wide_spacing": 0.4,      # beside metal3 wider than 3 um (met3.3d)
-        "mim_to_metal3":       1.34,
-        "mim_to_via2":         0.1,
-        "metal3_wide_spacing": 0.4,
         "tap_width":           0.15,     # diff and tap (difftap.1)
     },
     layers=Layers(
@@ -162,6 +161,7 @@ SKY130 = Kit(
     stack=("li", "metal1", "metal2", "metal3", "metal4", "metal5"),
     tap_path=("li",),
     mim_plates=("metal3", "metal4"),
+    layer_properties="sky130A/libs.tech/klayout/tech/sky130A.lyp",
 )
 
 
@@ -244,7 +244,7 @@ SG13G2 = Kit(
             "topmetal1": (126, 0),
             "vmim":      (129, 0),
         },
-        stack=("activ", "cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
+        stack=("tap", "cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
                "topvia1", "topmetal1"),
         texts={
             "metal1":    ((8, 25), (8, 2)),
@@ -254,10 +254,22 @@ SG13G2 = Kit(
             "metal5":    ((67, 25), (67, 2)),
             "topmetal1": ((126, 25), (126, 2)),
         },
+        plates={"topvia1": ("mim", "vmim")},
+
+        # One Activ layer is both device diffusion and tap, and n+ is Activ without pSD.
+        # An Activ piece that GatPoly crosses is a transistor's, so none of it is a tap.
+        derived={
+            "diff":     ("activ", "overlapping", "gatpoly"),
+            "tap":      ("activ", "not_overlapping", "gatpoly"),
+            "poly":     "gatpoly",
+            "pimplant": "psd",
+            "nimplant": ("activ", "not", "psd"),
+        },
     ),
     stack=("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"),
     tap_path=(),
     mim_plates=("metal5", "topmetal1"),
+    layer_properties="ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp",
 )
 
 

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # picture.py                       layout picture rendered by KLayout
 # ----------------------------------------------------------------------
-"""python -m mespix.picture GDS PNG [--cell NAME] [--width PIXELS]"""
+"""python -m mespix.picture GDS PNG [--cell NAME] [--width PIXELS] [--kit KIT]"""
 
 from __future__ import annotations
 
@@ -13,7 +13,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+from mespix.kits import UnknownKit, get_kit
+
 WIDTH            = 800
 MARGIN           = 0.02      # of the cell's larger side, on every side
 BACKGROUND       = "#ffffff"
@@ -23,13 +24,19 @@ class PictureError(RuntimeError):
     pass
 
 
-def layer_properties(pdk_root: Path | None = None) -> Path:
+def layer_properties(pdk_root: Path | None = None, kit: str = "sky130") -> Path:
+    try:
+        relative = get_kit(kit).layer_properties
+    except UnknownKit as error:
+        raise PictureError(str(error)) from None
+    if not relative:
+        raise PictureError(f"kit {kit} names no KLayout layer properties")
     if pdk_root is None:
         root = os.environ.get("PDK_ROOT")
         if not root:
             raise PictureError("PDK_ROOT is not set; the picture needs the kit's KLayout layer properties")
         pdk_root = Path(root)
-    path = Path(pdk_root) / LAYER_PROPERTIES
+    path = Path(pdk_root) / relative
     if not path.is_file():
         raise PictureError(f"no KLayout layer properties at {path}; the picture would be uncoloured")
     return path
@@ -49,14 +56,14 @@ def top_cell(layout: db.Layout, gds: Path, name: str | None) -> db.Cell:
 
 
 def render(gds: Path, png: Path, cell: str | None = None, width: int = WIDTH,
-           pdk_root: Path | None = None) -> tuple[int, int]:
+           pdk_root: Path | None = None, kit: str = "sky130") -> tuple[int, int]:
     """Write PNG of CELL in GDS, WIDTH pixels wide; return its width and height."""
     gds, png = Path(gds), Path(png)
     if width < 16:
         raise PictureError(f"a picture {width} px wide is too narrow")
     if not gds.is_file():
         raise PictureError(f"no GDS at {gds}")
-    properties = layer_properties(pdk_root)
+    properties = layer_properties(pdk_root, kit)
 
     # Layout and cell
     view = lay.LayoutView()
@@ -108,9 +115,11 @@ def main(argv=None) -> int:
     parser.add_argument("png")
     parser.add_argument("--cell", help="cell to show; the single top cell when left out")
     parser.add_argument("--width", type=int, default=WIDTH, help="pixels; the height follows the cell")
+    parser.add_argument("--kit", default="sky130", help="kit whose layer colours to use")
     arguments = parser.parse_args(argv)
     try:
-        width, height = render(Path(arguments.gds), Path(arguments.png), arguments.cell, arguments.width)
+        width, height = render(Path(arguments.gds), Path(arguments.png), arguments.cell, arguments.width,
+                               kit=arguments.kit)
     except PictureError as error:
         print(f"mespix: error: {error}", file=sys.stderr)
         return 1

@@ -73,3 +73,13 @@ def grown_to_area(pad: Box, area: float, upward: bool, grid: float) -> Box:
     if upward:
         return Box(pad.x0, pad.y0, pad.x1, round(pad.y1 + extra, 6))
     return Box(pad.x0, round(pad.y0 - extra, 6), pad.x1, pad.y1)
+
+
+def widened_to_area(pad: Box, area: float, leftward: bool, grid: float) -> Box:
+    """PAD widened to the left or right, on the grid, until it holds AREA."""
+    if pad.width * pad.height >= area - 1e-9:
+        return pad
+    extra = math.ceil((area / pad.height - pad.width) / grid - 1e-9) * grid
+    if leftward:
+        return Box(round(pad.x0 - extra, 6), pad.y0, pad.x1, pad.y1)
+    return Box(pad.x0, pad.y0, round(pad.x1 + extra, 6), pad.y1)

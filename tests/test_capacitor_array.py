@@ -12,7 +12,7 @@ from mespix import kits
 from mespix.cell import Box, Cell, Device
 from mespix.kits import UnknownKit
 from mespix.primitives import capacitor_array as ca
-from mespix.writers import sky130
+from mespix.writers import sg13g2, sky130
 
 NETS = {"A": "vin", "B": "vramp"}
 
@@ -148,7 +148,7 @@ def test_one_window_per_unit_inside_its_bottom_plate():
         assert window.net == device.nets["bottom"]
         assert plate.contains(window.box)
         via2 = sky130.KIT.via("metal2", "metal3")
-        assert window.box.x0 + via2.upper_margin == pytest.approx(capm.x1 + rules["mim_to_via2"])
+        assert window.box.x0 + via2.upper_margin == pytest.approx(capm.x1 + rules["mim_to_bottom_via"])
         assert window.box.x1 <= strip.x0
     band = [window for window in found if window.row is None]
     assert [(window.net, window.box.y0) for window in band] == [("vss", 0.0)]
@@ -164,9 +164,9 @@ def test_centre_exit_keeps_its_distances():
         plate = sky130.footprint("mim", device.params).pin("bottom").box.moved(device.x, device.y)
         gap_x = max(capm.x0 - stack.x1, stack.x0 - capm.x1)
         gap_y = max(capm.y0 - stack.y1, stack.y0 - capm.y1)
-        assert max(gap_x, gap_y) >= rules["mim_to_metal3"] - 1e-9, device.name
+        assert max(gap_x, gap_y) >= rules["mim_to_bottom_metal"] - 1e-9, device.name
         plate_gap = max(plate.x0 - stack.x1, stack.x0 - plate.x1, plate.y0 - stack.y1, stack.y0 - plate.y1)
-        assert plate_gap >= rules["metal3_wide_spacing"] - 1e-9, device.name
+        assert plate_gap >= rules["bottom_wide_spacing"] - 1e-9, device.name
 
     # the stack is as far from the C_RAMP units above as from the C_IN units below
     plates = [(device.nets["bottom"], sky130.footprint("mim", device.params).pin("bottom").box.moved(device.x, device.y))
@@ -297,7 +297,7 @@ def test_centre_exit_climbs_to_the_top_plate(higher_plates):
     unit = next(window for window in found if window.net == "vin")
     device = next(device for device in cell.devices if device.name == unit.unit)
     dielectric = sky130.mim_plate(device.params).moved(device.x, device.y)
-    assert unit.box.x0 + landing.upper_margin == pytest.approx(dielectric.x1 + higher_plates.rules["mim_to_via2"])
+    assert unit.box.x0 + landing.upper_margin == pytest.approx(dielectric.x1 + higher_plates.rules["mim_to_bottom_via"])
 
 
 def test_keep_clear_guards_the_kit_plate_layers(higher_plates):
@@ -306,6 +306,31 @@ def test_keep_clear_guards_the_kit_plate_layers(higher_plates):
         _clear(shapes=[("metal4", Box(0, 5, 30, 5.3), "az")])
     with pytest.raises(ca.ArrayError, match="out on metal5"):
         _clear(shapes=[("metal5", Box(10, 0, 11.6, 17), "out")])
+
+
+# ----------------------------------------------------------------------
+# SG13G2
+# ----------------------------------------------------------------------
+
+def test_rules_are_read_by_their_kit_neutral_names():
+    assert all({"mim_to_metal3", "mim_to_via2", "metal3_wide_spacing"}.isdisjoint(kit.rules) for kit in kits.KITS.values())
+    rules = kits.SG13G2.rules
+    place = ca.placement({"A": 4, "B": 4})
+    found = ca.windows(place, NETS, width=3.5, length=3.5, kit="sg13g2")
+    cell, pins = ca.draw(place, NETS, width=3.5, length=3.5, kit="sg13g2", bottom_routing="drops", top_exit="centre")
+    landing = kits.SG13G2.via("metal4", "metal5")
+    for window in (window for window in found if window.row is not None):
+        device = cell.device(window.unit)
+        dielectric = sg13g2.mim_plate(device.params).moved(device.x, device.y)
+        assert window.box.x0 + landing.upper_margin == pytest.approx(dielectric.x1 + rules["mim_to_bottom_via"])
+
+    # the top plate's metal2 pin and the stack's bottom-plate pad keep their distances
+    pad = next(shape.box for shape in cell.shapes if shape.layer == "metal5" and shape.net == "x")
+    for device in cell.devices:
+        unit = sg13g2.footprint("mim", device.params)
+        plate = unit.pin("bottom").box.moved(device.x, device.y)
+        assert max(plate.x0 - pad.x1, pad.x0 - plate.x1, plate.y0 - pad.y1, pad.y0 - plate.y1) >= rules["bottom_wide_spacing"]
+    assert pins["x"].box.width * pins["x"].box.height >= kits.SG13G2.wire("metal2").area
 
 
 # ----------------------------------------------------------------------

@@ -7,6 +7,7 @@ import itertools
 import pytest
 
 from mespix.blocks import structures
+from mespix.cell import Cell
 from mespix.kits import get_kit
 from mespix.primitives import current_mirror, finger_rows, matched_pair
 from mespix.primitives.finger_rows import RowsError
@@ -128,3 +129,15 @@ SIDES = {"da": "west", "db": "east", "ga": "west", "gb": "east", "s": "west", "b
 def test_bad_drawing_options(nets, risers, message):
     with pytest.raises(RowsError, match=message):
         finger_rows.draw(matched_pair.placement("interdigitated", 2, 2.0, 1.0), nets, risers=risers)
+
+
+@pytest.mark.parametrize("length, widened", [(0.495, True), (0.5, False)])
+def test_short_stub_takes_the_landing_width(length, widened):
+    kit = get_kit("sg13g2")
+    via = kit.via("metal1", "metal2")
+    landing = via.size + 2 * via.upper_margin
+    cell = Cell("stub")
+    finger_rows._stub(cell, kit, 1.0, 0.0, length, "g")
+    (stub,) = cell.shapes
+    assert stub.box.width == pytest.approx(landing if widened else kit.wire("metal2").width)
+    assert stub.box.y0 == pytest.approx(-stub.box.width / 2) and stub.box.y1 == pytest.approx(length + stub.box.width / 2)

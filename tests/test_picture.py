@@ -99,3 +99,15 @@ def test_layers_outside_the_kit(tmp_path):
     layout.write(str(path))
     with pytest.raises(picture.PictureError, match="none of the layers"):
         picture.render(path, tmp_path / "foreign.png")
+
+
+def test_unknown_kit_has_no_colours(gds, tmp_path):
+    with pytest.raises(picture.PictureError, match="unknown kit 'nokit'"):
+        picture.render(gds, tmp_path / "tiny.png", kit="nokit")
+
+
+def test_each_kit_names_its_own_colours(tmp_path):
+    assert picture.layer_properties(None, "sky130").name == "sky130A.lyp"
+    assert picture.layer_properties(None, "sg13g2").name == "sg13g2.lyp"
+    with pytest.raises(picture.PictureError, match="sg13g2.lyp"):
+        picture.layer_properties(tmp_path, "sg13g2")

@@ -27,6 +27,14 @@ def test_small_pad_grows_to_area_on_the_grid():
 def test_large_pad_is_kept():
     pad = Box(0.0, 0.0, 0.3, 0.3)
     assert straps.grown_to_area(pad, 0.083, True, KIT.grid) is pad
+    assert straps.widened_to_area(pad, 0.083, True, KIT.grid) is pad
+
+
+def test_small_pad_widens_to_area_on_the_grid():
+    pad = Box(1.0, 0.0, 1.29, 0.29)
+    left = straps.widened_to_area(pad, 0.09, True, KIT.grid)
+    right = straps.widened_to_area(pad, 0.09, False, KIT.grid)
+    assert left == Box(0.975, 0.0, 1.29, 0.29) and right == Box(1.0, 0.0, 1.315, 0.29)
 
 
 def test_via_stack_pads_passing_layers_to_minimum_area():

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from mespix.cell import Box, Cell, Device
+from mespix.kits import get_kit
 from mespix.primitives import switch
 from mespix.writers import sky130
 
@@ -122,3 +123,15 @@ def test_bad_options():
         switch.placement("nmos", "0.84", 0.5)
     with pytest.raises(switch.SwitchError, match="repeat"):
         switch.placement("nmos", 0.84, 0.5, names={"main": "M1", "dummy_a": "M1"})
+
+
+def test_small_landings_hold_the_metal1_area():
+    kit = get_kit("sg13g2")
+    via = kit.via("metal1", "metal2")
+    area = kit.wire("metal1").area
+    cell = switch.draw(switch.placement("nmos", 0.6, 0.25, kit="sg13g2")).cell
+    pads = [shape.box for shape in cell.shapes if shape.layer == "metal1"]
+    landings = [contact.box.grown(via.lower_margin) for contact in cell.contacts]
+    assert len(landings) == 4
+    for landing in landings:
+        assert any(pad.contains(landing) and pad.width * pad.height >= area - 1e-9 for pad in pads), landing

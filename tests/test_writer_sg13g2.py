@@ -58,8 +58,7 @@ def test_unknown_pcell_or_parameter_fails():
 
 
 def test_kit_carries_the_rule_names_of_sky130():
-    legacy = {"mim_to_metal3", "mim_to_via2", "metal3_wide_spacing"}
-    assert set(KIT.rules) == set(get_kit("sky130").rules) - legacy
+    assert set(KIT.rules) == set(get_kit("sky130").rules)
     assert KIT.tap_path == () and KIT.mim_plates == ("metal5", "topmetal1")
     assert all(layer in KIT.wires for layer in KIT.stack)
     assert all(KIT.via(lower, upper) for lower, upper in zip(KIT.stack, KIT.stack[1:]))
@@ -135,6 +134,25 @@ def test_mim_plate_inside_its_metal():
     plate, footprint = sg13g2.mim_plate(params), sg13g2.footprint("mim", params)
     assert plate == Box(0.6, 0.6, 5.6, 5.6)
     assert footprint.pin("bottom").box.contains(plate)
+
+
+def test_mim_strip_brings_the_bottom_plate_up(tmp_path):
+    params = {"w": 3.5, "l": 3.5}
+    footprint = sg13g2.footprint("mim", params)
+    plate, top, dielectric = footprint.pin("bottom").box, footprint.pin("top").box, sg13g2.mim_plate(params)
+    strip = footprint.pin("bottom", 1).box
+    metal = KIT.wire("topmetal1")
+    assert footprint.pin("bottom", 1).layer == "topmetal1" and plate.contains(strip)
+    assert min(strip.width, strip.height) >= metal.width - 1e-9
+    assert strip.x0 - top.x1 >= metal.spacing - 1e-9 and strip.x0 - dielectric.x1 >= sg13g2.MIM_TO_TOP - 1e-9
+    assert strip.center[1] == pytest.approx(dielectric.center[1])
+
+    # one TopVia1 in the strip, the rest on the MIM
+    cell = Cell("mim_strip")
+    cell.add_device(Device("C1", "mim", 0.0, 0.0, params, {}))
+    layout, top_cell = _written(cell, tmp_path)
+    vias = _region(layout, top_cell, "topvia1")
+    assert vias.count() == 1 and (vias - _region_of(strip.grown(-KIT.via("metal5", "topmetal1").upper_margin))).is_empty()
 
 
 # ----------------------------------------------------------------------

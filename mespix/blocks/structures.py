@@ -7,14 +7,16 @@ from __future__ import annotations
 
 from mespix import straps
 from mespix.blocks import comparator
-from mespix.cell import Box, Cell
+from mespix.cell import Box, Cell, Device
 from mespix.kits import get_kit
 from mespix.primitives import capacitor_array, current_mirror, finger_rows, guard_ring, matched_pair, switch
+from mespix.writers import for_kit
 
 # ----------------------------------------------------------------------
 # Sizes, W and L in um
 # ----------------------------------------------------------------------
 
+# SKY130 draws the switch and the array at the comparator's sizes.
 SIZES = {
     "sky130": {
         "pair":           (2.0, 1.0),
@@ -22,6 +24,20 @@ SIZES = {
         "mirror":         (2.0, 4.0),
         "mirror_ratio":   4,
         "mirror_fingers": 1,
+        "switch":         comparator.SIZES["sky130"]["switch"],
+        "unit":           comparator.SIZES["sky130"]["unit"],
+        "units":          comparator.SIZES["sky130"]["units"],
+    },
+    "sg13g2": {
+        "pair":           (2.0, 1.0),
+        "pair_fingers":   4,
+        "mirror":         (2.0, 4.0),
+        "mirror_ratio":   4,
+        "mirror_fingers": 1,
+        "switch":         (0.6, 0.25),
+        "unit":           (3.5, 3.5),
+        "units":          4,
+        "photodiode":     (9.0, 9.0),
     },
 }
 
@@ -32,8 +48,13 @@ MIRROR_PORTS = {"in": ("west", "north"), "out": ("east", "south"), "s": ("west",
                 "vss": ("east", "south")}
 SWITCH_PORTS = ["a", "b", "phase", "complement", "vss"]
 ARRAY_PORTS = ["top", "a", "b", "vss"]
+PHOTODIODE_PORTS = ["pd", "vss"]
 
 LABEL_DEPTH = 0.3
+
+
+class StructureError(ValueError):
+    pass
 
 
 def _ringed(name: str, drawn: finger_rows.Drawn, ports: dict, kit) -> Cell:
@@ -97,9 +118,9 @@ def mirror_1to4(kit_name: str = "sky130") -> Cell:
 
 
 def switch_az(kit_name: str = "sky130") -> Cell:
-    """S_AZ with its dummies at the comparator's sizes, vss labelled on the ring and the rest on their straps."""
+    """S_AZ with its half-size dummies, vss labelled on the ring and the rest on their straps."""
     kit = get_kit(kit_name)
-    w, l = comparator.SIZES[kit.name]["switch"]
+    w, l = SIZES[kit.name]["switch"]
     layout = switch.placement("nmos", w, l, names={"main": "M3", "dummy_a": "M4", "dummy_b": "M5"}, kit=kit.name)
     drawn = switch.draw(layout, name="switch")
     ring, geometry = guard_ring.ring(drawn.regions["nmos"], "ptap", "vss", kit=kit.name, name="switch_az_ring")
@@ -120,9 +141,9 @@ def switch_az(kit_name: str = "sky130") -> Cell:
 
 
 def capacitor_array_structure(kit_name: str = "sky130") -> Cell:
-    """The comparator's array of C_IN and C_RAMP units, its bottom plates on the array's own lines."""
+    """The array of C_IN and C_RAMP units with its dummy ring, its bottom plates on the array's own lines."""
     kit = get_kit(kit_name)
-    sizes = comparator.SIZES[kit.name]
+    sizes = SIZES[kit.name]
     width, length = sizes["unit"]
     units = sizes["units"]
     array, pins, _ = capacitor_array.capacitor_array("capacitor_array", {"A": units, "B": units}, {"A": "a", "B": "b"},
@@ -136,10 +157,41 @@ def capacitor_array_structure(kit_name: str = "sky130") -> Cell:
     return cell
 
 
+def photodiode(kit_name: str = "sg13g2") -> Cell:
+    """The photodiode inside a p+ ring on vss, its contact strip run out south through the ring on metal2."""
+    kit = get_kit(kit_name)
+    try:
+        kit.device("photodiode")
+    except KeyError as error:
+        raise StructureError(f"no photodiode structure on {kit.name}: {error.args[0]}") from None
+    width, length = SIZES[kit.name]["photodiode"]
+    params = {"w": width, "l": length}
+    footprint = for_kit(kit.name).footprint("photodiode", params)
+    ring, geometry = guard_ring.ring(footprint.box, "ptap", "vss", kit=kit.name, name="photodiode_ring")
+    cell = Cell("photodiode")
+    cell.add_device(Device("D1", "photodiode", 0.0, 0.0, params, {"n": "pd", "b": "vss"}))
+    cell.place(ring)
+
+    # pd out to the south edge
+    strip = footprint.pin("n").box
+    x, y = kit.snap(strip.center[0]), kit.snap(strip.center[1])
+    half = kit.wire("metal2").width / 2
+    straps.via_stack(cell, kit, x, y, "metal1", "metal2", "pd")
+    cell.add_shape("metal2", Box(kit.snap(x - half), geometry.outer.y0, kit.snap(x + half), y), "pd")
+
+    # ports
+    cell.add_label("pd", "metal1", strip, port=1, direction="inout", use="signal")
+    x, y = kit.snap(geometry.outer.center[0]), kit.snap(geometry.outer.y1 - geometry.width / 2)
+    half = kit.wire("metal1").width / 2
+    cell.add_label("vss", "metal1", Box(x - half, y - half, x + half, y + half), port=2, direction="inout", use="ground")
+    return cell
+
+
 STRUCTURES = {
     "pair_interdigitated": pair_interdigitated,
     "pair_centroid":       pair_centroid,
     "mirror_1to4":         mirror_1to4,
     "switch_az":           switch_az,
     "capacitor_array":     capacitor_array_structure,
+    "photodiode":          photodiode,
 }

@@ -14,6 +14,7 @@ import klayout.db as db
 
 from mespix.checks.guard_rings import (KINDS, GuardRingError, _logical_lines, _subcircuits, read_layout,
                                        schematic_channels)
+from mespix.checks.layers import LayerError, Resolver, join_plate, plates, require
 from mespix.kits import UnknownKit, get_kit
 
 SHOWN = 4              # items named in one message before the rest are counted
@@ -67,16 +68,18 @@ def _layers(kit):
     if layers is None:
         raise ContinuityError(f"kit {kit.name} has no GDS layer table")
     stack = layers.stack
-    if len(stack) < 3 or len(stack) % 2 == 0:
+    if len(stack) < 3 or len(stack) % 2 == 0 or stack[0] != "tap":
         raise ContinuityError(f"kit {kit.name} lists no stack of conductors and cuts from the tap upwards")
     if not layers.texts:
         raise ContinuityError(f"kit {kit.name} names no label layers")
     if not layers.plates:
         raise ContinuityError(f"kit {kit.name} names no capacitor plate layer, so its supply plates cannot be traced")
-    needed = {"nwell", *(kind.tap_implant for kind in KINDS), *stack, *layers.plates.values()}
-    missing = sorted(needed - set(layers.gds))
-    if missing:
-        raise ContinuityError(f"kit {kit.name} has no GDS layer for {', '.join(missing)}")
+    try:
+        joined = plates(kit)
+        require(kit, ["nwell", *(kind.tap_implant for kind in KINDS), *stack,
+                      *(name for pair in joined.values() for name in pair if name)])
+    except LayerError as error:
+        raise ContinuityError(str(error)) from None
     conductors = stack[2::2]
     stray = sorted(set(layers.texts) - set(conductors))
     if stray:
@@ -134,8 +137,11 @@ def schematic_plates(path: Path, cell: str, kit, supplies) -> Counter:
             if target == model:
                 if len(nodes) != 2:
                     raise ContinuityError(f"line {number} of {path.name} gives a MiM {len(nodes)} nodes, not 2")
+
+                # A dummy has both plates on one net and is traced as a dummy in the layout.
+                top, bottom = (nets.get(node) or f"{name}/{node}" for node in nodes)
                 supply = wanted.get(nets.get(nodes[1]))
-                if supply:
+                if supply and top != bottom:
                     sides = [_length(values.get(key, ""), key.upper(), number, path.name) for key in ("w", "l")]
                     counts[(supply, *sides)] += multiplier * int(multiple)
             elif target in bodies:
@@ -166,15 +172,15 @@ def _top_labels(layout: db.Layout, top: db.Cell, layers) -> dict:
 class Pieces:
     """Connected metal of the flattened cell, with the taps and MiM plates that each piece holds."""
 
-    def __init__(self, layout: db.Layout, cell: str, layers):
+    def __init__(self, layout: db.Layout, cell: str, kit):
         self.layout = layout
+        layers = kit.layers
         top = layout.cell(cell)
         labels = _top_labels(layout, top, layers)
         top.flatten(True)
         self.netlist = netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-        def source(name):
-            return netlist.make_polygon_layer(layout.layer(*layers.gds[name]), name)
+        source = Resolver(kit, lambda name: netlist.make_polygon_layer(layout.layer(*layers.gds[name]), name),
+                          netlist.register)
 
         # taps of each kind, outside or inside the well, kept apart where they butt
         stack = layers.stack
@@ -192,28 +198,19 @@ class Pieces:
         self.conductors = {name: source(name) for name in stack[2::2]}
         for region in self.conductors.values():
             netlist.connect(region)
+        joined = plates(kit)
         for index in range(1, len(stack) - 1, 2):
             below, cut, above = stack[index - 1], source(stack[index]), stack[index + 1]
             lower = list(self.taps.values()) if index == 1 else [self.conductors[below]]
-            plate_name = layers.plates.get(stack[index])
-            if plate_name is None:
+            if stack[index] not in joined:
                 netlist.connect(cut)
                 for region in lower + [self.conductors[above]]:
                     netlist.connect(cut, region)
                 continue
-
-            # A cut on a plate lands on the plate only, though the metal below runs under it too.
+            plate_name, own_cut = joined[stack[index]]
             plate = source(plate_name)
-            landed, plain = cut & plate, cut - plate
-            netlist.register(landed, f"{stack[index]}_on_{plate_name}")
-            netlist.register(plain, f"{stack[index]}_off_{plate_name}")
-            netlist.connect(plate)
-            for piece in (landed, plain):
-                netlist.connect(piece)
-                netlist.connect(piece, self.conductors[above])
-            netlist.connect(landed, plate)
-            for region in lower:
-                netlist.connect(plain, region)
+            join_plate(netlist, (stack[index], plate_name), cut, plate, lower, self.conductors[above],
+                       source(own_cut) if own_cut else None)
             self.plates.append(Plates(plate_name, plate, below, self.conductors[below]))
 
         # labels
@@ -349,11 +346,11 @@ def check(layout_path: Path, netlist_path: Path, kit_name: str = "sky130", cell:
         kit = get_kit(kit_name)
     except UnknownKit as error:
         raise ContinuityError(str(error)) from None
-    layers = _layers(kit)
-    channels = schematic_channels(netlist_path, cell, kit)
+    _layers(kit)
+    channels = schematic_channels(netlist_path, cell, kit, required=False)
     required = schematic_plates(netlist_path, cell, kit, (ground, supply))
     layout = read_layout(layout_path, cell, flatten=False)
-    pieces = Pieces(layout, cell, layers)
+    pieces = Pieces(layout, cell, kit)
     nets = {"nfet": (ground,), "pfet": (supply,)}
 
     # taps of each kind, each polygon an item of its piece
@@ -389,6 +386,9 @@ def check(layout_path: Path, netlist_path: Path, kit_name: str = "sky130", cell:
     problems = [verdict for *_, verdict in sorted(failed)] + problems
     if problems:
         raise ContinuityError("; ".join(problems))
+    if not tied:
+        raise ContinuityError(f"{Path(layout_path).name} holds no tap, ring or MiM plate that the check can trace "
+                              f"to {ground} or {supply}")
     order = ["p+ ring", "p+ tap", "n+ ring", "n+ tap", "dummy MiM", "MiM bottom plate"]
     return Result(cell, tuple((what, label, count) for (what, label), count
                               in sorted(tied.items(), key=lambda entry: (order.index(entry[0][0]), entry[0][1]))))

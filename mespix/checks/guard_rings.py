@@ -12,6 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from mespix.checks.layers import LayerError, Resolver, join_plate, plates, require
 from mespix.kits import UnknownKit, get_kit
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -142,9 +143,13 @@ def _element(words: list, models: dict, known: set, defined=frozenset(), library
             raise ValueError("an element needs two nodes")
         return None, None, 0
 
-    fingers, multiple = values.get("nf", "1"), values.get("m", "1")
+    # Kits name the finger count nf or ng.
+    if "nf" in values and "ng" in values:
+        raise ValueError("nf and ng both give the fingers")
+    key = "ng" if "ng" in values else "nf"
+    fingers, multiple = values.get(key, "1"), values.get("m", "1")
     if not (re.fullmatch(r"[1-9][0-9]*", fingers) and re.fullmatch(r"[1-9][0-9]*", multiple)):
-        raise ValueError(f"nf={fingers} m={multiple} is not a whole count")
+        raise ValueError(f"{key}={fingers} m={multiple} is not a whole count")
     return models[model], None, int(fingers) * int(multiple)
 
 
@@ -175,8 +180,8 @@ def _subcircuits(statements: list, name: str) -> dict:
     return bodies
 
 
-def schematic_channels(path: Path, cell: str, kit) -> dict:
-    """Channels of each kind in CELL's subcircuit and the subcircuits below it, nf times m per transistor."""
+def schematic_channels(path: Path, cell: str, kit, required: bool = True) -> dict:
+    """Channels of each kind in CELL's subcircuit and the subcircuits below it, fingers times m per transistor."""
     path = Path(path)
     if not path.is_file():
         raise GuardRingError(f"no schematic netlist at {path}")
@@ -209,7 +214,7 @@ def schematic_channels(path: Path, cell: str, kit) -> dict:
                 visit(subcircuit, multiplier * count, above + (name,))
 
     visit(cell.lower(), 1, ())
-    if not any(counts.values()):
+    if required and not any(counts.values()):
         raise GuardRingError(f"the .subckt {cell} in {path.name} holds no {' or '.join(models)}")
     return counts
 
@@ -239,12 +244,32 @@ def read_layout(path: Path, cell: str, flatten: bool = True) -> db.Layout:
     return layout
 
 
+SHAPES = ("nwell", "diff", "tap", "poly", "nimplant", "pimplant")
+
+
+def kit_layers(kit):
+    """The kit's layer table, refused where a layer that the checks read cannot be found or derived."""
+    layers = kit.layers
+    if layers is None:
+        raise GuardRingError(f"kit {kit.name} has no GDS layer table")
+    stack = layers.stack
+    if len(stack) < 3 or len(stack) % 2 == 0 or stack[0] != "tap":
+        raise GuardRingError(f"kit {kit.name} lists no stack of conductors and cuts from the tap upwards")
+    try:
+        joined = plates(kit)
+        require(kit, [*SHAPES, *stack, *(name for pair in joined.values() for name in pair if name)])
+    except LayerError as problem:
+        raise GuardRingError(str(problem)) from None
+    return layers
+
+
 class Block:
     """Shapes, channels, taps and nets of one flattened cell."""
 
-    def __init__(self, layout: db.Layout, cell: str, layers):
-        self.layout, self.top, self.layers, self.cell = layout, layout.cell(cell), layers, cell
-        self.shapes = {name: self._region(name) for name in ("nwell", "diff", "tap", "poly", "nimplant", "pimplant")}
+    def __init__(self, layout: db.Layout, cell: str, kit):
+        self.layout, self.top, self.kit, self.layers, self.cell = layout, layout.cell(cell), kit, kit.layers, cell
+        region = Resolver(kit, self._region)
+        self.shapes = {name: region(name) for name in SHAPES}
         well = self.shapes["nwell"]
         self.taps = {}
         for kind in KINDS:
@@ -273,34 +298,25 @@ class Block:
     def _connect(self) -> None:
         # conductors
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        region = Resolver(self.kit, lambda name: self.netlist.make_polygon_layer(
+            self.layout.layer(*self.layers.gds[name]), name), self.netlist.register)
         stack = self.layers.stack
-        layer = {name: self.netlist.make_polygon_layer(self.layout.layer(*self.layers.gds[name]), name)
-                 for name in stack}
+        layer = {name: region(name) for name in stack}
         for name in stack:
             self.netlist.connect(layer[name])
         self.tap_layer = layer[stack[0]]
 
         # cuts
-        # A cut on a capacitor's top plate also lies over the metal below the plate, so there
-        # it joins the plate and not that metal.
+        joined = plates(self.kit)
         for index in range(1, len(stack) - 1, 2):
             below, cut, above = stack[index - 1], stack[index], stack[index + 1]
-            plate = self.layers.plates.get(cut)
-            if plate is None:
+            if cut not in joined:
                 self.netlist.connect(layer[cut], layer[below])
                 self.netlist.connect(layer[cut], layer[above])
                 continue
-            top_plate = self.netlist.make_polygon_layer(self.layout.layer(*self.layers.gds[plate]), plate)
-            landed = layer[cut] & top_plate
-            plain = layer[cut] - top_plate
-            self.netlist.register(landed, f"{cut}_on_{plate}")
-            self.netlist.register(plain, f"{cut}_off_{plate}")
-            self.netlist.connect(top_plate)
-            for piece in (landed, plain):
-                self.netlist.connect(piece)
-                self.netlist.connect(piece, layer[above])
-            self.netlist.connect(landed, top_plate)
-            self.netlist.connect(plain, layer[below])
+            plate, own_cut = joined[cut]
+            join_plate(self.netlist, (cut, plate), layer[cut], region(plate), [layer[below]], layer[above],
+                       region(own_cut) if own_cut else None)
 
         # labels and pins
         self.text_layers = []
@@ -412,16 +428,23 @@ def _rings(block: Block, kind: Kind, net: str, most: int) -> list:
 
 
 def check(layout_path: Path, netlist_path: Path, kit_name: str = "sky130", cell: str = "comparator",
-          ground: str = "vss", supply: str = "vdd", rings: int = 1) -> Result:
-    """Every channel inside a closed ring of its kind on its supply, with at most RINGS rings of each kind."""
+          ground: str = "vss", supply: str = "vdd", rings: int = 1, transistors: bool = True) -> Result:
+    """Every channel inside a closed ring of its kind on its supply, with at most RINGS rings of each kind.
+
+    A cell declared without transistors passes only where neither its schematic nor its
+    layout holds a channel.
+    """
     try:
         kit = get_kit(kit_name)
     except UnknownKit as error:
         raise GuardRingError(str(error)) from None
-    if kit.layers is None:
-        raise GuardRingError(f"kit {kit.name} has no GDS layer table")
-    expected = schematic_channels(netlist_path, cell, kit)
-    block = Block(read_layout(layout_path, cell), cell, kit.layers)
+    kit_layers(kit)
+    expected = schematic_channels(netlist_path, cell, kit, required=transistors)
+    if not transistors and any(expected.values()):
+        counts = " and ".join(f"{expected[kind.device]} {kind.channels}" for kind in KINDS if expected[kind.device])
+        raise GuardRingError(f"{cell} is checked as a cell without transistors, but {Path(netlist_path).name} "
+                             f"gives it {counts} channels")
+    block = Block(read_layout(layout_path, cell), cell, kit)
 
     # channels against the schematic
     if block.stray:

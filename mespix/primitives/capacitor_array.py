@@ -191,7 +191,7 @@ def pitch(kit: str = "sky130", width: float = 2.0, length: float = 2.0) -> Pitch
     unit = _unit(kit, width, length)
     plate, bottom, strip, top = unit.plate, unit.bottom, unit.strip, unit.top
     bottom_metal, top_metal = (rules.wire(layer) for layer in rules.mim_plates)
-    keepout = rules.rules["mim_to_metal3"]
+    keepout = rules.rules["mim_to_bottom_metal"]
 
     # The generator's strip extends the bottom plate to the right, so the next
     # unit's dielectric sits one keep-out beyond the strip's bottom-plate metal.
@@ -247,7 +247,7 @@ def _centre_gap(kit: str, width: float, length: float) -> tuple[float, float]:
     rules = get_kit(kit)
     unit = _unit(kit, width, length)
     plate, bottom = unit.plate, unit.bottom
-    keepout, spacing = rules.rules["mim_to_metal3"], rules.rules["metal3_wide_spacing"]
+    keepout, spacing = rules.rules["mim_to_bottom_metal"], rules.rules["bottom_wide_spacing"]
     landing, rise = _landing(rules), rules.via(*rules.mim_plates)
     pad = rules.snap(max(landing.size + 2 * landing.upper_margin, rise.size + 2 * rise.lower_margin))
     gap = (max(plate.x1 + keepout, bottom.x1 + spacing) + pad + rules.grid
@@ -278,7 +278,7 @@ def windows(place: Placement, nets: dict, width: float = 2.0, length: float = 2.
     unit = _unit(kit, width, length)
     bottom, strip, dielectric = unit.bottom, unit.strip, unit.plate
     inset = _landing(rules).upper_margin
-    local = Box(dielectric.x1 + rules.rules["mim_to_via2"] - inset, bottom.y0, strip.x0, bottom.y1)
+    local = Box(dielectric.x1 + rules.rules["mim_to_bottom_via"] - inset, bottom.y0, strip.x0, bottom.y1)
     found = []
     for row, text in enumerate(place.grid):
         for column, letter in enumerate(text):
@@ -415,7 +415,7 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
     if bottom_routing == "lines":
         line_width = max(rules.wire("metal2").width, rising.size + 2 * rising.lower_margin)
         patch = _channel_width(math.sqrt(rules.wire(lower_plate).area), 10 * rules.grid) + 10 * rules.grid
-        via_x0 = dielectric.x1 + rules.rules["mim_to_via2"] + (patch - landing.size) / 2
+        via_x0 = dielectric.x1 + rules.rules["mim_to_bottom_via"] + (patch - landing.size) / 2
         for slot, letter in enumerate(letters):
             net = nets[letter]
             centre = bottom.y0 + bottom.height * (1 + 2 * slot) / 4
@@ -536,9 +536,9 @@ def _centre_exit(cell: Cell, place: Placement, frame: _Frame, spines: list, top:
     # stack centred in the gap and on the middle spine, equally far from the units above and below
     left_unit = frame.corner(0, frame.columns // 2 - 1)[0]
     right_unit = frame.corner(0, frame.columns // 2)[0]
-    spacing = rules.rules["metal3_wide_spacing"]
-    low = left_unit + max(dielectric.x1 + rules.rules["mim_to_metal3"], bottom.x1 + spacing)
-    high = right_unit + min(dielectric.x0 - rules.rules["mim_to_metal3"], bottom.x0 - spacing)
+    spacing = rules.rules["bottom_wide_spacing"]
+    low = left_unit + max(dielectric.x1 + rules.rules["mim_to_bottom_metal"], bottom.x1 + spacing)
+    high = right_unit + min(dielectric.x0 - rules.rules["mim_to_bottom_metal"], bottom.x0 - spacing)
     x = snap((low + high) / 2)
     spine = spines[len(spines) // 2]
     y = snap(spine.center[1])
@@ -547,6 +547,13 @@ def _centre_exit(cell: Cell, place: Placement, frame: _Frame, spines: list, top:
     straps.via_stack(cell, rules, x, y, "metal2", upper_plate, top, bare=(lower_plate,))
     landing = Box(snap(x - rising.size / 2 - rising.lower_margin), snap(y - rising.size / 2 - rising.lower_margin),
                   snap(x + rising.size / 2 + rising.lower_margin), snap(y + rising.size / 2 + rising.lower_margin))
+
+    # pin grown to the metal2 area
+    area = rules.wire("metal2").area
+    if landing.width * landing.height < area - 1e-9:
+        side = snap(math.sqrt(area) + rules.grid)
+        landing = Box(snap(x - side / 2), snap(y - side / 2), snap(x + side / 2), snap(y + side / 2))
+        cell.add_shape("metal2", landing, top)
     return {top: Shape("metal2", landing, top)}
 
 

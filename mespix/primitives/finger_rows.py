@@ -262,6 +262,12 @@ def draw(place: Placement, nets: dict | None = None, name: str = "rows", risers:
 
 
 def _stub(cell: Cell, kit, x: float, y: float, target: float, net: str) -> None:
+    via = kit.via("metal1", "metal2")
+    landing = kit.snap(via.size + 2 * via.upper_margin)
+
+    # Two landings closer than the metal2 space leave a notch between them, so such a
+    # short stub is drawn at their width.
+    width = landing if abs(target - y) - landing < kit.wire("metal2").spacing - 1e-9 else None
     straps.via_stack(cell, kit, x, y, "metal1", "metal2", net)
-    straps.vertical(cell, kit, "metal2", x, y, target, net)
+    straps.vertical(cell, kit, "metal2", x, y, target, net, width=width)
     straps.via_stack(cell, kit, x, target, "metal1", "metal2", net)

@@ -224,6 +224,13 @@ def _row(layout: Placement, roles: tuple, gate_up: bool, nets: dict, kit) -> _Ro
             shapes.append(shape)
             reach.append(shape)
 
+        # A narrow dummy's outer column and its landing can fall under the metal1 area,
+        # so the landing is widened away from the row.
+        landing = outer[side].grown(kit.via("metal1", "metal2").lower_margin)
+        pad = straps.widened_to_area(landing, kit.wire("metal1").area, left, kit.grid)
+        if pad != landing:
+            shapes.append(Shape("metal1", pad, nets[side]))
+
     # The main gate's pads go to one strap and the dummies' to the other. A pad left free is
     # grown away from its device to the metal1 minimum area.
     area = kit.wire("metal1").area

@@ -222,6 +222,7 @@ MOS_FIXED     = {"guard": 0, "m": 1}
 MIM_FIXED     = {"nx": 1, "ny": 1}
 MIM_SIDE      = 1.14     # MIM.a
 MIM_AREA      = 5625.0   # MIM.g
+MIM_TO_TOP    = 0.60     # TopMetal1 outside a MIM (MIM.e)
 DIODE_CONTACT = {"inset": 0.1, "pitch": 1.0}
 
 
@@ -320,9 +321,23 @@ def _mim(layout: db.Layout, kind: str, params: dict) -> tuple[db.Cell, dict]:
         raise WriterError(f"mim of {width} um by {side} um is over the kit's {MIM_AREA} um2 for one device")
     cell = pcell(layout, "cmim", {"w": length(width), "l": length(side)})
     cell.name = _name(KIT.device(kind), "w", width, "l", side)
-    bottom, top = (_boxes(_region(layout, cell, name)) for name in KIT.mim_plates)
-    return cell, {"bottom": [Shape(KIT.mim_plates[0], box) for box in bottom],
-                  "top": [Shape(KIT.mim_plates[1], box) for box in top]}
+    lower, upper = KIT.mim_plates
+    dielectric = _box(_region(layout, cell, "mim").bbox())
+    (plate,), (top,) = (_boxes(_region(layout, cell, name)) for name in KIT.mim_plates)
+
+    # The strip beside the MIM brings the bottom plate up to the top-plate layer, as the
+    # SKY130 generator's does, so that an array can tie a dummy's plates together there.
+    metal, rise = KIT.wire(upper), KIT.via(lower, upper)
+    span = max(metal.width, rise.size + 2 * rise.upper_margin)
+    x0 = KIT.snap(max(dielectric.x1 + MIM_TO_TOP, top.x1 + metal.spacing))
+    y0 = KIT.snap(dielectric.center[1] - span / 2)
+    strip = Box(x0, y0, round(x0 + span, 6), round(y0 + span, 6))
+    plate = Box(plate.x0, plate.y0, max(plate.x1, strip.x1), plate.y1)
+    _paint(layout, cell, lower, plate)
+    _paint(layout, cell, upper, strip)
+    for piece in cuts(strip.grown(-rise.upper_margin), lower, upper):
+        cell.shapes(_index(layout, CUTS[lower, upper])).insert(_dbox(piece))
+    return cell, {"bottom": [Shape(lower, plate), Shape(upper, strip)], "top": [Shape(upper, top)]}
 
 
 def _photodiode(layout: db.Layout, kind: str, params: dict) -> tuple[db.Cell, dict]:
