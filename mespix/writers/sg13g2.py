@@ -10,6 +10,7 @@ import math
 import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -114,7 +115,17 @@ def library() -> db.Library:
     for folder in reversed(folders):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The library writes each preprocessed PCell module to NAME_pre.py in the
+    # temporary folder and deletes it after loading, so two writers importing at
+    # once delete each other's files. Each import gets a folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="mespix-pycells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
     found = db.Library.library_by_name(LIBRARY)
     if found is None:
         raise WriterError(f"importing sg13g2_pycell_lib registered no library {LIBRARY}")

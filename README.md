@@ -10,9 +10,10 @@ The blocks built so far are listed in the following table.
 |---|---|---|---|---|
 | comparator | SKY130 | xschem/sky130/comparator.sch | mespix/blocks/comparator.py | signoff/comparator_sky130.toml |
 | primitive test structures | SKY130 | spice/sky130/*.spice | mespix/blocks/structures.py | signoff/primitives_sky130.toml |
+| primitive test structures and photodiode | SG13G2 | spice/sg13g2/*.spice | mespix/blocks/structures.py | signoff/primitives_sg13g2.toml |
 | PWM pixel | SKY130 | xschem/sky130/pixel_pwm.sch | mespix/blocks/pixel_pwm.py | signoff/pixel_pwm_sky130.toml |
 
-The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), the layout check of guard rings and supply ties (mespix/checks/guard_rings.py and continuity.py), the V_ref schedule (mespix/schedule.py, Section 5) and a layout picture rendered by KLayout in batch (mespix/picture.py, `make pictures`). The comparator draws its device rows with mespix/primitives/device_rows.py, and the comparator and the pixel join their devices to horizontal metal1 tracks through mespix/primitives/channel.py. The pixel's transmission gates are drawn by the switch primitive and do not use the device rows. The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
+The library holds a kit-neutral cell description (mespix/cell.py), the kit rule values and GDS layers (mespix/kits.py), the SKY130 writer, which renders a Magic Tcl script from a jinja2 template and runs batch Magic (mespix/writers/sky130.py), the SG13G2 writer, which places the kit's SG13_dev PCells with klayout.db and writes the GDS (mespix/writers/sg13g2.py), the primitives switch, unit-capacitor array, guard ring, matched pair and current mirror (mespix/primitives), the layout check of guard rings and supply ties (mespix/checks/guard_rings.py and continuity.py), the V_ref schedule (mespix/schedule.py, Section 5) and a layout picture rendered by KLayout in batch (mespix/picture.py, `make pictures`). The comparator draws its device rows with mespix/primitives/device_rows.py, and the comparator and the pixel join their devices to horizontal metal1 tracks through mespix/primitives/channel.py. The pixel's transmission gates are drawn by the switch primitive and do not use the device rows. The matched pair and the current mirror place single-finger devices in rows with dummies at both ends, drawn by one row module (mespix/primitives/finger_rows.py) that joins the fingers on metal1 tracks with metal2 stubs. The switch, the unit-capacitor array, the matched pair and the current mirror are each signed off as a test structure, and their datasheet is "Layout primitives, SKY130" (doc/primitives_sky130.rst). The unit-capacitor array can be drawn for placement over device rows: it then leaves the bottom plates to the block, gives a contact window on each unit, drops its top plates to metal2 in a widened centre gap, and checks that the block routes nothing in metal3 or metal4 under it outside those windows.
 
 The views of the comparator are listed in the following table. The datasheet, "Auto-zeroed comparator, SKY130" (doc/comparator_sky130.rst), gives its ports, sizes and characteristics at every corner.
 
@@ -156,7 +157,7 @@ Three studies of the pixel run outside CI, after `make views`, and each writes i
 | `make transfer` | the transfer bench (mespix.transfer) at tt, ss and ff, its report doc/pixel_pwm_transfer.rst and the plot of held code against photocurrent |
 | `make widths` | the pulse bench from 0.5 nA to 200 nA at tt, ss and ff, and the plot of pulse width against Eq. (1) |
 
-The project needs these tools on PATH: Magic, xschem, ngspice, netgen, OpenVAF and `signoff`, with the SKY130 kit under $PDK_ROOT. `signoff` is the project's sign-off. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which CI prints.
+The project needs these tools on PATH: Magic, xschem, ngspice, netgen, OpenVAF and `signoff`, with the SKY130 and SG13G2 kits under $PDK_ROOT (sky130A and ihp-sg13g2). The SG13G2 writer loads the kit's PCell library from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python into the klayout package of the virtual environment. xschem and ngspice on SG13G2 need PDK=ihp-sg13g2 set, because the kit's xschemrc and .spiceinit otherwise point at SKY130. `signoff` is the project's sign-off. The last line that it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which CI prints.
 
 ## 4. Results
 
@@ -216,6 +217,18 @@ The five test structures (pair_interdigitated, pair_centroid, mirror_1to4, capac
 | ratio error of mirror_1to4 (%) | -2.32 to 2.35 | -2.29 to 2.32 | -2.35 to 2.38 | nominal ratio 1.000 times the drawn 4, sigma 1.20 times gm/I times the threshold spread |
 
 "Layout primitives, SKY130" gives the sizes and the benches in Sections 2 to 4, and what was not run in Section 6.
+
+The same structures and a 9 um x 9 um photodiode are signed off on SG13G2 (SIGNOFF PASS) by `signoff run signoff/primitives_sg13g2.toml` on commit 71c693b on 2026-12-23, at tt (1.2 V), ss (1.08 V) and ff (1.32 V). That run took 82 s of user CPU on 8 cores. Its figures are given in the following table, with a hand check of each at tt against the kit's threshold mismatch of 3.9 mV um for sg13_lv_nmos or the kit's diode model.
+
+| figure | tt | ss | ff | hand check at tt |
+|---|---|---|---|---|
+| offset of pair_interdigitated, mean +/- 3 sigma of 40 samples (mV) | -6.24 to 7.06 | -6.25 to 7.07 | -6.24 to 7.05 | sigma 1.137 times the Pelgrom estimate of 1.95 mV |
+| offset of pair_centroid (mV) | -5.63 to 5.90 | -5.63 to 5.90 | -5.62 to 5.90 | sigma 0.985 times the same estimate |
+| ratio error of mirror_1to4 (%) | -2.59 to 2.79 | -2.55 to 2.74 | -2.63 to 2.83 | nominal ratio 1.000 times the drawn 4, sigma 0.995 times gm/I times the threshold spread |
+| photodiode capacitance (fF) | 65.3 | 65.3 | 65.3 | 1.033 times the model's junction charge |
+| photodiode leakage, mean of 0.9 V and 0.4 V (pA) | 59.4 | 59.4 | 59.4 | 1.000 times the model's soft-breakdown current at 0.9 V |
+
+"Layout primitives, SG13G2" (doc/primitives_sg13g2.rst) gives the writer, the structures with a picture of each, their figures and what was not run.
 
 ### 4.2 PWM pixel
 
