@@ -34,6 +34,18 @@ SIZES = {
         "unit":        (3.0, 3.0),
         "units":       4,
     },
+    "sg13g2": {
+        "input_n":     (1.0, 0.3),
+        "source_p":    (0.3, 1.0),
+        "switch":      (0.6, 0.25),
+        "nor_input_n": (1.0, 0.3),
+        "nor_phase_n": (0.3, 0.13),
+        "nor_phase_p": (1.2, 0.13),
+        "output_n":    (0.3, 0.13),
+        "output_p":    (0.6, 0.13),
+        "unit":        (3.5, 3.5),
+        "units":       4,
+    },
 }
 
 # Each row lists its devices left to right as (name, size, left column, right column, gate).
