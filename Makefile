@@ -42,12 +42,13 @@ netlists: $(VENV)/done
 	for schematic in comparator pixel_pwm; do \
 	  $(PYTHON) -m mespix netlist xschem/$(KIT)/$$schematic.sch --kit $(KIT) --out build/xschem || exit 1; \
 	done
+	$(PYTHON) -m mespix netlist xschem/sg13g2/comparator.sch --kit sg13g2 --out build/xschem_sg13g2
 
 layouts: $(VENV)/done
 	for block in $(BLOCKS); do \
 	  $(PYTHON) -m mespix layout $$block --kit $(KIT) --out build/$(KIT) || exit 1; \
 	done
-	for block in $(STRUCTURES_SG13G2); do \
+	for block in comparator $(STRUCTURES_SG13G2); do \
 	  $(PYTHON) -m mespix layout $$block --kit sg13g2 --out build/sg13g2 || exit 1; \
 	done
 
@@ -78,6 +79,8 @@ rings: $(VENV)/done
 	@status=0; \
 	$(PYTHON) -m mespix rings build/$(KIT)/comparator.gds build/xschem/comparator.spice --kit $(KIT) || status=1; \
 	$(PYTHON) -m mespix rings build/$(KIT)/pixel_pwm.gds build/xschem/pixel_pwm.spice --kit $(KIT) --cell pixel_pwm --rings 2 || status=1; \
+	$(PYTHON) -m mespix rings build/sg13g2/comparator.gds build/xschem_sg13g2/comparator.spice --kit sg13g2 \
+	  || status=1; \
 	for block in $(ACTIVE_SG13G2); do \
 	  $(PYTHON) -m mespix rings build/sg13g2/$$block.gds spice/sg13g2/$$block.spice --kit sg13g2 --cell $$block \
 	    || status=1; \

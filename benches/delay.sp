@@ -3,16 +3,12 @@ comparator delay testbench
 * delay.sp                         decision delay for a 1 V/us input
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 ibias=3u
-.param vref=0.6 vreset=1.4 vline=0.9 vfunc=0.9 vlow=0.2
+* The supply, the levels and the kit's constants come from the kit's file,
+* which the configuration includes ahead of the deck.
+
+.param ibias=3u
 .param taz=1u tedge=10n tstep=100n slope=1/1u
 .param slow=1m/1u near=20m
-
-* sample switch SW, the switch primitive's transmission gate at NMOS
-* 0.84/0.15 and PMOS 1.68/0.15 with half-size dummies; out drives the NMOS
-* main device and the PMOS dummies, out_b the other three
-.param sw_wn=0.84 sw_wp=1.68 sw_l=0.15
-.param sw_dn={max(sw_wn/2, 0.42)} sw_dp={max(sw_wp/2, 0.42)}
 
 * frame timing
 .param tend={taz+tedge}
@@ -31,18 +27,19 @@ xdut  vin      vramp az az_b out      out_b      vbias vdd vss comparator
 xslow vin_slow vramp az az_b out_slow out_b_slow vbias_slow vdd_slow vss comparator
 
 * bias generators, outside the block, one for each comparator
-* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
-* vbias a fixed voltage below vdd. Its own supply source carries vdd's
+* The kit's diode-connected PMOS of the sources' size, fed by an ideal sink,
+* holds vbias a fixed voltage below vdd. Its own supply source carries vdd's
 * waveform, so that its current is not counted as the comparator's. Each
 * comparator has its own, because a decision kicks vbias through the
 * sources' gate overlap.
 vvdd_bias vdd_bias 0 {vdd}
-xbias      vbias      vbias      vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xbias      vbias      vdd_bias bias_generator
 ibias      vbias      0 {ibias}
-xbias_slow vbias_slow vbias_slow vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xbias_slow vbias_slow vdd_bias bias_generator
 ibias_slow vbias_slow 0 {ibias}
 
 * supplies and lines
+* vramp stays at vline, and vfunc holds both sides of the sample switch.
 vvdd      vdd      0 {vdd}
 vvdd_slow vdd_slow 0 {vdd}
 vvss   vss   0 0
@@ -53,44 +50,36 @@ vvfunc vfunc 0 {vfunc}
 vaz   az   0 pwl(0 {vdd} {taz} {vdd} {tend} 0)
 vaz_b az_b 0 pwl(0 0 {taz} 0 {tend} {vdd})
 
-* input: V_ref during auto-zero, then V_reset, then 1 V/us through V_ref
+* input
+* vin rests at vref during auto-zero, so vref is the trip point. It then
+* steps to vreset and falls at slope through vref to vlow.
 vvin      vin      0 pwl(0 {vref} {tend+0.2u} {vref} {tend+0.2u+tstep} {vreset} {tfall} {vreset} {tlow} {vlow})
 vvin_slow vin_slow 0 pwl(0 {vref} {tend+0.2u} {vref} {tend+0.2u+tstep} {vreset} {tfall} {vreset} {tnear} {vref+near}
 + {tslow} {vref-near})
 
-* load of out and out_b, on both comparators
-xswn   vfunc out   vfunc vss sky130_fd_pr__nfet_01v8 w={sw_wn} l={sw_l}
-xswnda vfunc out_b vfunc vss sky130_fd_pr__nfet_01v8 w={sw_dn} l={sw_l}
-xswndb vfunc out_b vfunc vss sky130_fd_pr__nfet_01v8 w={sw_dn} l={sw_l}
-xswp   vfunc out_b vfunc vdd sky130_fd_pr__pfet_01v8 w={sw_wp} l={sw_l}
-xswpda vfunc out   vfunc vdd sky130_fd_pr__pfet_01v8 w={sw_dp} l={sw_l}
-xswpdb vfunc out   vfunc vdd sky130_fd_pr__pfet_01v8 w={sw_dp} l={sw_l}
-xsln   vfunc out_slow   vfunc vss sky130_fd_pr__nfet_01v8 w={sw_wn} l={sw_l}
-xslnda vfunc out_b_slow vfunc vss sky130_fd_pr__nfet_01v8 w={sw_dn} l={sw_l}
-xslndb vfunc out_b_slow vfunc vss sky130_fd_pr__nfet_01v8 w={sw_dn} l={sw_l}
-xslp   vfunc out_b_slow vfunc vdd_slow sky130_fd_pr__pfet_01v8 w={sw_wp} l={sw_l}
-xslpda vfunc out_slow   vfunc vdd_slow sky130_fd_pr__pfet_01v8 w={sw_dp} l={sw_l}
-xslpdb vfunc out_slow   vfunc vdd_slow sky130_fd_pr__pfet_01v8 w={sw_dp} l={sw_l}
+* load of out and out_b, the pixel's sample switch, on both comparators
+xload      vfunc out      out_b      vdd      vss switch_load
+xload_slow vfunc out_slow out_b_slow vdd_slow vss switch_load
 
 * capacitance of y and out for the hand check
 * Each is its devices' part, from the kit's model values, plus the wiring
 * read from the extraction at tt, which follows the layout and is read
 * again when it changes. Junctions are taken at 0.7 of their zero-bias
 * value, and the gates in saturation at 2/3 W L C_ox plus both overlaps.
-* y: M6's gate 2.7 fF, junctions of M1, M2, M3 and M5 2.5 fF, overlaps of
-* M1, M3 and M5 0.7 fF, wiring 7.3 fF.
-* out: gates of M10, M11 and the sample switch's three devices on out
-* 5.6 fF, junctions of M6, M7 and M8 1.1 fF, overlaps of M6 and M7 0.4 fF,
-* wiring 10.7 fF.
-.param c_y=13.2f c_out=17.8f
+* The devices on y are M6's gate, the junctions of M1, M2, M3 and M5 and
+* the overlaps of M1, M3 and M5. Those on out are the gates of M10, M11 and
+* the sample switch's three devices on out, the junctions of M6, M7 and M8
+* and the overlaps of M6 and M7.
+.param c_y={c_y_devices+c_y_wiring}
+.param c_out={c_out_devices+c_out_wiring}
 
-* replicas of M1 for its g_m, each tied at its gate and drain and fed from the
-* generator at the bias current and at 1.1 times it
-vvdd_gm vdd_gm 0 {vdd}
-xgm_low   gm_low  gm_low  vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3
-xgm_high  gm_high gm_high vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3
-igm_low   vdd_gm gm_low  {ibias}
-igm_high  vdd_gm gm_high {1.1*ibias}
+* replicas of M1 for its g_m, each tied at its gate and drain and fed from
+* its own supply at the bias current and at 1.1 times it
+vvdd_gm  vdd_gm  0 {vdd}
+xgm_low  gm_low  vss input_replica
+xgm_high gm_high vss input_replica
+igm_low  vdd_gm  gm_low  {ibias}
+igm_high vdd_gm  gm_high {1.1*ibias}
 
 .tran 1n {tslow} 0 2n
 

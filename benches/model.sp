@@ -3,9 +3,11 @@ comparator model comparison testbench
 * model.sp                         Verilog-A model against the transistor level
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 hold=150u ibias=3u
-.param vref=0.6 vreset=1.4 vlow=0.2 vline=0.9 dramp=-100m
-.param dbias=-10m bias_trip=5m
+* The supply, the levels and the kit's constants come from the kit's file,
+* which the configuration includes ahead of the deck.
+
+.param hold=150u ibias=3u
+.param dramp=-100m dbias=-10m
 .param taz=1u tedge=10n tstep=100n
 .param fast=10m/1u slow=1m/1u near=20m
 .param tframe={hold+100u}
@@ -39,15 +41,18 @@ comparator model comparison testbench
 xdut   vin vramp az az_b out       out_b       vbias vdd vss comparator
 nmodel vin vramp az az_b out_model out_b_model vbias vdd vss comparator_model
 
-.model comparator_model comparator
+* model_bias_ratio is the trip shift on vin per volt of rise of vdd - vbias,
+* model_delay the decision delay for vin falling at 1 V/us and model_c_vin
+* the load on vin.
+.model comparator_model comparator bias_ratio={model_bias_ratio} delay={model_delay} c_vin={model_c_vin}
 
 * bias generator, outside the block
-* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
-* vbias a fixed voltage below vdd. Its own supply source carries vdd's
+* The kit's diode-connected PMOS of the sources' size, fed by an ideal sink,
+* holds vbias a fixed voltage below vdd. Its own supply source carries vdd's
 * waveform, so that its current is not counted as the comparator's. The
 * step source carries no current, so it moves vbias by exactly dbias.
 vvdd_bias  vdd_bias 0         {vdd}
-xbias      bias_gen bias_gen  vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xbias      bias_gen vdd_bias  bias_generator
 ibias      bias_gen 0         {ibias}
 vbias_step vbias    bias_gen  pwl(0 0 {tbias} 0 {tbias+tstep} {dbias})
 
@@ -64,12 +69,15 @@ vaz_b az_b 0 pwl(0 0 {taz} 0 {tend1} {vdd}
 +                 {2*tframe-tedge} {vdd} {2*tframe} 0 {tend3-tedge} 0 {tend3} {vdd})
 
 * reference line, stepped in the second frame and restored for the third
+* vramp rests at vline.
 vvramp vramp 0 pwl(0 {vline} {tramp} {vline} {tramp+tstep} {vline+dramp}
 +                  {2*tframe-2u} {vline+dramp} {2*tframe-2u+tstep} {vline})
 
 * falling frames at a fixed vramp, after the vramp step and after the vbias step
-* The ramp slows to 1 mV/us for the last 20 mV before each trip point so
-* that the delays of the two comparators add little to the crossing.
+* vin rests at vref during auto-zero, so vref is the stored trip point, and
+* each frame falls from vreset to vlow. The ramp slows to 1 mV/us for the
+* last 20 mV before each trip point so that the delays of the two
+* comparators add little to the crossing.
 vvin vin 0 pwl(
 + 0                     {vref}
 + {tend1+0.2u}          {vref}

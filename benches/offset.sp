@@ -3,8 +3,10 @@ comparator offset testbench
 * offset.sp                        residual offset after auto-zero
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 hold=150u ibias=3u
-.param vref=0.6 vreset=1.4 vmin=0.4 vline=0.9
+* The supply, the levels and the kit's constants come from the kit's file,
+* which the configuration includes ahead of the deck.
+
+.param hold=150u ibias=3u
 .param taz=1u tedge=10n tstep=100n
 .param fast=10m/1u slow=1m/1u near=20m
 .param tframe={hold+40u}
@@ -20,9 +22,10 @@ comparator offset testbench
 .param tcross4={tend4+hold}
 
 * approach to the crossing
-* A hold shorter than the whole approach (about 98 us) starts it nearer V_ref,
-* first shortening the fast part to one step time and then the slow part.
-* From 98.4 us up the stimulus is the same for every hold.
+* The falling approach takes (vreset - vref - near) / fast + near / slow. A
+* hold shorter than that plus 0.4 us starts it nearer V_ref, first shortening
+* the fast part to one step time and then the slow part. For longer holds the
+* stimulus is the same for every hold.
 .param room={hold-0.4u}
 .param nearby={min(near, slow*(room-tstep))}
 .param tnear={nearby/slow}
@@ -44,14 +47,15 @@ comparator offset testbench
 xdut vin vramp az az_b out out_b vbias vdd vss comparator
 
 * bias generator, outside the block
-* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
-* vbias a fixed voltage below vdd. Its own supply source carries vdd's
+* The kit's diode-connected PMOS of the sources' size, fed by an ideal sink,
+* holds vbias a fixed voltage below vdd. Its own supply source carries vdd's
 * waveform, so that its current is not counted as the comparator's.
 vvdd_bias vdd_bias 0 {vdd}
-xbias     vbias    vbias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xbias     vbias    vdd_bias bias_generator
 ibias     vbias    0 {ibias}
 
 * supplies and reference line
+* vramp stays at vline.
 vvdd   vdd   0 {vdd}
 vvss   vss   0 0
 vvramp vramp 0 {vline}
@@ -65,6 +69,8 @@ vaz_b az_b 0 pwl(0 0 {taz} 0 {tend1} {vdd} {tframe-tedge} {vdd} {tframe} 0 {tend
 + {3*tframe-tedge} {vdd} {3*tframe} 0 {tend4-tedge} 0 {tend4} {vdd})
 
 * falling frame, rising frame, then the step frames
+* vin rests at vref during auto-zero, so vref is the stored trip point. The
+* falling frame starts from vreset and the rising frame from vmin.
 * The ramp slows to 1 mV/us for the last 20 mV before V_ref so that the
 * comparator delay adds little to the crossing.
 vvin vin 0 pwl(

@@ -3,11 +3,13 @@ comparator charge hand check testbench
 * offset_charge.sp                 known charge on x against Q / C_IN
 * ----------------------------------------------------------------------
 
-.param vdd=1.8 hold=150u ibias=3u
-.param vref=0.6 vreset=1.4 vline=0.9
+* The supply, the levels and the kit's constants come from the kit's file,
+* which the configuration includes ahead of the deck.
+
+.param hold=150u ibias=3u
 .param taz=1u tedge=10n tstep=100n
 .param fast=10m/1u slow=1m/1u near=20m
-.param cq=1f dvq=0.32 units=4 unit=3
+.param cq=1f dvq=0.32
 
 * frame timing
 .param tend1={taz+tedge}
@@ -16,9 +18,11 @@ comparator charge hand check testbench
 .param tnear={near/slow}
 .param tfar={(vreset-vref-near)/fast}
 
-* C_IN is taken from the kit's MiM parameters (area and edge growth dw)
-* so that the expected shift follows the capacitor corner.
-.param cunit={sw_cap_mim_ca*(unit+sw_cap_mim_dw*1e6)*(unit+sw_cap_mim_dw*1e6)}
+* unit capacitance
+* C_IN holds units squares of side unit um. The model widens each side by
+* mim_grow() um and counts mim_area() F/um2 and mim_edge F/um of perimeter.
+.param side={unit+mim_grow()}
+.param cunit={mim_area()*side*side+mim_edge*4*side}
 
 .csparam tstart = {tend1+2u+tstep}
 .csparam half   = {vdd/2}
@@ -31,14 +35,15 @@ comparator charge hand check testbench
 xdut vin vramp az az_b out out_b vbias vdd vss comparator
 
 * bias generator, outside the block
-* A diode-connected PMOS of the sources' size, fed by an ideal sink, holds
-* vbias a fixed voltage below vdd. Its own supply source carries vdd's
+* The kit's diode-connected PMOS of the sources' size, fed by an ideal sink,
+* holds vbias a fixed voltage below vdd. Its own supply source carries vdd's
 * waveform, so that its current is not counted as the comparator's.
 vvdd_bias vdd_bias 0 {vdd}
-xbias     vbias    vbias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xbias     vbias    vdd_bias bias_generator
 ibias     vbias    0 {ibias}
 
 * supplies and reference line
+* vramp stays at vline.
 vvdd   vdd   0 {vdd}
 vvss   vss   0 0
 vvramp vramp 0 {vline}
@@ -48,6 +53,8 @@ vaz   az   0 pwl(0 {vdd} {taz} {vdd} {tend1} 0)
 vaz_b az_b 0 pwl(0 0 {taz} 0 {tend1} {vdd})
 
 * falling frame
+* vin rests at vref during auto-zero, so vref is the stored trip point, and
+* the frame starts from vreset.
 vvin vin 0 pwl(
 + 0                     {vref}
 + {tend1+0.2u}          {vref}

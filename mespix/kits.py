@@ -52,6 +52,7 @@ class Kit:
     tap_path: tuple = ()       # layers between a tap or diffusion contact and metal1
     mim_plates: tuple = ()     # bottom and top plate layers of the MiM capacitor
     layer_properties: str = "" # KLayout layer colours, under PDK_ROOT
+    magic_rc: str = ""         # Magic start-up file of the kit, under PDK_ROOT
 
     def wire(self, layer: str) -> Wire:
         try:
@@ -125,6 +126,7 @@ SKY130 = Kit(
         "mim_plate_spacing":   1.48,
         "mim_to_bottom_metal": 1.34,
         "mim_to_bottom_via":   0.1,
+        "mim_to_top_metal":    0.0,      # the rules set no metal4 to capm space
         "bottom_wide_spacing": 0.4,      # beside metal3 wider than 3 um (met3.3d)
         "tap_width":           0.15,     # diff and tap (difftap.1)
     },
@@ -162,6 +164,7 @@ SKY130 = Kit(
     tap_path=("li",),
     mim_plates=("metal3", "metal4"),
     layer_properties="sky130A/libs.tech/klayout/tech/sky130A.lyp",
+    magic_rc="sky130A/libs.tech/magic/sky130A.magicrc",
 )
 
 
@@ -218,6 +221,7 @@ SG13G2 = Kit(
         "mim_plate_spacing":   0.60,     # MIM.b
         "mim_to_bottom_metal": 0.81,     # Metal5 beyond the MIM (MIM.c) and the Metal5 space (Mn.b)
         "mim_to_bottom_via":   0.0,      # the rules set no MIM to Via4 space
+        "mim_to_top_metal":    0.60,     # TopMetal1 outside a MIM (MIM.e)
         "bottom_wide_spacing": 0.60,     # beside Metal5 wider than 10 um (Mn.f)
         "tap_width":           0.15,     # Act.a
     },
@@ -270,6 +274,7 @@ SG13G2 = Kit(
     tap_path=(),
     mim_plates=("metal5", "topmetal1"),
     layer_properties="ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp",
+    magic_rc="ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc",
 )
 
 

@@ -333,6 +333,26 @@ def test_rules_are_read_by_their_kit_neutral_names():
     assert pins["x"].box.width * pins["x"].box.height >= kits.SG13G2.wire("metal2").area
 
 
+@pytest.mark.parametrize("side", [3.5, 4.0, 5.0])
+def test_top_plate_metal_keeps_its_spaces_on_larger_units(side):
+    kit = kits.SG13G2
+    top_metal, keepout = kit.wire("topmetal1"), kit.rules["mim_to_top_metal"]
+    place = ca.placement({"A": 4, "B": 4})
+    cell, _ = ca.draw(place, NETS, width=side, length=side, kit="sg13g2", bottom_routing="drops", top_exit="centre")
+    step = ca.pitch("sg13g2", side, side)
+    dielectrics = [sg13g2.mim_plate(device.params).moved(device.x, device.y) for device in cell.devices]
+    spines = [shape.box for shape in cell.shapes if shape.layer == "topmetal1" and shape.box.width > step.x]
+    assert spines
+    for spine in spines:
+        for plate in dielectrics:
+            if plate.x0 < spine.x1 and spine.x0 < plate.x1:
+                assert max(plate.y0 - spine.y1, spine.y0 - plate.y1) >= keepout - 1e-9
+
+    # the dummies' top plates of neighbouring rows
+    unit = sg13g2.footprint("mim", {"w": side, "l": side, "nx": 1, "ny": 1}).pin("top").box
+    assert step.y - unit.height >= top_metal.spacing - 1e-9
+
+
 # ----------------------------------------------------------------------
 # Bad options
 # ----------------------------------------------------------------------

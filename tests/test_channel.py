@@ -8,7 +8,7 @@ import pytest
 
 from mespix.cell import Box, Cell
 from mespix.kits import get_kit
-from mespix.primitives.channel import Channel, ChannelError
+from mespix.primitives.channel import Channel, ChannelError, riser_pitch, track_pitch
 
 KIT = get_kit("sky130")
 LANDING = 0.32
@@ -91,3 +91,31 @@ def test_garbled_slot_fails(slot):
         channel.y(slot)
     with pytest.raises(ChannelError, match="the channel has slots 0 to 1"):
         channel.join(slot, 0.0)
+
+
+# ----------------------------------------------------------------------
+# Pitches and short stubs
+# ----------------------------------------------------------------------
+
+def test_pitches_are_the_sky130_values_on_sky130():
+    assert (track_pitch(KIT), riser_pitch(KIT)) == (0.5, 0.6)
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_pitches_keep_the_landings_apart(name):
+    kit = get_kit(name)
+    via = kit.via("metal1", "metal2")
+    lower, upper = via.size + 2 * via.lower_margin, via.size + 2 * via.upper_margin
+    assert track_pitch(kit) >= lower + kit.wire("metal1").spacing - 1e-9
+    assert track_pitch(kit) >= upper + kit.wire("metal2").spacing - 1e-9
+    assert riser_pitch(kit) >= upper + kit.wire("metal2").spacing - 1e-9
+    Channel(kit, ["a", "b"], 0.0, track_pitch(kit))
+
+
+@pytest.mark.parametrize("start, landed, width", [(0.45, True, 0.29), (0.45, False, 0.2), (0.7, True, 0.2),
+                                                  (0.25, True, 0.2)])
+def test_short_landed_stub_takes_the_landing_width(start, landed, width):
+    cell = Cell("channel")
+    Channel(get_kit("sg13g2"), ["a"], 0.0, 0.5).stub(cell, "a", 1.0, start, landed=landed)
+    (stub,) = [shape.box for shape in cell.shapes if shape.layer == "metal2"]
+    assert stub.width == pytest.approx(width)

@@ -5,14 +5,16 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from mespix import xschem
+from mespix.__main__ import main
 from mespix.blocks import comparator
 from mespix.cell import Box, Cell
 from mespix.kits import get_kit
 from mespix.primitives import guard_ring
-from mespix.writers import sky130
+from mespix.writers import sg13g2, sky130
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem/sky130/comparator.sch"
@@ -160,3 +162,102 @@ def test_drop_fails_without_room():
     routing.add_shape("metal2", Box(10.63, 0.0, 10.77, 20.0), "az")
     with pytest.raises(ValueError, match="no room for the vin contact"):
         comparator._drop(routing, get_kit("sky130"), WINDOW, 6.0, "vin", HALF)
+
+
+def test_drop_keeps_off_its_track_for_the_metal2_area():
+    x, y = comparator._drop(Cell("routing"), get_kit("sg13g2"), WINDOW, 6.0, "vin", 0.145, 0.21)
+    assert (x, y) == (10.5, pytest.approx(6.21))
+    with pytest.raises(comparator.NoRoom, match="0.21 um off its track"):
+        comparator._drop(Cell("routing"), get_kit("sg13g2"), Box(10.0, 5.8, 11.0, 6.2), 6.0, "vin", 0.145, 0.21)
+
+
+# ----------------------------------------------------------------------
+# SG13G2
+# ----------------------------------------------------------------------
+
+# (name, drain, gate, source, body, kind, size) of the circuit, for the layout check
+CIRCUIT = [
+    ("M1", "y", "x", "vss", "vss", "nmos", "input_n"),
+    ("M2", "y", "vbias", "vdd", "vdd", "pmos", "source_p"),
+    ("M3", "y", "az", "x", "vss", "nmos", "switch"),
+    ("M6", "out", "y", "vss", "vss", "nmos", "nor_input_n"),
+    ("M7", "out", "az", "vss", "vss", "nmos", "nor_phase_n"),
+    ("M8", "out", "vbias", "n1", "vdd", "pmos", "source_p"),
+    ("M9", "n1", "az", "vdd", "vdd", "pmos", "nor_phase_p"),
+    ("M10", "out_b", "out", "vss", "vss", "nmos", "output_n"),
+    ("M11", "out_b", "out", "vdd", "vdd", "pmos", "output_p"),
+]
+
+
+@pytest.fixture(scope="module")
+def sg13g2_cell():
+    return comparator.build("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def sg13g2_views(tmp_path_factory, sg13g2_cell):
+    """The written GDS and a netlist of the circuit at the SG13G2 sizes."""
+    folder = tmp_path_factory.mktemp("comparator_sg13g2")
+    sizes = comparator.SIZES["sg13g2"]
+    lines = ["* comparator at the SG13G2 sizes", f".subckt comparator {' '.join(comparator.PORTS)}"]
+    w, l = sizes["unit"]
+    for index in range(1, 2 * sizes["units"] + 1):
+        lines.append(f"XC{index} x {'vin' if index <= sizes['units'] else 'vramp'} cap_cmim w={w}u l={l}u")
+    for name, drain, gate, source, body, kind, size in CIRCUIT:
+        w, l = sizes[size]
+        lines.append(f"X{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={w}u l={l}u ng=1")
+    w, l = sizes["switch"]
+    for name, side in (("M4", "x"), ("M5", "y")):
+        lines.append(f"X{name} {side} az_b {side} vss sg13_lv_nmos w={max(w / 2, 0.15):g}u l={l}u ng=1")
+    netlist = folder / "comparator.spice"
+    netlist.write_text("\n".join(lines + [".ends", ""]))
+    return sg13g2.write(sg13g2_cell, folder)["gds"], netlist
+
+
+def test_sg13g2_comparator_holds_its_devices(sg13g2_cell):
+    sizes = comparator.SIZES["sg13g2"]
+    transistors = [device for device in sg13g2_cell.devices if device.kind in ("nfet", "pfet")]
+    assert sorted(device.name for device in transistors) == sorted(f"M{index}" for index in range(1, 12))
+    assert all(device.params["guard"] == 0 for device in transistors)
+    units = [device for device in sg13g2_cell.devices if device.kind == "mim"]
+    active = [device for device in units if device.nets["bottom"] in ("vin", "vramp")]
+    dummies = [device for device in units if device not in active]
+    assert len(active) == 2 * sizes["units"] == 8
+    assert len(dummies) == 16 and all(set(device.nets.values()) == {"vss"} for device in dummies)
+    assert all((device.params["w"], device.params["l"]) == sizes["unit"] for device in units)
+
+
+def test_sg13g2_ports_are_labelled_on_the_kits_layers(sg13g2_cell, sg13g2_views):
+    kit = get_kit("sg13g2")
+    assert sg13g2_cell.ports() == comparator.PORTS
+    layers = {label.net: label.layer for label in sg13g2_cell.labels if label.port is not None}
+    assert layers["vss"] == kit.mim_plates[0]
+    assert all(layer in kit.layers.texts for layer in layers.values())
+
+    # each port's text on the label datatype of its layer
+    layout = db.Layout()
+    layout.read(str(sg13g2_views[0]))
+    top = layout.cell("comparator")
+    for net, layer in layers.items():
+        texts = top.shapes(layout.layer(*kit.layers.texts[layer][0])).each()
+        assert net in {shape.text_string for shape in texts if shape.is_text()}, net
+
+
+@pytest.mark.parametrize("changes", [
+    {"input_n": (1.0, 1.0), "source_p": (0.3, 2.0), "nor_input_n": (1.0, 1.0), "switch": (0.6, 0.13)},
+    {"input_n": (2.0, 0.5), "source_p": (1.0, 2.0), "switch": (1.2, 0.5), "nor_phase_p": (2.4, 0.13)},
+    {"switch": (0.3, 0.25), "unit": (4.5, 4.5)},
+])
+def test_sg13g2_comparator_builds_for_other_sizes(monkeypatch, changes):
+    monkeypatch.setitem(comparator.SIZES, "sg13g2", comparator.SIZES["sg13g2"] | changes)
+    cell = comparator.build("sg13g2")
+    assert len([device for device in cell.devices if device.kind in ("nfet", "pfet")]) == 11
+    assert cell.ports() == comparator.PORTS
+
+
+def test_sg13g2_rings_pass_the_layout_check(sg13g2_views, capsys):
+    gds, netlist = sg13g2_views
+    assert main(["rings", str(gds), str(netlist), "--kit", "sg13g2"]) == 0
+    out = capsys.readouterr().out
+    assert "around 7 of 7 NMOS channels" in out and "around 4 of 4 PMOS channels" in out
+    assert "16 dummy MiMs on vss, each through metal alone" in out

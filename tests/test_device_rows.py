@@ -4,6 +4,7 @@
 
 import pytest
 
+from mespix.cell import Box
 from mespix.kits import get_kit
 from mespix.primitives import device_rows
 from mespix.primitives.device_rows import DEVICE_GAP, GATE_INSET, SIDE_VIA, Switch
@@ -75,3 +76,15 @@ def test_sizes_under_the_kit_minimum_fail(size, fails):
 def test_garbled_rows_fail(kind, entries, sizes, towards_channel, direct, message):
     with pytest.raises(ValueError, match=message):
         device_rows.draw(KIT, kind, entries, sizes, towards_channel, direct=direct)
+
+
+def test_narrow_device_landings_hold_the_metal1_area():
+    kit = get_kit("sg13g2")
+    via = kit.via("metal1", "metal2")
+    row = device_rows.draw(kit, "nfet", [("MA", "narrow", "a", "vss", "g")], {"narrow": (0.3, 0.13)}, +1)
+    pads = [shape.box for shape in row.cell.shapes if shape.layer == "metal1"]
+    for contact in row.cell.contacts:
+        grown = contact.box.grown(via.lower_margin)
+        landing = Box(*(kit.snap(value) for value in (grown.x0, grown.y0, grown.x1, grown.y1)))
+        assert any(pad.contains(landing) and pad.width * pad.height >= kit.wire("metal1").area - 1e-9
+                   for pad in pads) or landing.width * landing.height >= kit.wire("metal1").area, landing

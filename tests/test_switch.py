@@ -135,3 +135,15 @@ def test_small_landings_hold_the_metal1_area():
     assert len(landings) == 4
     for landing in landings:
         assert any(pad.contains(landing) and pad.width * pad.height >= area - 1e-9 for pad in pads), landing
+
+
+def test_bridges_span_their_landings_beside_the_narrowest_dummies():
+    kit = get_kit("sg13g2")
+    via = kit.via("metal1", "metal2")
+    layout = switch.placement("nmos", 0.3, 0.25, kit="sg13g2")
+    assert {part.w for part in layout.dummies()} == {kit.rules["min_width_nfet"]}
+    cell = switch.draw(layout).cell
+    pads = [shape.box.grown(1e-6) for shape in cell.shapes if shape.layer == "metal1"]
+    for contact in cell.contacts:
+        landing = contact.box.grown(via.lower_margin)
+        assert any(pad.contains(landing) for pad in pads), landing

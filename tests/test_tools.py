@@ -2,6 +2,8 @@
 # test_tools.py                    kits and tool runs that must fail
 # ----------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from mespix import magic, xschem
@@ -94,3 +96,34 @@ def test_xschem_unknown_kit(tmp_path):
     schematic.write_text("")
     with pytest.raises(magic.ToolFailed, match="nokit"):
         xschem.netlist(schematic, tmp_path, kit="nokit")
+
+
+# ----------------------------------------------------------------------
+# LEF from a GDS
+# ----------------------------------------------------------------------
+
+def test_lef_of_an_sg13g2_structure_keeps_its_ports(tmp_path):
+    from mespix.blocks import structures
+    from mespix.writers import sg13g2
+
+    cell = structures.switch_az("sg13g2")
+    gds = sg13g2.write(cell, tmp_path)["gds"]
+    text = magic.write_lef(gds, cell, tmp_path, "sg13g2", "mespix.writers.sg13g2").read_text()
+    pins = re.findall(r"(?m)^  PIN (\w+)$", text)
+    assert pins == ["a", "b", "phase", "complement", "vss"]
+    assert re.search(r"PIN vss\n\s+DIRECTION INOUT ;\n\s+USE GROUND ;", text)
+    assert "LAYER Metal1 ;" in text and text.startswith("# switch_az.lef written by Magic")
+
+
+def test_lef_of_a_cell_without_ports_fails(tmp_path):
+    from mespix.cell import Cell
+
+    with pytest.raises(magic.ToolFailed, match="labels no port"):
+        magic.write_lef(tmp_path / "none.gds", Cell("bare"), tmp_path, "sg13g2", "a test")
+
+
+def test_magic_for_an_unknown_kit_fails(tmp_path):
+    script = tmp_path / "empty.tcl"
+    script.write_text("quit -noprompt\n")
+    with pytest.raises(Exception, match="nokit"):
+        magic.run_script(script, tmp_path, [], kit="nokit")

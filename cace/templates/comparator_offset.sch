@@ -8,9 +8,10 @@ K {}
 V {}
 S {}
 E {}
-C {devices/code_shown.sym} 0 0 0 0 {name=setup only_toplevel=true value="* models and extracted netlist
+C {devices/code_shown.sym} 0 0 0 0 {name=setup only_toplevel=true value="* models, extracted netlist, bench devices and levels
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
-.include CACE\{root\}/build/extracted/comparator.spice"}
+.include CACE\{root\}/build/extracted/comparator.spice
+.include CACE\{root\}/benches/sky130/kit.sp"}
 C {devices/code_shown.sym} 0 200 0 0 {name=bench only_toplevel=true value="tcleval(* offset bench, read from its own deck at netlisting, without the title line and .end
 * xschem writes ? in place of a deck that it cannot read, which ngspice reports
 * as a warning and offset_figures.py turns into an error.

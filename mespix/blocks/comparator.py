@@ -5,11 +5,13 @@
 
 from __future__ import annotations
 
+import math
+
 from mespix import straps
 from mespix.cell import Box, Cell
 from mespix.kits import get_kit
 from mespix.primitives import capacitor_array, device_rows, guard_ring
-from mespix.primitives.channel import RISER_PITCH, TRACK_PITCH, Channel
+from mespix.primitives.channel import Channel, riser_pitch, track_pitch
 from mespix.writers import for_kit
 
 PORTS = ["vin", "vramp", "az", "az_b", "out", "out_b", "vbias", "vdd", "vss"]
@@ -94,7 +96,10 @@ NORTH = ["vin", "out", "out_b", "vbias", "vdd"]
 SOUTH = ["vramp", "az", "az_b", "vss"]
 
 RING_GAP = 0.3         # ring edge to the nearest track edge
-CLEARANCE = 0.14       # metal2 spacing kept around a drop
+
+
+class NoRoom(ValueError):
+    pass
 
 
 # ----------------------------------------------------------------------
@@ -112,49 +117,72 @@ def _metal2(cell: Cell, kit) -> list:
     return found
 
 
-def _drop(cell: Cell, kit, window: Box, track_y: float, net: str, half: float) -> tuple[float, float]:
-    """Contact centre inside WINDOW, nearest to TRACK_Y, whose metal2 down to the track clears every other net."""
+def _drop(cell: Cell, kit, window: Box, track_y: float, net: str, half: float,
+          least: float = 0.0) -> tuple[float, float]:
+    """Contact centre inside WINDOW, nearest to TRACK_Y but at least LEAST from it, whose metal2 down to the track
+    clears every other net."""
     taken = [box for box, other in _metal2(cell, kit) if other != net]
-    y = kit.snap(min(max(track_y, window.y0 + half), window.y1 - half))
+    clearance = kit.wire("metal2").spacing
+    low, high = window.y0 + half, window.y1 - half
+    y = kit.snap(min(max(track_y, low), high))
+    if abs(y - track_y) < least - 1e-9:
+        choices = [value for value in (kit.snap(track_y + least), kit.snap(track_y - least))
+                   if low - 1e-9 <= value <= high + 1e-9]
+        if not choices:
+            raise NoRoom(f"no room in {window} for the {net} contact {least} um off its track at y {track_y:.3f}")
+        y = min(choices, key=lambda value: abs(value - window.center[1]))
     low, high = window.x0 + half, window.x1 - half
     steps = int(round((high - low) / kit.grid))
     centre = (low + high) / 2
     for x in sorted((kit.snap(low + index * kit.grid) for index in range(steps + 1)), key=lambda x: abs(x - centre)):
-        reach = Box(x - half, min(y, track_y) - half, x + half, max(y, track_y) + half).grown(CLEARANCE)
+        reach = Box(x - half, min(y, track_y) - half, x + half, max(y, track_y) + half).grown(clearance - 1e-9)
         if not any(reach.overlaps(box) for box in taken):
             return x, y
-    raise ValueError(f"no room for the {net} contact to its track at y {track_y:.3f} in {window}")
+    raise NoRoom(f"no room for the {net} contact to its track at y {track_y:.3f} in {window}")
 
 
-def _clear_offset(kit, channel: Channel, nmos, pmos, nmos_x: float, nmos_y: float, pmos_y: float, line_x: float,
-                  line_top: float, start: float) -> float:
-    """The PMOS row's x nearest to START at which no stub of it passes a stub of the NMOS row or the x line.
+def _clear_offsets(kit, channel: Channel, nmos, pmos, nmos_x: float, nmos_y: float, pmos_y: float, line_x: float,
+                   line_top: float, start: float):
+    """The PMOS row's x positions, nearest to START first, at which no stub of it passes a stub of the NMOS row
+    or the x line.
 
     Stubs of the two rows run towards each other across the channel, each to its own track.
+    A stub keeps the metal2 space from every landing of another net, and two stubs of one
+    net that meet on their track either share their landing or keep that space too.
     """
     via = kit.via("metal1", "metal2")
-    least = via.size / 2 + via.upper_margin + kit.wire("metal2").width / 2 + kit.wire("metal2").spacing
+    metal2 = kit.wire("metal2")
+    landing = via.size + 2 * via.upper_margin
+    least = landing / 2 + metal2.width / 2 + metal2.spacing
+
+    def clash(net, x, low, top, other, other_x, other_top, other_low):
+        apart = abs(x - other_x)
+        beside = landing + metal2.spacing - 1e-9
+        if net == other:
+            return abs(top - other_low) < 1e-9 and 1e-9 < apart < beside
+        overlap = min(top, other_top) - max(low, other_low)
+        if overlap > 0:
+            return apart < least
+        return overlap > -beside and apart < beside
 
     def track(net):
         return channel.y(channel.slot(net))
 
     below = [(net, nmos_x + x, nmos_y + y, track(net)) for net, x, y in nmos.channel]
     below.append(("x", line_x, nmos_y + nmos.gates["M1"][1], line_top))
-    for step in range(int(round(2 * RISER_PITCH / kit.grid)) + 1):
-        for sign in (1, -1):
-            dx = kit.snap(start + sign * step * kit.grid)
+    for step in range(int(round(nmos.region.width / kit.grid)) + 1):
+        for dx in sorted({kit.snap(start + step * kit.grid), kit.snap(start - step * kit.grid)}, reverse=True):
             above = [(net, dx + x, pmos_y + y, track(net)) for net, x, y in pmos.channel]
-            if not any(net != other and abs(x - other_x) < least and min(top, other_top) > max(low, other_low)
-                       for net, x, low, top in below
-                       for other, other_x, other_top, other_low in above):
-                return dx
-    raise ValueError(f"no place within {2 * RISER_PITCH} um of x {start} keeps the PMOS row's stubs clear")
+            if not any(clash(*stub, *other) for stub in below for other in above):
+                yield dx
 
 
 def build(kit_name: str = "sky130") -> Cell:
     kit = get_kit(kit_name)
     writer = for_kit(kit.name)
     sizes = SIZES[kit.name]
+    plate = kit.mim_plates[0]
+    track_step, riser_step = track_pitch(kit), riser_pitch(kit)
     cell = Cell("comparator")
 
     # capacitor array, C_IN (A, vin) and C_RAMP (B, vramp), over the device rows
@@ -173,15 +201,15 @@ def build(kit_name: str = "sky130") -> Cell:
     line_x = kit.snap(pins["x"].box.center[0])
 
     # channel height: vin and vramp tracks as nearly under their units as the pitch allows
-    via2 = kit.via("metal2", "metal3")
-    half = via2.size / 2 + via2.upper_margin
+    landing = kit.via(*straps.climb(kit, "metal2", plate)[-1])
+    half = landing.size / 2 + landing.upper_margin
     core = sorted({window.row for window in windows if window.row is not None})
     reach = {}
     for side, row in (("upper", core[0]), ("lower", core[-1])):
         boxes = [window.box for window in windows if window.row == row]
         reach[side] = (max(box.y0 for box in boxes) + half, min(box.y1 for box in boxes) - half)
     # The first slot is set where the drops need the least metal2 beyond their units.
-    intervals = [(reach[side][0] - slot * TRACK_PITCH, reach[side][1] - slot * TRACK_PITCH)
+    intervals = [(reach[side][0] - slot * track_step, reach[side][1] - slot * track_step)
                  for slot, (net, side) in enumerate(TRACKS) if side]
 
     def excess(start):
@@ -191,8 +219,16 @@ def build(kit_name: str = "sky130") -> Cell:
     least = min(excess(value) for value in candidates)
     best = [value for value in candidates if excess(value) == least]
     first = kit.snap((best[0] + best[-1]) / 2)
-    channel = Channel(kit, [net for net, side in TRACKS], first, TRACK_PITCH)
-    via1 = kit.via("metal1", "metal2")
+    track_nets = [net for net, side in TRACKS]
+    channel = Channel(kit, track_nets, first, track_step)
+    via1, rising = kit.via("metal1", "metal2"), kit.via(*straps.climb(kit, "metal2", plate)[0])
+    drop_half = max(via1.size / 2 + via1.upper_margin, rising.size / 2 + rising.lower_margin)
+
+    # A drop right over its track leaves only the two landings on metal2, so on a kit
+    # whose landing holds less than the metal2 area the contact moves off the track.
+    drop_width = 2 * drop_half
+    drop_least = max(0.0, math.ceil(round((kit.wire("metal2").area / drop_width - drop_width) / kit.grid, 6))
+                     * kit.grid)
 
     # NMOS row below the channel, PMOS row above
     nmos = device_rows.draw(kit, "nfet", NMOS_ROW, sizes, +1)
@@ -202,55 +238,78 @@ def build(kit_name: str = "sky130") -> Cell:
     nmos_x = kit.snap(line_x - nmos.gates["M1"][0])
     nmos_y = kit.snap(channel.y(0) - channel.width / 2 - RING_GAP - reach_n - nmos.region.y1)
     pmos_y = kit.snap(channel.y(len(TRACKS) - 1) + channel.width / 2 + RING_GAP + reach_p - pmos.region.y0)
-    pmos_x = _clear_offset(kit, channel, nmos, pmos, nmos_x, nmos_y, pmos_y, line_x, pins["x"].box.y1,
-                           kit.snap(line_x - pmos.gates["M2"][0]))
-    routing = Cell("routing")
-    routing.place(nmos.cell, nmos_x, nmos_y)
-    routing.place(pmos.cell, pmos_x, pmos_y)
-    ring_n, ring_n_geometry = guard_ring.ring(nmos.region.moved(nmos_x, nmos_y), "ptap", "vss", kit=kit.name,
-                                              name="ring_vss")
-    ring_p, ring_p_geometry = guard_ring.ring(pmos.region.moved(pmos_x, pmos_y), "ntap", "vdd", kit=kit.name,
-                                              name="ring_vdd")
-    routing.place(ring_n)
-    routing.place(ring_p)
 
-    # stubs: channel nets to their tracks, supplies to the far side of their ring
-    def stubs(row, dx, dy, supply_y):
-        for net, x, y in row.channel:
-            channel.stub(routing, net, kit.snap(x + dx), kit.snap(y + dy))
-        for net, x, y in row.supply:
-            x, y = kit.snap(x + dx), kit.snap(y + dy)
-            straps.vertical(routing, kit, "metal2", x, y, supply_y, net)
-            straps.via_stack(routing, kit, x, supply_y, "metal1", "metal2", net)
+    def rows_and_drops(pmos_x):
+        """The rows, their rings and stubs, the x line and every drop, on a channel of their own."""
+        channel = Channel(kit, track_nets, first, track_step)
+        routing = Cell("routing")
+        routing.place(nmos.cell, nmos_x, nmos_y)
+        routing.place(pmos.cell, pmos_x, pmos_y)
+        ring_n, ring_n_geometry = guard_ring.ring(nmos.region.moved(nmos_x, nmos_y), "ptap", "vss", kit=kit.name,
+                                                  name="ring_vss")
+        ring_p, ring_p_geometry = guard_ring.ring(pmos.region.moved(pmos_x, pmos_y), "ntap", "vdd", kit=kit.name,
+                                                  name="ring_vdd")
+        routing.place(ring_n)
+        routing.place(ring_p)
 
-    stubs(nmos, nmos_x, nmos_y, kit.snap(ring_n_geometry.outer.y0 + ring_n_geometry.width / 2))
-    stubs(pmos, pmos_x, pmos_y, kit.snap(ring_p_geometry.outer.y1 - ring_p_geometry.width / 2))
+        # stubs: channel nets to their tracks, supplies to the far side of their ring
+        def stubs(row, dx, dy, supply_y):
+            for net, x, y in row.channel:
+                channel.stub(routing, net, kit.snap(x + dx), kit.snap(y + dy), landed=True)
+            for net, x, y in row.supply:
+                x, y = kit.snap(x + dx), kit.snap(y + dy)
+                straps.vertical(routing, kit, "metal2", x, y, supply_y, net)
+                straps.via_stack(routing, kit, x, supply_y, "metal1", "metal2", net)
 
-    # x: one metal2 line from M1's gate via up to the array's drop
-    # The floating node is kept short: the top plates drop onto this line from the centre
-    # gap, and the x track runs only from it to the switch.
-    straps.vertical(routing, kit, "metal2", line_x, nmos_y + nmos.gates["M1"][1], pins["x"].box.y1, "x")
+        stubs(nmos, nmos_x, nmos_y, kit.snap(ring_n_geometry.outer.y0 + ring_n_geometry.width / 2))
+        stubs(pmos, pmos_x, pmos_y, kit.snap(ring_p_geometry.outer.y1 - ring_p_geometry.width / 2))
 
-    # bottom plates dropped straight onto their tracks
-    for window in windows:
-        if window.row is None:
-            continue
-        side = "upper" if window.row == core[0] else "lower"
-        slot = next(slot for slot, entry in enumerate(TRACKS) if entry == (window.net, side))
-        x, y = _drop(routing, kit, window.box, channel.y(slot), window.net,
-                     kit.snap(max(half, via1.size / 2 + via1.upper_margin)))
-        straps.via_stack(routing, kit, x, y, "metal2", "metal3", window.net)
-        channel.stub(routing, window.net, x, y, slot)
+        # x: one metal2 line from M1's gate via up to the array's drop
+        # The floating node is kept short: the top plates drop onto this line from the centre
+        # gap, and the x track runs only from it to the switch.
+        straps.vertical(routing, kit, "metal2", line_x, nmos_y + nmos.gates["M1"][1], pins["x"].box.y1, "x")
+
+        # bottom plates dropped straight onto their tracks
+        for window in windows:
+            if window.row is None:
+                continue
+            side = "upper" if window.row == core[0] else "lower"
+            slot = next(slot for slot, entry in enumerate(TRACKS) if entry == (window.net, side))
+            x, y = _drop(routing, kit, window.box, channel.y(slot), window.net, kit.snap(max(half, drop_half)),
+                         drop_least)
+            straps.via_stack(routing, kit, x, y, "metal2", plate, window.net)
+            channel.stub(routing, window.net, x, y, slot, landed=True)
+        return channel, routing, ring_n_geometry, ring_p_geometry
+
+    # The PMOS row takes the nearest place at which its stubs clear those of the NMOS row
+    # and every bottom plate still finds room for its drop between them.
+    start = kit.snap(line_x - pmos.gates["M2"][0])
+    failures = []
+    for pmos_x in _clear_offsets(kit, channel, nmos, pmos, nmos_x, nmos_y, pmos_y, line_x, pins["x"].box.y1, start):
+        try:
+            channel, routing, ring_n_geometry, ring_p_geometry = rows_and_drops(pmos_x)
+            break
+        except NoRoom as error:
+            failures.append(error)
+    else:
+        last = f"; at the last, {failures[-1]}" if failures else ""
+        raise ValueError(f"no place within {nmos.region.width:.2f} um of x {start} keeps the PMOS row's stubs "
+                         f"clear{last}")
 
     # risers: vin and vramp at the west end of the channel, the rest beyond the rings
     north, south = array_box.y1, array_box.y0
-    west = kit.snap(min(window.box.x0 for window in windows if window.row is not None) - RISER_PITCH)
-    east = kit.snap(max(ring_n_geometry.outer.x1, ring_p_geometry.outer.x1 + kit.rules["nwell_over_ntap"]) + RISER_PITCH)
+    west = kit.snap(min(window.box.x0 for window in windows if window.row is not None) - riser_step)
+    # The east risers keep beyond the bottom plates of C_IN and C_RAMP as well as the
+    # rings, so that no switching riser passes under vin or crosses a drop.
+    plates = [writer.footprint(unit.kind, unit.params).pin("bottom").box.moved(unit.x, unit.y).x1
+              for unit in array.devices if unit.nets["bottom"] in nets.values()]
+    east = kit.snap(max(ring_n_geometry.outer.x1, ring_p_geometry.outer.x1 + kit.rules["nwell_over_ntap"], *plates)
+                    + riser_step)
     # A column holds one riser going south and one going north from a higher track. The az
     # column keeps the out and out_b risers apart, for the same reason as their tracks.
-    risers = {"vin": (west, north), "vramp": (kit.snap(west - RISER_PITCH), south),
-              "az_b": (east, south), "out_b": (east, north), "az": (kit.snap(east + RISER_PITCH), south),
-              "out": (kit.snap(east + 2 * RISER_PITCH), north), "vbias": (kit.snap(east + 3 * RISER_PITCH), north)}
+    risers = {"vin": (west, north), "vramp": (kit.snap(west - riser_step), south),
+              "az_b": (east, south), "out_b": (east, north), "az": (kit.snap(east + riser_step), south),
+              "out": (kit.snap(east + 2 * riser_step), north), "vbias": (kit.snap(east + 3 * riser_step), north)}
     ends = {}
     for net, (x, edge) in risers.items():
         slots = channel.slots(net)
@@ -274,14 +333,14 @@ def build(kit_name: str = "sky130") -> Cell:
     band = pins["vss"].box
     tie_x = kit.snap(ring_n_geometry.outer.x0 + 1.0)
     tie_y = kit.snap(ring_n_geometry.outer.y0 + ring_n_geometry.width / 2)
-    straps.via_stack(routing, kit, tie_x, kit.snap(band.center[1]), "metal2", "metal3", "vss")
+    straps.via_stack(routing, kit, tie_x, kit.snap(band.center[1]), "metal2", plate, "vss")
     straps.vertical(routing, kit, "metal2", tie_x, band.center[1], tie_y, "vss")
     straps.via_stack(routing, kit, tie_x, tie_y, "metal1", "metal2", "vss")
 
     # tracks
     channel.draw(routing)
 
-    # nothing but the bottom-plate drops may reach metal3 under the array
+    # nothing but the bottom-plate drops may reach the plate layers under the array
     capacitor_array.keep_clear(routing, array_box, windows, kit=kit.name)
     cell.place(array)
     cell.place(routing)
@@ -290,7 +349,7 @@ def build(kit_name: str = "sky130") -> Cell:
     for index, net in enumerate(PORTS, start=1):
         kind = {"port": index, "direction": DIRECTIONS[net], "use": USES.get(net, "signal")}
         if net == "vss":
-            cell.add_label(net, "metal3", Box(band.x0, band.y0, band.x0 + 0.6, band.y1), **kind)
+            cell.add_label(net, plate, Box(band.x0, band.y0, band.x0 + 0.6, band.y1), **kind)
         elif net in NORTH:
             box = ends[net]
             cell.add_label(net, "metal2", Box(box.x0, box.y1 - 0.3, box.x1, box.y1), **kind)

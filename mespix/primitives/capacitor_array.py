@@ -192,6 +192,7 @@ def pitch(kit: str = "sky130", width: float = 2.0, length: float = 2.0) -> Pitch
     plate, bottom, strip, top = unit.plate, unit.bottom, unit.strip, unit.top
     bottom_metal, top_metal = (rules.wire(layer) for layer in rules.mim_plates)
     keepout = rules.rules["mim_to_bottom_metal"]
+    low, high = _spine_margins(rules, plate, strip)
 
     # The generator's strip extends the bottom plate to the right, so the next
     # unit's dielectric sits one keep-out beyond the strip's bottom-plate metal.
@@ -204,9 +205,20 @@ def pitch(kit: str = "sky130", width: float = 2.0, length: float = 2.0) -> Pitch
             bottom.y1 - plate.y0 + keepout,
             bottom.height + bottom_metal.spacing,
             plate.height + rules.rules["mim_plate_spacing"],
-            strip.y1 + 2 * top_metal.spacing + top_metal.width - strip.y0)
+            top.height + top_metal.spacing,
+            high + top_metal.width + low)
     step = 2 * rules.grid
     return Pitch(math.ceil(round(x / step, 6)) * step, math.ceil(round(y / step, 6)) * step)
+
+
+def _spine_margins(rules, plate: Box, strip: Box) -> tuple[float, float]:
+    """Room a spine between two rows leaves below the upper unit's corner and above the lower unit's corner.
+
+    The spine keeps the top-plate space from the strips and the top metal's space from the dielectric.
+    """
+    top_metal, keepout = rules.wire(rules.mim_plates[1]), rules.rules["mim_to_top_metal"]
+    return (max(top_metal.spacing - strip.y0, keepout - plate.y0),
+            max(strip.y1 + top_metal.spacing, plate.y1 + keepout))
 
 
 def _channel_width(space: float, step: float) -> float:
@@ -304,11 +316,15 @@ def keep_clear(cell: Cell, region: Box, allowed: list[Window], layers: tuple | N
     rules = get_kit(kit)
     plate, _ = rules.mim_plates
     layers = rules.mim_plates if layers is None else layers
+
+    def snapped(box):
+        return Box(*(rules.snap(value) for value in (box.x0, box.y0, box.x1, box.y1)))
+
     pieces = [(shape.layer, shape.box, shape.net) for shape in cell.shapes]
     for contact in cell.contacts:
         via = rules.via(contact.lower, contact.upper)
-        pieces += [(contact.lower, contact.box.grown(via.lower_margin), contact.net),
-                   (contact.upper, contact.box.grown(via.upper_margin), contact.net)]
+        pieces += [(contact.lower, snapped(contact.box.grown(via.lower_margin)), contact.net),
+                   (contact.upper, snapped(contact.box.grown(via.upper_margin)), contact.net)]
     for layer, box, net in pieces:
         if layer not in layers or not box.overlaps(region):
             continue
@@ -359,6 +375,7 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
     top_metal = rules.wire(upper_plate)
     rising = rules.via(*straps.climb(rules, "metal2", lower_plate)[0])
     landing = _landing(rules)
+    spine_low, spine_high = _spine_margins(rules, dielectric, strip)
 
     rows, columns, ring = place.rows, place.columns, place.ring
     array_width = (columns - 1) * step.x + frame.split + bottom.width
@@ -392,8 +409,8 @@ def draw(place: Placement, nets: dict, top: str = "x", dummy: str = "vss", width
         upper_row = core_rows[index]
         lower_row = core_rows[index + 1] if index + 1 < len(core_rows) else upper_row + 1
         below = snap(base + (rows - 1 - lower_row) * step.y)
-        spine = Box(at(plate_box, 0, first).x0, snap(below + strip.y1 + top_metal.spacing),
-                    at(plate_box, 0, last).x1, snap(below + step.y + strip.y0 - top_metal.spacing))
+        spine = Box(at(plate_box, 0, first).x0, snap(below + spine_high),
+                    at(plate_box, 0, last).x1, snap(below + step.y - spine_low))
         spines.append(spine)
         cell.add_shape(upper_plate, spine, top)
         for column in core_columns:
@@ -548,11 +565,11 @@ def _centre_exit(cell: Cell, place: Placement, frame: _Frame, spines: list, top:
     landing = Box(snap(x - rising.size / 2 - rising.lower_margin), snap(y - rising.size / 2 - rising.lower_margin),
                   snap(x + rising.size / 2 + rising.lower_margin), snap(y + rising.size / 2 + rising.lower_margin))
 
-    # pin grown to the metal2 area
-    area = rules.wire("metal2").area
-    if landing.width * landing.height < area - 1e-9:
-        side = snap(math.sqrt(area) + rules.grid)
-        landing = Box(snap(x - side / 2), snap(y - side / 2), snap(x + side / 2), snap(y + side / 2))
+    # The pin is grown downwards to the metal2 area, along the line that a block
+    # brings up to it from the device rows, so that it grows no wider than its landing.
+    grown = straps.grown_to_area(landing, rules.wire("metal2").area, False, rules.grid)
+    if grown != landing:
+        landing = grown
         cell.add_shape("metal2", landing, top)
     return {top: Shape("metal2", landing, top)}
 

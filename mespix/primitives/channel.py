@@ -10,12 +10,34 @@ import math
 from mespix import straps
 from mespix.cell import Box, Cell
 
-TRACK_PITCH = 0.5
-RISER_PITCH = 0.6      # metal2 risers beside the tracks, out to the edges
+ROUTING_STEP = 0.1     # pitches are rounded up to this step
 
 
 class ChannelError(ValueError):
     pass
+
+
+# ----------------------------------------------------------------------
+# Pitches
+# ----------------------------------------------------------------------
+
+def _landing(kit, layer: str) -> float:
+    via = kit.via("metal1", "metal2")
+    return via.size + 2 * (via.lower_margin if layer == "metal1" else via.upper_margin)
+
+
+def _rounded(value: float) -> float:
+    return round(math.ceil(round(value / ROUTING_STEP, 6)) * ROUTING_STEP, 6)
+
+
+def track_pitch(kit) -> float:
+    """Tracks at landing width, and two risers of one column ending on neighbouring tracks."""
+    return _rounded(max(_landing(kit, layer) + kit.wire(layer).spacing for layer in ("metal1", "metal2")))
+
+
+def riser_pitch(kit) -> float:
+    """Metal2 risers side by side with a landing each, one routing step in hand."""
+    return round(_rounded(_landing(kit, "metal2") + kit.wire("metal2").spacing) + ROUTING_STEP, 6)
 
 
 def _number(what: str, value) -> float:
@@ -65,14 +87,24 @@ class Channel:
             raise ChannelError(f"{net} has the tracks in slots {', '.join(map(str, found))}; name the slot")
         return found[0]
 
-    def stub(self, cell: Cell, net: str, x: float, y: float, slot: int | None = None) -> Box:
-        """Metal2 from (x, y) to the track, and a via stack on the track; returns the metal2."""
+    def stub(self, cell: Cell, net: str, x: float, y: float, slot: int | None = None, landed: bool = False) -> Box:
+        """Metal2 from (x, y) to the track, and a via stack on the track; returns the metal2.
+
+        LANDED tells that (x, y) is the centre of a via landing on metal2.
+        """
         slot = self.slot(net) if slot is None else slot
         self._check(slot)
         if self.nets[slot] != net:
             raise ChannelError(f"slot {slot} carries {self.nets[slot]}, not {net}")
         track_y = self.y(slot)
-        box = straps.vertical(cell, self.kit, "metal2", x, y, track_y, net)
+
+        # A landing closer to the track's landing than the metal2 space leaves a notch
+        # between the two, so such a short stub is drawn at the landing width.
+        via = self.kit.via("metal1", "metal2")
+        landing = self.kit.snap(via.size + 2 * via.upper_margin)
+        gap = abs(track_y - y) - landing
+        width = landing if landed and 1e-9 < gap < self.kit.wire("metal2").spacing - 1e-9 else None
+        box = straps.vertical(cell, self.kit, "metal2", x, y, track_y, net, width=width)
         straps.via_stack(cell, self.kit, x, track_y, "metal1", "metal2", net)
         self.join(slot, x)
         return box

@@ -68,15 +68,21 @@ def place_device(row: Row, kit, kind: str, name: str, size, left: str, right: st
     pads = sorted((pin.box.moved(x, y) for pin in footprint.pins["g"]), key=lambda box: box.y0)
     used, free = (pads[0], pads[-1]) if towards_channel < 0 else (pads[-1], pads[0])
     via = kit.via("metal1", "metal2")
+    half = via.size / 2 + via.lower_margin
 
     # left column: via in place
+    # A narrow device's column and landing can fall under the metal1 area, so the
+    # landing is widened away from the device.
     column_x = left_column.center[0]
     straps.via_stack(row.cell, kit, column_x, 0.0, "metal1", "metal2", left)
+    landing = Box(kit.snap(column_x - half), kit.snap(-half), kit.snap(column_x + half), kit.snap(half))
+    pad = straps.widened_to_area(landing, kit.wire("metal1").area, True, kit.grid)
+    if pad != landing:
+        row.cell.add_shape("metal1", pad, left)
     (row.supply if left in SUPPLIES else row.channel).append((left, column_x, 0.0))
 
     # right column: jogged out beside the device
     side_x = kit.snap(outline.x1 + SIDE_VIA)
-    half = via.size / 2 + via.lower_margin
     row.cell.add_shape("metal1", Box(right_column.x0, -half, side_x + half, half), right)
     straps.via_stack(row.cell, kit, side_x, 0.0, "metal1", "metal2", right)
     (row.supply if right in SUPPLIES else row.channel).append((right, side_x, 0.0))

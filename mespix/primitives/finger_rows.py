@@ -12,7 +12,7 @@ from fractions import Fraction
 from mespix import straps
 from mespix.cell import Box, Cell, Device, bounding
 from mespix.kits import get_kit
-from mespix.primitives.channel import RISER_PITCH, TRACK_PITCH
+from mespix.primitives.channel import riser_pitch, track_pitch
 from mespix.primitives.order import DUMMY
 from mespix.writers import for_kit
 
@@ -178,6 +178,7 @@ def draw(place: Placement, nets: dict | None = None, name: str = "rows", risers:
     via = kit.via("metal1", "metal2")
     landing = kit.snap(via.size + 2 * via.lower_margin)
     spacing = kit.wire("metal1").spacing
+    track_step, riser_step = track_pitch(kit), riser_pitch(kit)
     gap = kit.rules["diff_spacing"] - (2 * kit.rules["nwell_over_pdiff"] if place.kind == "pfet" else 0.0)
     pitch = kit.snap(finger.box.width + gap)
 
@@ -202,12 +203,12 @@ def draw(place: Placement, nets: dict | None = None, name: str = "rows", risers:
         below = sorted({wired(letter, terminal) for letter in letters for terminal in ("d", "s")}, key=net_order.index)
         above = sorted({wired(letter, "g") for letter in letters}, key=net_order.index)
         for net in reversed(below):
-            last = 0.0 if last is None else kit.snap(last + TRACK_PITCH)
+            last = 0.0 if last is None else kit.snap(last + track_step)
             tracks[row, "below", net] = last
         centres[row] = kit.snap(up(last + landing / 2 + spacing - finger.low))
-        last = kit.snap(up(centres[row] + finger.high + spacing + landing / 2) - TRACK_PITCH)
+        last = kit.snap(up(centres[row] + finger.high + spacing + landing / 2) - track_step)
         for net in above:
-            last = kit.snap(last + TRACK_PITCH)
+            last = kit.snap(last + track_step)
             tracks[row, "above", net] = last
 
     # fingers and their stubs
@@ -246,7 +247,7 @@ def draw(place: Placement, nets: dict | None = None, name: str = "rows", risers:
         if not keys:
             continue
         counts[side_of[net]] += 1
-        step = counts[side_of[net]] * RISER_PITCH
+        step = counts[side_of[net]] * riser_step
         riser_x = kit.snap(west - step if side_of[net] == "west" else east + step)
         for key in keys:
             spans[key].append(riser_x)

@@ -217,6 +217,11 @@ def _row(layout: Placement, roles: tuple, gate_up: bool, nets: dict, kit) -> _Ro
                    max(near.box.x1, facing.box.x1), min(near.box.y1, facing.box.y1))
         bridge, outer[side] = _via_at(span.center[0], 0.0, kit), _via_at(far.box.center[0], 0.0, kit)
         margin = kit.via("metal1", "metal2").upper_margin
+
+        # A dummy's column can be shorter than the bridge's landing, which would leave a
+        # notch beside the main device's column, so the bridge spans the landing's height.
+        landing = bridge.grown(kit.via("metal1", "metal2").lower_margin)
+        span = Box(span.x0, min(span.y0, kit.snap(landing.y0)), span.x1, max(span.y1, kit.snap(landing.y1)))
         across = Box(min(bridge.x0, outer[side].x0) - margin, bridge.y0 - margin,
                      max(bridge.x1, outer[side].x1) + margin, bridge.y1 + margin)
         contacts += [("metal1", "metal2", bridge, nets[side]), ("metal1", "metal2", outer[side], nets[side])]

@@ -233,7 +233,7 @@ MOS_FIXED     = {"guard": 0, "m": 1}
 MIM_FIXED     = {"nx": 1, "ny": 1}
 MIM_SIDE      = 1.14     # MIM.a
 MIM_AREA      = 5625.0   # MIM.g
-MIM_TO_TOP    = 0.60     # TopMetal1 outside a MIM (MIM.e)
+MIM_TO_TOP    = KIT.rules["mim_to_top_metal"]
 DIODE_CONTACT = {"inset": 0.1, "pitch": 1.0}
 
 
