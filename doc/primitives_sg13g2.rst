@@ -74,7 +74,7 @@ The structures and their sizes are listed in the following table, with the area 
      - 102
      - 2.0
 
-Each structure is shown below as ``make pictures`` renders it from the built GDS with the kit's KLayout layer properties, on commit 71c693b.
+Each structure is shown below as ``make pictures`` renders it from the built GDS with the kit's KLayout layer properties, on commit 4fa2e9f.
 
 pair_interdigitated and pair_centroid:
 
@@ -105,7 +105,7 @@ The capacitor array's unit pitch is 10.72 um x 6.56 um, set by the TopMetal1 squ
 4. Characterisation
 ===================
 
-The figures below come from ``signoff run signoff/primitives_sg13g2.toml`` on commit 71c693b on 2026-12-23 (the structures' run), at tt (1.2 V), ss (1.08 V, R, C and HBT wcs) and ff (1.32 V, bcs), 27 C, on the netlists extracted from the layouts. The pair and mirror benches are the SKY130 decks, with the kit's threshold mismatch of sg13_lv_nmos (3.9 mV um for one device) given by the configuration. The kit's model applies it without a further dependence on W and L.
+The figures below come from ``signoff run signoff/primitives_sg13g2.toml`` on commit 4fa2e9f on 2026-12-23 (the structures' run), at tt (1.2 V), ss (1.08 V, R, C and HBT wcs) and ff (1.32 V, bcs), 27 C, on the netlists extracted from the layouts. The pair and mirror benches are the SKY130 decks, with the kit's threshold mismatch of sg13_lv_nmos (3.9 mV um for one device) given by the configuration. The kit's model applies it without a further dependence on W and L.
 
 The offsets of the pairs at 10 uA a side, the ratio error of the mirror at 10 uA and their checks are given in the following table, from 40 mismatch samples at each corner. The stretch rows allow mean - 3 sigma and mean + 3 sigma within +/-7.5 mV and +/-5 %.
 

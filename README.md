@@ -218,7 +218,7 @@ The five test structures (pair_interdigitated, pair_centroid, mirror_1to4, capac
 
 "Layout primitives, SKY130" gives the sizes and the benches in Sections 2 to 4, and what was not run in Section 6.
 
-The same structures and a 9 um x 9 um photodiode are signed off on SG13G2 (SIGNOFF PASS) by `signoff run signoff/primitives_sg13g2.toml` on commit 71c693b on 2026-12-23, at tt (1.2 V), ss (1.08 V) and ff (1.32 V). That run took 82 s of user CPU on 8 cores. Its figures are given in the following table, with a hand check of each at tt against the kit's threshold mismatch of 3.9 mV um for sg13_lv_nmos or the kit's diode model.
+The same structures and a 9 um x 9 um photodiode are signed off on SG13G2 (SIGNOFF PASS) by `signoff run signoff/primitives_sg13g2.toml` on commit 4fa2e9f on 2026-12-23, at tt (1.2 V), ss (1.08 V) and ff (1.32 V). The same configuration on commit 71c693b, before the capacitor array's pin was drawn again, gave the same figures in 82 s of user CPU on 8 cores. The figures are given in the following table, with a hand check of each at tt against the kit's threshold mismatch of 3.9 mV um for sg13_lv_nmos or the kit's diode model.
 
 | figure | tt | ss | ff | hand check at tt |
 |---|---|---|---|---|
