@@ -163,6 +163,8 @@ The project needs these tools on PATH: Magic, xschem, ngspice, netgen, OpenVAF a
 
 The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run through `.ci/run` on a clean clone on 2026-12-23 on commit 33348d2, on the extracted netlist (the comparator's run). The figures below were read from that run's spec/values.csv and its run logs. The earlier inverter's figures come from the run on commit 0806527 of 2026-12-22.
 
+The comparator's four benches (offset, offset_charge, delay and model) are shared by both kits. Each takes the kit's devices (the bias generator, the sample switch that loads out and out_b, and a replica of M1) and every kit level and hand-check constant from benches/KIT/kit.sp, which the kit's configuration includes, and a deck run without it fails on an undefined parameter. The SG13G2 comparator (xschem/sg13g2/comparator.sch, drawn by the same generator) is not signed off yet, and signoff/pending gives why.
+
 The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The offset is given in the following table.
 
 | corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | limit (mV) | earlier inverter (mV) |
@@ -183,7 +185,7 @@ The delay bench auto-zeroes at V_ref, lifts vin to V_reset and lets it fall at 1
 
 The bias current is nearly the same at every corner, so the delay now spreads by 2.1 ns over the corners against 18.6 ns for the inverter, whose current at its switching point ran from 1.23 uA to 22.0 uA. The extraction adds most of the delay. A run of the delay bench on the schematic at tt, outside sign-off on 2026-12-23, gave 4.4 ns, because the wiring of y (7.3 fF) and out (10.7 fF) is larger than the devices' own capacitance on those nodes.
 
-The hand check of the delay follows y along the first stage's DC curve. Near the switching point y is a single pole of output resistance A1 / g_m and capacitance C_y, so it lags the ramp of x by tau1 = C_y A1 / g_m. The second stage's input device is M1's size at M1's current, so past its trip point it sinks g_m A1 slope_x t more than M8 passes, and out falls by half the supply after t2 = sqrt(vdd C_out / (g_m A1 slope_x)). g_m is M1's alone, from two replicas at the bias current and at 1.1 times it, and A1 is read on the slowed comparator 5 mV of vin either side of its first trip point. C_y is 13.2 fF and C_out 17.8 fF, each from the devices' model values and the wiring of the extraction at tt (benches/delay.sp gives their parts). The delay compared runs from x falling through its switching point, so that the offset stays out of it. The figures at tt are given in the following table.
+The hand check of the delay follows y along the first stage's DC curve. Near the switching point y is a single pole of output resistance A1 / g_m and capacitance C_y, so it lags the ramp of x by tau1 = C_y A1 / g_m. The second stage's input device is M1's size at M1's current, so past its trip point it sinks g_m A1 slope_x t more than M8 passes, and out falls by half the supply after t2 = sqrt(vdd C_out / (g_m A1 slope_x)). g_m is M1's alone, from two replicas at the bias current and at 1.1 times it, and A1 is read on the slowed comparator 5 mV of vin either side of its first trip point. C_y is 13.2 fF and C_out 17.8 fF, each from the devices' model values and the wiring of the extraction at tt (benches/sky130/kit.sp gives their parts). The delay compared runs from x falling through its switching point, so that the offset stays out of it. The figures at tt are given in the following table.
 
 | figure | tt |
 |---|---|
