@@ -26,6 +26,9 @@ The writer has the interface of the SKY130 writer. It writes a cell's devices, s
    * - nfet, pfet
      - PCells nmos and pmos (sg13_lv_nmos, sg13_lv_pmos)
      - w of the PCell is the total over all fingers. The PCells draw no gate contact, so the writer adds a GatPoly pad with one contact and a Metal1 pad above and below every finger, 0.18 um from the body. A pfet gets NWell over its whole outline.
+   * - nfet_thick, pfet_thick
+     - PCells nmosHV and pmosHV (sg13_hv_nmos, sg13_hv_pmos)
+     - drawn as nfet and pfet, with the gate pads of the writer. The ThickGateOx of nmosHV lies 0.27 um beside the Activ and 0.52 um beyond it, and that of pmosHV lies 0.62 um all round, with its NWell. The outline reaches 0.13 um past the oxide. The smallest device is 0.3 um wide, 0.45 um long for the nfet and 0.4 um long for the pfet.
    * - mim
      - PCell cmim (cap_cmim)
      - the bottom plate is Metal5 and the top plate TopMetal1. Beside the MIM the writer adds a 1.64 um TopMetal1 square on one TopVia1 over an extension of the Metal5 plate, which brings the bottom plate up as the SKY130 MiM's metal4 strip does.
@@ -33,9 +36,9 @@ The writer has the interface of the SKY130 writer. It writes a cell's devices, s
      - Activ under the diode recognition layer (dantenna)
      - drawn by the writer, because the dantenna PCell covers the whole diode with contacts and Metal1. One row of contacts at a 1 um pitch lies 0.1 um inside one edge under a Metal1 strip, the diode's only metal.
 
-A PCell is looked up by name and every parameter by its declared name, and every length must carry its unit, because the kit's library answers an unknown name with its default device and draws a bare 1.0 as 1 m. Contacts are arrays of cuts that fill their box at the kit's cut size and spacing. An ntap is Activ inside NWell without pSD, and a ptap is Activ under pSD 0.03 um larger. The writer joins n-wells closer than NW.b1 of "SG13G2 Layout Rules" (1.8 um), so that a PMOS and its tap lie under one n-well, as the kit's LVS and its latch-up rules ask. Labels are text on the label datatype 25 of their metal, over metal of the top cell, and ports also carry a shape on the pin datatype.
+A PCell is looked up by name and every parameter by its declared name, and every length must carry its unit, because the kit's library answers an unknown name with its default device and draws a bare 1.0 as 1 m. Contacts are arrays of cuts that fill their box at the kit's cut size and spacing. An ntap is Activ inside NWell without pSD, and a ptap is Activ under pSD 0.03 um larger. The writer joins n-wells closer than NW.b1 of "SG13G2 Layout Rules" (1.8 um), so that a PMOS and its tap lie under one n-well, as the kit's LVS and its latch-up rules ask. In the same way it merges ThickGateOx shapes closer than TGO.e (0.86 um), keeping the fill 0.34 um off thin-oxide Activ. Labels are text on the label datatype 25 of their metal, over metal of the top cell, and ports also carry a shape on the pin datatype.
 
-The primitives take from the kit what differs between the two kits: the wiring stack for via stacks, the path from a tap to metal1 (SKY130 passes through li, SG13G2 contacts metal1 directly), the MiM plate layers, and the rule values. The SG13G2 rule values are those of the kit's own DRC decks, named as in "SG13G2 Layout Rules". The finger pitch is l + 0.38 um for fingers of 0.3 um and wider, and the outline is w + 0.96 um tall with the gate pads. The unit tests of the writer (tests/test_writer_sg13g2.py) hold that a bare number given as a PCell length fails, that an unknown PCell name fails, that a PMOS and its tap come out under one n-well, that footprints agree with the written GDS, and that a wrong kit name (the made-up nokit) is refused.
+The primitives take from the kit what differs between the two kits: the wiring stack for via stacks, the path from a tap to metal1 (SKY130 passes through li, SG13G2 contacts metal1 directly), the MiM plate layers, and the rule values. The SG13G2 rule values are those of the kit's own DRC decks, named as in "SG13G2 Layout Rules". The finger pitch is l + 0.38 um for fingers of 0.3 um and wider, and the outline is w + 0.96 um tall with the gate pads. The unit tests of the writer (tests/test_writer_sg13g2.py) hold that a bare number given as a PCell length fails, that an unknown PCell name fails, that a PMOS and its tap come out under one n-well, that footprints agree with the written GDS, that the ThickGateOx of a thick device encloses it by TGO.a and TGO.c, and that a wrong kit name (the made-up nokit) is refused.
 
 3. Test structures
 ==================
@@ -163,12 +166,15 @@ The extraction adds 2.0 fF of wiring to the diode's 63.3 fF, which is the differ
 
 The project's layout check (``make rings``) runs on the SG13G2 structures with the kit's layers. SG13G2 has one Activ layer for diffusion and taps and no n-implant layer for NMOS, so the kit derives its check layers: a tap is an Activ piece that no GatPoly overlaps, a p+ tap lies under pSD outside NWell, and an n+ tap lies inside NWell without pSD. Every NMOS channel of the four transistor structures lies inside its closed p+ ring on vss (10, 12, 7 and 3 channels), and every ring, the photodiode's ring and the 16 dummy capacitor units reach their vss label through metal and vias alone. The capacitor array and the photodiode hold no transistor, and their schematics hold none either, so the guard-ring half of the check passes them only with ``--no-transistors``, which the Makefile gives them. The unit tests (tests/test_layout_check_sg13g2.py) draw an SG13G2 nmos inside its ring, which passes, and the same nmos without it, which fails.
 
+A thick-oxide channel is GatPoly over Activ as well, so the check counts it as an NMOS or PMOS channel, and the schematic's sg13_hv_nmos and sg13_hv_pmos count with sg13_lv_nmos and sg13_lv_pmos.
+
 6. What was not run
 ===================
 
 The following were not run for this datasheet.
 
 - PMOS structures, as on SKY130. The writer's PMOS and its tap under one n-well passed drc and lvs in trial cells, outside the project's configurations.
+- Thick-oxide structures. A trial cell outside the project's configurations passed drc and lvs. It holds one row of a thin nmos, a thick switch of 2/0.45 with dummies of 1/0.45 and a second thin nmos inside a p+ ring, and a thick pmos with its n+ ring under one n-well. A second trial cell, a thick pmos switch between two thin pmos in one row inside an n+ ring, passed both as well.
 - Gradients across the die, temperatures other than 27 C and the sf and fs corners.
 - A bench of the capacitor array or of the switch, whose figures the SG13G2 comparator will measure.
 - The photodiode under light: the kit's diode model carries no photocurrent, and the pixel's benches add it as a current source.

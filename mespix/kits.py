@@ -53,6 +53,7 @@ class Kit:
     mim_plates: tuple = ()     # bottom and top plate layers of the MiM capacitor
     layer_properties: str = "" # KLayout layer colours, under PDK_ROOT
     magic_rc: str = ""         # Magic start-up file of the kit, under PDK_ROOT
+    thick_oxide: dict = field(default_factory=dict)    # transistor kind -> its thick-oxide kind
 
     def wire(self, layer: str) -> Wire:
         try:
@@ -71,6 +72,22 @@ class Kit:
             return self.devices[kind]
         except KeyError:
             raise KeyError(f"kit {self.name} has no device kind {kind}") from None
+
+    def thick(self, kind: str) -> str:
+        """The thick-oxide kind of transistor kind KIND."""
+        try:
+            return self.thick_oxide[kind]
+        except KeyError:
+            raise KeyError(f"kit {self.name} has no thick-oxide {kind}") from None
+
+    def polarity(self, kind: str) -> str:
+        """The thin-oxide kind that sets the implants, well and body of transistor kind KIND."""
+        return next((thin for thin, thick in self.thick_oxide.items() if thick == kind), kind)
+
+    def transistors(self, polarity: str) -> list[str]:
+        """Device names of every transistor kind of POLARITY, the thin-oxide one first."""
+        kinds = [polarity] + [thick for thin, thick in self.thick_oxide.items() if thin == polarity]
+        return [self.devices[kind] for kind in kinds if kind in self.devices]
 
     def snap(self, value: float) -> float:
         return round(round(value / self.grid) * self.grid, 6)
@@ -179,6 +196,8 @@ SG13G2 = Kit(
     devices={
         "nfet":       "sg13_lv_nmos",
         "pfet":       "sg13_lv_pmos",
+        "nfet_thick": "sg13_hv_nmos",
+        "pfet_thick": "sg13_hv_pmos",
         "mim":        "cap_cmim",
         "photodiode": "dantenna",
     },
@@ -224,29 +243,42 @@ SG13G2 = Kit(
         "mim_to_top_metal":    0.60,     # TopMetal1 outside a MIM (MIM.e)
         "bottom_wide_spacing": 0.60,     # beside Metal5 wider than 10 um (Mn.f)
         "tap_width":           0.15,     # Act.a
+
+        # thick-oxide devices, sizes from the PCells' Wmin and Lmin
+        "min_width_nfet_thick":  0.30,
+        "min_width_pfet_thick":  0.30,
+        "min_length_nfet_thick": 0.45,
+        "min_length_pfet_thick": 0.40,
+        "thick_oxide_over_diff": 0.27,   # TGO.a
+        "thick_oxide_to_diff":   0.27,   # thin-oxide Activ (TGO.b)
+        "thick_oxide_over_gate": 0.34,   # TGO.c
+        "thick_oxide_to_gate":   0.34,   # thin-oxide gates (TGO.d)
+        "thick_oxide_spacing":   0.86,   # closer oxides are merged (TGO.e)
+        "thick_oxide_width":     0.86,   # TGO.f
     },
     layers=Layers(
         gds={
-            "activ":     (1, 0),
-            "gatpoly":   (5, 0),
-            "cont":      (6, 0),
-            "nsd":       (7, 0),
-            "metal1":    (8, 0),
-            "psd":       (14, 0),
-            "via1":      (19, 0),
-            "metal2":    (10, 0),
-            "via2":      (29, 0),
-            "metal3":    (30, 0),
-            "nwell":     (31, 0),
-            "mim":       (36, 0),
-            "via3":      (49, 0),
-            "metal4":    (50, 0),
-            "via4":      (66, 0),
-            "metal5":    (67, 0),
-            "diode":     (99, 31),
-            "topvia1":   (125, 0),
-            "topmetal1": (126, 0),
-            "vmim":      (129, 0),
+            "activ":       (1, 0),
+            "gatpoly":     (5, 0),
+            "cont":        (6, 0),
+            "nsd":         (7, 0),
+            "metal1":      (8, 0),
+            "psd":         (14, 0),
+            "via1":        (19, 0),
+            "metal2":      (10, 0),
+            "via2":        (29, 0),
+            "metal3":      (30, 0),
+            "nwell":       (31, 0),
+            "mim":         (36, 0),
+            "thickgateox": (44, 0),
+            "via3":        (49, 0),
+            "metal4":      (50, 0),
+            "via4":        (66, 0),
+            "metal5":      (67, 0),
+            "diode":       (99, 31),
+            "topvia1":     (125, 0),
+            "topmetal1":   (126, 0),
+            "vmim":        (129, 0),
         },
         stack=("tap", "cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
                "topvia1", "topmetal1"),
@@ -275,6 +307,7 @@ SG13G2 = Kit(
     mim_plates=("metal5", "topmetal1"),
     layer_properties="ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp",
     magic_rc="ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc",
+    thick_oxide={"nfet": "nfet_thick", "pfet": "pfet_thick"},
 )
 
 

@@ -2,13 +2,14 @@
 # test_device_rows.py              device rows beside a track channel
 # ----------------------------------------------------------------------
 
+import klayout.db as db
 import pytest
 
-from mespix.cell import Box
+from mespix.cell import Box, Cell
 from mespix.kits import get_kit
-from mespix.primitives import device_rows
+from mespix.primitives import device_rows, guard_ring
 from mespix.primitives.device_rows import DEVICE_GAP, GATE_INSET, SIDE_VIA, Switch
-from mespix.writers import sky130
+from mespix.writers import sg13g2, sky130
 
 KIT = get_kit("sky130")
 SIZES = {"small": (0.42, 0.15), "wide": (1.26, 0.3), "switch": (0.84, 0.25)}
@@ -88,3 +89,74 @@ def test_narrow_device_landings_hold_the_metal1_area():
         landing = Box(*(kit.snap(value) for value in (grown.x0, grown.y0, grown.x1, grown.y1)))
         assert any(pad.contains(landing) and pad.width * pad.height >= kit.wire("metal1").area - 1e-9
                    for pad in pads) or landing.width * landing.height >= kit.wire("metal1").area, landing
+
+
+# ----------------------------------------------------------------------
+# Thick-oxide switches
+# ----------------------------------------------------------------------
+
+THICK_SIZES = {"thin": (1.0, 0.13), "az": (2.0, 0.45)}
+THICK_NAMES = {"main": "M3", "dummy_a": "M4", "dummy_b": "M5"}
+
+
+def _thick_row(kind, switch_kind):
+    entries = [("MA", "thin", "x", "y", "g1"),
+               Switch(switch_kind, "az", THICK_NAMES, {"a": "a", "b": "b"}, thick=True),
+               ("MB", "thin", "w", "z", "g2")]
+    return device_rows.draw(get_kit("sg13g2"), kind, entries, THICK_SIZES, +1)
+
+
+@pytest.mark.parametrize("kind, switch_kind, thick", [("nfet", "nmos", "nfet_thick"), ("pfet", "pmos", "pfet_thick")])
+def test_thick_switch_sits_among_thin_devices(kind, switch_kind, thick):
+    row = _thick_row(kind, switch_kind)
+    kinds = {device.name: device.kind for device in row.cell.devices}
+    assert kinds == {"MA": kind, "MB": kind, "M3": thick, "M4": thick, "M5": thick}
+    assert row.cell.device("M3").params["w"] == 2.0 and row.cell.device("M4").params["w"] == 1.0
+    assert {device.nets["b"] for device in row.cell.devices} == {device_rows.BODIES[kind]}
+
+
+@pytest.mark.parametrize("kind, switch_kind, ring", [("nfet", "nmos", "ptap"), ("pfet", "pmos", "ntap")])
+def test_row_of_thin_and_thick_devices_keeps_the_oxide_rules(tmp_path, kind, switch_kind, ring):
+    kit = get_kit("sg13g2")
+    row = _thick_row(kind, switch_kind)
+    cell = Cell(f"thick_{kind}")
+    cell.place(row.cell)
+    cell.place(guard_ring.ring(row.region, ring, device_rows.BODIES[kind], kit="sg13g2", name="ring")[0])
+    layout = db.Layout()
+    layout.read(str(sg13g2.write(cell, tmp_path)["gds"]))
+    top = layout.cell(cell.name)
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*kit.layers.gds[name]))).merged()
+
+    def nm(rule):
+        return round(kit.rules[rule] * 1000)
+
+    # one oxide over the switch, clear of thin diffusion and gates
+    oxide, activ = region("thickgateox"), region("activ")
+    thin = activ - oxide
+    assert oxide.count() == 1
+    assert (activ & region("gatpoly") & oxide).count() == 3
+    assert oxide.separation_check(thin, nm("thick_oxide_to_diff")).is_empty()
+    assert oxide.separation_check(thin & region("gatpoly"), nm("thick_oxide_to_gate")).is_empty()
+    assert oxide.width_check(nm("thick_oxide_width")).is_empty()
+    assert (activ.interacting(oxide) - oxide).is_empty()
+    assert activ.interacting(oxide).enclosed_check(oxide, nm("thick_oxide_over_diff")).is_empty()
+
+
+def test_thick_switch_fails_where_the_kit_has_no_thick_oxide():
+    entries = [Switch("nmos", "switch", {}, {}, thick=True)]
+    with pytest.raises(device_rows.RowError, match="switch switch: kit sky130 has no thick-oxide nfet"):
+        device_rows.draw(KIT, "nfet", entries, SIZES, +1)
+    with pytest.raises(device_rows.RowError, match="takes thick as True or False"):
+        device_rows.draw(KIT, "nfet", [Switch("nmos", "switch", {}, {}, thick="yes")], SIZES, +1)
+
+
+@pytest.mark.parametrize("size, fails", [((0.3, 0.45), False), ((0.3, 0.44), True), ((0.29, 0.45), True)])
+def test_thick_sizes_under_the_kit_minimum_fail(size, fails):
+    entries = [Switch("nmos", "size", {}, {}, thick=True)]
+    if fails:
+        with pytest.raises(device_rows.RowError, match="nfet_thick .* under the kit's minimum"):
+            device_rows.draw(get_kit("sg13g2"), "nfet", entries, {"size": size}, +1)
+    else:
+        device_rows.draw(get_kit("sg13g2"), "nfet", entries, {"size": size}, +1)

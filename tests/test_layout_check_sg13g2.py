@@ -480,8 +480,45 @@ def test_sg13g2_element_lines_are_counted(words, counted):
 @pytest.mark.parametrize("words, match", [
     (["XM1", "d", "g", "s", "b", "sg13_lv_nmos", "ng=0"], r"ng=0 m=1 is not a whole count"),
     (["XM1", "d", "g", "s", "b", "sg13_lv_nmos", "ng=2", "nf=2"], "nf and ng both give the fingers"),
-    (["XM1", "d", "g", "s", "b", "sg13_hv_nmos", "ng=1"], "neither a device of the kit nor a .subckt"),
+    (["XM1", "d", "g", "s", "b", "sg13_hv_svaricap", "ng=1"], "neither a device of the kit nor a .subckt"),
 ])
 def test_unreadable_sg13g2_element_lines_fail(words, match):
     with pytest.raises(ValueError, match=match):
         _element(words, MODELS, KNOWN)
+
+
+# ----------------------------------------------------------------------
+# Thick-oxide channels
+# ----------------------------------------------------------------------
+
+THICK_MODELS = {model: kind for kind in ("nfet", "pfet") for model in KIT.transistors(kind)}
+
+
+@pytest.mark.parametrize("words, counted", [
+    (["XM1", "d", "g", "s", "b", "sg13_hv_nmos", "w=2u", "l=0.45u", "ng=2", "m=2"], ("nfet", None, 4)),
+    (["XM1", "d", "g", "s", "b", "sg13_hv_pmos", "w=1u", "l=0.4u"], ("pfet", None, 1)),
+])
+def test_thick_oxide_lines_are_counted_with_their_polarity(words, counted):
+    assert _element(words, THICK_MODELS, KNOWN) == counted
+
+
+@pytest.mark.parametrize("cell, kind, ring_kind, net, passed", [
+    ("thick_nmos_ring", "nfet_thick", "ptap", "vss", NMOS_PASSED),
+    ("thick_pmos_ring", "pfet_thick", "ntap", "vdd", PMOS_PASSED),
+])
+def test_thick_oxide_channels_count_against_the_schematic(tmp_path, cell, kind, ring_kind, net, passed):
+    drawn, _ = ringed(cell, kind, ring_kind, net)
+    gds = written(drawn, tmp_path)
+    netlist = CASES / "thick_ring.spice"
+    assert guard_rings.schematic_channels(netlist, cell, KIT) == {"nfet": 2 * (kind == "nfet_thick"),
+                                                                  "pfet": 2 * (kind == "pfet_thick")}
+    assert str(guard_rings.check(gds, netlist, "sg13g2", cell)) == passed
+    assert str(continuity.check(gds, netlist, "sg13g2", cell)).startswith(f"1 {ring_kind[0]}+ ring on {net}")
+
+
+def test_thick_channel_one_off_the_schematic_fails(tmp_path):
+    drawn, _ = ringed("thick_nmos_ring", "nfet_thick", "ptap", "vss")
+    netlist = tmp_path / "thick_ring.spice"
+    netlist.write_text((CASES / "thick_ring.spice").read_text().replace("ng=2", "ng=3"))
+    with pytest.raises(GuardRingError, match="has 2 NMOS channels against the schematic's 3"):
+        guard_rings.check(written(drawn, tmp_path), netlist, "sg13g2", "thick_nmos_ring")

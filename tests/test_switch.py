@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from mespix.cell import Box, Cell, Device
-from mespix.kits import get_kit
+from mespix.kits import UnknownKit, get_kit
 from mespix.primitives import switch
 from mespix.writers import sky130
 
@@ -147,3 +147,33 @@ def test_bridges_span_their_landings_beside_the_narrowest_dummies():
     for contact in cell.contacts:
         landing = contact.box.grown(via.lower_margin)
         assert any(pad.contains(landing) for pad in pads), landing
+
+
+# ----------------------------------------------------------------------
+# Thick oxide
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, devices", [("nmos", {"nfet_thick"}), ("pmos", {"pfet_thick"}),
+                                           ("tgate", {"nfet_thick", "pfet_thick"})])
+def test_thick_switch_draws_every_device_thick(kind, devices):
+    layout = switch.placement(kind, 2.0, 0.45, kit="sg13g2", thick=True)
+    assert {part.kind for part in layout.parts.values()} == devices
+    assert {part.w for part in layout.dummies()} == {1.0}
+    drawn = switch.draw(layout)
+    assert {device.kind for device in drawn.cell.devices} == devices
+    assert set(drawn.regions) == ({"nmos", "pmos"} if kind == "tgate" else {kind})
+    assert any(shape.layer == "nwell" for shape in drawn.cell.shapes) == (kind != "nmos")
+
+
+def test_thick_dummies_keep_the_thick_minimum_width():
+    layout = switch.placement("nmos", 0.4, 0.45, kit="sg13g2", thick=True)
+    assert {part.w for part in layout.dummies()} == {get_kit("sg13g2").rules["min_width_nfet_thick"]}
+
+
+def test_thick_switch_fails_on_a_kit_without_thick_oxide():
+    with pytest.raises(switch.SwitchError, match="nmos switch: kit sky130 has no thick-oxide nfet"):
+        switch.placement("nmos", 0.84, 0.5, thick=True)
+    with pytest.raises(switch.SwitchError, match="under the kit's minimum 0.45 um"):
+        switch.placement("nmos", 2.0, 0.4, kit="sg13g2", thick=True)
+    with pytest.raises(UnknownKit, match="nokit"):
+        switch.placement("nmos", 2.0, 0.45, kit="nokit", thick=True)

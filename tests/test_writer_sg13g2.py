@@ -58,7 +58,8 @@ def test_unknown_pcell_or_parameter_fails():
 
 
 def test_kit_carries_the_rule_names_of_sky130():
-    assert set(KIT.rules) == set(get_kit("sky130").rules)
+    thick = {name for name in KIT.rules if "thick" in name}
+    assert set(KIT.rules) - thick == set(get_kit("sky130").rules)
     assert KIT.tap_path == () and KIT.mim_plates == ("metal5", "topmetal1")
     assert all(layer in KIT.wires for layer in KIT.stack)
     assert all(KIT.via(lower, upper) for lower, upper in zip(KIT.stack, KIT.stack[1:]))
@@ -261,3 +262,98 @@ def test_labels_land_on_datatype_25_over_metal(tmp_path):
     cell.add_label("x", "poly", Box(0.0, 0.0, 1.0, 1.0))
     with pytest.raises(WriterError, match="does not label"):
         sg13g2.write(cell, tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Thick-oxide transistors
+# ----------------------------------------------------------------------
+
+THICK = (("nfet_thick", {"w": 2.0, "l": 0.45, "nf": 1}), ("nfet_thick", {"w": 0.6, "l": 0.5, "nf": 2}),
+         ("pfet_thick", {"w": 1.0, "l": 0.4, "nf": 1}))
+MARGIN = max(KIT.rules["thick_oxide_to_diff"], KIT.rules["thick_oxide_to_gate"]) - KIT.rules["diff_spacing"]
+
+
+def _distance(outer, inner):
+    """Least distance from the edges of INNER out to the edges of OUTER, which holds it."""
+    return min(inner.left - outer.left, inner.bottom - outer.bottom, outer.right - inner.right,
+               outer.top - inner.top) / 1000
+
+
+@pytest.mark.parametrize("kind, params", THICK)
+def test_thick_kinds_draw_their_footprints(tmp_path, kind, params):
+    footprint = sg13g2.footprint(kind, params)
+    cell = Cell(f"fp_{kind}")
+    cell.add_device(Device("X1", kind, 1.0, 2.0, params, {}))
+    layout, top = _written(cell, tmp_path)
+    reach = _region(layout, top, "thickgateox").sized(round(MARGIN * 1000)).bbox()
+    assert _region_of(footprint.box.moved(1.0, 2.0)).bbox() == top.bbox() + reach
+    for terminal, shapes in footprint.pins.items():
+        for shape in shapes:
+            assert (_region_of(shape.box.moved(1.0, 2.0)) - _region(layout, top, shape.layer)).is_empty(), terminal
+    expected = {"d", "s", "g", "nwell"} if kind == "pfet_thick" else {"d", "s", "g"}
+    assert set(footprint.pins) == expected
+    assert len(footprint.pins["g"]) == 2 * params["nf"]
+    assert top.child_cells() == 1 and layout.cell(next(top.each_child_cell())).name.startswith(KIT.device(kind))
+
+
+@pytest.mark.parametrize("kind, params", THICK)
+def test_thick_oxide_encloses_the_device_by_the_rules(tmp_path, kind, params):
+    cell = Cell(f"oxide_{kind}")
+    cell.add_device(Device("X1", kind, 0.0, 0.0, params, {}))
+    layout, top = _written(cell, tmp_path)
+    oxide = _region(layout, top, "thickgateox")
+    activ = _region(layout, top, "activ")
+    gates = activ & _region(layout, top, "gatpoly")
+    assert oxide.count() == 1
+    (polygon,) = oxide.each()
+    assert _distance(polygon.bbox(), activ.bbox()) >= KIT.rules["thick_oxide_over_diff"] - 1e-9
+    assert _distance(polygon.bbox(), gates.bbox()) >= KIT.rules["thick_oxide_over_gate"] - 1e-9
+
+    # outline past the oxide
+    outline = _region_of(sg13g2.footprint(kind, params).box).bbox()
+    assert _distance(outline, polygon.bbox()) == pytest.approx(MARGIN)
+
+
+def test_thin_kinds_draw_no_thick_oxide(tmp_path):
+    cell = Cell("thin")
+    cell.add_device(Device("X1", "nfet", 0.0, 0.0, {"w": 2.0, "l": 0.45, "nf": 1}, {}))
+    layout, top = _written(cell, tmp_path)
+    assert _region(layout, top, "thickgateox").is_empty()
+    assert top.bbox() == _region_of(sg13g2.footprint("nfet", {"w": 2.0, "l": 0.45, "nf": 1}).box).bbox()
+
+
+@pytest.mark.parametrize("kind, params, message", [
+    ("nfet_thick", {"w": 0.29, "l": 0.45}, "width 0.29 um is under the kit's minimum 0.3 um"),
+    ("nfet_thick", {"w": 1.0, "l": 0.4}, "length 0.4 um is under the kit's minimum 0.45 um"),
+    ("pfet_thick", {"w": 1.0, "l": 0.35}, "length 0.35 um is under the kit's minimum 0.4 um"),
+])
+def test_thick_kinds_keep_their_minimum_sizes(kind, params, message):
+    with pytest.raises(WriterError, match=message):
+        sg13g2.footprint(kind, params)
+
+
+def test_kit_tells_each_thick_kind_and_its_polarity():
+    assert KIT.thick("nfet") == "nfet_thick" and KIT.thick("pfet") == "pfet_thick"
+    assert KIT.polarity("pfet_thick") == "pfet" and KIT.polarity("nfet") == "nfet"
+    assert KIT.transistors("nfet") == ["sg13_lv_nmos", "sg13_hv_nmos"]
+    sky = get_kit("sky130")
+    assert sky.transistors("pfet") == ["sky130_fd_pr__pfet_01v8"]
+    with pytest.raises(KeyError, match="kit sky130 has no thick-oxide nfet"):
+        sky.thick("nfet")
+    with pytest.raises(KeyError, match="kit sky130 has no device kind nfet_thick"):
+        sky.device("nfet_thick")
+    with pytest.raises(UnknownKit, match="nokit"):
+        get_kit("nokit").thick("nfet")
+
+
+def test_thick_oxides_closer_than_their_space_are_merged(tmp_path):
+    params = {"w": 1.0, "l": 0.45, "nf": 1}
+    width = sg13g2.footprint("nfet_thick", params).box.width
+    cell = Cell("merged")
+    for index, x in enumerate((0.0, width + KIT.rules["diff_spacing"], 3 * width)):
+        cell.add_device(Device(f"X{index}", "nfet_thick", x, 0.0, params, {}))
+    layout, top = _written(cell, tmp_path)
+    oxide = _region(layout, top, "thickgateox")
+    assert oxide.count() == 2
+    assert oxide.space_check(round(KIT.rules["thick_oxide_spacing"] * 1000)).is_empty()
+    assert oxide.width_check(round(KIT.rules["thick_oxide_width"] * 1000)).is_empty()

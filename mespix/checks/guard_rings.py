@@ -194,7 +194,9 @@ def schematic_channels(path: Path, cell: str, kit, required: bool = True) -> dic
         raise GuardRingError(f"{path.name} holds no .subckt {cell}")
 
     # devices through the hierarchy
+    # The thin-oxide models come first, so that messages name them first.
     models = {kit.device(kind.device).lower(): kind.device for kind in KINDS}
+    models |= {model.lower(): kind.device for kind in KINDS for model in kit.transistors(kind.device)}
     known = {model.lower() for model in kit.devices.values()}
     library = _library(kit)
     counts = {kind.device: 0 for kind in KINDS}

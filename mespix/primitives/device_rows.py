@@ -30,12 +30,16 @@ class RowError(ValueError):
 
 @dataclass(frozen=True)
 class Switch:
-    """A switch entry of a row: kind nmos or pmos, a size name, roles to instance names, terminals to nets."""
+    """A switch entry of a row: kind nmos or pmos, a size name, roles to instance names, terminals to nets.
+
+    A thick switch is drawn with the kit's thick-oxide transistors, its dummies too.
+    """
     kind: str
     size: str
     names: dict
     nets: dict
     name: str = "switch"
+    thick: bool = False
 
 
 @dataclass
@@ -106,7 +110,7 @@ def place_device(row: Row, kit, kind: str, name: str, size, left: str, right: st
 def place_switch(row: Row, kit, entry: Switch, size, x: float) -> float:
     """A switch with its two dummies at x, a on the left and b on the right; returns its right edge."""
     w, l = size
-    layout = switch.placement(entry.kind, w, l, names=entry.names, kit=kit.name)
+    layout = switch.placement(entry.kind, w, l, names=entry.names, kit=kit.name, thick=entry.thick)
     nets = {terminal: terminal for terminal in switch.TERMINALS} | dict(entry.nets)
     drawn = switch.draw(layout, entry.nets, name=entry.name)
     main = drawn.cell.device(layout.part("main").name)
@@ -159,9 +163,11 @@ def _check(kit, kind: str, entries, sizes: dict, towards_channel, direct) -> Non
             if entry.kind != SWITCHES[kind]:
                 raise RowError(f"a {entry.kind} switch does not fit a row of {kind} devices; "
                                f"use a {SWITCHES[kind]} switch")
-            key, what = entry.size, f"switch {entry.name}"
+            key, what, thick = entry.size, f"switch {entry.name}", entry.thick
+            if not isinstance(thick, bool):
+                raise RowError(f"{what} takes thick as True or False, not {thick!r}")
         elif isinstance(entry, tuple) and len(entry) == 5 and all(isinstance(item, str) and item for item in entry):
-            key, what = entry[1], entry[0]
+            key, what, thick = entry[1], entry[0], False
         else:
             raise RowError(f"row entry {entry!r} is neither (name, size, left, right, gate) nor a Switch")
         if key not in sizes:
@@ -170,7 +176,7 @@ def _check(kit, kind: str, entries, sizes: dict, towards_channel, direct) -> Non
         if not isinstance(size, (list, tuple)) or len(size) != 2:
             raise RowError(f"size {key!r} must be (W, L) in um, not {size!r}")
         try:
-            finger_rows.check_size(kind, *size, kit.name)
+            finger_rows.check_size(kind, *size, kit.name, thick)
         except finger_rows.RowsError as error:
             raise RowError(f"{what}: {error}") from None
 

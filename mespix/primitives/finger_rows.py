@@ -70,10 +70,15 @@ def check_count(what: str, value, least: int) -> None:
         raise RowsError(f"{what} is {value}; it must be at least {least}")
 
 
-def check_size(kind: str, w, l, kit: str) -> None:
+def check_size(kind: str, w, l, kit: str, thick: bool = False) -> None:
     rules = get_kit(kit).rules
     if kind not in KINDS:
         raise RowsError(f"unknown device kind {kind!r}; use {' or '.join(KINDS)}")
+    if thick:
+        try:
+            kind = get_kit(kit).thick(kind)
+        except KeyError as error:
+            raise RowsError(error.args[0]) from None
     for name, value in (("w", w), ("l", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise RowsError(f"{kind} {name} must be a number of um, not {value!r}")

@@ -38,7 +38,7 @@ class SwitchError(ValueError):
 class Part:
     role: str
     name: str
-    kind: str                  # kit device kind, nfet or pfet
+    kind: str                  # kit device kind, nfet or pfet or their thick-oxide kinds
     w: float
     l: float
     nets: dict                 # d, g, s, b -> terminal (a, b, phase, complement, vss, vdd)
@@ -86,11 +86,13 @@ def dummy_width(w: float, device: str, kit: str = "sky130") -> float:
     return max(rules.snap(w / 2), rules.rules[f"min_width_{device}"])
 
 
-def _check(kind: str, device: str, w: float, l: float, kit: str) -> None:
+def _check(kind: str, device: str, w: float, l: float, kit: str, thick: bool) -> str:
+    """The kit's device kind for one half of the switch, its size checked."""
     try:
-        finger_rows.check_size(device, w, l, kit)
+        finger_rows.check_size(device, w, l, kit, thick)
     except finger_rows.RowsError as error:
         raise SwitchError(f"{kind} switch: {error}") from None
+    return get_kit(kit).thick(device) if thick else device
 
 
 def _half(prefix: str, device: str, w: float, l: float, gate: str, other: str, body: str, mirrored: bool,
@@ -111,8 +113,11 @@ def _half(prefix: str, device: str, w: float, l: float, gate: str, other: str, b
 
 
 def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: str = "",
-              names: dict | None = None, kit: str = "sky130") -> Placement:
-    """Order and connections of the devices; names maps roles (main, dummy_a, ...) to instance names."""
+              names: dict | None = None, kit: str = "sky130", thick: bool = False) -> Placement:
+    """Order and connections of the devices; names maps roles (main, dummy_a, ...) to instance names.
+
+    THICK draws every device of the switch with the kit's thick-oxide transistors.
+    """
     get_kit(kit)
     if kind not in KINDS:
         raise SwitchError(f"unknown switch kind {kind!r}; use {', '.join(KINDS)}")
@@ -129,21 +134,21 @@ def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: s
         raise SwitchError(f"instance names of the {kind} switch repeat: {sorted(names.values())}")
 
     if kind == "nmos":
-        _check(kind, "nfet", w, l, kit)
-        order, parts = _half("", "nfet", w, l, "phase", "complement", "vss", False, names, kit)
+        device = _check(kind, "nfet", w, l, kit, thick)
+        order, parts = _half("", device, w, l, "phase", "complement", "vss", False, names, kit)
         return Placement(kind, tuple(order), parts, (tuple(order),), {0: True}, kit)
     if kind == "pmos":
-        _check(kind, "pfet", w, l, kit)
-        order, parts = _half("", "pfet", w, l, "phase", "complement", "vdd", False, names, kit)
+        device = _check(kind, "pfet", w, l, kit, thick)
+        order, parts = _half("", device, w, l, "phase", "complement", "vdd", False, names, kit)
         return Placement(kind, tuple(order), parts, (tuple(order),), {0: True}, kit)
 
     # The PMOS half is mirrored, so both b sides meet in the middle, and its main gate goes down, so the
     # upper straps of both halves carry phase.
     w_p = w if w_p is None else w_p
-    _check(kind, "nfet", w, l, kit)
-    _check(kind, "pfet", w_p, l, kit)
-    n_order, n_parts = _half("n_", "nfet", w, l, "phase", "complement", "vss", False, names, kit)
-    p_order, p_parts = _half("p_", "pfet", w_p, l, "complement", "phase", "vdd", True, names, kit)
+    n_device = _check(kind, "nfet", w, l, kit, thick)
+    p_device = _check(kind, "pfet", w_p, l, kit, thick)
+    n_order, n_parts = _half("n_", n_device, w, l, "phase", "complement", "vss", False, names, kit)
+    p_order, p_parts = _half("p_", p_device, w_p, l, "complement", "phase", "vdd", True, names, kit)
     return Placement(kind, tuple(n_order + p_order), n_parts | p_parts, (tuple(n_order), tuple(p_order)),
                      {0: True, 1: False}, kit)
 
@@ -155,7 +160,7 @@ def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: s
 @dataclass
 class _Row:
     """One half drawn about y = 0: devices, bridges, dummy straps and gate pads."""
-    device: str
+    device: str                # nfet or pfet, whatever the oxide
     devices: list
     shapes: list
     contacts: list
@@ -184,7 +189,7 @@ def _via_at(x: float, y: float, kit) -> Box:
 def _row(layout: Placement, roles: tuple, gate_up: bool, nets: dict, kit) -> _Row:
     writer = for_kit(kit.name)
     parts = [layout.parts[role] for role in roles]
-    device = parts[0].kind
+    device = kit.polarity(parts[0].kind)
     gap = kit.rules["diff_spacing"] - (2 * kit.rules["nwell_over_pdiff"] if device == "pfet" else 0.0)
 
     # devices in a row, centred on y = 0

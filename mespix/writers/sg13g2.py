@@ -230,6 +230,8 @@ GATE_PAD_GAP  = 0.18     # pad to the body's Metal1 (M1.b)
 FINGER_GRID   = 0.01     # a finger under 0.3 um off this grid gets no contacts from the PCell
 FULL_FINGER   = 0.30
 MOS_FIXED     = {"guard": 0, "m": 1}
+MOS_PCELLS    = {"nfet": "nmos", "pfet": "pmos", "nfet_thick": "nmosHV", "pfet_thick": "pmosHV"}
+OXIDE_MARGIN  = max(KIT.rules["thick_oxide_to_diff"], KIT.rules["thick_oxide_to_gate"]) - KIT.rules["diff_spacing"]
 MIM_FIXED     = {"nx": 1, "ny": 1}
 MIM_SIDE      = 1.14     # MIM.a
 MIM_AREA      = 5625.0   # MIM.g
@@ -278,8 +280,7 @@ def _mos(layout: db.Layout, kind: str, params: dict) -> tuple[db.Cell, dict]:
                           "where the PCell draws no contacts")
 
     name = _name(KIT.device(kind), "w", width, "l", gate, "nf", fingers)
-    cell = pcell(layout, "nmos" if kind == "nfet" else "pmos",
-                 {"w": length(width * fingers), "l": length(gate), "ng": fingers})
+    cell = pcell(layout, MOS_PCELLS[kind], {"w": length(width * fingers), "l": length(gate), "ng": fingers})
     cell.name = name
 
     # body and fingers as the PCell drew them
@@ -316,7 +317,7 @@ def _mos(layout: db.Layout, kind: str, params: dict) -> tuple[db.Cell, dict]:
     pins = {"d": [Shape("metal1", box) for box in columns[0::2]],
             "s": [Shape("metal1", box) for box in columns[1::2]],
             "g": tops + bottoms}
-    if kind == "pfet":
+    if KIT.polarity(kind) == "pfet":
         well = _box(cell.bbox())
         _paint(layout, cell, "nwell", well)
         pins["nwell"] = [Shape("nwell", well)]
@@ -384,6 +385,8 @@ def _photodiode(layout: db.Layout, kind: str, params: dict) -> tuple[db.Cell, di
 DEVICES = {
     "nfet":       _mos,
     "pfet":       _mos,
+    "nfet_thick": _mos,
+    "pfet_thick": _mos,
     "mim":        _mim,
     "photodiode": _photodiode,
 }
@@ -395,6 +398,19 @@ def _device(layout: db.Layout, kind: str, params: dict) -> tuple[db.Cell, dict]:
     except KeyError:
         raise WriterError(f"kit {KIT.name} has no PCell for device kind {kind!r}") from None
     return draw(layout, kind, dict(params))
+
+
+def _outline(layout: db.Layout, cell: db.Cell) -> db.Box:
+    """A device's extent, reaching OXIDE_MARGIN past any thick gate oxide.
+
+    Thin-oxide diffusion and gates placed at the diffusion spacing from the outline then
+    keep TGO.b and TGO.d, as the rows and rings place them.
+    """
+    box = cell.bbox()
+    oxide = _region(layout, cell, "thickgateox")
+    if not oxide.is_empty():
+        box += oxide.sized(_nm(OXIDE_MARGIN)).bbox()
+    return box
 
 
 def _layout() -> db.Layout:
@@ -427,7 +443,7 @@ def footprint(kind: str, params: dict) -> Footprint:
     if key not in _FOOTPRINTS:
         layout = _layout()
         cell, pins = _device(layout, kind, params)
-        outline = _box(cell.bbox())
+        outline = _box(_outline(layout, cell))
         dx, dy = -outline.x0, -outline.y0
 
         def moved(box):
@@ -448,7 +464,7 @@ def mim_plate(params: dict) -> Box:
 
 
 # ----------------------------------------------------------------------
-# Wells
+# Wells and thick oxide
 # ----------------------------------------------------------------------
 
 def join_wells(layout: db.Layout, cell: db.Cell) -> None:
@@ -474,6 +490,24 @@ def join_wells(layout: db.Layout, cell: db.Cell) -> None:
     cell.shapes(index).insert(fill.merged())
 
 
+def join_oxide(layout: db.Layout, cell: db.Cell) -> None:
+    """Merge thick gate oxides closer than TGO.e, keeping the fill off thin-oxide devices."""
+    index = _index(layout, "thickgateox")
+    oxide = _region(layout, cell, "thickgateox")
+    if oxide.is_empty():
+        return
+    reach = _nm(KIT.rules["thick_oxide_spacing"] / 2)
+    fill = oxide.sized(reach).sized(-reach) - oxide
+
+    # clear of thin-oxide diffusion and gates, no sliver under the oxide width
+    thin = _region(layout, cell, "activ") - oxide
+    fill -= thin.sized(_nm(max(KIT.rules["thick_oxide_to_diff"], KIT.rules["thick_oxide_to_gate"])))
+    joined = (oxide + fill).merged()
+    half = _nm(KIT.rules["thick_oxide_width"] / 2)
+    fill -= joined - joined.sized(-half).sized(half)
+    cell.shapes(index).insert(fill.merged())
+
+
 # ----------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------
@@ -493,7 +527,7 @@ def draw(cell: Cell) -> db.Layout:
                 raise WriterError(f"cell {cell.name} has the name of one of its devices")
             placed[key] = child
         child = placed[key]
-        corner = child.bbox()
+        corner = _outline(layout, child)
         top.insert(db.CellInstArray(child.cell_index(),
                                     db.Trans(_nm(device.x) - corner.left, _nm(device.y) - corner.bottom)))
 
@@ -516,6 +550,7 @@ def draw(cell: Cell) -> db.Layout:
             top.shapes(layout.layer(*pin_layer)).insert(_dbox(label.box))
 
     join_wells(layout, top)
+    join_oxide(layout, top)
     return layout
 
 
