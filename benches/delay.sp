@@ -3,10 +3,9 @@ comparator delay testbench
 * delay.sp                         decision delay for a 1 V/us input
 * ----------------------------------------------------------------------
 
-* The supply, the levels and the kit's constants come from the kit's file,
-* which the configuration includes ahead of the deck.
+* The supply, the bias current, the levels and the kit's constants come
+* from the kit's file, which the configuration includes ahead of the deck.
 
-.param ibias=3u
 .param taz=1u tedge=10n tstep=100n slope=1/1u
 .param slow=1m/1u near=20m
 

@@ -3,10 +3,10 @@ comparator charge hand check testbench
 * offset_charge.sp                 known charge on x against Q / C_IN
 * ----------------------------------------------------------------------
 
-* The supply, the levels and the kit's constants come from the kit's file,
-* which the configuration includes ahead of the deck.
+* The supply, the bias current, the levels and the kit's constants come
+* from the kit's file, which the configuration includes ahead of the deck.
 
-.param hold=150u ibias=3u
+.param hold=150u
 .param taz=1u tedge=10n tstep=100n
 .param fast=10m/1u slow=1m/1u near=20m
 .param cq=1f dvq=0.32

@@ -22,7 +22,7 @@ SHARED = ["delay.sp", "model.sp", "offset.sp", "offset_charge.sp"]
 KIT_FILES = {kit: BENCHES / kit / "kit.sp" for kit in ("sky130", "sg13g2")}
 KIT_LEVELS = {"vdd", "vref", "vreset", "vmin", "vline", "vfunc", "vlow", "units", "unit", "mim_area",
               "mim_grow", "mim_edge", "c_y_devices", "c_y_wiring", "c_out_devices", "c_out_wiring",
-              "bias_trip", "model_bias_ratio", "model_delay", "model_c_vin"}
+              "bias_trip", "model_bias_ratio", "model_delay", "model_c_vin", "ibias"}
 
 
 def instances(text: str, cell: str) -> list[list[str]]:

@@ -175,18 +175,19 @@ def test_drop_keeps_off_its_track_for_the_metal2_area():
 # SG13G2
 # ----------------------------------------------------------------------
 
-# (name, drain, gate, source, body, kind, size) of the circuit, for the layout check
+# (name, drain, gate, source, body, model, size) of the circuit, for the layout check
 CIRCUIT = [
-    ("M1", "y", "x", "vss", "vss", "nmos", "input_n"),
-    ("M2", "y", "vbias", "vdd", "vdd", "pmos", "source_p"),
-    ("M3", "y", "az", "x", "vss", "nmos", "switch"),
-    ("M6", "out", "y", "vss", "vss", "nmos", "nor_input_n"),
-    ("M7", "out", "az", "vss", "vss", "nmos", "nor_phase_n"),
-    ("M8", "out", "vbias", "n1", "vdd", "pmos", "source_p"),
-    ("M9", "n1", "az", "vdd", "vdd", "pmos", "nor_phase_p"),
-    ("M10", "out_b", "out", "vss", "vss", "nmos", "output_n"),
-    ("M11", "out_b", "out", "vdd", "vdd", "pmos", "output_p"),
+    ("M1", "y", "x", "vss", "vss", "sg13_lv_nmos", "input_n"),
+    ("M2", "y", "vbias", "vdd", "vdd", "sg13_lv_pmos", "source_p"),
+    ("M3", "y", "az", "x", "vss", "sg13_hv_nmos", "switch"),
+    ("M6", "out", "y", "vss", "vss", "sg13_lv_nmos", "nor_input_n"),
+    ("M7", "out", "az", "vss", "vss", "sg13_lv_nmos", "nor_phase_n"),
+    ("M8", "out", "vbias", "n1", "vdd", "sg13_lv_pmos", "nor_source_p"),
+    ("M9", "n1", "az", "vdd", "vdd", "sg13_lv_pmos", "nor_phase_p"),
+    ("M10", "out_b", "out", "vss", "vss", "sg13_lv_nmos", "output_n"),
+    ("M11", "out_b", "out", "vdd", "vdd", "sg13_lv_pmos", "output_p"),
 ]
+TRANSISTORS = ("nfet", "pfet", "nfet_thick", "pfet_thick")
 
 
 @pytest.fixture(scope="module")
@@ -203,12 +204,12 @@ def sg13g2_views(tmp_path_factory, sg13g2_cell):
     w, l = sizes["unit"]
     for index in range(1, 2 * sizes["units"] + 1):
         lines.append(f"XC{index} x {'vin' if index <= sizes['units'] else 'vramp'} cap_cmim w={w}u l={l}u")
-    for name, drain, gate, source, body, kind, size in CIRCUIT:
+    for name, drain, gate, source, body, model, size in CIRCUIT:
         w, l = sizes[size]
-        lines.append(f"X{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={w}u l={l}u ng=1")
-    w, l = sizes["switch"]
-    for name, side in (("M4", "x"), ("M5", "y")):
-        lines.append(f"X{name} {side} az_b {side} vss sg13_lv_nmos w={max(w / 2, 0.15):g}u l={l}u ng=1")
+        lines.append(f"X{name} {drain} {gate} {source} {body} {model} w={w}u l={l}u ng=1")
+    l = sizes["switch"][1]
+    for name, side, w in zip(("M4", "M5"), ("x", "y"), sizes["switch_dummies"]):
+        lines.append(f"X{name} {side} az_b {side} vss sg13_hv_nmos w={w}u l={l}u ng=1")
     netlist = folder / "comparator.spice"
     netlist.write_text("\n".join(lines + [".ends", ""]))
     return sg13g2.write(sg13g2_cell, folder)["gds"], netlist
@@ -216,8 +217,9 @@ def sg13g2_views(tmp_path_factory, sg13g2_cell):
 
 def test_sg13g2_comparator_holds_its_devices(sg13g2_cell):
     sizes = comparator.SIZES["sg13g2"]
-    transistors = [device for device in sg13g2_cell.devices if device.kind in ("nfet", "pfet")]
+    transistors = [device for device in sg13g2_cell.devices if device.kind in TRANSISTORS]
     assert sorted(device.name for device in transistors) == sorted(f"M{index}" for index in range(1, 12))
+    assert {device.name for device in transistors if device.kind == "nfet_thick"} == {"M3", "M4", "M5"}
     assert all(device.params["guard"] == 0 for device in transistors)
     units = [device for device in sg13g2_cell.devices if device.kind == "mim"]
     active = [device for device in units if device.nets["bottom"] in ("vin", "vramp")]
@@ -243,16 +245,31 @@ def test_sg13g2_ports_are_labelled_on_the_kits_layers(sg13g2_cell, sg13g2_views)
         assert net in {shape.text_string for shape in texts if shape.is_text()}, net
 
 
+def test_sg13g2_switch_draws_its_own_sizes(sg13g2_cell):
+    sizes = comparator.SIZES["sg13g2"]
+    main, dummy_x, dummy_y = (sg13g2_cell.device(name) for name in ("M3", "M4", "M5"))
+    assert (main.params["w"], main.params["l"]) == sizes["switch"]
+    assert (dummy_x.params["w"], dummy_y.params["w"]) == sizes["switch_dummies"]
+    assert dummy_x.params["l"] == dummy_y.params["l"] == sizes["switch"][1]
+    assert dummy_x.x < main.x < dummy_y.x
+    assert sg13g2_cell.device("M8").params["w"] == sizes["nor_source_p"][0] != sizes["source_p"][0]
+
+
 @pytest.mark.parametrize("changes", [
-    {"input_n": (1.0, 1.0), "source_p": (0.3, 2.0), "nor_input_n": (1.0, 1.0), "switch": (0.6, 0.13)},
+    {"input_n": (1.0, 1.0), "source_p": (0.3, 2.0), "nor_input_n": (1.0, 1.0), "switch": (0.6, 0.13),
+     "switch_dummies": (0.3, 0.3), "switch_thick": False},
     {"input_n": (2.0, 0.5), "source_p": (1.0, 2.0), "switch": (1.2, 0.5), "nor_phase_p": (2.4, 0.13)},
-    {"switch": (0.3, 0.25), "unit": (4.5, 4.5)},
+    {"switch": (0.3, 0.45), "switch_dummies": (0.3, 0.6), "nor_source_p": (0.5, 1.0), "unit": (4.5, 4.5)},
 ])
 def test_sg13g2_comparator_builds_for_other_sizes(monkeypatch, changes):
     monkeypatch.setitem(comparator.SIZES, "sg13g2", comparator.SIZES["sg13g2"] | changes)
     cell = comparator.build("sg13g2")
-    assert len([device for device in cell.devices if device.kind in ("nfet", "pfet")]) == 11
+    assert len([device for device in cell.devices if device.kind in TRANSISTORS]) == 11
     assert cell.ports() == comparator.PORTS
+
+
+def test_kits_hold_the_same_size_names():
+    assert set(comparator.SIZES["sky130"]) == set(comparator.SIZES["sg13g2"])
 
 
 def test_sg13g2_rings_pass_the_layout_check(sg13g2_views, capsys):

@@ -95,13 +95,13 @@ def test_narrow_device_landings_hold_the_metal1_area():
 # Thick-oxide switches
 # ----------------------------------------------------------------------
 
-THICK_SIZES = {"thin": (1.0, 0.13), "az": (2.0, 0.45)}
+THICK_SIZES = {"thin": (1.0, 0.13), "az": (2.0, 0.45), "az_dummies": (1.3, 2.0)}
 THICK_NAMES = {"main": "M3", "dummy_a": "M4", "dummy_b": "M5"}
 
 
-def _thick_row(kind, switch_kind):
+def _thick_row(kind, switch_kind, dummies=None):
     entries = [("MA", "thin", "x", "y", "g1"),
-               Switch(switch_kind, "az", THICK_NAMES, {"a": "a", "b": "b"}, thick=True),
+               Switch(switch_kind, "az", THICK_NAMES, {"a": "a", "b": "b"}, thick=True, dummies=dummies),
                ("MB", "thin", "w", "z", "g2")]
     return device_rows.draw(get_kit("sg13g2"), kind, entries, THICK_SIZES, +1)
 
@@ -115,10 +115,31 @@ def test_thick_switch_sits_among_thin_devices(kind, switch_kind, thick):
     assert {device.nets["b"] for device in row.cell.devices} == {device_rows.BODIES[kind]}
 
 
+@pytest.mark.parametrize("kind, switch_kind", [("nfet", "nmos"), ("pfet", "pmos")])
+def test_switch_dummies_take_their_widths_from_the_sizes(kind, switch_kind):
+    row = _thick_row(kind, switch_kind, "az_dummies")
+    widths = {device.name: (device.params["w"], device.params["l"]) for device in row.cell.devices}
+    assert (widths["M3"], widths["M4"], widths["M5"]) == ((2.0, 0.45), (1.3, 0.45), (2.0, 0.45))
+    assert row.cell.device("M4").x < row.cell.device("M3").x < row.cell.device("M5").x
+
+
+@pytest.mark.parametrize("widths, message", [
+    (None, "asks for dummy widths 'dummies'"),
+    ((1.3, 2.0, 1.0), r"must be \(W of dummy a, W of dummy b\)"),
+    ((0.2, 2.0), "switch switch dummy: nfet_thick width 0.2 um is under the kit's minimum"),
+])
+def test_garbled_dummy_widths_fail(widths, message):
+    sizes = {"switch": (2.0, 0.45)} | ({"dummies": widths} if widths else {})
+    entries = [Switch("nmos", "switch", {}, {}, thick=True, dummies="dummies")]
+    with pytest.raises(device_rows.RowError, match=message):
+        device_rows.draw(get_kit("sg13g2"), "nfet", entries, sizes, +1)
+
+
 @pytest.mark.parametrize("kind, switch_kind, ring", [("nfet", "nmos", "ptap"), ("pfet", "pmos", "ntap")])
-def test_row_of_thin_and_thick_devices_keeps_the_oxide_rules(tmp_path, kind, switch_kind, ring):
+@pytest.mark.parametrize("dummies", [None, "az_dummies"])
+def test_row_of_thin_and_thick_devices_keeps_the_oxide_rules(tmp_path, kind, switch_kind, ring, dummies):
     kit = get_kit("sg13g2")
-    row = _thick_row(kind, switch_kind)
+    row = _thick_row(kind, switch_kind, dummies)
     cell = Cell(f"thick_{kind}")
     cell.place(row.cell)
     cell.place(guard_ring.ring(row.region, ring, device_rows.BODIES[kind], kit="sg13g2", name="ring")[0])

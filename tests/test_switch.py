@@ -89,6 +89,26 @@ def test_dummy_width_is_half_and_never_under_minimum():
         assert layout.part("n_main").w == w
 
 
+def test_dummies_take_widths_of_their_own():
+    layout = switch.placement("nmos", 2.0, 0.45, kit="sg13g2", thick=True,
+                              dummy_widths={"dummy_a": 1.3, "dummy_b": 2.0})
+    assert [(layout.part(role).w, layout.part(role).l) for role in layout.order] == [(1.3, 0.45), (2.0, 0.45),
+                                                                                      (2.0, 0.45)]
+    tgate = switch.placement("tgate", 0.84, 0.15, dummy_widths={"p_dummy_b": 1.26})
+    assert {part.role: part.w for part in tgate.dummies()} == {"n_dummy_a": 0.42, "n_dummy_b": 0.42,
+                                                               "p_dummy_a": 0.42, "p_dummy_b": 1.26}
+    drawn = switch.draw(layout)
+    devices = sorted(drawn.cell.devices, key=lambda device: device.x)
+    assert [device.params["w"] for device in devices] == [1.3, 2.0, 2.0]
+
+
+def test_dummy_widths_of_no_dummy_or_under_the_minimum_fail():
+    with pytest.raises(switch.SwitchError, match="nmos switch has no dummy main"):
+        switch.placement("nmos", 0.84, 0.5, dummy_widths={"main": 0.42})
+    with pytest.raises(switch.SwitchError, match="tgate switch: pfet width 0.3 um is under"):
+        switch.placement("tgate", 0.84, 0.5, dummy_widths={"p_dummy_a": 0.3})
+
+
 def test_dummies_tie_to_their_side():
     layout = switch.placement("nmos", 0.84, 0.5, names={"main": "M3", "dummy_a": "M4", "dummy_b": "M5"})
     connections = layout.connections({"a": "x", "b": "y", "phase": "az", "complement": "az_b"})

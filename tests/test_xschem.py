@@ -15,7 +15,7 @@ SCHEMATIC = ROOT / "xschem/sg13g2/comparator.sch"
 SYMBOL = ROOT / "xschem/sg13g2/comparator.sym"
 
 ROLES = {"M1": "input_n", "M2": "source_p", "M3": "switch", "M6": "nor_input_n", "M7": "nor_phase_n",
-         "M8": "source_p", "M9": "nor_phase_p", "M10": "output_n", "M11": "output_p"}
+         "M8": "nor_source_p", "M9": "nor_phase_p", "M10": "output_n", "M11": "output_p"}
 
 
 def read_devices(text):
@@ -71,8 +71,8 @@ def test_every_device_is_a_kit_subcircuit(text, devices):
     transistors = {name: model for name, model in models.items() if name.startswith("M")}
     assert sorted(transistors, key=lambda name: int(name[1:])) == [f"M{i}" for i in range(1, 12)]
     assert {name for name, model in transistors.items() if model == "sg13_lv_pmos"} == {"M2", "M8", "M9", "M11"}
-    assert {name for name, model in transistors.items() if model == "sg13_lv_nmos"} == \
-        {"M1", "M3", "M4", "M5", "M6", "M7", "M10"}
+    assert {name for name, model in transistors.items() if model == "sg13_lv_nmos"} == {"M1", "M6", "M7", "M10"}
+    assert {name for name, model in transistors.items() if model == "sg13_hv_nmos"} == {"M3", "M4", "M5"}
 
 
 def test_instances_and_nets_match_sky130(devices, sky130_devices):
@@ -90,11 +90,16 @@ def test_capacitors_put_x_on_the_top_plate(devices):
 # Sizes
 # ----------------------------------------------------------------------
 
-def test_transistors_carry_the_first_cut_sizes(devices):
+def test_switch_oxide_follows_the_sizes():
+    assert SIZES["sg13g2"]["switch_thick"] is True
+    assert SIZES["sky130"]["switch_thick"] is False
+
+
+def test_transistors_carry_the_layout_sizes(devices):
     sizes = SIZES["sg13g2"]
     expected = {name: sizes[role] for name, role in ROLES.items()}
-    switch_width, switch_length = sizes["switch"]
-    expected["M4"] = expected["M5"] = (switch_width / 2, switch_length)
+    switch_length = sizes["switch"][1]
+    expected["M4"], expected["M5"] = ((width, switch_length) for width in sizes["switch_dummies"])
     for name, (width, length) in expected.items():
         parameters = devices[name][2]
         assert (microns(parameters["w"]), microns(parameters["l"])) == pytest.approx((width, length)), name

@@ -8,6 +8,9 @@
 * levels
 .param vref=0.6 vreset=1.4 vmin=0.4 vline=0.9 vfunc=0.9 vlow=0.2
 
+* bias current
+.param ibias=3u
+
 * MiM units of C_IN
 * Area and edge growth are read from the model, so that the expected charge
 * shift follows the capacitor corner. They are functions because the model's

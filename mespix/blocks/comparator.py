@@ -23,47 +23,64 @@ USES = {"vdd": "power", "vss": "ground"}
 # Sizes, W and L in um
 # ----------------------------------------------------------------------
 
+# The switch dummies are the widths of M4 (on x) and M5 (on y) at the switch's length.
+# On SG13G2 the switch and its dummies are thick-oxide, because a thin-oxide switch
+# leaks 0.2 nA to 0.5 nA from x at ff with its gate at 0 V.
 SIZES = {
     "sky130": {
-        "input_n":     (1.26, 0.3),
-        "source_p":    (0.42, 1.0),
-        "switch":      (0.84, 0.25),
-        "nor_input_n": (1.26, 0.3),
-        "nor_phase_n": (0.42, 0.15),
-        "nor_phase_p": (1.68, 0.15),
-        "output_n":    (0.42, 0.15),
-        "output_p":    (0.84, 0.15),
-        "unit":        (3.0, 3.0),
-        "units":       4,
+        "input_n":        (1.26, 0.3),
+        "source_p":       (0.42, 1.0),
+        "switch":         (0.84, 0.25),
+        "switch_dummies": (0.42, 0.42),
+        "switch_thick":   False,
+        "nor_input_n":    (1.26, 0.3),
+        "nor_source_p":   (0.42, 1.0),
+        "nor_phase_n":    (0.42, 0.15),
+        "nor_phase_p":    (1.68, 0.15),
+        "output_n":       (0.42, 0.15),
+        "output_p":       (0.84, 0.15),
+        "unit":           (3.0, 3.0),
+        "units":          4,
     },
     "sg13g2": {
-        "input_n":     (1.0, 0.3),
-        "source_p":    (0.3, 1.0),
-        "switch":      (0.6, 0.25),
-        "nor_input_n": (1.0, 0.3),
-        "nor_phase_n": (0.3, 0.13),
-        "nor_phase_p": (1.2, 0.13),
-        "output_n":    (0.3, 0.13),
-        "output_p":    (0.6, 0.13),
-        "unit":        (3.5, 3.5),
-        "units":       4,
+        "input_n":        (2.0, 0.25),
+        "source_p":       (0.5, 2.0),
+        "switch":         (2.0, 0.45),
+        "switch_dummies": (1.3, 2.0),
+        "switch_thick":   True,
+        "nor_input_n":    (4.0, 0.25),
+        "nor_source_p":   (2.5, 2.0),
+        "nor_phase_n":    (0.3, 0.13),
+        "nor_phase_p":    (1.2, 0.13),
+        "output_n":       (0.3, 0.13),
+        "output_p":       (0.6, 0.13),
+        "unit":           (5.0, 5.0),
+        "units":          4,
     },
 }
 
-# Each row lists its devices left to right as (name, size, left column, right column, gate).
-# A supply always sits on the right column, which is jogged out beside the device.
-NMOS_ROW = [
-    ("M1", "input_n", "y", "vss", "x"),
-    device_rows.Switch("nmos", "switch", {"main": "M3", "dummy_a": "M4", "dummy_b": "M5"},
-                       {"a": "x", "b": "y", "phase": "az", "complement": "az_b", "vss": "vss"}, name="switch_az"),
-    ("M6", "nor_input_n", "out", "vss", "y"),
-    ("M7", "nor_phase_n", "out", "vss", "az"),
-    ("M10", "output_n", "out_b", "vss", "out"),
-]
+
+def nmos_row(sizes: dict) -> list:
+    """The NMOS row left to right as (name, size, left column, right column, gate) and the switch.
+
+    A supply always sits on the right column, which is jogged out beside the device.
+    """
+    return [
+        ("M1", "input_n", "y", "vss", "x"),
+        device_rows.Switch("nmos", "switch", {"main": "M3", "dummy_a": "M4", "dummy_b": "M5"},
+                           {"a": "x", "b": "y", "phase": "az", "complement": "az_b", "vss": "vss"},
+                           name="switch_az", thick=sizes["switch_thick"], dummies="switch_dummies"),
+        ("M6", "nor_input_n", "out", "vss", "y"),
+        ("M7", "nor_phase_n", "out", "vss", "az"),
+        ("M10", "output_n", "out_b", "vss", "out"),
+    ]
+
+
+# PMOS row in the same form
 PMOS_ROW = [
     ("M2", "source_p", "y", "vdd", "vbias"),
     ("M9", "nor_phase_p", "n1", "vdd", "az"),
-    ("M8", "source_p", "out", "n1", "vbias"),
+    ("M8", "nor_source_p", "out", "n1", "vbias"),
     ("M11", "output_p", "out_b", "vdd", "out"),
 ]
 # The channel between the rows, bottom to top, as (net, core row of the array served).
@@ -231,7 +248,7 @@ def build(kit_name: str = "sky130") -> Cell:
                      * kit.grid)
 
     # NMOS row below the channel, PMOS row above
-    nmos = device_rows.draw(kit, "nfet", NMOS_ROW, sizes, +1)
+    nmos = device_rows.draw(kit, "nfet", nmos_row(sizes), sizes, +1)
     pmos = device_rows.draw(kit, "pfet", PMOS_ROW, sizes, -1)
     reach_n = guard_ring.clearance("ptap", kit=kit.name)
     reach_p = guard_ring.clearance("ntap", kit=kit.name) - kit.rules["nwell_over_ntap"]

@@ -32,7 +32,8 @@ class RowError(ValueError):
 class Switch:
     """A switch entry of a row: kind nmos or pmos, a size name, roles to instance names, terminals to nets.
 
-    A thick switch is drawn with the kit's thick-oxide transistors, its dummies too.
+    A thick switch is drawn with the kit's thick-oxide transistors, its dummies too. DUMMIES names
+    a size that holds the widths of dummies a and b in um, and without it both are half-size.
     """
     kind: str
     size: str
@@ -40,6 +41,7 @@ class Switch:
     nets: dict
     name: str = "switch"
     thick: bool = False
+    dummies: str | None = None
 
 
 @dataclass
@@ -107,10 +109,15 @@ def place_device(row: Row, kit, kind: str, name: str, size, left: str, right: st
     return kit.snap(side_x + half)
 
 
-def place_switch(row: Row, kit, entry: Switch, size, x: float) -> float:
-    """A switch with its two dummies at x, a on the left and b on the right; returns its right edge."""
+def place_switch(row: Row, kit, entry: Switch, size, x: float, dummies=None) -> float:
+    """A switch with its two dummies at x, a on the left and b on the right; returns its right edge.
+
+    DUMMIES gives the widths of dummies a and b, or None for half-size ones.
+    """
     w, l = size
-    layout = switch.placement(entry.kind, w, l, names=entry.names, kit=kit.name, thick=entry.thick)
+    widths = dict(zip(("dummy_a", "dummy_b"), dummies)) if dummies is not None else None
+    layout = switch.placement(entry.kind, w, l, names=entry.names, kit=kit.name, thick=entry.thick,
+                              dummy_widths=widths)
     nets = {terminal: terminal for terminal in switch.TERMINALS} | dict(entry.nets)
     drawn = switch.draw(layout, entry.nets, name=entry.name)
     main = drawn.cell.device(layout.part("main").name)
@@ -149,6 +156,19 @@ def place_switch(row: Row, kit, entry: Switch, size, x: float) -> float:
 # Rows
 # ----------------------------------------------------------------------
 
+def _check_dummies(kit, kind: str, entry: Switch, sizes: dict, what: str) -> None:
+    if entry.dummies not in sizes:
+        raise RowError(f"{what} asks for dummy widths {entry.dummies!r}, which the sizes do not hold")
+    widths = sizes[entry.dummies]
+    if not isinstance(widths, (list, tuple)) or len(widths) != 2:
+        raise RowError(f"dummy widths {entry.dummies!r} must be (W of dummy a, W of dummy b) in um, not {widths!r}")
+    for width in widths:
+        try:
+            finger_rows.check_size(kind, width, sizes[entry.size][1], kit.name, entry.thick)
+        except finger_rows.RowsError as error:
+            raise RowError(f"{what} dummy: {error}") from None
+
+
 def _check(kit, kind: str, entries, sizes: dict, towards_channel, direct) -> None:
     if kind not in KINDS:
         raise RowError(f"unknown device kind {kind!r}; use {' or '.join(KINDS)}")
@@ -179,6 +199,8 @@ def _check(kit, kind: str, entries, sizes: dict, towards_channel, direct) -> Non
             finger_rows.check_size(kind, *size, kit.name, thick)
         except finger_rows.RowsError as error:
             raise RowError(f"{what}: {error}") from None
+        if isinstance(entry, Switch) and entry.dummies is not None:
+            _check_dummies(kit, kind, entry, sizes, what)
 
 
 def draw(kit, kind: str, entries: list, sizes: dict, towards_channel: int, direct=(), name: str | None = None) -> Row:
@@ -193,7 +215,8 @@ def draw(kit, kind: str, entries: list, sizes: dict, towards_channel: int, direc
     x = 0.0
     for entry in entries:
         if isinstance(entry, Switch):
-            x = kit.snap(place_switch(row, kit, entry, sizes[entry.size], x + SIDE_VIA + GATE_INSET)
+            dummies = sizes[entry.dummies] if entry.dummies is not None else None
+            x = kit.snap(place_switch(row, kit, entry, sizes[entry.size], x + SIDE_VIA + GATE_INSET, dummies)
                          + DEVICE_GAP - SIDE_VIA - GATE_INSET)
             continue
         device, size, left, right, gate = entry

@@ -96,13 +96,13 @@ def _check(kind: str, device: str, w: float, l: float, kit: str, thick: bool) ->
 
 
 def _half(prefix: str, device: str, w: float, l: float, gate: str, other: str, body: str, mirrored: bool,
-          names: dict, kit: str) -> tuple[list[str], dict]:
-    dummy = dummy_width(w, device, kit)
+          names: dict, kit: str, widths: dict) -> tuple[list[str], dict]:
     roles = {"main": f"{prefix}main", "dummy_a": f"{prefix}dummy_a", "dummy_b": f"{prefix}dummy_b"}
+    dummy_a, dummy_b = (widths.get(roles[side], dummy_width(w, device, kit)) for side in ("dummy_a", "dummy_b"))
     parts = {
         roles["main"]:    Part(roles["main"], names[roles["main"]], device, w, l, {"d": "a", "g": gate, "s": "b", "b": body}),
-        roles["dummy_a"]: Part(roles["dummy_a"], names[roles["dummy_a"]], device, dummy, l, {"d": "a", "g": other, "s": "a", "b": body}),
-        roles["dummy_b"]: Part(roles["dummy_b"], names[roles["dummy_b"]], device, dummy, l, {"d": "b", "g": other, "s": "b", "b": body}),
+        roles["dummy_a"]: Part(roles["dummy_a"], names[roles["dummy_a"]], device, dummy_a, l, {"d": "a", "g": other, "s": "a", "b": body}),
+        roles["dummy_b"]: Part(roles["dummy_b"], names[roles["dummy_b"]], device, dummy_b, l, {"d": "b", "g": other, "s": "b", "b": body}),
     }
     order = [roles["dummy_a"], roles["main"], roles["dummy_b"]]
     if mirrored:
@@ -113,10 +113,12 @@ def _half(prefix: str, device: str, w: float, l: float, gate: str, other: str, b
 
 
 def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: str = "",
-              names: dict | None = None, kit: str = "sky130", thick: bool = False) -> Placement:
+              names: dict | None = None, kit: str = "sky130", thick: bool = False,
+              dummy_widths: dict | None = None) -> Placement:
     """Order and connections of the devices; names maps roles (main, dummy_a, ...) to instance names.
 
-    THICK draws every device of the switch with the kit's thick-oxide transistors.
+    THICK draws every device of the switch with the kit's thick-oxide transistors. DUMMY_WIDTHS
+    maps dummy roles to widths in um, and a dummy not named there is drawn at half size.
     """
     get_kit(kit)
     if kind not in KINDS:
@@ -132,14 +134,23 @@ def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: s
     names = {role: names.get(role, f"{prefix}{SUFFIXES[role]}") for role in roles}
     if len(set(names.values())) != len(names):
         raise SwitchError(f"instance names of the {kind} switch repeat: {sorted(names.values())}")
+    widths = dict(dummy_widths or {})
+    unknown = sorted(set(widths) - {role for role in roles if "dummy" in role})
+    if unknown:
+        raise SwitchError(f"{kind} switch has no dummy {', '.join(unknown)}; its dummies are "
+                          f"{', '.join(role for role in roles if 'dummy' in role)}")
+
+    # dummies of their own widths
+    for role, width in widths.items():
+        _check(kind, "pfet" if kind == "pmos" or role.startswith("p_") else "nfet", width, l, kit, thick)
 
     if kind == "nmos":
         device = _check(kind, "nfet", w, l, kit, thick)
-        order, parts = _half("", device, w, l, "phase", "complement", "vss", False, names, kit)
+        order, parts = _half("", device, w, l, "phase", "complement", "vss", False, names, kit, widths)
         return Placement(kind, tuple(order), parts, (tuple(order),), {0: True}, kit)
     if kind == "pmos":
         device = _check(kind, "pfet", w, l, kit, thick)
-        order, parts = _half("", device, w, l, "phase", "complement", "vdd", False, names, kit)
+        order, parts = _half("", device, w, l, "phase", "complement", "vdd", False, names, kit, widths)
         return Placement(kind, tuple(order), parts, (tuple(order),), {0: True}, kit)
 
     # The PMOS half is mirrored, so both b sides meet in the middle, and its main gate goes down, so the
@@ -147,8 +158,8 @@ def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: s
     w_p = w if w_p is None else w_p
     n_device = _check(kind, "nfet", w, l, kit, thick)
     p_device = _check(kind, "pfet", w_p, l, kit, thick)
-    n_order, n_parts = _half("n_", n_device, w, l, "phase", "complement", "vss", False, names, kit)
-    p_order, p_parts = _half("p_", p_device, w_p, l, "complement", "phase", "vdd", True, names, kit)
+    n_order, n_parts = _half("n_", n_device, w, l, "phase", "complement", "vss", False, names, kit, widths)
+    p_order, p_parts = _half("p_", p_device, w_p, l, "complement", "phase", "vdd", True, names, kit, widths)
     return Placement(kind, tuple(n_order + p_order), n_parts | p_parts, (tuple(n_order), tuple(p_order)),
                      {0: True, 1: False}, kit)
 

@@ -77,33 +77,33 @@ C {opin.sym} 200 -830 0 0 {name=p6 lab=out_b}
 C {ipin.sym} 40 -740 0 0 {name=p9 lab=vbias}
 C {iopin.sym} 200 -800 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 200 -770 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 -560 0 0 {name=C1 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -560 0 0 {name=C1 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -620 3 0 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} 100 -500 1 0 {name=l2 sig_type=std_logic lab=vin}
-C {sg13g2_pr/cap_cmim.sym} 220 -560 0 0 {name=C2 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 -560 0 0 {name=C2 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -620 3 0 {name=l3 sig_type=std_logic lab=x}
 C {lab_pin.sym} 220 -500 1 0 {name=l4 sig_type=std_logic lab=vin}
-C {sg13g2_pr/cap_cmim.sym} 340 -560 0 0 {name=C3 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 -560 0 0 {name=C3 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 340 -620 3 0 {name=l5 sig_type=std_logic lab=x}
 C {lab_pin.sym} 340 -500 1 0 {name=l6 sig_type=std_logic lab=vin}
-C {sg13g2_pr/cap_cmim.sym} 460 -560 0 0 {name=C4 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 -560 0 0 {name=C4 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 460 -620 3 0 {name=l7 sig_type=std_logic lab=x}
 C {lab_pin.sym} 460 -500 1 0 {name=l8 sig_type=std_logic lab=vin}
-C {sg13g2_pr/cap_cmim.sym} 100 -360 0 0 {name=C5 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -360 0 0 {name=C5 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -420 3 0 {name=l9 sig_type=std_logic lab=x}
 C {lab_pin.sym} 100 -300 1 0 {name=l10 sig_type=std_logic lab=vramp}
-C {sg13g2_pr/cap_cmim.sym} 220 -360 0 0 {name=C6 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 -360 0 0 {name=C6 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -420 3 0 {name=l11 sig_type=std_logic lab=x}
 C {lab_pin.sym} 220 -300 1 0 {name=l12 sig_type=std_logic lab=vramp}
-C {sg13g2_pr/cap_cmim.sym} 340 -360 0 0 {name=C7 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 -360 0 0 {name=C7 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 340 -420 3 0 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 340 -300 1 0 {name=l14 sig_type=std_logic lab=vramp}
-C {sg13g2_pr/cap_cmim.sym} 460 -360 0 0 {name=C8 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 -360 0 0 {name=C8 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 460 -420 3 0 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 460 -300 1 0 {name=l16 sig_type=std_logic lab=vramp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -560 0 0 {name=M2
-w=0.3u
-l=1.0u
+w=0.5u
+l=2.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -114,8 +114,8 @@ C {lab_pin.sym} 700 -500 1 0 {name=l18 sig_type=std_logic lab=y}
 C {lab_pin.sym} 620 -560 0 0 {name=l19 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 740 -560 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -360 0 0 {name=M1
-w=1.0u
-l=0.3u
+w=2.0u
+l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -125,36 +125,36 @@ C {lab_pin.sym} 700 -420 3 0 {name=l21 sig_type=std_logic lab=y}
 C {lab_pin.sym} 700 -300 1 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -360 0 0 {name=l23 sig_type=std_logic lab=x}
 C {lab_pin.sym} 740 -360 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -560 0 0 {name=M4
-w=0.3u
-l=0.25u
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -560 0 0 {name=M4
+w=1.3u
+l=0.45u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 900 -620 3 0 {name=l25 sig_type=std_logic lab=x}
 C {lab_pin.sym} 900 -500 1 0 {name=l26 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 -560 0 0 {name=l27 sig_type=std_logic lab=az_b}
 C {lab_pin.sym} 940 -560 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -360 0 0 {name=M3
-w=0.6u
-l=0.25u
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -360 0 0 {name=M3
+w=2.0u
+l=0.45u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 900 -420 3 0 {name=l29 sig_type=std_logic lab=y}
 C {lab_pin.sym} 900 -300 1 0 {name=l30 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 -360 0 0 {name=l31 sig_type=std_logic lab=az}
 C {lab_pin.sym} 940 -360 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -160 0 0 {name=M5
-w=0.3u
-l=0.25u
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -160 0 0 {name=M5
+w=2.0u
+l=0.45u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 900 -220 3 0 {name=l33 sig_type=std_logic lab=y}
@@ -174,8 +174,8 @@ C {lab_pin.sym} 1140 -600 1 0 {name=l38 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1060 -660 0 0 {name=l39 sig_type=std_logic lab=az}
 C {lab_pin.sym} 1180 -660 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -500 0 0 {name=M8
-w=0.3u
-l=1.0u
+w=2.5u
+l=2.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -186,8 +186,8 @@ C {lab_pin.sym} 1140 -440 1 0 {name=l42 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1060 -500 0 0 {name=l43 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1180 -500 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -300 0 0 {name=M6
-w=1.0u
-l=0.3u
+w=4.0u
+l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
