@@ -111,7 +111,72 @@ Its figures on the schematic are given in the following table. The offset is the
 
 Auto-zero settles at ss to under 0.1 uV of x - y within the 1 us, from x and y 0.9 V apart either way, in a trial deck. The first stage draws 0.5 uA, and the comparator 2.4 uA after the decision.
 
-4. Open points
+4. G13 after extraction
+=======================
+
+The comparator is drawn at G13 by the same generator (mespix/blocks/comparator.py, SIZES["sg13g2"], with M3 to M5 thick-oxide, M4 and M5 at widths of their own and M8 apart from M2) and netlisted from xschem/sg13g2/comparator.sch. It is 75.10 um x 30.32 um (2277 um2), set by the 6 x 4 array of 5 um units, and it passes signoff's drc, lvs and pex and the project's layout check. The spec rows of ``signoff run signoff/comparator_sg13g2.toml --only spec`` on commit 866e8cc on 2026-12-23 on the extracted layout are given in the following table. The run is no sign-off, and the configuration is not in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss
+     - ff
+     - bound
+     - verdict
+   * - offset_residual, mean - 3 sigma to mean + 3 sigma of 40 samples (mV)
+     - -3.47 to 3.78
+     - -4.66 to 1.97
+     - -0.42 to 7.32
+     - +/-10
+     - met, over the 5 mV target at ff
+   * - delay (ns)
+     - 31.7
+     - 33.3
+     - 29.1
+     - at most 30
+     - missed at tt and ss
+   * - trip_difference (mV)
+     - 0.09
+     - -2.80
+     - 1.01
+     - +/-2
+     - missed at ss
+   * - delay_check
+     - 1.020
+     - not judged
+     - not judged
+     - 0.7 to 1.4
+     - met
+   * - charge_check
+     - 0.960
+     - not judged
+     - not judged
+     - 0.8 to 1.25
+     - met
+   * - model_trip_error, model_shift_error (mV)
+     - -0.18, 0.50
+     - not judged
+     - not judged
+     - +/-2, +/-1
+     - met
+   * - model_bias_shift_error (mV)
+     - -2.14
+     - not judged
+     - not judged
+     - +/-1
+     - missed, the model's values are still those of the first cut
+   * - delay_term_check
+     - no value
+     - not judged
+     - not judged
+     - 0.8 to 1.25
+     - the step frames find no crossing
+
+The extraction adds the wiring of the larger array to y and out, which takes the delay from about 19 ns on the schematic to 29 ns to 33 ns.
+
+5. Open points
 ==============
 
-The candidate meets the offset limit but not its design target at ss and ff. Its delay check misses, because the hand estimate takes M6's gate at 2/3 W L C_ox, while M6 runs in weak inversion. M8 is five times M2 while M6 is twice M1, so the second stage does not run at M1's current density as design review S1 asks, and that offset is what holds the trip difference within 2 mV. C_IN of about 153 fF adds about 40 fF to the pixel's pd over the first cut, which the SG13G2 pixel's C_PD window of 100 fF to 180 fF must hold. The benches set the bias current to 3 uA, which must become a level of the kit's file. The writer and the device rows must place thick-oxide devices beside thin-oxide ones.
+The candidate meets the offset limit but not its design target at ss and ff. Its delay check misses, because the hand estimate takes M6's gate at 2/3 W L C_ox, while M6 runs in weak inversion. M8 is five times M2 while M6 is twice M1, so the second stage does not run at M1's current density as design review S1 asks, and that offset is what holds the trip difference within 2 mV. C_IN of about 153 fF adds about 40 fF to the pixel's pd over the first cut, which the SG13G2 pixel's C_PD window of 100 fF to 180 fF must hold. The bias current is now a level of each kit's bench file (0.5 uA on SG13G2), and the writer and the device rows place thick-oxide devices beside thin-oxide ones. The delay after extraction and the trip difference at ss must come back within their rows.

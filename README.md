@@ -163,7 +163,7 @@ The project needs these tools on PATH: Magic, xschem, ngspice, netgen, OpenVAF a
 
 The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run through `.ci/run` on a clean clone on 2026-12-23 on commit 33348d2, on the extracted netlist (the comparator's run). The figures below were read from that run's spec/values.csv and its run logs. The earlier inverter's figures come from the run on commit 0806527 of 2026-12-22.
 
-The comparator's four benches (offset, offset_charge, delay and model) are shared by both kits. Each takes the kit's devices (the bias generator, the sample switch that loads out and out_b, and a replica of M1) and every kit level and hand-check constant from benches/KIT/kit.sp, which the kit's configuration includes, and a deck run without it fails on an undefined parameter. The SG13G2 comparator (xschem/sg13g2/comparator.sch, drawn by the same generator) is not signed off yet, and signoff/pending gives why.
+The comparator's four benches (offset, offset_charge, delay and model) are shared by both kits. Each takes the kit's devices (the bias generator, the sample switch that loads out and out_b, and a replica of M1) and every kit level and hand-check constant from benches/KIT/kit.sp, which the kit's configuration includes, and a deck run without it fails on an undefined parameter. The SG13G2 comparator (xschem/sg13g2/comparator.sch, drawn by the same generator) is not signed off yet. signoff/pending gives why, and "Comparator on SG13G2, first sizing study" (doc/comparator_sg13g2_study.rst) gives the causes of its offset drift and the sizing now drawn.
 
 The offset figure vos_mv is taken from the falling frame of the offset bench, which is the direction that the pixel uses, and each corner holds 40 mismatch samples. The offset is given in the following table.
 
