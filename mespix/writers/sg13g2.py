@@ -467,6 +467,21 @@ def mim_plate(params: dict) -> Box:
 # Wells and thick oxide
 # ----------------------------------------------------------------------
 
+def _join(layout: db.Layout, cell: db.Cell, layer: str, spacing: float, keep_off: db.Region, clearance: float,
+          width: float) -> None:
+    """Fill every gap of LAYER narrower than SPACING, CLEARANCE away from KEEP_OFF, with no sliver under WIDTH."""
+    shapes = _region(layout, cell, layer)
+    if shapes.is_empty():
+        return
+    reach = _nm(spacing / 2)
+    fill = shapes.sized(reach).sized(-reach) - shapes
+    fill -= keep_off.sized(_nm(clearance))
+    joined = (shapes + fill).merged()
+    half = _nm(width / 2)
+    fill -= joined - joined.sized(-half).sized(half)
+    cell.shapes(_index(layout, layer)).insert(fill.merged())
+
+
 def join_wells(layout: db.Layout, cell: db.Cell) -> None:
     """Close every gap between n-wells narrower than the different-net well space.
 
@@ -474,38 +489,17 @@ def join_wells(layout: db.Layout, cell: db.Cell) -> None:
     than NW.b1 must be one: the gap is filled wherever the fill keeps its distance from
     diffusion outside the wells.
     """
-    index = _index(layout, "nwell")
-    wells = _region(layout, cell, "nwell")
-    if wells.is_empty():
-        return
-    reach = _nm(KIT.rules["nwell_spacing"] / 2)
-    fill = wells.sized(reach).sized(-reach) - wells
-
-    # clear of outside diffusion, no sliver under the well width
-    outside = _region(layout, cell, "activ") - wells
-    fill -= outside.sized(_nm(KIT.rules["nwell_to_ndiff"]))
-    joined = (wells + fill).merged()
-    half = _nm(KIT.rules["nwell_width"] / 2)
-    fill -= joined - joined.sized(-half).sized(half)
-    cell.shapes(index).insert(fill.merged())
+    outside = _region(layout, cell, "activ") - _region(layout, cell, "nwell")
+    _join(layout, cell, "nwell", KIT.rules["nwell_spacing"], outside, KIT.rules["nwell_to_ndiff"],
+          KIT.rules["nwell_width"])
 
 
 def join_oxide(layout: db.Layout, cell: db.Cell) -> None:
     """Merge thick gate oxides closer than TGO.e, keeping the fill off thin-oxide devices."""
-    index = _index(layout, "thickgateox")
-    oxide = _region(layout, cell, "thickgateox")
-    if oxide.is_empty():
-        return
-    reach = _nm(KIT.rules["thick_oxide_spacing"] / 2)
-    fill = oxide.sized(reach).sized(-reach) - oxide
-
-    # clear of thin-oxide diffusion and gates, no sliver under the oxide width
-    thin = _region(layout, cell, "activ") - oxide
-    fill -= thin.sized(_nm(max(KIT.rules["thick_oxide_to_diff"], KIT.rules["thick_oxide_to_gate"])))
-    joined = (oxide + fill).merged()
-    half = _nm(KIT.rules["thick_oxide_width"] / 2)
-    fill -= joined - joined.sized(-half).sized(half)
-    cell.shapes(index).insert(fill.merged())
+    thin = _region(layout, cell, "activ") - _region(layout, cell, "thickgateox")
+    clearance = max(KIT.rules["thick_oxide_to_diff"], KIT.rules["thick_oxide_to_gate"])
+    _join(layout, cell, "thickgateox", KIT.rules["thick_oxide_spacing"], thin, clearance,
+          KIT.rules["thick_oxide_width"])
 
 
 # ----------------------------------------------------------------------
