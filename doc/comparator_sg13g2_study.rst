@@ -179,4 +179,4 @@ The extraction adds the wiring of the larger array to y and out, which takes the
 5. Open points
 ==============
 
-The candidate meets the offset limit but not its design target at ss and ff. Its delay check misses, because the hand estimate takes M6's gate at 2/3 W L C_ox, while M6 runs in weak inversion. M8 is five times M2 while M6 is twice M1, so the second stage does not run at M1's current density as design review S1 asks, and that offset is what holds the trip difference within 2 mV. C_IN of about 153 fF adds about 40 fF to the pixel's pd over the first cut, which the SG13G2 pixel's C_PD window of 100 fF to 180 fF must hold. The bias current is now a level of each kit's bench file (0.5 uA on SG13G2), and the writer and the device rows place thick-oxide devices beside thin-oxide ones. The delay after extraction and the trip difference at ss must come back within their rows.
+The candidate meets the offset limit, but not its design target at ss and ff on the schematic, and not at ff after extraction. On the schematic its delay check read 0.57, with the study's device capacitances on y and out and no wiring, where the estimate takes M6's gate at 2/3 W L C_ox while M6 runs in weak inversion. After extraction, with the capacitances recomputed in the kit's bench file and the extracted layout's own load, it reads 1.02, and why the two differ was not studied. M8 is five times M2 while M6 is twice M1, so the second stage does not run at M1's current density as design review S1 asks, and that offset is what holds the trip difference within 2 mV. C_IN of about 153 fF adds about 40 fF to the pixel's pd over the first cut, which the SG13G2 pixel's C_PD window of 100 fF to 180 fF must hold. The bias current is now a level of each kit's bench file (0.5 uA on SG13G2), and the writer and the device rows place thick-oxide devices beside thin-oxide ones. The delay after extraction, the trip difference at ss, the model's bias shift and the delay-term check must come back within their rows, and the model's values must be measured on the extracted comparator.

@@ -226,7 +226,7 @@ From 0.5 nA to 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparat
 8. Corner crossings
 ===================
 
-Every bench of the pixel and the calibration bench also ran at the corner crossings of "mespix architecture", Section 6.1, by ``make crossings``. Every binding row of the pixel, and the project's own rows, are met at every crossing. The one miss is the stretch row hold_droop at ff at 1.62 V, -4.44 mV over 1 ms against +/-2 mV. It appears only with 1.4 V on hold: the same bench at that crossing read -0.018 mV with 1.2 V on hold and 0.0002 mV with 0.9 V (``signoff sim`` of the droop bench outside sign-off on 2026-12-23 on commit 58395bd). At 1.62 V the open PMOS devices on hold have only 0.22 V of reverse gate bias (Section 3), and at ff their lower threshold lets about 1 pA through. The row gates nothing and is reported here. The report of the run follows.
+Every bench of the pixel and the calibration bench also ran at the corner crossings of "mespix architecture", Section 6.1, by ``make crossings``. Every binding row of the pixel, and the project's own rows, are met at every crossing. The one miss is the stretch row hold_droop at ff at 1.62 V, -4.44 mV over 1 ms against +/-2 mV. It appears only with 1.4 V on hold: the same bench at that crossing read -0.018 mV with 1.2 V on hold and 0.0002 mV with 0.9 V (``signoff sim`` of the droop bench outside sign-off on 2026-12-23 on commit 58395bd). The drift is about 1 pA on the hold node's 240 fF. At 1.62 V the open PMOS devices on hold have only 0.22 V of reverse gate bias (Section 3), and their lower threshold at ff is the likely path, but which device leaks was not tested. The row gates nothing and is reported here. The report of the run follows.
 
 .. include:: pixel_pwm_crossings.rst
 

@@ -52,7 +52,7 @@ def schedule_table(arguments) -> None:
     print(f"mespix: {arguments.scale} scale, n = {arguments.n}, C = {capacitance * 1e15:g} fF, "
           f"I_0 = {arguments.i0 * 1e9:g} nA, t_max = {t_max * 1e6:.6g} us, Delta t = {dt * 1e9:.6g} ns, "
           f"Delta V = {arguments.dv:g} V")
-    print(schedule.table(result, capacitance, arguments.vreset))
+    print(schedule.table(result))
 
 
 def main(argv=None) -> int:

@@ -29,8 +29,9 @@ STEPS = 10000                         # t_max over Delta t
 # lead moves no boundary.
 LEAD = 120e-9
 # A pixel just past a boundary trips on a vramp step with a few millivolts of
-# overdrive, or ramps through its level at under 1 nA, and out falls up to
-# about 0.5 us later. V_func must hold its code until then.
+# overdrive, or ramps slowly through its level, and V_func must hold its code
+# until it decides. The transfer study found 0.5 us enough at 2 % from every
+# boundary. out itself takes 0.4 us to 0.6 us to fall at 1 nA.
 DECISION = 500e-9
 EDGE = 10e-9
 I_MEASURE = 10e-9
@@ -165,16 +166,11 @@ def staircase(result: schedule.Schedule, rungs: Ladder, coupling: float = 0.0, n
     """
     if coupling is None or not math.isfinite(coupling):
         raise CalibrationError(f"the coupling {coupling} of V_func onto pd is no number")
-    if result.charge is not None:
-        charge_at, level_at = result.charge.charge_at, result.charge.level_at
-    else:
-        charge_at = lambda volts: result.capacitance * (result.v_reset - volts)
-        level_at = lambda charge: result.v_reset - charge / result.capacitance
     starts = [0.0] + list(result.times)
     steps = []
     for k, (start, volts) in enumerate(zip(starts, list(result.levels) + [result.v_max]), start=1):
         if k < n:
-            volts = level_at(charge_at(volts) + coupling * (V_HIGH - level(n - k, n)))
+            volts = result.level_at(result.charge_at(volts) + coupling * (V_HIGH - level(n - k, n)))
         steps.append((start, V_LINE + rungs.step(volts), level(n - k, n)))
     return steps
 

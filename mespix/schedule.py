@@ -56,22 +56,17 @@ class Schedule:
     def n(self) -> int:
         return len(self.times) + 1
 
-    def boundaries(self, capacitance: float | None = None, v_reset: float | None = None) -> tuple:
-        """Realised boundary currents Q(V_k) / t_k - i_d.
+    def charge_at(self, level: float) -> float:
+        """Q(V) of the schedule's charge model."""
+        return _charge_model(self.capacitance, self.v_reset, self.charge)[0](level)
 
-        Without a charge curve Q(V_k) is C (V_reset - V_k), from the arguments
-        or else from the schedule's own C and V_reset. With a curve the curve
-        alone gives Q(V_k), and the arguments are not used.
-        """
-        if self.charge is not None:
-            charges = [self.charge.charge_at(level) for level in self.levels]
-        else:
-            capacitance = self.capacitance if capacitance is None else capacitance
-            v_reset = self.v_reset if v_reset is None else v_reset
-            if capacitance is None or v_reset is None:
-                raise ScheduleInputError("C and V_reset are needed for a schedule without a charge curve")
-            charges = [capacitance * (v_reset - level) for level in self.levels]
-        return tuple(charge / time - self.dark_current for time, charge in zip(self.times, charges))
+    def level_at(self, charge: float) -> float:
+        """V(Q), the inverse of Q(V)."""
+        return _charge_model(self.capacitance, self.v_reset, self.charge)[1](charge)
+
+    def boundaries(self) -> tuple:
+        """Realised boundary currents Q(V_k) / t_k - i_d."""
+        return tuple(self.charge_at(level) / time - self.dark_current for time, level in zip(self.times, self.levels))
 
 
 # ----------------------------------------------------------------------
@@ -167,6 +162,15 @@ def _segment(points, value: float) -> int:
     return min(max(bisect.bisect_right(points, value) - 1, 0), len(points) - 2)
 
 
+def _charge_model(capacitance: float | None, v_reset: float | None, charge: ChargeCurve | None):
+    """Q(V) and V(Q) of a curve, or of one C below V_reset where there is none."""
+    if charge is not None:
+        return charge.charge_at, charge.level_at
+    if capacitance is None or v_reset is None:
+        raise ScheduleInputError("C and V_reset are needed for a schedule without a charge curve")
+    return (lambda level: capacitance * (v_reset - level)), (lambda amount: v_reset - amount / capacitance)
+
+
 # ----------------------------------------------------------------------
 # Quantisation
 # ----------------------------------------------------------------------
@@ -225,21 +229,15 @@ def schedule(currents, capacitance, v_reset, v_min, v_max, t_max, dt, dv, proces
         raise ScheduleInputError(f"V_min = {v_min} must lie below V_reset = {v_reset}")
 
     # charge model
-    if charge is None:
-        def charge_at(level):
-            return capacitance * (v_reset - level)
-
-        def level_at(amount):
-            return v_reset - amount / capacitance
-    elif not isinstance(charge, ChargeCurve):
+    if charge is not None and not isinstance(charge, ChargeCurve):
         raise ScheduleInputError(f"charge must be a ChargeCurve, not {charge!r}")
-    else:
+    if charge is not None:
         if abs(charge.levels[0] - v_reset) > LEVEL_TOLERANCE or charge.charges[0] != 0:
             raise ScheduleInputError(f"the charge curve must start at V_reset = {v_reset} V with Q = 0, not at "
                                      f"{charge.levels[0]} V with {charge.charges[0]} C")
         if charge.levels[-1] > v_min + LEVEL_TOLERANCE:
             raise ScheduleInputError(f"the charge curve ends at {charge.levels[-1]} V, above V_min = {v_min} V")
-        charge_at, level_at = charge.charge_at, charge.level_at
+    charge_at, level_at = _charge_model(capacitance, v_reset, charge)
 
     _on_grid("t_max", t_max, dt)
     for k, value in enumerate(process_times, 1):
@@ -307,18 +305,17 @@ def process_times(n: int, dt: float, least: float = 0.0) -> list:
 # Table
 # ----------------------------------------------------------------------
 
-def table(result: Schedule, capacitance: float | None = None, v_reset: float | None = None) -> str:
+def table(result: Schedule) -> str:
     """The schedule as a text table, one row for each boundary, below a line giving i_d and Q(V)."""
     if result.charge is None:
-        capacitance = result.capacitance if capacitance is None else capacitance
-        model = f"Q(V) = C (V_reset - V), C = {capacitance * 1e15:.5g} fF"
+        model = f"Q(V) = C (V_reset - V), C = {result.capacitance * 1e15:.5g} fF"
     else:
         curve = result.charge
         model = f"Q(V) from {len(curve.levels)} points, {curve.levels[0]:.3f} V to {curve.levels[-1]:.3f} V"
     lines = [f"dark current {result.dark_current * 1e9:.5g} nA, {model}",
              f"{'k':>3} {'code':>4} {'i_k (nA)':>12} {'t_k (us)':>12} {'V_k (V)':>8} {'branch':>6} "
              f"{'realised (nA)':>14}"]
-    realised = result.boundaries(capacitance, v_reset)
+    realised = result.boundaries()
     for k in range(1, result.n):
         lines.append(f"{k:>3} {result.n - k:>4} {result.currents[k - 1] * 1e9:>12.5g} "
                      f"{result.times[k - 1] * 1e6:>12.6g} {result.levels[k - 1]:>8.3f} "

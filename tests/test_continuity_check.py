@@ -363,8 +363,10 @@ def test_unknown_kit_fails(tmp_path):
 
 
 def test_garbled_and_missing_layouts_fail(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("tie layout written as text, not as GDS\n")
     with pytest.raises(GuardRingError, match="garbled.gds is not a GDS file"):
-        check(CASES / "garbled.gds", CASES / "tie.spice", cell="tie")
+        check(garbled, CASES / "tie.spice", cell="tie")
     whole = base().write(tmp_path / "whole.gds").read_bytes()
     (tmp_path / "cut.gds").write_bytes(whole[:len(whole) // 2])
     with pytest.raises(GuardRingError, match="cannot read cut.gds"):

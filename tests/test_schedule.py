@@ -29,7 +29,7 @@ def run(currents=CURRENTS, process=P, **changes):
 
 def check_boundaries(result, capacitance, v_reset, dt, dv):
     """Realised boundaries at or below i_k by less than one step, t_k and V_k monotone."""
-    realised = result.boundaries(capacitance, v_reset)
+    realised = result.boundaries()
     for k, (current, boundary, time, branch) in enumerate(zip(result.currents, realised, result.times,
                                                              result.branches), 1):
         charge = capacitance * (v_reset - result.levels[k - 1])
@@ -63,7 +63,7 @@ def test_hand_worked_case():
 
 def test_hand_worked_case_boundaries():
     result = run()
-    assert result.boundaries(C, V_RESET) == pytest.approx((100e-15 * 1.0 / 48e-6, 100e-15 * 0.79 / 80e-6,
+    assert result.boundaries() == pytest.approx((100e-15 * 1.0 / 48e-6, 100e-15 * 0.79 / 80e-6,
                                                            100e-15 * 0.46 / 90e-6))
     check_boundaries(result, C, V_RESET, DT, DV)
 
@@ -103,8 +103,7 @@ def test_dark_current_hand_worked_case():
 # 87 fC / 80 us - 0.1 nA = 0.9875 nA, 55 fC / 90 us - 0.1 nA = 0.51111 nA
 def test_dark_current_boundaries():
     result = run(dark_current=0.1e-9)
-    assert result.boundaries(C, V_RESET) == pytest.approx((2.07391e-9, 0.9875e-9, 0.51111e-9), rel=1e-5, abs=0)
-    assert result.boundaries() == result.boundaries(C, V_RESET)
+    assert result.boundaries() == pytest.approx((2.07391e-9, 0.9875e-9, 0.51111e-9), rel=1e-5, abs=0)
 
 
 # i_3 = 0.45 nA, i_2 = 0.51 nA. V_3 falls faster with i_d than V_2, because t_3 is later.
@@ -156,7 +155,6 @@ def test_curve_with_dark_current_boundaries():
     assert result.times == pytest.approx((46e-6, 80e-6, 90e-6))
     assert result.levels == pytest.approx((0.40, 0.51, 0.85))
     assert result.boundaries() == pytest.approx((2.07391e-9, 0.985e-9, 0.411111e-9), rel=1e-5, abs=0)
-    assert result.boundaries(C, V_RESET) == result.boundaries()
 
 
 # pixel's figures, and the bench's levels from the reset and then 1.35 V down to V_min in 50 mV steps
@@ -388,3 +386,9 @@ def test_command_reports_abnormal_termination(capsys):
     assert main(["schedule", "--scale", "log", "--n", "8", "--cpd", "138.4e-15", "--i0", "1.35e-9",
                  "--vreset", "1.4", "--vmin", "0.4", "--vmax", "1.4", "--least", "50e-6"]) == 1
     assert "abnormal termination at k = 6" in capsys.readouterr().err
+
+
+def test_boundaries_without_a_curve_or_c_fail():
+    bare = schedule.Schedule((1e-9,), (10e-6,), (0.9,), (1,), 20e-6, 1.4)
+    with pytest.raises(ScheduleInputError, match="C and V_reset are needed"):
+        bare.boundaries()

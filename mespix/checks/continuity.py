@@ -12,9 +12,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from mespix.checks.guard_rings import (KINDS, GuardRingError, _logical_lines, _subcircuits, read_layout,
+from mespix.checks.guard_rings import (KINDS, GuardRingError, _logical_lines, _subcircuits, read_layout, stacked_layers,
                                        schematic_channels)
-from mespix.checks.layers import LayerError, Resolver, join_plate, plates, require
+from mespix.checks.layers import Resolver, join_plate, plates
 from mespix.kits import UnknownKit, get_kit
 
 SHOWN = 4              # items named in one message before the rest are counted
@@ -64,22 +64,12 @@ class Result:
 
 def _layers(kit):
     """The kit's layer table, refused where it lacks what the ties are traced through."""
-    layers = kit.layers
-    if layers is None:
-        raise ContinuityError(f"kit {kit.name} has no GDS layer table")
-    stack = layers.stack
-    if len(stack) < 3 or len(stack) % 2 == 0 or stack[0] != "tap":
-        raise ContinuityError(f"kit {kit.name} lists no stack of conductors and cuts from the tap upwards")
-    if not layers.texts:
+    if kit.layers is not None and not kit.layers.texts:
         raise ContinuityError(f"kit {kit.name} names no label layers")
-    if not layers.plates:
+    if kit.layers is not None and not kit.layers.plates:
         raise ContinuityError(f"kit {kit.name} names no capacitor plate layer, so its supply plates cannot be traced")
-    try:
-        joined = plates(kit)
-        require(kit, ["nwell", *(kind.tap_implant for kind in KINDS), *stack,
-                      *(name for pair in joined.values() for name in pair if name)])
-    except LayerError as error:
-        raise ContinuityError(str(error)) from None
+    layers = stacked_layers(kit, ["nwell", *(kind.tap_implant for kind in KINDS)], ContinuityError)
+    stack = layers.stack
     conductors = stack[2::2]
     stray = sorted(set(layers.texts) - set(conductors))
     if stray:

@@ -249,20 +249,26 @@ def read_layout(path: Path, cell: str, flatten: bool = True) -> db.Layout:
 SHAPES = ("nwell", "diff", "tap", "poly", "nimplant", "pimplant")
 
 
-def kit_layers(kit):
-    """The kit's layer table, refused where a layer that the checks read cannot be found or derived."""
+def stacked_layers(kit, shapes, error=GuardRingError):
+    """The kit's layer table with its stack from the tap upwards, refused where a layer that a check
+    reads, SHAPES, the stack or the plates, cannot be found or derived."""
     layers = kit.layers
     if layers is None:
-        raise GuardRingError(f"kit {kit.name} has no GDS layer table")
+        raise error(f"kit {kit.name} has no GDS layer table")
     stack = layers.stack
     if len(stack) < 3 or len(stack) % 2 == 0 or stack[0] != "tap":
-        raise GuardRingError(f"kit {kit.name} lists no stack of conductors and cuts from the tap upwards")
+        raise error(f"kit {kit.name} lists no stack of conductors and cuts from the tap upwards")
     try:
         joined = plates(kit)
-        require(kit, [*SHAPES, *stack, *(name for pair in joined.values() for name in pair if name)])
+        require(kit, [*shapes, *stack, *(name for pair in joined.values() for name in pair if name)])
     except LayerError as problem:
-        raise GuardRingError(str(problem)) from None
+        raise error(str(problem)) from None
     return layers
+
+
+def kit_layers(kit):
+    """The kit's layer table, refused where a layer that the ring check reads cannot be found or derived."""
+    return stacked_layers(kit, SHAPES)
 
 
 class Block:
