@@ -122,7 +122,7 @@ vbarelevel bare_level 0 {vfunc}
 sbareload  bare_hold  bare_level clear 0 clearswitch
 xbarecap   bare_hold vss   sky130_fd_pr__cap_mim_m3_1 W=10.32 L=10.32 m=1
 xbarenm    bare_hold sel   bare_col  vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
-xbarepm    bare_col  sel_b bare_hold vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
+xbarepm    bare_col  sel_b bare_hold vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1.26 nf=1 m=1
 
 xbareamp   bare_col bare_amp cm clear charge_amplifier
 
@@ -131,7 +131,7 @@ vbarevss   bare_rvss bare_amp {-vcm}
 vbarevdd   bare_rvdd bare_amp {vdd-vcm}
 xbarercap  bare_col  bare_rvss sky130_fd_pr__cap_mim_m3_1 W=10.32 L=10.32 m=1
 xbarernm   bare_col  bare_rvss bare_amp bare_rvss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
-xbarerpm   bare_amp  bare_rvdd bare_col bare_rvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
+xbarerpm   bare_amp  bare_rvdd bare_col bare_rvdd sky130_fd_pr__pfet_01v8 L=0.25 W=1.26 nf=1 m=1
 
 * hold floats until out first rises, so it starts at V_func
 .ic v(xdut.hold)={vfunc}
@@ -168,11 +168,12 @@ xbarerpm   bare_amp  bare_rvdd bare_col bare_rvdd sky130_fd_pr__pfet_01v8 L=0.15
 * over the drawn C_SH. The thresholds are the kit's at 0.9 V of body bias at
 * tt. Both devices sit near threshold at V_cm, so the overlap dominates. The
 * square law leaves out about 0.15 fC of channel charge in each device, and
-* the two shares largely cancel in the difference.
-.param c_sh=219.8f w_sel=0.84u l_sel=0.15u
-.param cov_n=246.3p cov_p=64.5p cox_n=8.32m cox_p=8.16m vth_n=0.89 vth_p=0.87
-.param q_n={2*w_sel*cov_n*vdd+cox_n*w_sel*l_sel*max(vdd-vcm-vth_n, 0)}
-.param q_p={2*w_sel*cov_p*vdd+cox_p*w_sel*l_sel*max(vcm-vth_p, 0)}
+* the two shares largely cancel in the difference. The 0.25 um PMOS has a
+* threshold of 1.03 V there, so its channel term is zero.
+.param c_sh=219.8f w_sel_n=0.84u l_sel_n=0.15u w_sel_p=1.26u l_sel_p=0.25u
+.param cov_n=246.3p cov_p=64.5p cox_n=8.32m cox_p=8.16m vth_n=0.89 vth_p=1.03
+.param q_n={2*w_sel_n*cov_n*vdd+cox_n*w_sel_n*l_sel_n*max(vdd-vcm-vth_n, 0)}
+.param q_p={2*w_sel_p*cov_p*vdd+cox_p*w_sel_p*l_sel_p*max(vcm-vth_p, 0)}
 .meas tran select_hand_mv param='(q_n-q_p)/c_sh*1000'
 .meas tran select_ratio   param='select_bare_mv/select_hand_mv'
 

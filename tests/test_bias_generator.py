@@ -177,8 +177,8 @@ def test_kit_switch_load_is_the_pixels_sample_switch(kit):
     _, lines = subcircuits(KIT_FILES[kit].read_text())["switch_load"]
     mains = {words[5]: size(words) for words in lines if (words[2], words[5]) in
              (("out", KITS[kit].device("nfet")), ("out_b", KITS[kit].device("pfet")))}
-    width_n, width_p, length = pixel_pwm.SIZES[kit]["switches"]["MSW"]
-    assert mains == {KITS[kit].device("nfet"): (width_n, length), KITS[kit].device("pfet"): (width_p, length)}
+    nmos, pmos = pixel_pwm.SIZES[kit]["switches"]["MSW"]
+    assert mains == {KITS[kit].device("nfet"): nmos, KITS[kit].device("pfet"): pmos}
 
 
 # ----------------------------------------------------------------------

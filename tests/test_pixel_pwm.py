@@ -22,7 +22,7 @@ PORTS = "pd vrst rst rst_b az az_b vramp vbias vfunc out sel sel_b col vdd vss".
 SWITCHES = {
     "MRST": ("vrst", "pd", "rst", "rst_b", 0.84, 0.84),
     "MSW":  ("vfunc", "hold", "out", "out_b", 0.84, 1.68),
-    "MSEL": ("hold", "col", "sel", "sel_b", 0.84, 0.84),
+    "MSEL": ("hold", "col", "sel", "sel_b", 0.84, 1.26),
 }
 
 
@@ -91,7 +91,8 @@ def test_photodiode_and_hold_capacitor(netlist):
 @pytest.mark.parametrize("prefix", sorted(SWITCHES))
 def test_switches_match_the_switch_primitive(netlist, prefix):
     a, b, phase, complement, w_n, w_p = SWITCHES[prefix]
-    layout = switch.placement("tgate", w_n, 0.15, w_p, prefix=prefix)
+    (_, l_n), (_, l_p) = pixel_pwm.SIZES["sky130"]["switches"][prefix]
+    layout = switch.placement("tgate", w_n, l_n, w_p, prefix=prefix, l_p=l_p)
     terminals = {"a": a, "b": b, "phase": phase, "complement": complement, "vss": "vss", "vdd": "vdd"}
     found = elements(subcircuit(netlist, "pixel_pwm")[1])
     for part in layout.parts.values():
@@ -229,6 +230,33 @@ def test_a_and_b_each_lie_between_the_gate_columns(prefix):
     a, b, gate_n, gate_p = gate.nets
     west, east = gate.columns[gate_n]
     assert west < gate.columns[a][0] < gate.columns[gate_p][0] < gate.columns[b][0] < east
+
+
+def test_pmos_halves_on_hold_are_long():
+    switches = pixel_pwm.SIZES["sky130"]["switches"]
+    assert [switches[prefix][1][1] for prefix in ("MSW", "MSEL")] == [0.18, 0.25]
+
+
+def test_column_bench_copies_the_select_gate():
+    deck = (Path(__file__).parent.parent / "benches" / "column.sp").read_text()
+    (w_n, l_n), (w_p, l_p) = pixel_pwm.SIZES["sky130"]["switches"]["MSEL"]
+    sizes = {name: (float(w), float(l)) for name, l, w in
+             re.findall(r"^(xbare\w+)\s.*L=([\d.]+) W=([\d.]+)", deck, re.MULTILINE)}
+    assert sizes == {"xbarenm": (w_n, l_n), "xbarepm": (w_p, l_p), "xbarernm": (w_n, l_n), "xbarerpm": (w_p, l_p)}
+    hand = dict(re.findall(r"(w_sel_[np]|l_sel_[np])=([\d.]+)u", deck))
+    assert {name: float(value) for name, value in hand.items()} == {"w_sel_n": w_n, "l_sel_n": l_n,
+                                                                     "w_sel_p": w_p, "l_sel_p": l_p}
+
+
+@pytest.mark.parametrize("prefix", sorted(SWITCHES))
+def test_gate_columns_clear_both_halves(prefix):
+    gates = pixel_pwm._gates(get_kit("sky130"), pixel_pwm.SIZES["sky130"], 10.0, 20.0, 25.0)
+    gate = next(gate for gate in gates if gate.prefix == prefix)
+    west, east = gate.columns[gate.nets[2]]
+    metal2 = [shape.box for half in (gate.nmos, gate.pmos) for shapes in half.terminals.values()
+              for shape in shapes if shape.layer == "metal2"]
+    assert west <= min(box.x0 for box in metal2) - pixel_pwm.STRAP_REACH + 1e-6
+    assert east >= max(box.x1 for box in metal2)
 
 
 def test_photodiode_must_reach_over_the_comparator_input(monkeypatch):

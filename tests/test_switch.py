@@ -109,6 +109,18 @@ def test_dummy_widths_of_no_dummy_or_under_the_minimum_fail():
         switch.placement("tgate", 0.84, 0.5, dummy_widths={"p_dummy_a": 0.3})
 
 
+def test_tgate_pmos_half_takes_a_length_of_its_own():
+    layout = switch.placement("tgate", 0.84, 0.15, 1.68, l_p=0.25)
+    lengths = {role[:2]: set() for role in layout.order}
+    for role in layout.order:
+        lengths[role[:2]].add(layout.part(role).l)
+    assert lengths == {"n_": {0.15}, "p_": {0.25}}
+    assert layout.part("p_dummy_b").w == 0.84
+    assert switch.placement("tgate", 0.84, 0.15).part("p_main").l == 0.15
+    with pytest.raises(switch.SwitchError, match="tgate switch: pfet"):
+        switch.placement("tgate", 0.84, 0.15, l_p=0.1)
+
+
 def test_dummies_tie_to_their_side():
     layout = switch.placement("nmos", 0.84, 0.5, names={"main": "M3", "dummy_a": "M4", "dummy_b": "M5"})
     connections = layout.connections({"a": "x", "b": "y", "phase": "az", "complement": "az_b"})

@@ -47,9 +47,9 @@ xsource vbias vbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 xmswnm  vfunc out   vfunc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xmswnda vfunc out_b vfunc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmswndb vfunc out_b vfunc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmswpm  vfunc out_b vfunc vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-xmswpda vfunc out   vfunc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xmswpdb vfunc out   vfunc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmswpm  vfunc out_b vfunc vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18
+xmswpda vfunc out   vfunc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18
+xmswpdb vfunc out   vfunc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18
 .ends switch_load
 
 * replica of M1, diode-connected

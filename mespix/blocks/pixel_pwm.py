@@ -27,10 +27,18 @@ SIZES = {
     "sky130": {
         "photodiode": 9.0,                       # side of the square n+ region
         "hold":       10.32,                     # side of C_SH
-        "switches": {                            # prefix -> NMOS width, PMOS width, L
-            "MRST": (0.84, 0.84, 0.15),
-            "MSW":  (0.84, 1.68, 0.15),
-            "MSEL": (0.84, 0.84, 0.15),
+        # prefix -> NMOS (W, L), PMOS (W, L)
+        # The PMOS halves on hold are longer than 0.15 um. In the kit's
+        # fast-corner model a 0.15 um PMOS held off with 1.58 V from gate to
+        # drain leaks about 0.3 pA onto hold, one of 0.18 um 0.16 pA and one
+        # of 0.25 um under 0.01 pA, but the longer the PMOS, the higher its
+        # threshold. SW must track V_func at ss, so its PMOS is 0.18 um long;
+        # the select PMOS, which only reads, is 0.25 um long and 1.26 um wide,
+        # so that the read still settles at ss.
+        "switches": {
+            "MRST": ((0.84, 0.15), (0.84, 0.15)),
+            "MSW":  ((0.84, 0.15), (1.68, 0.18)),
+            "MSEL": ((0.84, 0.15), (1.26, 0.25)),
         },
     },
 }
@@ -110,6 +118,10 @@ def _stub(drawn, net: str, east: bool) -> Box:
     return max(boxes, key=lambda box: box.x1) if east else min(boxes, key=lambda box: box.x0)
 
 
+def _metal2_west(drawn) -> float:
+    return min(shape.box.x0 for shapes in drawn.terminals.values() for shape in shapes if shape.layer == "metal2")
+
+
 def _strap(drawn, net: str) -> Box:
     return min((shape.box for shape in drawn.terminals[net] if shape.layer == "metal1"), key=lambda box: box.x0)
 
@@ -128,17 +140,19 @@ def _gates(kit, sizes: dict, x: float, nmos_y: float, gap: float) -> list[Gate]:
     gates = []
     for prefix, nets in SWITCHES.items():
         a, b, gate_n, gate_p = nets
-        w_n, w_p, length = sizes["switches"][prefix]
-        nmos = _drawn(kit, "nmos", prefix, w_n, length, nets)
-        pmos = _drawn(kit, "pmos", prefix, w_p, length, nets)
+        (w_n, l_n), (w_p, l_p) = sizes["switches"][prefix]
+        nmos = _drawn(kit, "nmos", prefix, w_n, l_n, nets)
+        pmos = _drawn(kit, "pmos", prefix, w_p, l_p, nets)
         gap_n = (_stub(nmos, a, True).x1 + _stub(nmos, b, False).x0) / 2
         gap_p = (_stub(pmos, a, True).x1 + _stub(pmos, b, False).x0) / 2
-        origin = kit.snap(x + STRAP_REACH)
+        # a PMOS half longer than its NMOS half reaches west of it on metal2
+        overhang = max(0.0, _metal2_west(nmos) - (_metal2_west(pmos) + gap_n - gap_p))
+        origin = kit.snap(x + STRAP_REACH + overhang)
         nmos = _moved(nmos, origin, nmos_y)
         pmos = _moved(pmos, kit.snap(origin + gap_n - gap_p), 0.0)
 
         east_edge = max(nmos.regions["nmos"].x1, pmos.regions["pmos"].x1)
-        columns = {gate_n: [kit.snap(origin - STRAP_REACH), kit.snap(east_edge + STRAP_REACH)],
+        columns = {gate_n: [kit.snap(origin - overhang - STRAP_REACH), kit.snap(east_edge + STRAP_REACH)],
                    gate_p: [kit.snap(origin + gap_n)]}
         # a and b at the outer ends of their stubs, halfway between the gate columns beside them
         for net, east in ((a, False), (b, True)):

@@ -114,9 +114,10 @@ def _half(prefix: str, device: str, w: float, l: float, gate: str, other: str, b
 
 def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: str = "",
               names: dict | None = None, kit: str = "sky130", thick: bool = False,
-              dummy_widths: dict | None = None) -> Placement:
+              dummy_widths: dict | None = None, l_p: float | None = None) -> Placement:
     """Order and connections of the devices; names maps roles (main, dummy_a, ...) to instance names.
 
+    W_P and L_P size the PMOS half of a transmission gate, W and L by default.
     THICK draws every device of the switch with the kit's thick-oxide transistors. DUMMY_WIDTHS
     maps dummy roles to widths in um, and a dummy not named there is drawn at half size.
     """
@@ -141,8 +142,12 @@ def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: s
                           f"{', '.join(role for role in roles if 'dummy' in role)}")
 
     # dummies of their own widths
+    l_p = l if l_p is None else l_p
     for role, width in widths.items():
-        _check(kind, "pfet" if kind == "pmos" or role.startswith("p_") else "nfet", width, l, kit, thick)
+        if kind == "pmos" or role.startswith("p_"):
+            _check(kind, "pfet", width, l_p if role.startswith("p_") else l, kit, thick)
+        else:
+            _check(kind, "nfet", width, l, kit, thick)
 
     if kind == "nmos":
         device = _check(kind, "nfet", w, l, kit, thick)
@@ -157,9 +162,9 @@ def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: s
     # upper straps of both halves carry phase.
     w_p = w if w_p is None else w_p
     n_device = _check(kind, "nfet", w, l, kit, thick)
-    p_device = _check(kind, "pfet", w_p, l, kit, thick)
+    p_device = _check(kind, "pfet", w_p, l_p, kit, thick)
     n_order, n_parts = _half("n_", n_device, w, l, "phase", "complement", "vss", False, names, kit, widths)
-    p_order, p_parts = _half("p_", p_device, w_p, l, "complement", "phase", "vdd", True, names, kit, widths)
+    p_order, p_parts = _half("p_", p_device, w_p, l_p, "complement", "phase", "vdd", True, names, kit, widths)
     return Placement(kind, tuple(n_order + p_order), n_parts | p_parts, (tuple(n_order), tuple(p_order)),
                      {0: True, 1: False}, kit)
 

@@ -237,7 +237,7 @@ N 1820 -800 1860 -800 {lab=vss}
 C {lab_pin.sym} 1860 -800 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=MSWPM
 W=1.68
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -259,7 +259,7 @@ N 1420 -600 1460 -600 {lab=vdd}
 C {lab_pin.sym} 1460 -600 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MSWPDA
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -281,7 +281,7 @@ N 1620 -600 1660 -600 {lab=vdd}
 C {lab_pin.sym} 1660 -600 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MSWPDB
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -373,8 +373,8 @@ C {lab_pin.sym} 2640 -800 0 0 {name=l71 sig_type=std_logic lab=sel_b}
 N 2720 -800 2760 -800 {lab=vss}
 C {lab_pin.sym} 2760 -800 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -600 0 0 {name=MSELPM
-W=0.84
-L=0.15
+W=1.26
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -395,8 +395,8 @@ C {lab_pin.sym} 2240 -600 0 0 {name=l75 sig_type=std_logic lab=sel_b}
 N 2320 -600 2360 -600 {lab=vdd}
 C {lab_pin.sym} 2360 -600 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -600 0 0 {name=MSELPDA
-W=0.42
-L=0.15
+W=0.63
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -417,8 +417,8 @@ C {lab_pin.sym} 2440 -600 0 0 {name=l79 sig_type=std_logic lab=sel}
 N 2520 -600 2560 -600 {lab=vdd}
 C {lab_pin.sym} 2560 -600 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=MSELPDB
-W=0.42
-L=0.15
+W=0.63
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
