@@ -126,7 +126,7 @@ C_IN and C_RAMP are one array of sky130_fd_pr__cap_mim_m3_1 units in common-cent
 4. Characteristics
 ==================
 
-Every figure in this section comes from one run of ``signoff run signoff/comparator_sky130.toml`` (signoff 1.6c), run through ``.ci/run`` on a clean clone on 2026-12-23 on commit 33348d2, on the netlist extracted from the layout, except where a paragraph names another run. That run ended SIGNOFF PASS. The corners are tt at 1.8 V, ss at 1.62 V with high resistance and capacitance, and ff at 1.98 V with low resistance and capacitance, all at 27 C.
+Every figure in this section comes from one run of ``signoff run signoff/comparator_sky130.toml`` (signoff 1.6c), run on 2026-12-23 on commit e986e36, on the netlist extracted from the layout, except where a paragraph names another run. That run ended SIGNOFF PASS. The corners are tt at 1.8 V, ss at 1.62 V with high resistance and capacitance, and ff at 1.98 V with low resistance and capacitance, all at 27 C.
 
 The residual offset is measured by the offset bench, which auto-zeroes at V_ref = 0.6 V and decides 150 us later as vin falls slowly through V_ref. Each corner holds 40 mismatch samples with fixed seeds. The offset is given in the following table, in mV.
 
@@ -229,7 +229,7 @@ The hand checks and the model comparison are run at one corner each. They are gi
 
 M2's source-drain voltage at the switching point is vdd less the switching point, 1.10, 0.89 and 1.30 V at tt, ss and ff (the switching points 0.703, 0.728 and 0.679 V, printed by the delay bench). Its saturation voltage there is 0.40, 0.42 and 0.37 V, read from the device model at the end of auto-zero in copies of the delay bench's deck on the extracted comparator, run outside sign-off on 2026-12-23 on commit a9b983c. That leaves at least 0.47 V, at ss, so the source stays in saturation at every corner.
 
-In the delay check, y lags the ramp of x by C_y A1 / g_m, the time constant of its node on the first stage's DC curve, and the second stage then discharges out by half the supply with a current that grows as g_m A1 slope_x t. At tt g_m is 53.8 uS, A1 is 58.1, C_y 13.2 fF and C_out 17.8 fF, which gives 14.3 ns and 5.2 ns, or 19.4 ns against the measured 17.7 ns.
+In the delay check, y lags the ramp of x by C_y A1 / g_m, the time constant of its node on the first stage's DC curve, and the second stage then discharges out by half the supply with a current that grows as g_m A1 slope_x t. At tt g_m is 53.8 uS, A1 is 58.1, C_y 13.2 fF and C_out 17.8 fF, which gives 14.3 ns and 5.2 ns, or 19.4 ns against the measured 17.8 ns.
 
 In the delay-term check, vin passes V_ref at 100 mV/us in both frames of the offset bench. Two more frames then step vin across the midpoint of the two crossings, down and up, by half the overdrive that the ramp reaches at the decision, which is the ramp's mean overdrive over its delay. The delay term was -2.558 mV, the steps of 1.279 mV were decided after 26.2 ns and 23.8 ns, and the slope times their mean gives -2.502 mV. These figures come from `signoff run signoff/comparator_sky130.toml` on commit 66f1cf4 on 2026-12-23, which ended SIGNOFF PASS with this row.
 
@@ -244,7 +244,7 @@ Comparators must not share one vbias line without decoupling. In a study of two 
 
 The offset depends on the edge time of az and az_b. With both edges switching together, the offset row (+/-10 mV) holds for edges from 1 ns to 100 ns at every corner, and the design target of half the limit holds from about 4 ns to about 36 ns, and at 1 ns. These ranges come from ``signoff sim signoff/comparator_sky130.toml offset --corner C --samples 40 --at tedge=T``, run outside CI on 2026-12-23 on the design of commit 2fd88d5, which has the layout and devices of this datasheet. The benches use 10 ns edges.
 
-The delay holds for a load on out of the sample switch drawn as NMOS 0.84/0.15 and PMOS 1.68/0.15 with half-size dummies. vin couples to nets under the array (0.73 fF to y, 0.54 fF to out, 0.35 fF to out_b and 1.34 fF to vbias), which the delay bench does not see because it drives vin from a source.
+The delay holds for a load on out of the sample switch drawn as NMOS 0.84/0.15 and PMOS 1.68/0.18 with half-size dummies. vin couples to nets under the array (0.73 fF to y, 0.54 fF to out, 0.35 fF to out_b and 1.34 fF to vbias), which the delay bench does not see because it drives vin from a source.
 
 6. Layout and LEF
 =================

@@ -170,6 +170,10 @@ The findings of "mespix design review", Section 7, are listed in the following t
      - A readout error taken over the drawn C_SH reads the MiM corner again.
      - readout_error_mv is the amplifier's output step, negated, less V_hold - V_cm (benches/column.sp).
      - covered
+   * - H1
+     - Found after sign-off: with 0.4 V held, the open 0.15 um PMOS devices leaked about 0.6 pA onto hold at ff.
+     - Row hold_droop_low; PMOS halves on hold drawn 0.18 um and 0.25 um long.
+     - covered
 
 6. Cases from the comparator's characterisation
 ===============================================

@@ -88,18 +88,20 @@ The devices and the reason for each size are listed in the following table. All 
      - vin on pd, out driving SW
    * - sample switch SW
      - MSW*
-     - NMOS 0.84/0.15, PMOS 1.68/0.15, dummies 0.42/0.15 and 0.84/0.15
-     - the load on out with which the comparator's delay row was signed off, driven by out and out_b
+     - NMOS 0.84/0.15, PMOS 1.68/0.18, dummies 0.42/0.15 and 0.84/0.18
+     - the load on out with which the comparator's delay row was signed off, driven by out and out_b. The PMOS is 0.18 um long, so that it leaks little onto hold with 0.4 V held, while its threshold stays low enough for SW to track V_func at ss
    * - hold capacitor C_SH
      - C1
      - sky130_fd_pr__cap_mim_m3_1, 10.32 um x 10.32 um
      - 219.8 fF at tt, top plate on hold and bottom plate on vss
    * - select switch
      - MSEL*
-     - NMOS and PMOS 0.84/0.15, dummies 0.42/0.15
-     - delivers the whole V_func range onto col, and its dummies take up most of its channel charge
+     - NMOS 0.84/0.15, PMOS 1.26/0.25, dummies 0.42/0.15 and 0.63/0.25
+     - delivers the whole V_func range onto col, and its dummies take up most of its channel charge. The PMOS is 0.25 um long, so that it leaks little onto hold, and 1.26 um wide, so that the read settles at ss
 
-The V_func range (0.4 V to 1.4 V) lies inside the rails, so the open switches on hold are held off with a reverse gate bias of at least 0.4 V at tt and ff, and 0.22 V for the PMOS devices at ss.
+The V_func range (0.4 V to 1.4 V) lies inside the rails, so the open switches on hold are held off with a reverse gate bias of at least 0.4 V at tt and ff, and 0.22 V for the PMOS devices at ss and at 1.62 V.
+
+The PMOS halves on hold are longer than the NMOS halves because of their gate-induced drain leakage. With 0.4 V held, the gates of the open PMOS devices lie at vdd, 1.58 V above hold at ff. In the kit's binned models, run as the sign-off runs them, a PMOS of 1.68 um held so leaks 0.311 pA into hold at 0.15 um, 0.003 pA at 0.18 um and 0.003 pA at 0.25 um, and one of 0.84 um 0.325 pA at 0.15 um. The longer device also has a higher threshold, and at ss and 0.9 V, where both halves of SW are near threshold, the time constant of SW with 220 fF is 15 ns with a 0.15 um PMOS, 31 ns at 0.18 um and 83 ns at 0.25 um. SW takes 0.18 um, and the select switch, which only reads into the column amplifier, 0.25 um with a wider PMOS. These figures come from operating points of the devices at 27 C, outside sign-off on 2026-12-23 on commit e986e36.
 
 4. Frame
 ========
@@ -140,7 +142,7 @@ The benches are plain ngspice decks under benches/, run by ``signoff run signoff
      - sample_error_mv
      - the shift of hold for 1 fF stepped by vdd against Q / C_SH (hold_check, 0.8 to 1.25)
    * - droop
-     - a frame that holds 1.4 V, then V_func at code 0 for 1 ms
+     - a frame that holds 1.4 V, then V_func at code 0 for 1 ms (hold_droop); and one that holds 0.4 V, then V_func at 1.4 V (hold_droop_low)
      - droop_mv
      - the shift of hold for 1 pA over 1 ms against I t / C_SH (droop_check, 0.8 to 1.25)
    * - supply
@@ -168,7 +170,7 @@ The width is measured against Eq. (1) with C_PD from the photodiode's own ramp, 
 
 The spread's hand figure is the comparator's offset sigma at tt (0.73 mV) over 0.8 V, or 0.00091. The bench also prints the trip level on pd (trip_mv), which spreads more than the comparator's offset (1.06 mV against 0.73 mV at tt in the pixel's run). Two layouts of the pixel that differ only in its own wiring read 0.80 mV and 1.06 mV in sign-off runs on 2026-12-23 (commits 2fd88d5 and fd0d4ff), so the draw of the 40 samples, which follows the order of the devices in the extracted netlist, moves the figure by about a third. The pixel decides 11 us after auto-zero rather than 150 us, and its vin is the floating photodiode rather than a source, and which of these accounts for the rest of the difference was not tested.
 
-The charge of SW over C_SH, the hand check that "mespix architecture", Section 6, gives for the hold bench, predicts about zero, because the dummies take the channel charge of the main devices. The droop's hand check is a small difference of the n+ and p+ junction leakages on hold, which flow in opposite directions. Neither gives a ratio that can be bounded, so both benches check their measure with a known input instead, against C_SH from the kit's MiM model at the same corner.
+The charge of SW over C_SH, the hand check that "mespix architecture", Section 6, gives for the hold bench, predicts about zero, because the dummies take the channel charge of the main devices. The droop's hand figure is a small difference of the n+ and p+ junction leakages on hold, which flow in opposite directions, and of the gate-induced drain leakage of the open PMOS devices (Section 3). Neither gives a ratio that can be bounded, so both benches check their measure with a known input instead, against C_SH from the kit's MiM model at the same corner.
 
 The supply bench runs three pixels: one on the plain supply, one whose vdd, logic lines and bias generator step by -5 % or +5 % 0.5 us after auto-zero, and a third on the plain supply whose vramp steps by dU = -40 mV at that moment. While rst still holds pd, a vramp step couples onto x and moves the trip point on pd by -dU C_RAMP / C_IN, so the third pixel's width changes by dU C_RAMP / C_IN over V_reset - V_ref, -5 % at the drawn ratio of 1. The bench's measure of the width change is checked against that figure (supply_check), which a factor of 2 or a swapped sign leaves outside its band. With the current-source stage the supply step itself moves the switching point by well under a millivolt, so it gives no hand figure to divide by.
 
@@ -179,7 +181,7 @@ The column amplifier is an ideal op-amp with one pole at a unity-gain frequency 
 6. Layout
 =========
 
-The floor plan, the ports by edge and pd's couplings are given in the README, Section 4.2. The picture below is rendered from the built GDS by ``make pictures`` (mespix.picture, KLayout in batch with the kit's layer properties), on commit 33348d2.
+The floor plan, the ports by edge and pd's couplings are given in the README, Section 4.2. The picture below is rendered from the built GDS by ``make pictures`` (mespix.picture, KLayout in batch with the kit's layer properties), on commit e986e36.
 
 .. image:: pixel_pwm_sky130.png
    :width: 100 %
@@ -191,7 +193,7 @@ The comparator lies between a south band of row lines (vss, vramp, az, az_b) and
 
 The figures of every row at tt, ss and ff on the extracted layout, from the run named there, are given in the README, Section 4.2. The figures of this section come from that run, the pixel's run, except where a sentence names another run. The calibration bench's figures, the schedule at each corner and the held code of every pixel are given in the README, Section 5.1.
 
-The width error is -0.01 % to +0.19 % at 0.5 nA, +0.04 % to +0.15 % at 1 nA, +0.29 % to +0.37 % at 10 nA and +1.28 % to +1.38 % at 100 nA over the corners. At low currents the first 50 mV, which the measurement of C_PD leaves out and where the junction is smallest, discharge faster than Eq. (1) assumes, and the charge that the first stage's input load takes near the trip makes the pulse longer. At 100 nA the comparator's delay of 13 ns to 15 ns adds about 1.1 %. C_PD is 148.5 fF, 167.3 fF and 129.3 fF at tt, ss and ff, and the dark current on pd is 0.20 pA to 0.21 pA, under 0.05 % of 0.5 nA.
+The width error is -0.01 % to +0.19 % at 0.5 nA, +0.04 % to +0.15 % at 1 nA, +0.29 % to +0.37 % at 10 nA and +1.28 % to +1.38 % at 100 nA over the corners. At low currents the first 50 mV, which the measurement of C_PD leaves out and where the junction is smallest, discharge faster than Eq. (1) assumes, and the charge that the first stage's input load takes near the trip makes the pulse longer. At 100 nA the comparator's delay of 13 ns to 15 ns adds about 1.1 %. C_PD is 148.5 fF, 167.3 fF and 129.3 fF at tt, ss and ff, and the dark current on pd is 0.20 pA to 0.22 pA, under 0.05 % of 0.5 nA.
 
 A supply step of 5 % after auto-zero changes the width by at most 0.21 % (at ff), against 10.5 % to 11.2 % at tt and ff with the earlier inverter stage, whose switching point followed vdd (design review P4). The supply current is 3.29 uA to 3.47 uA, nearly the comparator's bias current, against up to 10.58 uA with the inverter stage.
 
@@ -205,20 +207,20 @@ out falls slowly at low photocurrents. Its fall from 90 % to 10 % of vdd, printe
      - ss
      - ff
    * - 0.5 nA
-     - 978
-     - 1176
-     - 793
+     - 980
+     - 1168
+     - 791
    * - 1 nA
-     - 512
+     - 511
      - 610
-     - 418
+     - 416
    * - 10 nA
      - 62.6
-     - 69.8
+     - 69.6
      - 53.8
    * - 100 nA
      - 10.9
-     - 11.4
+     - 11.3
      - 10.3
 
 From 0.5 nA to 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparator's out moves from 90 % to 10 % while vin moves by 2.1 mV to 2.4 mV over the corners, as the delay bench's slowed comparator shows in runs outside sign-off on 2026-12-23, which at 1 nA and tt, with 2.19 mV and C_PD of 149 fF, is about 330 ns. When out falls past the output inverter's threshold, out_b rises and couples 0.35 fF back onto the floating pd, which lifts pd by a few millivolts and lengthens the fall, while out's own fall, coupled by 0.55 fF, shortens it. In runs of the pulse bench at tt and 1 nA outside sign-off on 2026-12-23, on the pixel's extracted netlist, removing the pd to out_b capacitors cut the fall to 194 ns, and removing the pd to out capacitors lengthened it to 1046 ns (copies of the deck on commit a9b983c). At 100 nA the fall is set by the comparator's own output stage. SW opens on this edge, and the sample_error row holds with it.
@@ -226,7 +228,7 @@ From 0.5 nA to 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparat
 8. Corner crossings
 ===================
 
-Every bench of the pixel and the calibration bench also ran at the corner crossings of "mespix architecture", Section 6.1, by ``make crossings``. Every binding row of the pixel, and the project's own rows, are met at every crossing. The one miss is the stretch row hold_droop at ff at 1.62 V, -4.44 mV over 1 ms against +/-2 mV. It appears only with 1.4 V on hold: the same bench at that crossing read -0.018 mV with 1.2 V on hold and 0.0002 mV with 0.9 V (``signoff sim`` of the droop bench outside sign-off on 2026-12-23 on commit 58395bd). The drift is about 1 pA on the hold node's 240 fF. At 1.62 V the open PMOS devices on hold have only 0.22 V of reverse gate bias (Section 3), and their lower threshold at ff is the likely path, but which device leaks was not tested. The row gates nothing and is reported here. The report of the run follows.
+Every bench of the pixel and the calibration bench also ran at the corner crossings of "mespix architecture", Section 6.1, by ``make crossings``. Every row of the pixel, binding and stretch, and the project's own rows are met at every crossing. Both droop rows read under 0.3 mV over 1 ms at every crossing, the highest 0.29 mV for hold_droop_low at ss and 1.98 V. The report of the run follows.
 
 .. include:: pixel_pwm_crossings.rst
 
@@ -257,7 +259,7 @@ The study changed the calibration. Its runs outside sign-off on 2026-12-23, each
      - none
      - every boundary holds at 2 % and 3 %
 
-The report of the last run follows. One realised boundary was worked by hand from the run's figures: at tt the charge curve gives Q(1.32 V) = 6.953 fC + 0.6 (14.052 fC - 6.953 fC) = 11.212 fC between its levels of 1.35 V and 1.30 V, and with t_7 = 111.603 us and i_d = 0.21 pA the logarithmic boundary k = 7 is 0.10046 nA - 0.00021 nA = 0.10025 nA, as the report gives to four figures.
+The report of the last run follows. One realised boundary was worked by hand: at tt the charge curve of the pixel's run gives Q(1.32 V) = 6.953 fC + 0.6 (14.050 fC - 6.953 fC) = 11.211 fC between its levels of 1.35 V and 1.30 V, and with the run's t_7 = 111.593 us and i_d = 0.21 pA the logarithmic boundary k = 7 is 0.10047 nA - 0.00021 nA = 0.10025 nA, as the report gives to four figures.
 
 .. include:: pixel_pwm_transfer.rst
 
@@ -299,4 +301,4 @@ The comparator's characterisation and the second review of "mespix architecture"
 12. What was not run
 ====================
 
-The area goal of 1200 um2 is missed at 1330.5 um2 after three recorded attempts (README, Section 4.2.1) and stands in signoff/pending with its reason. The stretch row hold_droop is missed at the crossing ff at 1.62 V (Section 8) and gates nothing. The transfer study and the crossings run outside CI, and the crossings run no mismatch but the spread's. The dark current of the SKY130 photodiode is about 0.2 pA, so the dark-current path of the calibration is exercised here with a small i_d, and its check with a known current (dark_check) stands in for a larger one. A vbias line shared by several pixels, as in a row of the 4x4 tile, was not run in sign-off. Antenna rules and density rules are not run by the sign-off. The 4x4 tile is not built, so abutment of the pixel with its neighbours has not been checked.
+The area goal of 1200 um2 is missed at 1330.5 um2 after three recorded attempts (README, Section 4.2.1) and stands in signoff/pending with its reason. The transfer study and the crossings run outside CI, and the crossings run no mismatch but the spread's. The dark current of the SKY130 photodiode is about 0.2 pA, so the dark-current path of the calibration is exercised here with a small i_d, and its check with a known current (dark_check) stands in for a larger one. A vbias line shared by several pixels, as in a row of the 4x4 tile, was not run in sign-off. Antenna rules and density rules are not run by the sign-off. The 4x4 tile is not built, so abutment of the pixel with its neighbours has not been checked.

@@ -88,7 +88,7 @@ The offset depends on the edge time of az and az_b, which are driven from outsid
 
 The row (+/-10 mV) holds over the whole range at every corner, so the comparator may be driven with edges from 1 ns to 100 ns. The design target of half the limit (5 mV) holds over the whole range at tt and ss. At ff it holds at 1 ns and, by linear interpolation in the table, from about 4 ns to about 36 ns, so edges from 4 ns to 36 ns meet the target at every corner. The benches use 10 ns. The earlier inverter met the target at ff only from about 8 ns to about 42 ns (the same study on commit 0b90aa4), so the range now covers all but the first nanosecond of the 3 ns to 30 ns that the comparator was asked to cover.
 
-The delay holds for a load on out of the sample switch SW drawn as NMOS 0.84/0.15 and PMOS 1.68/0.15 with half-size dummies, as in the delay bench.
+The delay holds for a load on out of the sample switch SW drawn as NMOS 0.84/0.15 and PMOS 1.68/0.18 with half-size dummies, as in the delay bench.
 
 ### 2.2 Layout
 
@@ -161,7 +161,7 @@ The project needs these tools on PATH: Magic, xschem, ngspice, netgen, OpenVAF a
 
 ## 4. Results
 
-The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run through `.ci/run` on a clean clone on 2026-12-23 on commit 33348d2, on the extracted netlist (the comparator's run). The figures below were read from that run's spec/values.csv and its run logs. The earlier inverter's figures come from the run on commit 0806527 of 2026-12-22.
+The comparator on SKY130 is signed off (SIGNOFF PASS) by `signoff run signoff/comparator_sky130.toml` (signoff 1.6c), run on 2026-12-23 on commit e986e36, on the extracted netlist (the comparator's run). The figures below were read from that run's spec/values.csv and its run logs. The earlier inverter's figures come from the run on commit 0806527 of 2026-12-22.
 
 The comparator's four benches (offset, offset_charge, delay and model) are shared by both kits. Each takes the kit's devices (the bias generator, the sample switch that loads out and out_b, and a replica of M1) and every kit level and hand-check constant from benches/KIT/kit.sp, which the kit's configuration includes, and a deck run without it fails on an undefined parameter. The SG13G2 comparator (xschem/sg13g2/comparator.sch, drawn by the same generator) is not signed off yet. signoff/pending gives why, and "Comparator on SG13G2, first sizing study" (doc/comparator_sg13g2_study.rst) gives the causes of its offset drift and the sizing now drawn.
 
@@ -195,14 +195,14 @@ The hand check of the delay follows y along the first stage's DC curve. Near the
 | tau1 (ns) | 14.3 |
 | t2 (ns) | 5.2 |
 | hand estimate tau1 + t2 (ns) | 19.4 |
-| delay from x's switching point (ns) | 17.7 |
+| delay from x's switching point (ns) | 17.8 |
 | ratio (row delay_check, 0.7 to 1.4) | 0.913 |
 
 A factor of 2 in the delay, in g_m, in C_y or in both capacitances takes the ratio outside its band. C_out alone sets only the smaller term t2, and a factor of 2 in it does not. At ss and ff the bench printed 0.939 and 0.887, which are not judged.
 
 The Verilog-A model is compared with the extracted comparator in one deck at tt (bench model). Its trip input lies 0.93 mV below the comparator's (row model_trip_error, within 2 mV), both have the sense of out high above the trip point (rows sense and model_sense), for a vramp step of -100 mV after auto-zero their trip shifts differ by 0.22 mV (row model_shift_error, within 1 mV), and for a vbias step of -10 mV after auto-zero by -0.17 mV (row model_bias_shift_error, within 1 mV).
 
-The same run met the area goal (628 um2, at most 720 um2) and passed drc, lvs, pex, the LEF's lef and rebuilt checks, the hand check of the offset bench (a known charge on x moves vos by 0.929 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and the three planted faults. The fault az_cap_quarter, which cuts C_IN to one unit, is caught by row model_shift_error, because C_RAMP / C_IN becomes 4. With the current-source stage its offset reached only 9.6 mV at tt, inside the offset row's 10 mV, in a sign-off run of the fault on the design of commit 2fd88d5 on 2026-12-23, before the fault was moved to row model_shift_error. The run took 90 s of user CPU and 8 s of system CPU on 8 cores.
+The same run met the area goal (628 um2, at most 720 um2) and passed drc, lvs, pex, the LEF's lef and rebuilt checks, the hand check of the offset bench (a known charge on x moves vos by 0.929 times -Q / C_IN, where C_IN is the kit model's value for four 3 um x 3 um units) and the three planted faults. The fault az_cap_quarter, which cuts C_IN to one unit, is caught by row model_shift_error, because C_RAMP / C_IN becomes 4. With the current-source stage its offset reached only 9.6 mV at tt, inside the offset row's 10 mV, in a sign-off run of the fault on the design of commit 2fd88d5 on 2026-12-23, before the fault was moved to row model_shift_error. The run took 110 s of user CPU and 7 s of system CPU on 8 cores.
 
 The offset bench's second hand check, row delay_term_check at tt, compares its delay term with the comparator's step response. For the check, vin passes V_ref at 100 mV/us, because at the default 1 mV/us the delay term is under 0.1 mV. Two more frames then step vin across the midpoint of the two crossings, once down and once up, by half the overdrive that the ramp reaches at the decision, which is its mean overdrive over the delay. In `signoff run signoff/comparator_sky130.toml` on commit 66f1cf4 on 2026-12-23, which ended SIGNOFF PASS with this row, the delay term was -2.558 mV, the steps of 1.279 mV either side of the midpoint were decided after 26.2 ns (down) and 23.8 ns (up), and the slope times the mean of these delays gave -2.502 mV, a ratio of 1.022 (0.8 to 1.25). At ss and ff the bench printed 1.043 and 1.002 in runs of `signoff sim` outside sign-off on the same day, which are not judged. A factor of 2 in the delay term, the slope or the step delay moves the ratio to about 2 or 0.5, and the crossings taken in the wrong order make it negative.
 
@@ -247,8 +247,8 @@ The pixel is 37.15 um x 35.815 um, or 1330.5 um2, within the 40 um x 40 um of th
 | north band | 0 to 37.15 | 20.15 to 24.15 | row lines vdd, vbias, sel_b, sel, vfunc, rst_b, rst, vrst and vss on metal1 |
 | jogs | local | 24.29 to 25.53 | metal1 slots for pd under the photodiode, and out_b and out east of its ring, under the switches |
 | photodiode | 0.3 to 10.66 | 24.81 to 35.17 | 9 um x 9 um of n+ on p-substrate inside a p+ ring on vss, no metal over it but the corner of its contact |
-| switches | 12.73 to 26.89 | 25.73 to 34.56 | the three transmission gates, NMOS halves in one p+ ring, PMOS halves above in one n+ ring |
-| C_SH | 13.64 to 25.82 | 24.7 to 35.42 | one cap_mim_m3_1 of 10.32 um x 10.32 um over all 18 switch devices, its bottom plate on vss |
+| switches | 12.73 to 27.28 | 25.73 to 34.56 | the three transmission gates, NMOS halves in one p+ ring, PMOS halves above in one n+ ring |
+| C_SH | 14.03 to 24.35 | 24.9 to 35.22 | one cap_mim_m3_1 of 10.32 um x 10.32 um (its MiM layer) over all 18 switch devices, its bottom plate on vss |
 | east strip | 35.65 to 37.15 | 0 to 35.815 | the vss riser that joins both bands and the bottom plate of C_SH, and col on metal2, reached from the select switch on metal1 over the n+ ring |
 
 The pixel is 1330.5 um2 against the goal of at most 1200 um2 (the pending row pixel_pwm_sky130:goals:pixel_pwm.area_um2). With the comparator redrawn, three attempts were made, each on the one before, and each was run through the whole sign-off: the photodiode lowered onto the pd jog with C_SH centred on the switches (1388.5 um2), col taken off the jogs to leave the select switch over the n+ ring, which drops the vss shield between the out and col jogs (1351.3 um2), and the row lines at the via pitch of 0.46 um instead of 0.5 um (1330.5 um2). The comparator fixes the width at 35.65 um, and at every x the height must hold the comparator (17.62 um), the photodiode's ring or the switches under C_SH (about 10.4 um) and the 13 row lines (5.98 um at 0.46 um), so even without margins the pixel stays above about 1210 um2 unless the comparator is redrawn narrower.
@@ -265,31 +265,34 @@ The nets hold and x are labelled in the top cell for the benches' probes.
 
 #### 4.2.2 Results
 
-The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c) on commit 66f1cf4 on 2026-12-23, on the netlist extracted from the layout, and read from that run's spec/values.csv (the pixel's run). The run ended SIGNOFF OPEN, because the area goal is missed, which is a row of signoff/pending. It passed drc, lvs, pex, the LEF's lef and rebuilt checks and the six planted faults, and took 273 s of user CPU and 22 s of system CPU on 8 cores. The layout and the comparator are those of commit 33348d2, whose run the earlier state of this table gave. Since then the pulse bench reads C_PD on a twin pixel whose decision cannot disturb it (datasheet, Section 5), which moved the width errors by up to +0.6 %. The inverter stage's figures come from the same command on commit 5fd3248 on 2026-12-23, on that design's extracted layout. The figures of every row at tt / ss / ff are given in the following table.
+The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c) on commit e986e36 on 2026-12-23, on the netlist extracted from the layout, and read from that run's spec/values.csv (the pixel's run). The run ended SIGNOFF OPEN, because the area goal is missed, which is a row of signoff/pending. It passed drc, lvs, pex, the LEF's lef and rebuilt checks and the six planted faults, and took 311 s of user CPU and 15 s of system CPU on 8 cores. In this design the PMOS halves of SW and of the select switch are longer than the NMOS halves (datasheet, Section 3). The inverter stage's figures come from the same command on commit 5fd3248 on 2026-12-23, on that design's extracted layout. The figures of every row at tt / ss / ff are given in the following table.
 
-| row | figure | condition | current-source stage | inverter stage, 5fd3248 | limit |
+| row | figure | condition | this design | inverter stage, 5fd3248 | limit |
 |---|---|---|---|---|---|
 | pulse_width_error | pulse.width_error_pct (%) | 1 nA | 0.04 / 0.15 / 0.05 | -0.41 / -0.33 / -0.38 | -5 to 5 |
 | pulse_width_error | pulse.width_error_pct (%) | 10 nA | 0.29 / 0.37 / 0.32 | -0.34 / 0.02 / -0.41 | -5 to 5 |
 | pulse_width_error | pulse.width_error_pct (%) | 100 nA | 1.28 / 1.33 / 1.38 | 0.16 / 1.73 / -0.19 | -5 to 5 |
 | pulse_width_error_low | pulse.width_error_pct (%) | 0.5 nA | -0.01 / 0.19 / -0.01 | not run | -5 to 5 |
-| width_spread | spread.width_us, sigma/mean | 10 nA, 40 samples | 0.00106 / 0.00099 / 0.00116 | 0.00134 / 0.00129 / 0.00171 | at most 0.0167 |
-| sample_error | hold.sample_error_mv (mV) | V_func 0.4 V | 2.96 / 1.67 / 4.42 | 2.84 / 1.62 / 4.23 | -5 to 5 |
-| sample_error | hold.sample_error_mv (mV) | V_func 0.9 V | 1.97 / 1.31 / 2.90 | 1.75 / 1.32 / 2.78 | -5 to 5 |
-| sample_error | hold.sample_error_mv (mV) | V_func 1.4 V | 1.65 / 1.44 / 1.76 | 1.65 / 1.07 / 1.57 | -5 to 5 |
+| width_spread | spread.width_us, sigma/mean | 10 nA, 40 samples | 0.00111 / 0.00105 / 0.00121 | 0.00134 / 0.00129 / 0.00171 | at most 0.0167 |
+| sample_error | hold.sample_error_mv (mV) | V_func 0.4 V | 3.03 / 1.74 / 4.49 | 2.84 / 1.62 / 4.23 | -5 to 5 |
+| sample_error | hold.sample_error_mv (mV) | V_func 0.9 V | 1.33 / 0.87 / 2.16 | 1.75 / 1.32 / 2.78 | -5 to 5 |
+| sample_error | hold.sample_error_mv (mV) | V_func 1.4 V | 1.82 / 1.56 / 1.98 | 1.65 / 1.07 / 1.57 | -5 to 5 |
 | supply_step | supply.width_change_pct (%), stretch | vdd -5 % | -0.14 / -0.07 / -0.20 | 10.52 / 9.66 / 11.23 | -10 to 10 |
 | supply_step | supply.width_change_pct (%), stretch | vdd +5 % | 0.15 / 0.09 / 0.21 | -10.26 / -9.53 / -11.11 | -10 to 10 |
-| hold_droop | droop.droop_mv (mV), stretch | 1 ms | -0.020 / -0.029 / -0.017 | -0.020 / -0.029 / -0.017 | -2 to 2 |
+| hold_droop | droop.droop_mv (mV), stretch | 1 ms | -0.014 / -0.016 / -0.011 | -0.020 / -0.029 / -0.017 | -2 to 2 |
+| hold_droop_low | droop.droop_mv (mV), stretch | 1 ms, 0.4 V held, V_func then at 1.4 V | 0.110 / 0.029 / 0.045 | not run | -2 to 2 |
 | supply_current | current.idd_ua (uA), stretch | 10 nA | 3.40 / 3.29 / 3.47 | 2.70 / 0.41 / 10.58 | at most 10 |
 | photodiode_capacitance | pulse.cpd_ff (fF) | 10 nA | 148.5 / 167.3 / 129.3 | 150.3 / 169.0 / 131.1 | 100 to 180 |
-| readout_error | column.readout_error_mv (mV) | V_func 0.4 V | 0.74 / 0.61 / 0.87 | 0.67 / 0.55 / 0.80 | -5 to 5 |
-| readout_error | column.readout_error_mv (mV) | V_func 0.9 V | 0.06 / 0.01 / 0.10 | 0.10 / 0.04 / 0.16 | -5 to 5 |
-| readout_error | column.readout_error_mv (mV) | V_func 1.4 V | -0.62 / -0.60 / -0.66 | -0.47 / -0.47 / -0.49 | -5 to 5 |
-| frame_end_code | frame_end.zero_error_mv (mV) | no photocurrent | 2.95 / 1.95 / 4.50 | 2.41 / 1.69 / 3.55 | -5 to 5 |
+| readout_error | column.readout_error_mv (mV) | V_func 0.4 V | 0.70 / 1.74 / 0.77 | 0.67 / 0.55 / 0.80 | -5 to 5 |
+| readout_error | column.readout_error_mv (mV) | V_func 0.9 V | -0.01 / -0.005 / -0.04 | 0.10 / 0.04 / 0.16 | -5 to 5 |
+| readout_error | column.readout_error_mv (mV) | V_func 1.4 V | -0.73 / -1.71 / -0.85 | -0.47 / -0.47 / -0.49 | -5 to 5 |
+| frame_end_code | frame_end.zero_error_mv (mV) | no photocurrent | 2.98 / 1.98 / 4.52 | 2.41 / 1.69 / 3.55 | -5 to 5 |
 | frame_end_trip | frame_end.trip_margin_us (ns) | no photocurrent | 11.9 / 12.1 / 11.8 | 9.1 / 10.8 / 8.4 | 0 to 1000 |
 | calibration_linear, calibration_log | code errors | n = 8 | 0 / 0 / 0 | 0 / 0 / 0 (commit e007b71) | 0 |
 
-Every row is met on the extracted pixel. The supply_step and supply_current stretch rows, which the inverter stage missed, now hold well inside their design targets of 5 % and 5 uA, which the project's own rows supply_step_target and supply_current_target hold at every corner. The 100 nA pulse at ss is shorter than with the inverter stage, because the delay at ss fell from 23.9 ns to 15.2 ns. The sample error at ff and 0.4 V (4.42 mV) and the frame-end code at ff (4.50 mV) are the rows nearest their 5 mV limits. The switches' own wiring couples hold to out, out_b, sel and sel_b by 0.67 fF to 0.75 fF each in the pixel's extraction, and the layout puts a column of each gate net on both sides of a and b, so that the edges of each pair nearly cancel on hold (0.745 fF to out against 0.733 fF to out_b).
+Every row is met on the extracted pixel. The supply_step and supply_current stretch rows, which the inverter stage missed, now hold well inside their design targets of 5 % and 5 uA, which the project's own rows supply_step_target and supply_current_target hold at every corner. The 100 nA pulse at ss is shorter than with the inverter stage, because the delay at ss fell from 23.9 ns to 15.2 ns. The sample error at ff and 0.4 V (4.49 mV) and the frame-end code at ff (4.52 mV) are the rows nearest their 5 mV limits. The switches' own wiring couples hold to out, out_b, sel and sel_b by 0.69 fF to 0.73 fF each in the pixel's extraction, and the layout puts a column of each gate net on both sides of a and b, so that the edges of each pair nearly cancel on hold (0.722 fF to out against 0.727 fF to out_b).
+
+The two droop rows hold the ends of the V_func range for 1 ms: hold_droop holds 1.4 V and then moves V_func to code 0, and hold_droop_low, a row of the project's own configuration, holds 0.4 V and then moves V_func to 1.4 V. At 0.4 V held the off PMOS halves of SW and of the select switch have their gates at vdd, 1.58 V above hold at ff, and in the kit's model a 0.15 um PMOS there leaks about 0.3 pA into hold, or about 1.3 mV on hold over 1 ms for each such device. Their PMOS halves are therefore drawn longer (datasheet, Section 3), and both rows now read under 0.12 mV at every corner.
 
 Each bench has a check at one point at tt in a row of the project's own configuration, with the results of the pixel's run given in the following table.
 
@@ -297,15 +300,15 @@ Each bench has a check at one point at tt in a row of the project's own configur
 |---|---|---|---|
 | cpd_check | C_PD over the diode's junction charge from the model values plus the comparator's load | 1.099 | 0.8 to 1.25 |
 | dark_check | i_d of the dark pixel with 10 pA put on its pd, over those 10 pA | 1.075 | 0.8 to 1.25 |
-| spread_check | width sigma over mean, against 0.00091 from the comparator's offset sigma | 0.00106 | 0.00055 to 0.00146 |
-| hold_check | shift of hold for a known charge over Q / C_SH | 0.882 | 0.8 to 1.25 |
-| droop_check | shift of hold for a known current over I t / C_SH | 0.887 | 0.8 to 1.25 |
+| spread_check | width sigma over mean, against 0.00091 from the comparator's offset sigma | 0.00111 | 0.00055 to 0.00146 |
+| hold_check | shift of hold for a known charge over Q / C_SH | 0.879 | 0.8 to 1.25 |
+| droop_check | shift of hold for a known current over I t / C_SH | 0.880 | 0.8 to 1.25 |
 | supply_check | width change for a vramp step of -40 mV at the supply step over dU C_RAMP / C_IN / (V_reset - V_ref) | 1.046 | 0.8 to 1.25 |
 | current_check | supply current over the bias current of the two stages and the later stages' charge | 1.131 | 0.7 to 1.4 |
-| readout_check | error of a select gate without dummies over its channel and overlap charge | 0.956 | 0.8 to 1.25 |
+| readout_check | error of a select gate without dummies over its channel and overlap charge | 0.882 | 0.8 to 1.25 |
 | coupling_check | charge onto pd for each volt that V_func falls, from two pulses, over the extracted capacitance of pd to vfunc and hold | 1.003 | 0.8 to 1.25 |
 
-hold_check and droop_check read 0.88 on the layout against 0.98 on the schematic of commit 2153745. The pixel's extraction puts 19.1 fF of wiring on hold, 14.4 fF of it to vss, while the hand figures take C_SH from the kit's model alone. Most of it comes with the MiM itself: in extractions of an earlier state of this layout by batch Magic outside sign-off on 2026-12-23, hold had 14.9 fF to vss with C_SH and 1.5 fF without it. The spread check's band is 0.6 to 1.6 times its hand figure, and 40 samples give sigma to about 11 %, so a draw of other seeds moves the figure by about that much.
+hold_check and droop_check read 0.88 on the layout against 0.98 on the schematic of commit 2153745. The pixel's extraction puts 19.2 fF of wiring on hold, 14.4 fF of it to vss, while the hand figures take C_SH from the kit's model alone. Most of it comes with the MiM itself: in extractions of an earlier state of this layout by batch Magic outside sign-off on 2026-12-23, hold had 14.9 fF to vss with C_SH and 1.5 fF without it. The spread check's band is 0.6 to 1.6 times its hand figure, and 40 samples give sigma to about 11 %, so a draw of other seeds moves the figure by about that much.
 
 #### 4.2.3 Coupling onto the photodiode
 
@@ -313,7 +316,7 @@ pd floats during integration, so a step on a net coupled to it moves the trip ti
 
 | net | coupling to pd (fF) | swing (V) | trip-time shift at 1 nA (ns) | note |
 |---|---|---|---|---|
-| vfunc | 0.098, and 0.098 more through hold | 1.0, the V_func range | 196, and 193 measured | hold follows vfunc while SW is closed and couples onto pd as well. A 1 V step of vfunc in the middle of the 1 nA pulse lengthened it by 193 ns, 0.16 %, in copies of the pulse bench's deck at tt outside sign-off on 2026-12-23, on commit 66f1cf4. The calibration measures this coupling (0.196 fF at tt) and its staircase makes it up (Section 5.1) |
+| vfunc | 0.097, and 0.093 more through hold | 1.0, the V_func range | 190 | hold follows vfunc while SW is closed and couples onto pd as well. The calibration measures this coupling (0.190 fF at tt) and its staircase makes it up (Section 5.1). On the earlier switches of commit 66f1cf4, with 0.098 fF to vfunc and as much through hold, a 1 V step of vfunc in the middle of the 1 nA pulse lengthened it by 193 ns against 196 ns from the couplings, in copies of the pulse bench's deck at tt outside sign-off on 2026-12-23 |
 | sel | 0.051 | 1.8 | 92 | sel_b moves the other way by 91 ns, so a read in another row moves the trip by about 0.5 ns |
 | sel_b | 0.051 | 1.8 | 91 | |
 | col | none extracted | | 0 | col runs on the east strip and leaves the select switch over the n+ ring, away from pd |
@@ -347,9 +350,9 @@ The calibration bench (mespix/calibration.py) is a command bench of signoff/pixe
 - a ladder of seven 10 nA pixels whose vramp steps by -0.1 V to -0.7 V as rst opens. Each trips sooner than the plain pixel, and the charge of that time less, found on the charge curve, is the level that the step applies. The plain pixel's own delay drops out of the difference,
 - the charge that V_func puts onto pd for each volt that it falls, from a 10 nA pixel whose V_func falls over its range 1 us after rst opens, against the plain pixel.
 
-The bench then asks mespix.schedule for the schedule of each n = 8 scale with I_0 = 1.35 nA, t_max = C_PD (V_reset - V_min) / I_0, the measured i_d and the measured charge curve. Code n - k holds over (t_(k-1), t_k], so V_func steps to it at t_(k-1). The vramp step that applies V_k follows 120 ns later, about five time constants of SW and C_SH at ss, so that a pixel tripping on the step holds a settled code, and the lead moves no boundary. P_k is the larger of the document's value and that lead plus 0.5 us, so that a pixel just past a boundary, which trips on a vramp step of a few millivolts or ramps slowly through its level, decides while its code still holds. The transfer study found this enough for pixels 2 % from every boundary (pixel datasheet, Section 9). Each V_k is applied through the ladder, at the level where pd holds the charge Q(V_k) plus the charge that V_func has put onto it since the start of the frame. Eight pixels at the middles of the code bins and one without photocurrent run in one transient a scale. After the frame end V_func moves to code 7 before hold is read, and a pixel whose held level is not within half a code of its expected code, or that never tripped, is a code error.
+The bench then asks mespix.schedule for the schedule of each n = 8 scale with I_0 = 1.35 nA, t_max = C_PD (V_reset - V_min) / I_0, the measured i_d and the measured charge curve. Code n - k holds over (t_(k-1), t_k], so V_func steps to it at t_(k-1). The vramp step that applies V_k follows 120 ns later, so that a pixel tripping on the step holds a settled code, and the lead moves no boundary. At ss and 27 C the time constant of SW and C_SH is 31 ns at 0.9 V, where both halves of SW are near threshold, 19 ns at 0.8 V and 8 ns at 1.0 V (small-signal operating points of SW with 220 fF, outside sign-off on 2026-12-23 on commit e986e36), so the lead is about four time constants at the middle of the range. P_k is the larger of the document's value and that lead plus 0.5 us, so that a pixel just past a boundary, which trips on a vramp step of a few millivolts or ramps slowly through its level, decides while its code still holds. The transfer study found this enough for pixels 2 % from every boundary (pixel datasheet, Section 9). Each V_k is applied through the ladder, at the level where pd holds the charge Q(V_k) plus the charge that V_func has put onto it since the start of the frame. Eight pixels at the middles of the code bins and one without photocurrent run in one transient a scale. After the frame end V_func moves to code 7 before hold is read, and a pixel whose held level is not within half a code of its expected code, or that never tripped, is a code error.
 
-The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` on commit 66f1cf4 on 2026-12-23 (the pixel's run, Section 4.2.2), read from the command's log at each corner. Both calibration rows read 0 code errors at tt, ss and ff with the measured dark current. The measured figures and their checks at one point are given in the following table.
+The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` on commit e986e36 on 2026-12-23 (the pixel's run, Section 4.2.2), read from the command's log at each corner. Both calibration rows read 0 code errors at tt, ss and ff with the measured dark current. The measured figures and their checks at one point are given in the following table.
 
 | figure | tt | ss | ff | check at tt |
 |---|---|---|---|---|
@@ -357,7 +360,7 @@ The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` on commi
 | i_d (pA) | 0.212 | 0.206 | 0.223 | the pulse bench's method reads a known 10 pA as 1.075 times it (dark_check, 0.8 to 1.25) |
 | G | -1.345 | -1.357 | -1.337 | 1.024 times -(C_RAMP / C_IN + J) (gain_check, 0.8 to 1.25) |
 | J | 0.316 | 0.326 | 0.310 | 1.150 times C_RAMP C_IN / (C_X C_PD) (jump_check, 0.8 to 1.25) |
-| V_func's charge onto pd (fF) | 0.196 | 0.197 | 0.196 | 1.003 times the extracted capacitance of pd to vfunc and hold (coupling_check, 0.8 to 1.25) |
+| V_func's charge onto pd (fF) | 0.190 | 0.190 | 0.190 | 1.003 times the extracted capacitance of pd to vfunc and hold (coupling_check, 0.8 to 1.25) |
 | linear_code_errors | 0 | 0 | 0 | |
 | log_code_errors | 0 | 0 | 0 | |
 
@@ -370,11 +373,11 @@ The charge curve is given against one C at a few of its 20 levels in the followi
 | 1.35 | 6.95 | 0.918 | 0.922 | 0.913 |
 | 1.25 | 21.19 | 0.932 | 0.934 | 0.932 |
 | 1.15 | 35.58 | 0.939 | 0.940 | 0.940 |
-| 1.00 | 57.51 | 0.949 | 0.949 | 0.950 |
-| 0.90 | 72.37 | 0.955 | 0.955 | 0.956 |
-| 0.80 | 87.44 | 0.962 | 0.962 | 0.963 |
-| 0.60 | 118.29 | 0.976 | 0.976 | 0.976 |
-| 0.40 | 150.89 | 0.996 | 0.996 | 0.996 |
+| 1.00 | 57.50 | 0.949 | 0.949 | 0.950 |
+| 0.90 | 72.36 | 0.955 | 0.955 | 0.956 |
+| 0.80 | 87.43 | 0.962 | 0.962 | 0.963 |
+| 0.60 | 118.28 | 0.976 | 0.976 | 0.976 |
+| 0.40 | 150.88 | 0.996 | 0.996 | 0.996 |
 
 The ladder's levels are given beside those of one gain G in the following table. With one G the level of the -0.6 V step would be 30 mV too high at tt, because G is measured near the top of the swing, where C_PD is smallest. In the transfer study before the ladder, the pixels 3 % above the upper boundaries of the linear scale held the code below (pixel datasheet, Section 9).
 
@@ -384,58 +387,58 @@ The ladder's levels are given beside those of one gain G in the following table.
 | -0.1 | 0.5237 | 0.5345 | 0.5246 | 0.5229 |
 | -0.2 | 0.6523 | 0.6691 | 0.6542 | 0.6510 |
 | -0.3 | 0.7821 | 0.8036 | 0.7851 | 0.7802 |
-| -0.4 | 0.9128 | 0.9381 | 0.9170 | 0.9103 |
+| -0.4 | 0.9128 | 0.9382 | 0.9170 | 0.9103 |
 | -0.5 | 1.0445 | 1.0727 | 1.0498 | 1.0413 |
-| -0.6 | 1.1770 | 1.2072 | 1.1834 | 1.1730 |
-| -0.7 | 1.3103 | 1.3417 | 1.3178 | 1.3055 |
+| -0.6 | 1.1770 | 1.2072 | 1.1834 | 1.1731 |
+| -0.7 | 1.3103 | 1.3418 | 1.3178 | 1.3055 |
 
 The schedules at each corner are given in the following two tables, the linear scale first, with the realised boundary Q(V_k) / t_k - i_d at tt. t_8 = t_max and V_8 = V_max = 1.4 V.
 
 | k | code | i_k (nA) | t_k tt (us) | V_k tt (V) | realised tt (nA) | t_k ss (us) | V_k ss (V) | t_k ff (us) | V_k ff (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 7 | 2.268 | 66.531 | 0.40 | 2.268 | 75.016 | 0.40 | 57.882 | 0.40 |
-| 2 | 6 | 1.944 | 77.619 | 0.40 | 1.944 | 87.517 | 0.40 | 67.521 | 0.40 |
-| 3 | 5 | 1.62 | 93.141 | 0.40 | 1.62 | 105.015 | 0.40 | 81.027 | 0.40 |
-| 4 | 4 | 1.296 | 109.718 | 0.45 | 1.296 | 123.994 | 0.45 | 95.159 | 0.46 |
-| 5 | 3 | 0.972 | 110.346 | 0.68 | 0.9589 | 124.626 | 0.67 | 95.784 | 0.68 |
-| 6 | 2 | 0.648 | 110.975 | 0.91 | 0.6385 | 125.259 | 0.91 | 96.409 | 0.91 |
-| 7 | 1 | 0.324 | 111.603 | 1.15 | 0.3186 | 125.892 | 1.15 | 97.034 | 1.15 |
+| 1 | 7 | 2.268 | 66.525 | 0.40 | 2.268 | 75.010 | 0.40 | 57.876 | 0.40 |
+| 2 | 6 | 1.944 | 77.612 | 0.40 | 1.944 | 87.509 | 0.40 | 67.514 | 0.40 |
+| 3 | 5 | 1.62 | 93.132 | 0.40 | 1.62 | 105.006 | 0.40 | 81.019 | 0.40 |
+| 4 | 4 | 1.296 | 109.707 | 0.45 | 1.296 | 123.983 | 0.45 | 95.148 | 0.46 |
+| 5 | 3 | 0.972 | 110.336 | 0.68 | 0.9589 | 124.615 | 0.67 | 95.773 | 0.68 |
+| 6 | 2 | 0.648 | 110.964 | 0.91 | 0.6385 | 125.248 | 0.91 | 96.398 | 0.91 |
+| 7 | 1 | 0.324 | 111.593 | 1.15 | 0.3186 | 125.881 | 1.15 | 97.023 | 1.15 |
 
 | k | code | i_k (nA) | t_k tt (us) | V_k tt (V) | realised tt (nA) | t_k ss (us) | V_k ss (V) | t_k ff (us) | V_k ff (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 7 | 23.103 | 6.532 | 0.40 | 23.1 | 7.376 | 0.40 | 5.684 | 0.40 |
-| 2 | 6 | 9.3308 | 16.173 | 0.40 | 9.33 | 18.245 | 0.40 | 14.073 | 0.40 |
-| 3 | 5 | 3.7686 | 40.044 | 0.40 | 3.768 | 45.157 | 0.40 | 34.835 | 0.40 |
-| 4 | 4 | 1.5221 | 99.123 | 0.40 | 1.522 | 111.771 | 0.40 | 86.233 | 0.40 |
-| 5 | 3 | 0.61473 | 110.346 | 0.94 | 0.6016 | 124.626 | 0.93 | 95.784 | 0.94 |
-| 6 | 2 | 0.24828 | 110.975 | 1.21 | 0.2424 | 125.259 | 1.21 | 96.409 | 1.21 |
-| 7 | 1 | 0.10028 | 111.603 | 1.32 | 0.1003 | 125.892 | 1.33 | 97.034 | 1.32 |
+| 1 | 7 | 23.103 | 6.531 | 0.40 | 23.1 | 7.376 | 0.40 | 5.683 | 0.40 |
+| 2 | 6 | 9.3308 | 16.171 | 0.40 | 9.33 | 18.243 | 0.40 | 14.071 | 0.40 |
+| 3 | 5 | 3.7686 | 40.041 | 0.40 | 3.768 | 45.153 | 0.40 | 34.831 | 0.40 |
+| 4 | 4 | 1.5221 | 99.114 | 0.40 | 1.522 | 111.762 | 0.40 | 86.224 | 0.40 |
+| 5 | 3 | 0.61473 | 110.336 | 0.94 | 0.6016 | 124.615 | 0.93 | 95.773 | 0.94 |
+| 6 | 2 | 0.24828 | 110.964 | 1.21 | 0.2424 | 125.248 | 1.21 | 96.398 | 1.21 |
+| 7 | 1 | 0.10028 | 111.593 | 1.32 | 0.1003 | 125.881 | 1.33 | 97.023 | 1.32 |
 
 The held level of every pixel is given in the following two tables, the linear scale first, with each pixel's trip time from the start of integration. The pixels of the lower bins trip on the vramp steps of the last intervals, the pixel of the lowest bin when the trip point reaches V_max after t_7, and the zero-current pixel on the frame-end lift.
 
 | pixel (nA) | expected code | tt: trip (us), held (V), code | ss | ff |
 |---|---|---|---|---|
-| 4.536 | 7 | 33.269, 1.4013, 7 | 37.537, 1.4010, 7 | 28.943, 1.4014, 7 |
-| 2.1 | 6 | 71.826, 1.2593, 6 | 81.045, 1.2589, 6 | 62.481, 1.2596, 6 |
-| 1.775 | 5 | 84.975, 1.1172, 5 | 95.884, 1.1168, 5 | 73.918, 1.1178, 5 |
-| 1.449 | 4 | 98.304, 0.9748, 4 | 110.921, 0.9742, 4 | 84.520, 0.9757, 4 |
-| 1.122 | 3 | 109.850, 0.8295, 3 | 124.127, 0.8301, 3 | 95.291, 0.8304, 3 |
-| 0.7936 | 2 | 110.479, 0.6872, 2 | 124.759, 0.6867, 2 | 95.916, 0.6883, 2 |
-| 0.4582 | 1 | 111.107, 0.5452, 1 | 125.392, 0.5443, 1 | 96.541, 0.5466, 1 |
-| 0.162 | 0 | 111.735, 0.4031, 0 | 126.024, 0.4020, 0 | 97.165, 0.4048, 0 |
-| 0 | 0 | 111.769, 0.4046, 0 | 126.066, 0.4031, 0 | 97.196, 0.4064, 0 |
+| 4.536 | 7 | 33.266, 1.4015, 7 | 37.534, 1.4012, 7 | 28.940, 1.4017, 7 |
+| 2.1 | 6 | 71.819, 1.2595, 6 | 81.038, 1.2591, 6 | 62.474, 1.2599, 6 |
+| 1.775 | 5 | 84.968, 1.1173, 5 | 95.876, 1.1168, 5 | 73.910, 1.1179, 5 |
+| 1.449 | 4 | 98.295, 0.9745, 4 | 110.912, 0.9740, 4 | 84.510, 0.9753, 4 |
+| 1.122 | 3 | 109.840, 0.8296, 3 | 124.116, 0.8350, 3 | 95.281, 0.8303, 3 |
+| 0.7936 | 2 | 110.468, 0.6873, 2 | 124.748, 0.6868, 2 | 95.906, 0.6884, 2 |
+| 0.4582 | 1 | 111.097, 0.5452, 1 | 125.381, 0.5443, 1 | 96.531, 0.5466, 1 |
+| 0.162 | 0 | 111.724, 0.4031, 0 | 126.013, 0.4020, 0 | 97.155, 0.4048, 0 |
+| 0 | 0 | 111.759, 0.4046, 0 | 126.055, 0.4031, 0 | 97.186, 0.4064, 0 |
 
 | pixel (nA) | expected code | tt: trip (us), held (V), code | ss | ff |
 |---|---|---|---|---|
-| 46.21 | 7 | 3.281, 1.4020, 7 | 3.701, 1.4018, 7 | 2.856, 1.4022, 7 |
-| 14.68 | 6 | 10.294, 1.2596, 6 | 11.612, 1.2592, 6 | 8.957, 1.2599, 6 |
-| 5.93 | 5 | 25.455, 1.1172, 5 | 28.720, 1.1168, 5 | 22.146, 1.1178, 5 |
-| 2.395 | 4 | 62.977, 0.9748, 4 | 71.059, 0.9741, 4 | 54.783, 0.9756, 4 |
-| 0.9673 | 3 | 99.255, 0.8295, 3 | 111.904, 0.8301, 3 | 86.365, 0.8302, 3 |
-| 0.3907 | 2 | 110.479, 0.6872, 2 | 124.760, 0.6867, 2 | 95.916, 0.6884, 2 |
-| 0.1578 | 1 | 111.110, 0.5454, 1 | 125.394, 0.5444, 1 | 96.544, 0.5470, 1 |
-| 0.05014 | 0 | 111.738, 0.4036, 0 | 126.026, 0.4023, 0 | 97.168, 0.4054, 0 |
-| 0 | 0 | 111.767, 0.4046, 0 | 126.063, 0.4031, 0 | 97.194, 0.4064, 0 |
+| 46.21 | 7 | 3.281, 1.4021, 7 | 3.700, 1.4018, 7 | 2.856, 1.4023, 7 |
+| 14.68 | 6 | 10.293, 1.2596, 6 | 11.612, 1.2593, 6 | 8.956, 1.2600, 6 |
+| 5.93 | 5 | 25.453, 1.1172, 5 | 28.717, 1.1168, 5 | 22.143, 1.1178, 5 |
+| 2.395 | 4 | 62.971, 0.9745, 4 | 71.053, 0.9739, 4 | 54.777, 0.9752, 4 |
+| 0.9673 | 3 | 99.246, 0.8295, 3 | 111.894, 0.8350, 3 | 86.356, 0.8302, 3 |
+| 0.3907 | 2 | 110.469, 0.6873, 2 | 124.749, 0.6868, 2 | 95.906, 0.6884, 2 |
+| 0.1578 | 1 | 111.100, 0.5455, 1 | 125.383, 0.5444, 1 | 96.534, 0.5471, 1 |
+| 0.05014 | 0 | 111.728, 0.4036, 0 | 126.015, 0.4023, 0 | 97.158, 0.4054, 0 |
+| 0 | 0 | 111.757, 0.4046, 0 | 126.053, 0.4031, 0 | 97.183, 0.4064, 0 |
 
 ## 6. Open items
 
