@@ -9,7 +9,7 @@ PWM pixel, SKY130
 1. Description
 ==============
 
-The pixel is the pulse-width-modulation pixel of "Pulse-Modulated Vision Chips with Versatile-Interconnected Pixels", Section 2, drawn around the signed-off comparator (schematic xschem/sky130/pixel_pwm.sch, layout mespix/blocks/pixel_pwm.py). The photodiode is reset to V_reset and discharges under its photocurrent. The comparator, auto-zeroed with the photodiode held at V_ref, ends the pulse when pd crosses V_ref, so the pulse is T = C_PD (V_reset - V_ref) / I_ph. While the pulse is high the sample switch SW tracks the line vfunc onto the hold capacitor C_SH, and at the trip it opens and C_SH holds the value that vfunc had at that moment. A select switch delivers the held charge onto the column line.
+The pixel is the pulse-width-modulation pixel of "Pulse-Modulated Vision Chips with Versatile-Interconnected Pixels", Section 2, drawn around the signed-off comparator (schematic xschem/sky130/pixel_pwm.sch, layout mespix/blocks/pixel_pwm.py). The photodiode is reset to V_reset and discharges under its photocurrent. The comparator, auto-zeroed with the photodiode held at V_ref, ends the pulse when pd crosses V_ref, so the pulse is T = C_PD (V_reset - V_ref) / I_ph. While the pulse is high the sample switch SW tracks the line vfunc onto the hold capacitor C_SH, and at the trip it opens and C_SH holds the value that vfunc had at that moment, less the charge that SW releases. The row sample_error reads that difference at the frame end, with V_func still at the level that it had at the trip. A later move of V_func shifts hold through the open SW, whose extracted wiring alone couples 0.45 fF from vfunc onto hold: the calibration bench moves V_func from code 0 to code 7 before it reads hold, and its zero-current pixel then holds 0.4064 V for code 0 (0.4 V) at ff (README, Section 5.1). A select switch delivers the held charge onto the column line.
 
 The pixel is 37.15 um x 35.815 um, and its rows are held on the netlist extracted from its layout. The cell contains no ideal element. The photocurrent, the column amplifier, the bias generator of vbias and every line driver are in the benches.
 
@@ -113,6 +113,8 @@ vbias is held by a bias generator outside the pixel, a diode-connected sky130_fd
 The frame ends in a defined state. The frame end comes after the pulse that the largest allowed C_PD (180 fF) would give at the bench's current. V_func then returns to code 0 (0.4 V), and 100 ns later vramp steps from 0.9 V to 0 V, which lifts the trip point well above V_reset, so every pixel that has not yet tripped trips and holds code 0. vramp stays there until the read ends.
 
 The photocurrent of the benches falls smoothly to zero as pd nears vss, within 0.2 % of its value above 0.2 V. Held at its full value after the decision, it forward-biases the junctions on pd, and the solver stops. hold floats until out first rises, so the benches start it at V_func. The droop bench closes the reset switch again after the lift, as the next frame's reset would, because pd left below vss for a millisecond stops the solver at ff.
+
+Every bench runs at 27 C, and the pixel and its calibration are characterised at that temperature only. A calibration schedule holds only at the temperature at which C_PD, i_d and the vramp ladder were measured. At ss, 1.62 V and -40 C the calibration fails: in each scale one pixel trips on the vramp step that follows V_func's step to its code by 120 ns, and holds the code above its own, because there SW with C_SH has not settled within that lead (README, Section 5.1).
 
 The benches use a relative tolerance of 1e-4, not the offset bench's 1e-5. At 1e-5 the solver stops at ff when the lift pulls pd below vss, and at tt the figures of the pulse and hold benches moved by under 0.003 % and 2 uV between the two (runs of ``signoff sim`` on 2026-12-23, outside sign-off).
 
@@ -225,10 +227,12 @@ out falls slowly at low photocurrents. Its fall from 90 % to 10 % of vdd, printe
 
 From 0.5 nA to 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparator's out moves from 90 % to 10 % while vin moves by 2.1 mV to 2.4 mV over the corners, as the delay bench's slowed comparator shows in runs outside sign-off on 2026-12-23, which at 1 nA and tt, with 2.19 mV and C_PD of 149 fF, is about 330 ns. When out falls past the output inverter's threshold, out_b rises and couples 0.35 fF back onto the floating pd, which lifts pd by a few millivolts and lengthens the fall, while out's own fall, coupled by 0.55 fF, shortens it. In runs of the pulse bench at tt and 1 nA outside sign-off on 2026-12-23, on the pixel's extracted netlist, removing the pd to out_b capacitors cut the fall to 194 ns, and removing the pd to out capacitors lengthened it to 1046 ns (copies of the deck on commit a9b983c). At 100 nA the fall is set by the comparator's own output stage. SW opens on this edge, and the sample_error row holds with it.
 
+At a slow decision out can cross mid-supply more than once before it settles low, because pd floats and out and out_b couple back onto it, so out is no clean logic edge at low light. The pulse bench takes the first fall of out through mid-supply as the end of the pulse, and the pulse rows and the calibration's held codes are met with this behaviour on the extracted pixel.
+
 8. Corner crossings
 ===================
 
-Every bench of the pixel and the calibration bench also ran at the corner crossings of "mespix architecture", Section 6.1, by ``make crossings``. Every row of the pixel, binding and stretch, and the project's own rows are met at every crossing. Both droop rows read under 0.3 mV over 1 ms at every crossing, the highest 0.29 mV for hold_droop_low at ss and 1.98 V. The report of the run follows.
+Every bench of the pixel and the calibration bench also ran at the corner crossings of "mespix architecture", Section 6.1, by ``make crossings``. Every row of the pixel, binding and stretch, and the project's own rows are met at every crossing. Both droop rows read under 0.3 mV over 1 ms at every crossing, the highest 0.29 mV for hold_droop_low at ss and 1.98 V. The crossings vary process, supply, resistance and capacitance at 27 C only; the pixel is not characterised at other temperatures, and the calibration fails at ss, 1.62 V and -40 C (Section 4). The report of the run follows.
 
 .. include:: pixel_pwm_crossings.rst
 

@@ -36,7 +36,7 @@ The device sizes and their reasons are listed in the following table.
 | element | devices | W/L (um) | reason |
 |---|---|---|---|
 | first-stage input | M1 | 1.26/0.3 | kept from the inverter; at 3 uA it works in moderate inversion, with g_m of 53 to 55 uS (g_m/I_D of about 18 /V), and with the output resistances of M1 and M2 the stage's DC gain is 57 to 58 at every corner |
-| first-stage source | M2 | 0.42/1 | the only load of M1. L 1 gives the output resistance, and the smallest width keeps small the gate overlap through which y and out kick vbias. With 0.84/2 or 1.68/2 at 3 uA, a decision at 1 mV/us kicked vbias by up to about 45 mV and out toggled several times, while 0.42/1 and 0.42/0.5 gave one clean edge (transient runs of the schematic outside the project on 2026-12-23) |
+| first-stage source | M2 | 0.42/1 | the only load of M1. L 1 gives the output resistance, and the smallest width keeps small the gate overlap through which y and out kick vbias. With 0.84/2 or 1.68/2 at 3 uA, a decision at 1 mV/us kicked vbias by up to about 45 mV and out toggled several times, while with 0.42/1 and 0.42/0.5 out crossed mid-supply once (transient runs of the comparator's schematic with vin driven from a source, outside the project on 2026-12-23). In the extracted pixel, where pd floats, out is no clean edge at a slow decision (pixel datasheet, Section 7) |
 | second-stage input | M6 | 1.26/0.3 | M1's size at M1's current, so it trips at the first stage's switching point |
 | second-stage source | M8 | 0.42/1 | M2's size on the same vbias, so it passes M2's current |
 | phase device | M9 | 1.68/0.15 | off while az is high, so the second stage draws nothing while y sits at its switching point, and wide, to keep its drop small |
@@ -265,7 +265,7 @@ The nets hold and x are labelled in the top cell for the benches' probes.
 
 #### 4.2.2 Results
 
-The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c) on commit e986e36 on 2026-12-23, on the netlist extracted from the layout, and read from that run's spec/values.csv (the pixel's run). The run ended SIGNOFF OPEN, because the area goal is missed, which is a row of signoff/pending. It passed drc, lvs, pex, the LEF's lef and rebuilt checks and the six planted faults, and took 311 s of user CPU and 15 s of system CPU on 8 cores. In this design the PMOS halves of SW and of the select switch are longer than the NMOS halves (datasheet, Section 3). The inverter stage's figures come from the same command on commit 5fd3248 on 2026-12-23, on that design's extracted layout. The figures of every row at tt / ss / ff are given in the following table.
+The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff 1.6c) on commit e986e36 on 2026-12-23, on the netlist extracted from the layout, and read from that run's spec/values.csv (the pixel's run). The run ended SIGNOFF OPEN, because the area goal is missed, which is a row of signoff/pending. It passed drc, lvs, pex, the LEF's lef and rebuilt checks and the six planted faults, and took 311 s of user CPU and 15 s of system CPU on 8 cores. In this design the PMOS halves of SW and of the select switch are longer than the NMOS halves (datasheet, Section 3). The inverter stage's figures come from the same command on commit 5fd3248 on 2026-12-23, on that design's extracted layout. Every corner is at 27 C, and the pixel and its calibration are characterised at that temperature only. The figures of every row at tt / ss / ff are given in the following table.
 
 | row | figure | condition | this design | inverter stage, 5fd3248 | limit |
 |---|---|---|---|---|---|
@@ -274,9 +274,9 @@ The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff
 | pulse_width_error | pulse.width_error_pct (%) | 100 nA | 1.28 / 1.33 / 1.38 | 0.16 / 1.73 / -0.19 | -5 to 5 |
 | pulse_width_error_low | pulse.width_error_pct (%) | 0.5 nA | -0.01 / 0.19 / -0.01 | not run | -5 to 5 |
 | width_spread | spread.width_us, sigma/mean | 10 nA, 40 samples | 0.00111 / 0.00105 / 0.00121 | 0.00134 / 0.00129 / 0.00171 | at most 0.0167 |
-| sample_error | hold.sample_error_mv (mV) | V_func 0.4 V | 3.03 / 1.74 / 4.49 | 2.84 / 1.62 / 4.23 | -5 to 5 |
-| sample_error | hold.sample_error_mv (mV) | V_func 0.9 V | 1.33 / 0.87 / 2.16 | 1.75 / 1.32 / 2.78 | -5 to 5 |
-| sample_error | hold.sample_error_mv (mV) | V_func 1.4 V | 1.82 / 1.56 / 1.98 | 1.65 / 1.07 / 1.57 | -5 to 5 |
+| sample_error | hold.sample_error_mv (mV) | V_func 0.4 V, held after the trip | 3.03 / 1.74 / 4.49 | 2.84 / 1.62 / 4.23 | -5 to 5 |
+| sample_error | hold.sample_error_mv (mV) | V_func 0.9 V, held after the trip | 1.33 / 0.87 / 2.16 | 1.75 / 1.32 / 2.78 | -5 to 5 |
+| sample_error | hold.sample_error_mv (mV) | V_func 1.4 V, held after the trip | 1.82 / 1.56 / 1.98 | 1.65 / 1.07 / 1.57 | -5 to 5 |
 | supply_step | supply.width_change_pct (%), stretch | vdd -5 % | -0.14 / -0.07 / -0.20 | 10.52 / 9.66 / 11.23 | -10 to 10 |
 | supply_step | supply.width_change_pct (%), stretch | vdd +5 % | 0.15 / 0.09 / 0.21 | -10.26 / -9.53 / -11.11 | -10 to 10 |
 | hold_droop | droop.droop_mv (mV), stretch | 1 ms | -0.014 / -0.016 / -0.011 | -0.020 / -0.029 / -0.017 | -2 to 2 |
@@ -290,7 +290,7 @@ The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` (signoff
 | frame_end_trip | frame_end.trip_margin_us (ns) | no photocurrent | 11.9 / 12.1 / 11.8 | 9.1 / 10.8 / 8.4 | 0 to 1000 |
 | calibration_linear, calibration_log | code errors | n = 8 | 0 / 0 / 0 | 0 / 0 / 0 (commit e007b71) | 0 |
 
-Every row is met on the extracted pixel. The supply_step and supply_current stretch rows, which the inverter stage missed, now hold well inside their design targets of 5 % and 5 uA, which the project's own rows supply_step_target and supply_current_target hold at every corner. The 100 nA pulse at ss is shorter than with the inverter stage, because the delay at ss fell from 23.9 ns to 15.2 ns. The sample error at ff and 0.4 V (4.49 mV) and the frame-end code at ff (4.52 mV) are the rows nearest their 5 mV limits. The switches' own wiring couples hold to out, out_b, sel and sel_b by 0.69 fF to 0.73 fF each in the pixel's extraction, and the layout puts a column of each gate net on both sides of a and b, so that the edges of each pair nearly cancel on hold (0.722 fF to out against 0.727 fF to out_b).
+Every row is met on the extracted pixel. The supply_step and supply_current stretch rows, which the inverter stage missed, now hold well inside their design targets of 5 % and 5 uA, which the project's own rows supply_step_target and supply_current_target hold at every corner. The 100 nA pulse at ss is shorter than with the inverter stage, because the delay at ss fell from 23.9 ns to 15.2 ns. The sample error at ff and 0.4 V (4.49 mV) and the frame-end code at ff (4.52 mV) are the rows nearest their 5 mV limits. sample_error is read at the frame end with V_func still at the level that it had at the trip. A later move of V_func shifts hold through the open SW, whose extracted wiring alone couples 0.45 fF from vfunc onto hold: after V_func has moved from code 0 to code 7, the calibration's zero-current pixel holds 0.4064 V for code 0 (0.4 V) at ff (Section 5.1). The switches' own wiring couples hold to out, out_b, sel and sel_b by 0.69 fF to 0.73 fF each in the pixel's extraction, and the layout puts a column of each gate net on both sides of a and b, so that the edges of each pair nearly cancel on hold (0.722 fF to out against 0.727 fF to out_b).
 
 The two droop rows hold the ends of the V_func range for 1 ms: hold_droop holds 1.4 V and then moves V_func to code 0, and hold_droop_low, a row of the project's own configuration, holds 0.4 V and then moves V_func to 1.4 V. At 0.4 V held the off PMOS halves of SW and of the select switch have their gates at vdd, 1.58 V above hold at ff, and in the kit's model a 0.15 um PMOS there leaks about 0.3 pA into hold, or about 1.3 mV on hold over 1 ms for each such device. Their PMOS halves are therefore drawn longer (datasheet, Section 3), and both rows now read under 0.12 mV at every corner.
 
@@ -363,6 +363,8 @@ The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` on commi
 | V_func's charge onto pd (fF) | 0.190 | 0.190 | 0.190 | 1.003 times the extracted capacitance of pd to vfunc and hold (coupling_check, 0.8 to 1.25) |
 | linear_code_errors | 0 | 0 | 0 | |
 | log_code_errors | 0 | 0 | 0 | |
+
+The calibration is characterised at 27 C only, and a schedule holds only at the temperature at which C_PD, i_d and the vramp ladder were measured. It fails at ss, 1.62 V and -40 C: in each scale one pixel trips on the vramp step that follows V_func's step to its code by 120 ns and holds the code above its own, because SW with C_SH settles more slowly there than the lead allows (`signoff sim signoff/pixel_pwm_sky130.toml calibration --corner ss --at temp=-40` on commit bc78597, outside sign-off, one code error in each scale).
 
 C_X, C_IN and C_RAMP of the hand checks are read from the netlist that the bench simulates, with the MiM constants of the corner. The hand figure of J takes the gates on x at their full oxide capacitance and leaves out the first stage's Miller effect, and which of these accounts for the measured J lying 1.15 times above it at tt was not tested. The dark current of the SKY130 photodiode is about 0.2 % of the lowest pixel of the logarithmic scale (50 pA).
 
