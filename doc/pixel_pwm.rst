@@ -101,7 +101,7 @@ The devices and the reason for each size are listed in the following table. All 
 
 The V_func range (0.4 V to 1.4 V) lies inside the rails, so the open switches on hold are held off with a reverse gate bias of at least 0.4 V at tt and ff, and 0.22 V for the PMOS devices at ss and at 1.62 V.
 
-The PMOS halves on hold are longer than the NMOS halves because of their gate-induced drain leakage. With 0.4 V held, the gates of the open PMOS devices lie at vdd, 1.58 V above hold at ff. In the kit's binned models, run as the sign-off runs them, a PMOS of 1.68 um held so leaks 0.311 pA into hold at 0.15 um, 0.003 pA at 0.18 um and 0.003 pA at 0.25 um, and one of 0.84 um 0.325 pA at 0.15 um. The longer device also has a higher threshold, and at ss and 0.9 V, where both halves of SW are near threshold, the time constant of SW with 220 fF is 15 ns with a 0.15 um PMOS, 31 ns at 0.18 um and 83 ns at 0.25 um. SW takes 0.18 um, and the select switch, which only reads into the column amplifier, 0.25 um with a wider PMOS. These figures come from operating points of the devices at 27 C, outside sign-off on 2026-12-23 on commit e986e36.
+The PMOS halves on hold are longer than the NMOS halves because of their gate-induced drain leakage. With 0.4 V held, the gates of the open PMOS devices lie at vdd, 1.58 V above hold at ff. In the kit's binned models, run as the sign-off runs them, a PMOS of 1.68 um held so leaks 0.311 pA into hold at 0.15 um, 0.003 pA at 0.18 um and 0.003 pA at 0.25 um, and one of 0.84 um 0.325 pA at 0.15 um. The figure at 0.18 um lies at a bin edge of the model: at 0.17 um the same device leaks 0.202 pA, which would still keep the droop under 1 mV over 1 ms. The longer device also has a higher threshold, and at ss and 0.9 V, where both halves of SW are near threshold, the time constant of SW with 220 fF is 15 ns with a 0.15 um PMOS, 31 ns at 0.18 um and 83 ns at 0.25 um. SW takes 0.18 um, and the select switch, which only reads into the column amplifier, 0.25 um with a wider PMOS. These figures come from operating points of the devices at 27 C, outside sign-off on 2026-12-23 on commit e986e36.
 
 4. Frame
 ========
