@@ -30,9 +30,10 @@ SIZES = {
         # prefix -> NMOS (W, L), PMOS (W, L)
         # The PMOS halves on hold are longer than 0.15 um. In the kit's
         # fast-corner model a 0.15 um PMOS held off with 1.58 V from gate to
-        # drain leaks about 0.3 pA onto hold, one of 0.18 um 0.16 pA and one
-        # of 0.25 um under 0.01 pA, but the longer the PMOS, the higher its
-        # threshold. SW must track V_func at ss, so its PMOS is 0.18 um long;
+        # drain leaks about 0.3 pA onto hold, and one of 0.18 um or 0.25 um
+        # under 0.01 pA (with the kit's ngbehavior=hsa, as the sign-off runs
+        # it), but the longer the PMOS, the higher its threshold. SW must
+        # track V_func at ss, so its PMOS is 0.18 um long;
         # the select PMOS, which only reads, is 0.25 um long and 1.26 um wide,
         # so that the read still settles at ss.
         "switches": {
