@@ -166,10 +166,10 @@ xbarerpm   bare_amp  bare_rvdd bare_col bare_rvdd sky130_fd_pr__pfet_01v8 L=0.25
 * The NMOS less the PMOS, each with its gate overlap (cgso plus cf of the kit)
 * on both sides over the full gate swing and its square-law channel at V_cm,
 * over the drawn C_SH. The thresholds are the kit's at 0.9 V of body bias at
-* tt. Both devices sit near threshold at V_cm, so the overlap dominates. The
-* square law leaves out about 0.15 fC of channel charge in each device, and
-* the two shares largely cancel in the difference. The 0.25 um PMOS has a
-* threshold of 1.03 V there, so its channel term is zero.
+* tt. Both devices sit near or below threshold at V_cm, so the overlap
+* dominates. The 0.25 um PMOS has a threshold of 1.03 V there, so its channel
+* term is zero. The square law leaves out each device's charge below
+* threshold, which is not counted here.
 .param c_sh=219.8f w_sel_n=0.84u l_sel_n=0.15u w_sel_p=1.26u l_sel_p=0.25u
 .param cov_n=246.3p cov_p=64.5p cox_n=8.32m cox_p=8.16m vth_n=0.89 vth_p=1.03
 .param q_n={2*w_sel_n*cov_n*vdd+cox_n*w_sel_n*l_sel_n*max(vdd-vcm-vth_n, 0)}

@@ -101,7 +101,7 @@ The devices and the reason for each size are listed in the following table. All 
 
 The V_func range (0.4 V to 1.4 V) lies inside the rails, so the open switches on hold are held off with a reverse gate bias of at least 0.4 V at tt and ff, and 0.22 V for the PMOS devices at ss and at 1.62 V.
 
-The PMOS halves on hold are longer than the NMOS halves because of their gate-induced drain leakage. With 0.4 V held, the gates of the open PMOS devices lie at vdd, 1.58 V above hold at ff. In the kit's binned models, run as the sign-off runs them, a PMOS of 1.68 um held so leaks 0.311 pA into hold at 0.15 um, 0.003 pA at 0.18 um and 0.003 pA at 0.25 um, and one of 0.84 um 0.325 pA at 0.15 um. The figure at 0.18 um lies at a bin edge of the model: at 0.17 um the same device leaks 0.202 pA, which would still keep the droop under 1 mV over 1 ms. The longer device also has a higher threshold, and at ss and 0.9 V, where both halves of SW are near threshold, the time constant of SW with 220 fF is 15 ns with a 0.15 um PMOS, 31 ns at 0.18 um and 83 ns at 0.25 um. SW takes 0.18 um, and the select switch, which only reads into the column amplifier, 0.25 um with a wider PMOS. These figures come from operating points of the devices at 27 C, outside sign-off on 2026-12-23 on commit e986e36.
+The PMOS halves on hold are longer than the NMOS halves because of their gate-induced drain leakage. With 0.4 V held, the gates of the open PMOS devices lie at vdd, 1.58 V above hold at ff. In the kit's binned models, run as the sign-off runs them, a PMOS of 1.68 um held so leaks 0.311 pA into hold at 0.15 um, 0.003 pA at 0.18 um and 0.003 pA at 0.25 um, and one of 0.84 um 0.325 pA at 0.15 um. The figure at 0.18 um lies at a bin edge of the model: at 0.17 um the same device leaks 0.202 pA, which would still keep the droop under 1 mV over 1 ms. The longer device also has a higher threshold, and at ss and 0.9 V, where both halves of SW are near threshold, the time constant of SW with 220 fF is 15 ns with a 0.15 um PMOS, 31 ns at 0.18 um and 83 ns at 0.25 um. SW takes 0.18 um, and the select switch, which only reads into the column amplifier, 0.25 um with a wider PMOS. These figures come from operating points of the devices alone at 27 C, in decks of their own with the sign-off's model files and ngspice settings, outside sign-off on 2026-12-23.
 
 4. Frame
 ========
@@ -227,7 +227,7 @@ out falls slowly at low photocurrents. Its fall from 90 % to 10 % of vdd, printe
 
 From 0.5 nA to 10 nA the fall follows the slope of pd, I_ph / C_PD. The comparator's out moves from 90 % to 10 % while vin moves by 2.1 mV to 2.4 mV over the corners, as the delay bench's slowed comparator shows in runs outside sign-off on 2026-12-23, which at 1 nA and tt, with 2.19 mV and C_PD of 149 fF, is about 330 ns. When out falls past the output inverter's threshold, out_b rises and couples 0.35 fF back onto the floating pd, which lifts pd by a few millivolts and lengthens the fall, while out's own fall, coupled by 0.55 fF, shortens it. In runs of the pulse bench at tt and 1 nA outside sign-off on 2026-12-23, on the pixel's extracted netlist, removing the pd to out_b capacitors cut the fall to 194 ns, and removing the pd to out capacitors lengthened it to 1046 ns (copies of the deck on commit a9b983c). At 100 nA the fall is set by the comparator's own output stage. SW opens on this edge, and the sample_error row holds with it.
 
-At a slow decision out can cross mid-supply more than once before it settles low, because pd floats and out and out_b couple back onto it, so out is no clean logic edge at low light. The pulse bench takes the first fall of out through mid-supply as the end of the pulse, and the pulse rows and the calibration's held codes are met with this behaviour on the extracted pixel.
+At a slow decision out can cross mid-supply more than once before it settles low, because pd floats and out and out_b couple back onto it, so out is no clean logic edge at low light. In copies of the pulse bench's deck at 1 nA on the extracted pixel of commit e986e36, outside sign-off on 2026-12-23, out crossed mid-supply three times within 82 ns at ss and once at tt and ff. The pulse bench takes the first fall of out through mid-supply as the end of the pulse.
 
 8. Corner crossings
 ===================

@@ -240,8 +240,8 @@ def test_pmos_halves_on_hold_are_long():
 def test_column_bench_copies_the_select_gate():
     deck = (Path(__file__).parent.parent / "benches" / "column.sp").read_text()
     (w_n, l_n), (w_p, l_p) = pixel_pwm.SIZES["sky130"]["switches"]["MSEL"]
-    sizes = {name: (float(w), float(l)) for name, l, w in
-             re.findall(r"^(xbare\w+)\s.*L=([\d.]+) W=([\d.]+)", deck, re.MULTILINE)}
+    devices = elements([line for line in deck.splitlines() if line.startswith("xbare") and "_01v8" in line])
+    sizes = {name: (float(values["W"]), float(values["L"])) for name, (_, _, values) in devices.items()}
     assert sizes == {"xbarenm": (w_n, l_n), "xbarepm": (w_p, l_p), "xbarernm": (w_n, l_n), "xbarerpm": (w_p, l_p)}
     hand = dict(re.findall(r"(w_sel_[np]|l_sel_[np])=([\d.]+)u", deck))
     assert {name: float(value) for name, value in hand.items()} == {"w_sel_n": w_n, "l_sel_n": l_n,

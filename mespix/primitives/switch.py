@@ -144,10 +144,8 @@ def placement(kind: str, w: float, l: float, w_p: float | None = None, prefix: s
     # dummies of their own widths
     l_p = l if l_p is None else l_p
     for role, width in widths.items():
-        if kind == "pmos" or role.startswith("p_"):
-            _check(kind, "pfet", width, l_p if role.startswith("p_") else l, kit, thick)
-        else:
-            _check(kind, "nfet", width, l, kit, thick)
+        pmos = kind == "pmos" or role.startswith("p_")
+        _check(kind, "pfet" if pmos else "nfet", width, l_p if role.startswith("p_") else l, kit, thick)
 
     if kind == "nmos":
         device = _check(kind, "nfet", w, l, kit, thick)

@@ -350,7 +350,7 @@ The calibration bench (mespix/calibration.py) is a command bench of signoff/pixe
 - a ladder of seven 10 nA pixels whose vramp steps by -0.1 V to -0.7 V as rst opens. Each trips sooner than the plain pixel, and the charge of that time less, found on the charge curve, is the level that the step applies. The plain pixel's own delay drops out of the difference,
 - the charge that V_func puts onto pd for each volt that it falls, from a 10 nA pixel whose V_func falls over its range 1 us after rst opens, against the plain pixel.
 
-The bench then asks mespix.schedule for the schedule of each n = 8 scale with I_0 = 1.35 nA, t_max = C_PD (V_reset - V_min) / I_0, the measured i_d and the measured charge curve. Code n - k holds over (t_(k-1), t_k], so V_func steps to it at t_(k-1). The vramp step that applies V_k follows 120 ns later, so that a pixel tripping on the step holds a settled code, and the lead moves no boundary. At ss and 27 C the time constant of SW and C_SH is 31 ns at 0.9 V, where both halves of SW are near threshold, 19 ns at 0.8 V and 8 ns at 1.0 V (small-signal operating points of SW with 220 fF, outside sign-off on 2026-12-23 on commit e986e36), so the lead is about four time constants at the middle of the range. P_k is the larger of the document's value and that lead plus 0.5 us, so that a pixel just past a boundary, which trips on a vramp step of a few millivolts or ramps slowly through its level, decides while its code still holds. The transfer study found this enough for pixels 2 % from every boundary (pixel datasheet, Section 9). Each V_k is applied through the ladder, at the level where pd holds the charge Q(V_k) plus the charge that V_func has put onto it since the start of the frame. Eight pixels at the middles of the code bins and one without photocurrent run in one transient a scale. After the frame end V_func moves to code 7 before hold is read, and a pixel whose held level is not within half a code of its expected code, or that never tripped, is a code error.
+The bench then asks mespix.schedule for the schedule of each n = 8 scale with I_0 = 1.35 nA, t_max = C_PD (V_reset - V_min) / I_0, the measured i_d and the measured charge curve. Code n - k holds over (t_(k-1), t_k], so V_func steps to it at t_(k-1). The vramp step that applies V_k follows 120 ns later, so that a pixel tripping on the step holds a settled code, and the lead moves no boundary. At ss and 27 C the time constant of SW and C_SH is 31 ns at 0.9 V, where both halves of SW are near threshold, 19 ns at 0.8 V and 8 ns at 1.0 V (small-signal operating points of SW's two devices with 220 fF, in decks of their own with the sign-off's model files and ngspice settings, outside sign-off on 2026-12-23), so the lead is about four time constants at the middle of the range. P_k is the larger of the document's value and that lead plus 0.5 us, so that a pixel just past a boundary, which trips on a vramp step of a few millivolts or ramps slowly through its level, decides while its code still holds. The transfer study found this enough for pixels 2 % from every boundary (pixel datasheet, Section 9). Each V_k is applied through the ladder, at the level where pd holds the charge Q(V_k) plus the charge that V_func has put onto it since the start of the frame. Eight pixels at the middles of the code bins and one without photocurrent run in one transient a scale. After the frame end V_func moves to code 7 before hold is read, and a pixel whose held level is not within half a code of its expected code, or that never tripped, is a code error.
 
 The figures below come from `signoff run signoff/pixel_pwm_sky130.toml` on commit e986e36 on 2026-12-23 (the pixel's run, Section 4.2.2), read from the command's log at each corner. Both calibration rows read 0 code errors at tt, ss and ff with the measured dark current. The measured figures and their checks at one point are given in the following table.
 
